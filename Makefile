@@ -1,0 +1,68 @@
+# Anvek: 3.3 V thick-oxide logic for IHP SG13G2.
+#   make          venv, then every view of every cell (GDS, LEF)
+#   make test     pytest, then signoff run signoff/anvek.toml, whole
+#   make views    (developers) copy build/lef to lef/ for a commit; CI never runs it
+# Inner loop:     make CELLS=an_inv_x1 gds lef  and  make signoff-drawn CELLS=an_inv_x1
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+ALL_CELLS := an_inv_x1 an_tap
+CELLS ?= $(ALL_CELLS)
+ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C
+CORNERS ?= $(ALL_CORNERS)
+
+# The kit's ngspice set-up reads $PDK (the machine's is sky130A): design review R2.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+# Python 3.12 for the venv: python3.12 on PATH, else pyenv's (its shim needs a HOME).
+PY312 ?= $(firstword $(shell command -v python3.12 2>/dev/null | grep -v shims) \
+                     $(wildcard $(or $(PYENV_ROOT),/root/.pyenv)/versions/3.12*/bin/python3.12))
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.anvek-requirements
+
+GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
+
+.PHONY: all venv gds lef views test pytest signoff signoff-drawn clean
+all: venv gds lef
+
+venv: $(STAMP)
+$(STAMP): requirements.txt
+	@test -n "$(PY312)" || { echo "make venv: no Python 3.12 found (set PY312=...)"; exit 1; }
+	$(PY312) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# One GDS a cell; it depends only on anvek/ and klayout/build_gds.py (design review R10).
+build/gds/%.gds: $(GDS_DEPS) | $(STAMP)
+	$(PY) klayout/build_gds.py $* $@
+
+.SECONDEXPANSION:
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl klayout/write_lef.py | $(STAMP)
+	$(PY) klayout/write_lef.py $* build/gds/$*.gds cells/$*/$*.cdl $@
+
+build/lef/anvek_site.lef: klayout/write_lef.py anvek/template.py | $(STAMP)
+	$(PY) klayout/write_lef.py --site $@
+
+gds: $(CELLS:%=build/gds/%.gds)
+lef: $(CELLS:%=build/lef/%.lef) build/lef/anvek_site.lef
+
+views: lef
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+pytest: all
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	signoff run signoff/anvek.toml
+
+test: pytest signoff
+
+# Inner loop (design review R12): the drawn checks only, on what is built.
+signoff-drawn: gds lef
+	signoff run signoff/anvek.toml --only drc,lvs,lef,abutment,original,pex
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+"""Inverters, Y = !A. an_inv_x1: one sg13_hv_nmos (W 0.9, L 0.45) and one sg13_hv_pmos
+(W 1.8, L 0.40), four sites wide. The NMOS gate contact lies above the NMOS, the PMOS gate
+contact below the PMOS; Metal1 joins them across the two inner ring bars, which carry no contact.
+"""
+from .. import template as T
+from ..primitives import hv_mos
+from ..rules import RULES as R
+from . import frame
+
+_r = T.snap
+
+X1 = {"sites": 4, "wn": "0.9u", "ln": "0.45u", "wp": "1.8u", "lp": "0.4u"}
+
+
+def draw_x1(layout, cell):
+    return draw(layout, cell, **X1)
+
+
+def draw(layout, cell, sites, wn, ln, wp, lp):
+    cv = frame.draw(layout, cell, sites)
+    W = frame.width_of(sites)
+    H = T.HEIGHT
+    n = hv_mos.parse("sg13_hv_nmos", wn, ln, gate_contact="top")
+    p = hv_mos.parse("sg13_hv_pmos", wp, lp, gate_contact="bottom")
+    if n["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
+        raise ValueError("a finger is wider than its device window (docs/template.md)")
+
+    # x: the source sides keep pSD.d / pSD.j1 from the left ring bar; both gates share a centre
+    nx0 = T.NMOS_ACTIV_X0
+    ngate = nx0 + hv_mos.region_widths(n)[0]
+    if ngate < T.GATE_X0:
+        nx0 = _r(nx0 + T.GATE_X0 - ngate)
+    gc = _r(nx0 + hv_mos.region_widths(n)[0] + n["l"] / 2)
+    px0 = _r(gc - p["l"] / 2 - hv_mos.region_widths(p)[0])
+    if px0 < T.PMOS_ACTIV_X0:
+        raise ValueError("PMOS source side too near the left ring bar")
+
+    # y: each device lies against the inner ring bar on the side of its gate contact
+    gn = hv_mos.draw(layout, cell, n, nx0, _r(T.NMOS_WIN[1] - n["wf"]), implants=False)
+    gp = hv_mos.draw(layout, cell, p, px0, T.PMOS_WIN[0], implants=False)
+    for g in (gn, gp):
+        if g["activ"][2] > W - T.NMOS_ACTIV_X0 + 1e-9:
+            raise ValueError("device runs into the right ring bar; widen the cell")
+
+    m1b = R["M1.b"]
+    # A: a vertical Metal1 strip from the NMOS gate contact to the PMOS gate contact
+    a0 = min(gn["pad_m1"][0], gp["pad_m1"][0])
+    a1 = max(gn["pad_m1"][2], gp["pad_m1"][2])
+    # Y: a vertical strip over both drain contact columns
+    y0 = _r(min(gn["sd"][1][0], gp["sd"][1][0]))
+    y1 = _r(max(gn["sd"][1][1], gp["sd"][1][1]))
+    # widen Y to the right to reach a Metal2 track (x = 0.48 k) with room for a Via1
+    k = int((y0 + 0.0001) // T.SITE_W) + 1
+    y1 = max(y1, _r(T.track_x(k) + 0.03))
+    if y0 - a1 < m1b - 1e-9:
+        a1 = _r(y0 - m1b)
+    cv.pin("A", a0, gn["pad_m1"][1], a1, gp["pad_m1"][3])
+    cv.pin("Y", y0, gn["activ"][1] + R["Cnt.c"] - R["M1.c1"], y1, gp["activ"][3] - R["Cnt.c"] + R["M1.c1"])
+
+    # sources to the rails
+    s0, s1 = gn["sd"][0]
+    cv.box("Metal1.drawing", s0, 0, s1, gn["activ"][3] - R["Cnt.c"] + R["M1.c1"])
+    s0, s1 = gp["sd"][0]
+    cv.box("Metal1.drawing", s0, gp["activ"][1] + R["Cnt.c"] - R["M1.c1"], s1, H)
+    return cv

@@ -1,0 +1,1 @@
+"""Primitive devices drawn by Anvek: thick-oxide MOS and the tie rings."""
