@@ -22,9 +22,13 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.anvek-requirements
 
+# $(call timed,NAME,COMMAND): run COMMAND; with STAGE_TIMES=FILE (set by .ci/run) append NAME|seconds.
+timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
+	[ -z "$(STAGE_TIMES)" ] || awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN { printf "$(1)|%.1f\n", b - a }' >> $(STAGE_TIMES); exit $$rc
+
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef views test pytest signoff signoff-drawn clean
+.PHONY: all venv gds lef views test pytest check-ties signoff signoff-drawn receiver-1p4V clean
 all: venv gds lef
 
 venv: $(STAMP)
@@ -52,17 +56,30 @@ views: lef
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
+# Own check of each cell's ring ties, which signoff's lvs does not judge in a cell (signoff/pending).
+check-ties: gds
+	@$(call timed,tie check,$(PY) klayout/check_ties.py $(CELLS:%=build/gds/%.gds))
+
 pytest: all
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
 
 signoff: all
-	signoff run signoff/anvek.toml
+	@$(call timed,signoff run anvek,signoff run signoff/anvek.toml)
 
-test: pytest signoff
+test: pytest check-ties signoff
 
 # Inner loop (design review R12): the drawn checks only, on what is built.
 signoff-drawn: gds lef
 	signoff run signoff/anvek.toml --only drc,lvs,lef,abutment,original,pex
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/anvek.toml $*
+
+# Second review, case 1: an_inv_x1 reading a 1.4 V high level (docs/review.md).
+receiver-1p4V: build/extracted/an_inv_x1.spice
+	mkdir -p build/bicmos/receiver_1p4V
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit bicmos/benches/receiver_1p4V.sp build/bicmos/receiver_1p4V/
+	cd build/bicmos/receiver_1p4V && ngspice -b receiver_1p4V.sp | tee run.out | grep -E '^(v\(y\)|-i\(vdd\)|vp|vil|vih) '
 
 clean:
 	rm -rf build
