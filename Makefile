@@ -24,11 +24,11 @@ STAMP := $(VENV)/.anvek-requirements
 
 # $(call timed,NAME,COMMAND): run COMMAND; with STAGE_TIMES=FILE (set by .ci/run) append NAME|seconds.
 timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
-	[ -z "$(STAGE_TIMES)" ] || awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN { printf "$(1)|%.1f\n", b - a }' >> $(STAGE_TIMES); exit $$rc
+	[ -z "$(STAGE_TIMES)" ] || awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN { printf "$(1)|%.1f\n", b - a }' >> "$(STAGE_TIMES)"; exit $$rc
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef views test pytest check-ties signoff signoff-drawn receiver-1p4V clean
+.PHONY: all venv gds lef views test pytest check-ties signoff signoff-drawn receiver-1p4V inv-vp clean
 all: venv gds lef
 
 venv: $(STAMP)
@@ -74,6 +74,12 @@ signoff-drawn: gds lef
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/anvek.toml $*
+
+# Sizing of an_inv_x1: VP against the NMOS width (docs/template.md).
+inv-vp:
+	mkdir -p build/char/inv_vp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit char/benches/inv_vp.sp build/char/inv_vp/
+	cd build/char/inv_vp && ngspice -b inv_vp.sp | tee run.out | grep -E '^(vp|wn) ' | paste - -
 
 # Second review, case 1: an_inv_x1 reading a 1.4 V high level (docs/review.md).
 receiver-1p4V: build/extracted/an_inv_x1.spice

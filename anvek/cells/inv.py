@@ -1,5 +1,6 @@
-"""Inverters, Y = !A. an_inv_x1: one sg13_hv_nmos (W 0.9, L 0.45) and one sg13_hv_pmos
-(W 1.8, L 0.40), four sites wide. The NMOS gate contact lies above the NMOS, the PMOS gate
+"""Inverters, Y = !A. an_inv_x1: one sg13_hv_nmos (W 0.65, L 0.45) and one sg13_hv_pmos
+(W 1.84, L 0.40), four sites wide; the widths put VP at 1.649 V, near VDD/2, at the typical
+corner and 25 C (`make inv-vp`, char/benches/inv_vp.sp). The NMOS gate contact lies above the NMOS, the PMOS gate
 contact below the PMOS; Metal1 joins them across the two inner ring bars, which carry no contact.
 """
 from .. import template as T
@@ -9,7 +10,7 @@ from . import frame
 
 _r = T.snap
 
-X1 = {"sites": 4, "wn": "0.9u", "ln": "0.45u", "wp": "1.8u", "lp": "0.4u"}
+X1 = {"sites": 4, "wn": "0.65u", "ln": "0.45u", "wp": "1.84u", "lp": "0.4u"}
 
 
 def draw_x1(layout, cell):

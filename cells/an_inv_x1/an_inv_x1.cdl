@@ -1,7 +1,8 @@
 * an_inv_x1: Y = !A, 3.3 V thick-oxide inverter. Written by hand from the cell table
-* (architecture section 6); never derived from the layout.
+* (architecture section 6; widths set for VP near VDD/2 by char/benches/inv_vp.sp);
+* never derived from the layout.
 .SUBCKT an_inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.45u ng=1 m=1
-MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u ng=1 m=1
+MN0 Y A VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.84u l=0.4u ng=1 m=1
 .ENDS

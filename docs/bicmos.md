@@ -8,8 +8,9 @@ The BiCMOS drivers are planned in architecture section 12 and listed as not buil
 
 - **A 3.3 V receiver restores the driver's level** (second review, case 1; docs/review.md). The
   blocks run on VDDB <= 1.4 V, so a full-swing driver's high level is at most 1.4 V, and a 3.3 V
-  row cell does not read it as a 1: `an_inv_x1` at VDD = 3.3 V, fed 1.4 V, gives 2.83 V at its
-  output and draws 87 uA from VDD (its VIL is 1.27 V and VIH 1.76 V; typical corner, 25 C, on the
+  row cell does not read it as a 1: `an_inv_x1` at VDD = 3.3 V, fed 1.4 V, gives 3.01 V at its
+  output, so it reads the driver's 1 as a 0, and draws 64 uA from VDD (the bench's own
+  measurements put the inverter's VIL at 1.40 V and VIH at 1.88 V; typical corner, 25 C, on the
   netlist from `signoff extract`; run `make receiver-1p4V` on 2026-12-19). So:
   - each BiCMOS block is followed by a thick-oxide receiver that restores VDDB levels to 3.3 V, and
     a bench row drives, through the load, that receiver at every corner;

@@ -25,4 +25,4 @@ Cases found by reading the plan; each was checked by the shortest simulation tha
 
 | case | finding | shown by | state |
 |---|---|---|---|
-| 1 | A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the planned table compares a 0.7 V 50 % point with a 1.65 V one. | `make receiver-1p4V` (2026-12-19): `an_inv_x1`, extracted, typical corner, 25 C, VDD 3.3 V, input 1.4 V: output 2.83 V (not a valid 0 for the next stage), 87 uA static current from VDD; VIL 1.27 V, VIH 1.76 V, so 1.4 V lies between them. The case holds. | not built yet: the rule (a thick-oxide receiver restoring VDDB levels to 3.3 V, a driver-load-receiver row at every corner, the table taken at the restored output) is in `docs/bicmos.md` and in the `study:bicmos_table` row of `signoff/pending` |
+| 1 | A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the planned table compares a 0.7 V 50 % point with a 1.65 V one. | `make receiver-1p4V` (2026-12-19): `an_inv_x1`, extracted, typical corner, 25 C, VDD 3.3 V, input 1.4 V: output 3.01 V, so the driver's 1 is read as a 0, and 64 uA static current from VDD; the bench's measurements put VIL at 1.40 V and VIH at 1.88 V. The case holds. | not built yet: the rule (a thick-oxide receiver restoring VDDB levels to 3.3 V, a driver-load-receiver row at every corner, the table taken at the restored output) is in `docs/bicmos.md` and in the `study:bicmos_table` row of `signoff/pending` |
