@@ -3,6 +3,7 @@
 Lengths are returned in micrometres, on the 5 nm grid; counts as int. Every error is a
 ValueError that names the parameter.
 """
+import math
 import re
 
 GRID_NM = 5
@@ -26,6 +27,8 @@ def length(name, text, minimum=None):
     value = float(m.group(1))
     unit = m.group(2) or ""
     um = value * 1e6 if unit == "" else value * _SCALE[unit]
+    if not math.isfinite(um):
+        raise ValueError(f"{name}: {text!r} is not a finite length")
     if not um > 0:
         raise ValueError(f"{name}: {text!r} must be positive")
     nm = um * 1000.0

@@ -53,6 +53,8 @@ def rects(region, dbu):
     """A Manhattan region as rectangles, in um, in a fixed order."""
     out = []
     for poly in region.merged().decompose_trapezoids_to_region().each():
+        if not poly.is_box():
+            raise SystemExit(f"write_lef: a Metal1 shape is not Manhattan near {poly.bbox()} (dbu)")
         b = poly.bbox()
         out.append((b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
     return sorted(out, key=lambda r: (r[1], r[0], r[3], r[2]))
@@ -108,6 +110,8 @@ def macro(cell_name, gds, cdl):
             raise SystemExit(f"write_lef: {cell_name}: label {net} lies on no Metal1 pin shape")
         if not (pieces - m1).is_empty():
             raise SystemExit(f"write_lef: {cell_name}: pin {net} is not all on Metal1 drawing")
+        if not (pieces & covered).is_empty():
+            raise SystemExit(f"write_lef: {cell_name}: pin {net} shares a Metal1 pin shape with another pin")
         covered += pieces
         lines.append(f"  PIN {net}")
         lines.append(f"    DIRECTION {DIRECTIONS[info[net]]} ;")
