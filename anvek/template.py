@@ -27,8 +27,8 @@ WP_MAX = 1.84            # widest PMOS finger the PMOS window holds
 # Cont on GatPoly 0.14 from Activ (Cnt.e), Cont 0.16 (Cnt.a), GatPoly around it 0.07 (Cnt.d),
 # GatPoly to the bar's Activ 0.07 (Gat.d).
 PAD_GAP = snap(R["Cnt.e"] + R["Cnt.a"] + R["Cnt.d"] + R["Gat.d"])            # 0.44
-# Gap from a gate to a ring bar on the side without contacts: the bar's pSD edge (pSD.c1 or
-# pSD.d1, 0.03) plus pSD.j1 / pSD.i1 (0.40).
+# Gap from an NMOS gate to the ptap1 outer bar: the bar's pSD edge (pSD.c1, 0.03) plus pSD.j1
+# (0.40). (At the PMOS top it is pSD.d1 + pSD.i1, also 0.43: check_height.)
 GATE_GAP = snap(R["pSD.c1"] + R["pSD.j1"])                                     # 0.43
 
 # --- y stack, from the VSS edge ---
@@ -69,8 +69,8 @@ def track_y(j):
 
 
 def check_height(rows_n=ROWS_N):
-    """The y stack must fit: the PMOS window ends GATE_GAP below the VDD bar."""
-    top = snap(PMOS_WIN[1] + GATE_GAP)
+    """The y stack must fit: the PMOS window ends pSD.d1 + pSD.i1 below the VDD bar."""
+    top = snap(PMOS_WIN[1] + R["pSD.d1"] + R["pSD.i1"])
     return top <= VDD_BAR[0] + 1e-9, snap(VDD_BAR[0] - top)
 
 

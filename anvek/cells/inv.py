@@ -2,6 +2,7 @@
 (W 1.84, L 0.40), four sites wide; the widths put VP at 1.649 V, near VDD/2, at the typical
 corner and 25 C (`make inv-vp`, char/benches/inv_vp.sp). The NMOS gate contact lies above the NMOS, the PMOS gate
 contact below the PMOS; Metal1 joins them across the two inner ring bars, which carry no contact.
+The two drains line up under one straight Y strip.
 """
 from .. import template as T
 from ..primitives import hv_mos
@@ -26,14 +27,16 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     if n["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
         raise ValueError("a finger is wider than its device window (docs/template.md)")
 
-    # x: the source sides keep pSD.d / pSD.j1 from the left ring bar; both gates share a centre
+    # x: the NMOS source side keeps pSD.d / pSD.j1 from the left ring bar; the PMOS is placed so
+    # that both drain contact columns line up under one straight Y strip
     nx0 = T.NMOS_ACTIV_X0
     ngate = nx0 + hv_mos.region_widths(n)[0]
     if ngate < T.GATE_X0:
         nx0 = _r(nx0 + T.GATE_X0 - ngate)
-    gc = _r(nx0 + hv_mos.region_widths(n)[0] + n["l"] / 2)
-    px0 = _r(gc - p["l"] / 2 - hv_mos.region_widths(p)[0])
-    if px0 < T.PMOS_ACTIV_X0:
+    nw, pw = hv_mos.region_widths(n), hv_mos.region_widths(p)
+    n_drain = _r(nx0 + nw[0] + n["l"] + R["Cnt.f"])
+    px0 = _r(n_drain - R["Cnt.f"] - p["l"] - pw[0])
+    if px0 < T.PMOS_ACTIV_X0 or px0 + pw[0] < T.GATE_X0:
         raise ValueError("PMOS source side too near the left ring bar")
 
     # y: each device lies against the inner ring bar on the side of its gate contact
@@ -43,18 +46,19 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
         if g["activ"][2] > W - T.NMOS_ACTIV_X0 + 1e-9:
             raise ValueError("device runs into the right ring bar; widen the cell")
 
-    m1b = R["M1.b"]
-    # A: a vertical Metal1 strip from the NMOS gate contact to the PMOS gate contact
+    # A: a vertical Metal1 strip joining both gate contact rows; Y: one over both drain columns.
+    # Each must hold a Via1 landing (0.21 wide) centred on a Metal2 track x = 0.48 k.
+    land = 0.105
     a0 = min(gn["pad_m1"][0], gp["pad_m1"][0])
     a1 = max(gn["pad_m1"][2], gp["pad_m1"][2])
-    # Y: a vertical strip over both drain contact columns
-    y0 = _r(min(gn["sd"][1][0], gp["sd"][1][0]))
-    y1 = _r(max(gn["sd"][1][1], gp["sd"][1][1]))
-    # widen Y to the right to reach a Metal2 track (x = 0.48 k) with room for a Via1
-    k = int((y0 + 0.0001) // T.SITE_W) + 1
-    y1 = max(y1, _r(T.track_x(k) + 0.03))
-    if y0 - a1 < m1b - 1e-9:
-        a1 = _r(y0 - m1b)
+    y0 = min(gn["sd"][1][0], gp["sd"][1][0])
+    y1 = max(gn["sd"][1][1], gp["sd"][1][1])
+    ka = round((a0 + a1) / 2 / T.SITE_W)
+    a0, a1 = min(a0, _r(T.track_x(ka) - land)), max(a1, _r(T.track_x(ka) + land))
+    ky = int((y0 + 1e-6) // T.SITE_W) + 1
+    y1 = max(y1, _r(T.track_x(ky) + land))
+    if y0 - a1 < R["M1.b"] - 1e-9 or y1 > W - T.SIDE_KEEP:
+        raise ValueError("pins A and Y do not fit with their Via1 landings")
     cv.pin("A", a0, gn["pad_m1"][1], a1, gp["pad_m1"][3])
     cv.pin("Y", y0, gn["activ"][1] + R["Cnt.c"] - R["M1.c1"], y1, gp["activ"][3] - R["Cnt.c"] + R["M1.c1"])
 
