@@ -63,8 +63,9 @@ check-ties: gds
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
 
+# signoff's faults run make in copies of the project: they must not inherit this make's flags.
 signoff: all
-	@$(call timed,signoff run anvek,signoff run signoff/anvek.toml)
+	@$(call timed,signoff run anvek,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/anvek.toml)
 
 test: pytest check-ties signoff
 
@@ -89,3 +90,24 @@ receiver-1p4V: build/extracted/an_inv_x1.spice
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------------------------
+# Template study (design review R5): the two widest cells drawn in the template before N is
+# frozen. Not in library Anvek yet (not in ALL_CELLS nor signoff/anvek.toml): klayout/build_study.py
+# draws them from their modules into build/study/; signoff/template_study.toml checks them
+# (reports/template_study.md).
+STUDY_CELLS := an_nor2_x1 an_aoi21_x1
+STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py
+
+build/study/gds/%.gds: $(STUDY_DEPS) | $(STAMP)
+	$(PY) klayout/build_study.py $* $@
+
+build/study/lef/%.lef: build/study/gds/%.gds cells/$$*/$$*.cdl klayout/write_lef.py | $(STAMP)
+	$(PY) klayout/write_lef.py $* build/study/gds/$*.gds cells/$*/$*.cdl $@
+
+.PHONY: study study-views
+study-views: $(STUDY_CELLS:%=build/study/gds/%.gds) $(STUDY_CELLS:%=build/study/lef/%.lef) \
+             build/gds/an_tap.gds build/lef/an_tap.lef build/lef/anvek_site.lef
+
+study: study-views
+	signoff run signoff/template_study.toml --only drc,lvs,lef,abutment
