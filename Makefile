@@ -94,8 +94,8 @@ clean:
 # ----------------------------------------------------------------------------------------------
 # Template study (design review R5): the two widest cells drawn in the template before N is
 # frozen. Not in library Anvek yet (not in ALL_CELLS nor signoff/anvek.toml): klayout/build_study.py
-# draws them from their modules into build/study/; signoff/template_study.toml checks them
-# (reports/template_study.md).
+# draws them from their modules into build/study/; signoff/template_study.toml checks them, then
+# the own tie check (reports/template_study.md).
 STUDY_CELLS := an_nor2_x1 an_aoi21_x1
 STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py
 
@@ -111,3 +111,4 @@ study-views: $(STUDY_CELLS:%=build/study/gds/%.gds) $(STUDY_CELLS:%=build/study/
 
 study: study-views
 	signoff run signoff/template_study.toml --only drc,lvs,lef,abutment
+	$(PY) klayout/check_ties.py $(STUDY_CELLS:%=build/study/gds/%.gds)
