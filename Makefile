@@ -95,7 +95,7 @@ clean:
 # Template study (design review R5): the two widest cells drawn in the template before N is
 # frozen. Not in library Anvek yet (not in ALL_CELLS nor signoff/anvek.toml): klayout/build_study.py
 # draws them from their modules into build/study/; signoff/template_study.toml checks them, then
-# the own tie check (reports/template_study.md).
+# the own tie check (the template study report).
 STUDY_CELLS := an_nor2_x1 an_aoi21_x1
 STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py
 

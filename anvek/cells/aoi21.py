@@ -49,7 +49,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     p = hv_mos.parse("sg13_hv_pmos", f"{_r(4 * wp)}u", lp, ng="4", contacts="both",
                      pads="0 1-2:2 3", short="2", gate_contact="bottom")
     if ns["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
-        raise ValueError("a finger is wider than its device window (docs/template.md)")
+        raise ValueError("a finger is wider than its device window (row template, stack-up)")
     nsw, pw = hv_mos.region_widths(ns), hv_mos.region_widths(p)
     ns_len = hv_mos.size(ns)[0]
 
