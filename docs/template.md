@@ -86,7 +86,13 @@ kit's `sg13g2_inv_1` at 5.44 um2). The widths put VP at 1.649 V at the typical c
 
 ## Template study (design review R5)
 
-See `reports/template_study.md`.
+N was frozen at 16 only after the two widest cells, `an_nor2_x1` (9 sites; PMOS series stack
+doubled to 2 x 1.8 a device and folded) and `an_aoi21_x1` (12 sites; NMOS A1-A2 stack doubled
+to 2 x 0.9 and folded, B1 beside it), were drawn in this template with their poly contacts and
+Metal1 wiring and passed signoff's drc, lvs, lef and abutment (`make study`, run on 2026-12-19;
+`reports/template_study.md`). Neither needed a change of the template. What the study found:
+a Metal1 strip that joins the outer fingers of a fold around the device limits PMOS fingers
+under such a strip to 1.80 (not the window's 1.84) and NMOS fingers to about 0.9 (not 1.00).
 
 ## LEF
 
