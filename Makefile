@@ -63,9 +63,10 @@ check-ties: gds
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
 
-# signoff's faults run make in copies of the project: they must not inherit this make's flags.
+# signoff's faults run make in copies of the project: they must not inherit this make's flags
+# or the stage-time file.
 signoff: all
-	@$(call timed,signoff run anvek,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/anvek.toml)
+	@$(call timed,signoff run anvek,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u STAGE_TIMES signoff run signoff/anvek.toml)
 
 test: pytest check-ties signoff
 
