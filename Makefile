@@ -98,7 +98,7 @@ clean:
 # draws them from their modules into build/study/; signoff/template_study.toml checks them, then
 # the own tie check (the template study report).
 STUDY_CELLS := an_nor2_x1 an_aoi21_x1
-STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py
+STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py klayout/build_gds.py
 
 build/study/gds/%.gds: $(STUDY_DEPS) | $(STAMP)
 	$(PY) klayout/build_study.py $* $@

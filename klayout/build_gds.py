@@ -23,6 +23,11 @@ def build(name, out):
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
         if ly.is_valid_cell_index(ci):
             ly.delete_cell(ci)
+    save(ly, out)
+
+
+def save(ly, out):
+    """Write the layout without PCell context, through a temporary file."""
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)

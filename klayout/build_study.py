@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import klayout.db as db  # noqa: E402
 
 from anvek.cells import aoi21, nor2  # noqa: E402
+from build_gds import save  # noqa: E402
 
 STUDY = {
     "an_nor2_x1": nor2.draw_x1,
@@ -23,12 +24,7 @@ def build(name, out):
     ly.dbu = 0.001
     top = ly.create_cell(name)
     STUDY[name](ly, top)
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    tmp = out + ".tmp"
-    ly.write(tmp, opt)
-    os.replace(tmp, out)
+    save(ly, out)
 
 
 if __name__ == "__main__":
