@@ -1,7 +1,7 @@
 """Shared fixtures, and the listed misses of signoff/pending (tests/misses.py)."""
 import pytest
 
-from lay import load_script
+from lay import build_cells
 from misses import pytest_collection_modifyitems, pytest_report_header  # noqa: F401
 
 
@@ -10,11 +10,5 @@ def built(tmp_path_factory):
     """{cell: GDS path}: every row cell built by klayout/build_gds.py's build into a tmp dir."""
     from anvek.cells import CELLS
 
-    build = load_script("build_gds").build
-    out = tmp_path_factory.mktemp("gds")
-    paths = {}
-    for name in CELLS:
-        paths[name] = out / f"{name}.gds"
-        build(name, str(paths[name]))
-    return paths
+    return build_cells("build_gds", CELLS, tmp_path_factory.mktemp("gds"))
 

@@ -32,6 +32,24 @@ def read_gds(path, name):
     return ly, cell
 
 
+def build_cells(script, names, out):
+    """{name: GDS path}: each cell built by klayout/SCRIPT.py's build() into folder out."""
+    build = load_script(script).build
+    paths = {}
+    for name in names:
+        paths[name] = out / f"{name}.gds"
+        build(name, str(paths[name]))
+    return paths
+
+
+def open_cell(path, name):
+    """(name, layout, cell, prBoundary box) of a built row cell; it must have one prBoundary."""
+    ly, cell = read_gds(path, name)
+    bnd = region(ly, cell, "prBoundary.boundary")
+    assert bnd.count() == 1, f"{name}: no single prBoundary"
+    return name, ly, cell, bnd.bbox()
+
+
 def region(ly, cell, name):
     """The merged shapes of kit layer `name` in cell and below it."""
     r = db.Region(cell.begin_shapes_rec(ly.layer(*layer(name))))

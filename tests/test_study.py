@@ -6,29 +6,19 @@ import pytest
 
 import test_template as tt
 from anvek.primitives import hv_mos
-from lay import load_script, read_gds, region, um
+from lay import build_cells, open_cell, region, um
 
 STUDY = ("an_nor2_x1", "an_aoi21_x1")
 
 
 @pytest.fixture(scope="module")
 def study_built(tmp_path_factory):
-    build = load_script("build_study").build
-    out = tmp_path_factory.mktemp("study")
-    paths = {}
-    for name in STUDY:
-        paths[name] = out / f"{name}.gds"
-        build(name, str(paths[name]))
-    return paths
+    return build_cells("build_study", STUDY, tmp_path_factory.mktemp("study"))
 
 
 @pytest.fixture(params=STUDY)
 def study_cell(request, study_built):
-    name = request.param
-    ly, cell = read_gds(study_built[name], name)
-    bnd = region(ly, cell, "prBoundary.boundary")
-    assert bnd.count() == 1, f"{name}: no single prBoundary"
-    return name, ly, cell, bnd.bbox()
+    return open_cell(study_built[request.param], request.param)
 
 
 @pytest.mark.parametrize("check", [tt.test_size, tt.test_pins_reach_a_via, tt.test_sides,

@@ -8,7 +8,7 @@ from anvek import template as T
 from anvek.cells import CELLS
 from anvek.layers import LAYERS
 from anvek.rules import RULES as R
-from lay import drawn_layers, labels, pin_shapes, read_gds, region, um
+from lay import drawn_layers, labels, open_cell, pin_shapes, region, um
 
 
 def close(a, b):
@@ -64,11 +64,7 @@ RAILS = ("VDD", "VSS")
 
 @pytest.fixture(params=sorted(CELLS))
 def row_cell(request, built):
-    name = request.param
-    ly, cell = read_gds(built[name], name)
-    bnd = region(ly, cell, "prBoundary.boundary")
-    assert bnd.count() == 1, f"{name}: no single prBoundary"
-    return name, ly, cell, bnd.bbox()
+    return open_cell(built[request.param], request.param)
 
 
 def test_size(row_cell):

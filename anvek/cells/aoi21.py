@@ -48,8 +48,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     nb = hv_mos.parse("sg13_hv_nmos", f"{_r(wn)}u", ln, gate_contact="top")
     p = hv_mos.parse("sg13_hv_pmos", f"{_r(4 * wp)}u", lp, ng="4", contacts="both",
                      pads="0 1-2:2 3", short="2", gate_contact="bottom")
-    if ns["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
-        raise ValueError("a finger is wider than its device window (row template, stack-up)")
+    frame.check_fingers(ns, nb, p)
     nsw, pw = hv_mos.region_widths(ns), hv_mos.region_widths(p)
     ns_len = hv_mos.size(ns)[0]
 

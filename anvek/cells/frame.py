@@ -14,6 +14,15 @@ def width_of(sites):
     return _r(sites * T.SITE_W)
 
 
+def check_fingers(*devices):
+    """Refuse a parsed hv_mos device whose finger is wider than its device window."""
+    for d in devices:
+        most = T.WN_MAX if d["kind"] == "sg13_hv_nmos" else T.WP_MAX
+        if d["wf"] > most + 1e-9:
+            raise ValueError(f"{d['kind']}: a finger of {d['wf']:g} um is wider than its device "
+                             f"window ({most:g} um, row template)")
+
+
 def draw(layout, cell, sites, solid=False):
     """Draw the frame of a row cell `sites` wide. solid=True fills each ring's inside with its
     tie Activ (tap and narrow fill cells). Returns a Canvas on the cell."""

@@ -24,8 +24,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     H = T.HEIGHT
     n = hv_mos.parse("sg13_hv_nmos", wn, ln, gate_contact="top")
     p = hv_mos.parse("sg13_hv_pmos", wp, lp, gate_contact="bottom")
-    if n["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
-        raise ValueError("a finger is wider than its device window (docs/template.md)")
+    frame.check_fingers(n, p)
 
     # x: the NMOS source side keeps pSD.d / pSD.j1 from the left ring bar; the PMOS is placed so
     # that both drain contact columns line up under one straight Y strip

@@ -35,8 +35,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     n = hv_mos.parse("sg13_hv_nmos", f"{_r(2 * wn)}u", ln, ng="2", pads="0 1", gate_contact="top")
     p = hv_mos.parse("sg13_hv_pmos", f"{_r(4 * wp)}u", lp, ng="4", contacts="source",
                      pads="0 1-2:2 3", short="2", gate_contact="bottom")
-    if n["wf"] > T.WN_MAX or p["wf"] > T.WP_MAX:
-        raise ValueError("a finger is wider than its device window (row template, stack-up)")
+    frame.check_fingers(n, p)
     nw, pw = hv_mos.region_widths(n), hv_mos.region_widths(p)
 
     # x: the Y columns of both devices share their right edge, which is LAND right of the Metal2
