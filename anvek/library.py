@@ -2,10 +2,16 @@
 PCells and CDL name them) and every row cell."""
 import klayout.db as db
 
-from . import cells as _cells
+from .generators import inv, tap
 from .primitives import hv_mos, rings
 
 LIBRARY_NAME = "Anvek"
+
+# row cells and their drawing functions
+CELLS = {
+    "an_inv_x1": inv.draw_x1,
+    "an_tap": tap.draw,
+}
 
 
 class _MOS(db.PCellDeclarationHelper):
@@ -81,7 +87,7 @@ PCELLS = {
     "ptap1_ring": PtapRing,
     "ntap1_ring": NtapRing,
 }
-PCELLS.update({name: _cell_pcell(name, fn) for name, fn in _cells.CELLS.items()})
+PCELLS.update({name: _cell_pcell(name, fn) for name, fn in CELLS.items()})
 
 
 class AnvekLibrary(db.Library):

@@ -1,6 +1,6 @@
 """The row template: site, height, rails, rings, device windows, wells and implants.
 
-Every figure is derived from the layout-rule values in anvek/rules.py; docs/template.md states
+Every figure is derived from the layout-rule values in anvek/rules.py; doc/template.md states
 them with the rule that sets each. y = 0 is the VSS edge, y = HEIGHT the VDD edge; x = 0 is the
 cell's left side. Units: um.
 """
@@ -15,7 +15,7 @@ def snap(v):
 SITE_NAME = "anvek_site"
 SITE_W = 0.48            # Metal2 pitch of the kit's technology LEF (vertical, OFFSET 0)
 TRACK_Y = 0.42           # Metal1 pitch of the kit's technology LEF (horizontal, OFFSET 0)
-ROWS_N = 16              # height in Metal1 tracks, frozen by the template study (docs/template.md)
+ROWS_N = 16              # height in Metal1 tracks, frozen by the template study (doc/template.md)
 HEIGHT = snap(ROWS_N * TRACK_Y)
 
 BAR = 0.30               # ring bar width: Cnt.a + 2 Cnt.c

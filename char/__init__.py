@@ -1,1 +1,0 @@
-"""Characterisation: ngspice benches and their measurements."""

@@ -1,23 +1,28 @@
 """Run folders and ngspice runs for the project's benches.
 
-The kit's ngspice set-up (.spiceinit) loads its OSDI models from $PDK_ROOT/$PDK; this machine's
-and CI's PDK is sky130A, and an empty HOME reads no ~/.spiceinit (design review R2). So every run
-gets its own folder with a copy of the kit's .spiceinit, PDK=ihp-sg13g2 in its environment, and
-one ngspice thread. A run that prints an OSDI or model error, or exits non-zero, raises.
+Each run gets its own folder with a copy of the kit's .spiceinit, PDK=ihp-sg13g2 in its
+environment and one ngspice thread. A run that prints an OSDI or model error, exits non-zero or
+runs past its bound raises.
+
+    python -m char.ngspice FOLDER DECK PATTERN
 """
 import os
 import re
 import shutil
 import subprocess
+import sys
 
 KIT = "ihp-sg13g2"
+BOUND_S = 600
 ERRORS = re.compile(r"(osdi.*(error|fail|not found|can't|cannot)|could not find a valid modelname|"
                     r"unknown (model|subckt|device)|no such file|error)", re.I)
 
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, KIT)):
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: it must name the folder that holds " + KIT)
+    if not os.path.isdir(os.path.join(root, KIT)):
         raise RuntimeError(f"PDK_ROOT ({root!r}) holds no {KIT}")
     return root
 
@@ -25,29 +30,60 @@ def pdk_root():
 def run_folder(path):
     """Make `path` a run folder: the kit's .spiceinit copied in. Returns the path."""
     os.makedirs(path, exist_ok=True)
-    src = os.path.join(pdk_root(), KIT, "libs.tech", "ngspice", ".spiceinit")
-    shutil.copyfile(src, os.path.join(path, ".spiceinit"))
+    source = os.path.join(pdk_root(), KIT, "libs.tech", "ngspice", ".spiceinit")
+    shutil.copyfile(source, os.path.join(path, ".spiceinit"))
     return path
 
 
 def env():
-    e = dict(os.environ)
-    e["PDK"] = KIT
-    e["PDK_ROOT"] = pdk_root()
-    e["OMP_NUM_THREADS"] = "1"
-    return e
+    environ = dict(os.environ)
+    environ["PDK"] = KIT
+    environ["PDK_ROOT"] = pdk_root()
+    environ["OMP_NUM_THREADS"] = "1"
+    return environ
 
 
-def run(deck_text, folder, name="bench.sp", environ=None):
+def run(deck_text, folder, name="bench.sp", environ=None, bound_s=BOUND_S):
     """Write the deck into the run folder and run ngspice -b on it there; return its output."""
     run_folder(folder)
     deck = os.path.join(folder, name)
     with open(deck, "w") as f:
         f.write(deck_text)
-    p = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environ or env(),
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        p = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environ or env(),
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           timeout=bound_s)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran past {bound_s} s on {deck}") from None
     out = p.stdout
-    bad = [l for l in out.splitlines() if ERRORS.search(l)]
+    bad = [line for line in out.splitlines() if ERRORS.search(line)]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} (exit {p.returncode}): " + " | ".join(bad[:5]))
     return out
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python -m char.ngspice FOLDER DECK PATTERN", file=sys.stderr)
+        return 2
+    folder, deck, pattern = argv
+    try:
+        with open(deck) as f:
+            text = f.read()
+        out = run(text, folder, os.path.basename(deck))
+    except (OSError, RuntimeError) as e:
+        print(f"char.ngspice: {e}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "run.out"), "w") as f:
+        f.write(out)
+    wanted = re.compile(rf"^\s*({pattern})\s", re.I)
+    lines = [line for line in out.splitlines() if wanted.match(line)]
+    if not lines:
+        print(f"char.ngspice: no line of {deck}'s output matches {pattern!r}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

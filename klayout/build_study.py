@@ -1,30 +1,29 @@
-"""Write the GDS of a cell of the template study (design review R5), drawn straight from its
-module, not from library Anvek, where it is not registered yet; one top cell named as the cell.
-Usage: python klayout/build_study.py CELL OUT.gds"""
+"""Write the GDS of a template-study cell, drawn straight from its module (it is not in library
+Anvek); one top cell named as the cell.  Usage: python klayout/build_study.py CELL OUT.gds"""
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [os.path.join(HERE, ".."), HERE]
 
 import klayout.db as db  # noqa: E402
 
-from anvek.cells import aoi21, nor2  # noqa: E402
+from anvek.generators import nor2  # noqa: E402
 from build_gds import save  # noqa: E402
 
 STUDY = {
     "an_nor2_x1": nor2.draw_x1,
-    "an_aoi21_x1": aoi21.draw_x1,
 }
 
 
 def build(name, out):
     if name not in STUDY:
         raise SystemExit(f"build_study: no study cell {name!r} (known: {', '.join(STUDY)})")
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    STUDY[name](ly, top)
-    save(ly, out)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    STUDY[name](layout, top)
+    save(layout, out)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 SIZE from the prBoundary; one PIN per Metal1 text label, made of the Metal1 pin shapes under
 it (DIRECTION from the CDL's *.PININFO line; VDD and VSS are POWER and GROUND, SHAPE ABUTMENT);
 OBS holds every Metal1 shape that no pin covers. The cell's class comes from CLASSES below.
-Magic's `lef write` was tried first (docs/template.md, "LEF"); this writer replaced it.
+Magic's `lef write` was tried first (doc/template.md, "LEF"); this writer replaced it.
 """
 import os
 import re

@@ -8,7 +8,7 @@ from misses import pytest_collection_modifyitems, pytest_report_header  # noqa: 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """{cell: GDS path}: every row cell built by klayout/build_gds.py's build into a tmp dir."""
-    from anvek.cells import CELLS
+    from anvek.library import CELLS
 
     return build_cells("build_gds", CELLS, tmp_path_factory.mktemp("gds"))
 

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from anvek import library
-from anvek.cells import CELLS
+from anvek.library import CELLS
 from lay import region, um
 
 library.register()

@@ -8,7 +8,7 @@ import test_template as tt
 from anvek.primitives import hv_mos
 from lay import build_cells, open_cell, region, um
 
-STUDY = ("an_nor2_x1", "an_aoi21_x1")
+STUDY = ("an_nor2_x1",)
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +30,7 @@ def test_template_rules(study_cell, check):
 
 def test_widths(study_cell):
     name, ly, cell, bb = study_cell
-    assert bb.width() == um(0.48) * {"an_nor2_x1": 9, "an_aoi21_x1": 12}[name]
+    assert bb.width() == um(0.48) * {"an_nor2_x1": 9}[name]
 
 
 def test_no_metal2(study_cell):

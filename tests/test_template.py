@@ -5,7 +5,7 @@ import pytest
 
 import kit
 from anvek import template as T
-from anvek.cells import CELLS
+from anvek.library import CELLS
 from anvek.layers import LAYERS
 from anvek.rules import RULES as R
 from lay import drawn_layers, labels, open_cell, pin_shapes, region, um

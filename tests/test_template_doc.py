@@ -1,4 +1,4 @@
-"""docs/template.md states the template's figures; they must be the code's (anvek/template.py)."""
+"""doc/template.md states the template's figures; they must be the code's (anvek/template.py)."""
 import os
 import re
 import sys
@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from anvek import template as T  # noqa: E402
 
-DOC = os.path.join(os.path.dirname(__file__), "..", "docs", "template.md")
+DOC = os.path.join(os.path.dirname(__file__), "..", "doc", "template.md")
 
 
 def _f(v):
@@ -46,7 +46,7 @@ def table(text):
 def test_doc_figures_are_the_code_s():
     doc = table(open(DOC).read())
     for name, values in rows().items():
-        assert name in doc, f"docs/template.md has no row {name!r}"
+        assert name in doc, f"doc/template.md has no row {name!r}"
         got = [c for c in doc[name] if re.fullmatch(r"-?\d+\.\d+", c)]
         assert got[: len(values)] == values, (name, got, values)
 

@@ -1,1 +1,0 @@
-"""Primitive devices drawn by Anvek: thick-oxide MOS and the tie rings."""

@@ -11,9 +11,9 @@ XP y a vdd vdd sg13_hv_pmos w=1.84u l=0.4u ng=1
 foreach w 0.5u 0.6u 0.65u 0.7u 0.8u 0.9u
   alterparam wn = $w
   reset
+  echo "wn = $w"
   dc VIN 0 3.3 0.001
   meas dc vp when v(y)=v(a)
-  echo "wn = $w"
 end
 .endc
 .end

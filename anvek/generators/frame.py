@@ -1,4 +1,4 @@
-"""What every row cell shares (docs/template.md): the ptap1 ring around the NMOS window, the ntap1
+"""What every row cell shares (doc/template.md): the ptap1 ring around the NMOS window, the ntap1
 ring around the PMOS window, the Metal1 rails with the ring contacts under them, NWell, the pSD
 of the PMOS window, ThickGateOx over the whole cell, the prBoundary and the supply pins.
 """

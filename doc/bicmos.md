@@ -6,7 +6,7 @@ The BiCMOS drivers are planned in architecture section 12 and listed as not buil
 
 ## Rules added before the part is built
 
-- **A 3.3 V receiver restores the driver's level** (second review, case 1; docs/review.md). The
+- **A 3.3 V receiver restores the driver's level** (second review, case 1; doc/design_review.rst). The
   blocks run on VDDB <= 1.4 V, so a full-swing driver's high level is at most 1.4 V, and a 3.3 V
   row cell does not read it as a 1: `an_inv_x1` at VDD = 3.3 V, fed 1.4 V, gives 3.01 V at its
   output, so it reads the driver's 1 as a 0, and draws 64 uA from VDD (the bench's own

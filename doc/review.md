@@ -10,7 +10,7 @@ Figures name their run. "Run" means the command was run on this machine on the d
 | R2 | ngspice could not load the MOS models in CI | The Makefile exports `PDK=ihp-sg13g2`; `char/ngspice.py` gives each run folder a copy of the kit's `.spiceinit`; `tests/test_ngspice_setup.py` runs one `sg13_hv_nmos` operating point with `PDK=sky130A` and an empty HOME, and shows that a run without the kit's models raises. | answered |
 | R3 | ring Cont and Metal1 crossed the cells' sides | `anvek/cells/frame.py` draws only Activ, pSD, NWell and ThickGateOx across a side; ring contacts lie under the rails at each site's middle; `tests/test_template.py` checks what crosses and the 0.09 um keep-out; signoff's lef check passed for both cells. | answered |
 | R4 | pin crossings half a track off Metal2 | Pins cover x = 0.48 k with Metal1 at least 0.21 um wide there and two y = 0.42 j tracks (`tests/test_template.py`). The project's own `make_tracks.tcl` and the core origin on the 0.48 grid come with the block. | answered for the cells; tracks at stage 4 |
-| R5 | height sized on the inverter alone | The template study drew `an_nor2_x1` (9 sites) and `an_aoi21_x1` (12 sites) in full, folded, in the template; `make study` (2026-12-19) passed drc, lvs, lef and abutment with no change of the template (`reports/template_study.md`); N = 16 is frozen in `docs/template.md`. | answered |
+| R5 | height sized on the inverter alone | The template study drew `an_nor2_x1` (9 sites) and `an_aoi21_x1` (12 sites) in full, folded, in the template; `make study` (2026-12-19) passed drc, lvs, lef and abutment with no change of the template (`reports/template_study.md`); N = 16 is frozen in `doc/template.md`. | answered |
 | R6 | the flow could strip the "every cell" wrapper | Not built yet: the routed block (stage 4, and stage 6 for every cell). | open (`anvek:routed`) |
 | R7 | an AOI21 arc characterised at its fastest side state | Not built yet: characterisation (stage 3). | open (`anvek:arcs`) |
 | R8 | no BiCMOS supply kept every HBT inside its limits with a swing | Not built yet: BiCMOS study (stage 7). | open (`study:hbt_limits` and the other BiCMOS rows) |
@@ -25,4 +25,4 @@ Cases found by reading the plan; each was checked by the shortest simulation tha
 
 | case | finding | shown by | state |
 |---|---|---|---|
-| 1 | A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the planned table compares a 0.7 V 50 % point with a 1.65 V one. | `make receiver-1p4V` (2026-12-19): `an_inv_x1`, extracted, typical corner, 25 C, VDD 3.3 V, input 1.4 V: output 3.01 V, so the driver's 1 is read as a 0, and 64 uA static current from VDD; the bench's measurements put VIL at 1.40 V and VIH at 1.88 V. The case holds. | not built yet: the rule (a thick-oxide receiver restoring VDDB levels to 3.3 V, a driver-load-receiver row at every corner, the table taken at the restored output) is in `docs/bicmos.md` and in the `study:bicmos_table` row of `signoff/pending` |
+| 1 | A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the planned table compares a 0.7 V 50 % point with a 1.65 V one. | `make receiver-1p4V` (2026-12-19): `an_inv_x1`, extracted, typical corner, 25 C, VDD 3.3 V, input 1.4 V: output 3.01 V, so the driver's 1 is read as a 0, and 64 uA static current from VDD; the bench's measurements put VIL at 1.40 V and VIH at 1.88 V. The case holds. | not built yet: the rule (a thick-oxide receiver restoring VDDB levels to 3.3 V, a driver-load-receiver row at every corner, the table taken at the restored output) is in `doc/bicmos.md` and in the `study:bicmos_table` row of `signoff/pending` |
