@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_tap
+ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap
 CELLS ?= $(ALL_CELLS)
 ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C
 CORNERS ?= $(ALL_CORNERS)
@@ -28,7 +28,7 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef views test pytest signoff signoff-drawn receiver-1p4V inv-vp clean
+.PHONY: all venv gds lef views test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
 all: venv gds lef
 
 venv: $(STAMP)
@@ -77,9 +77,18 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 inv-vp: | $(STAMP)
 	$(PY) -m char.ngspice build/char/inv_vp char/benches/inv_vp.sp 'vp|wn'
 
+# first stage of an_buf_x4 against its width
+buf-size: | $(STAMP)
+	$(PY) -m char.ngspice build/char/buf_x4_size char/benches/buf_x4_size.sp 'size'
+
 # an_inv_x1 reading a 1.4 V high level
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|i\(vdd\)|vp|vil|vih'
+
+# drive table
+DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4
+drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an_inv_x1.spice | $(STAMP)
+	$(PY) -m char.drive $(DRIVE_CELLS) --out build/drive/table.md
 
 clean:
 	rm -rf build

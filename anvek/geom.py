@@ -6,8 +6,16 @@ from .layers import layer
 DBU = 0.001
 
 
+GRID = 0.005
+
+
 def to_dbu(v):
     return int(round(v / DBU))
+
+
+def snap(v):
+    """Round to the 5 nm grid."""
+    return round(round(v / GRID) * GRID, 4)
 
 
 class Canvas:

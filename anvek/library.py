@@ -2,7 +2,7 @@
 PCells and CDL name them) and every row cell."""
 import klayout.db as db
 
-from .generators import inv, tap
+from .generators import aoi21, buf, inv, nand2, tap
 from .primitives import hv_mos, rings
 
 LIBRARY_NAME = "Anvek"
@@ -10,6 +10,9 @@ LIBRARY_NAME = "Anvek"
 # row cells and their drawing functions
 CELLS = {
     "an_inv_x1": inv.draw_x1,
+    "an_nand2_x1": nand2.draw_x1,
+    "an_aoi21_x1": aoi21.draw_x1,
+    "an_buf_x4": buf.draw_x4,
     "an_tap": tap.draw,
 }
 

@@ -68,6 +68,11 @@ def main(argv):
         return 2
     folder, deck, pattern = argv
     try:
+        wanted = re.compile(rf"^\s*({pattern})\s", re.I)
+    except re.error as e:
+        print(f"char.ngspice: cannot read the pattern {pattern!r}: {e}", file=sys.stderr)
+        return 2
+    try:
         with open(deck) as f:
             text = f.read()
         out = run(text, folder, os.path.basename(deck))
@@ -76,7 +81,6 @@ def main(argv):
         return 1
     with open(os.path.join(folder, "run.out"), "w") as f:
         f.write(out)
-    wanted = re.compile(rf"^\s*({pattern})\s", re.I)
     lines = [line for line in out.splitlines() if wanted.match(line)]
     if not lines:
         print(f"char.ngspice: no line of {deck}'s output matches {pattern!r}", file=sys.stderr)

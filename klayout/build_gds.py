@@ -18,6 +18,9 @@ def build(name, out):
     pc = ly.create_cell(name, library.LIBRARY_NAME, {})
     if pc is None:
         raise SystemExit(f"build_gds: no cell {name!r} in library {library.LIBRARY_NAME}")
+    errors = [shape.text.string for shape in pc.shapes(ly.error_layer()).each() if shape.is_text()]
+    if errors:
+        raise SystemExit(f"build_gds: {name} was not drawn: " + "; ".join(errors))
     top.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
     top.flatten(True)
     for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() != top.cell_index()]:

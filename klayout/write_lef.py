@@ -2,11 +2,6 @@
 
     python klayout/write_lef.py CELL build/gds/CELL.gds cells/CELL/CELL.cdl build/lef/CELL.lef
     python klayout/write_lef.py --site build/lef/anvek_site.lef
-
-SIZE from the prBoundary; one PIN per Metal1 text label, made of the Metal1 pin shapes under
-it (DIRECTION from the CDL's *.PININFO line; VDD and VSS are POWER and GROUND, SHAPE ABUTMENT);
-OBS holds every Metal1 shape that no pin covers. The cell's class comes from CLASSES below.
-Magic's `lef write` was tried first (doc/template.md, "LEF"); this writer replaced it.
 """
 import os
 import re
@@ -29,20 +24,39 @@ def fmt(v):
 
 
 def pininfo(cdl, cell):
-    """{pin: direction letter} from the *.PININFO line of the cell's .SUBCKT in the CDL."""
-    text = open(cdl).read()
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)\n((?:\*[^\n]*\n)*)", text, re.M | re.I)
-    if not m:
+    """(ports, {pin: direction letter}) of the cell's .SUBCKT in the CDL.
+
+    A '+' line continues the port list (as in SPICE, comment lines between do not break it); a
+    '*+' line continues the *.PININFO line above it. The header ends at the first other line.
+    """
+    lines = open(cdl).read().splitlines()
+    head = re.compile(rf"^\.SUBCKT\s+{re.escape(cell)}(\s|$)", re.I)
+    start = next((n for n, line in enumerate(lines) if head.match(line)), None)
+    if start is None:
         raise SystemExit(f"write_lef: no .SUBCKT {cell} in {cdl}")
-    ports = m.group(1).split()
+    ports = lines[start].split()[2:]
+    items = []
+    in_pininfo = False
+    for line in lines[start + 1:]:
+        if line.startswith("+"):
+            ports += line[1:].split()
+            in_pininfo = False
+        elif line.startswith("*+"):
+            if in_pininfo:
+                items += line[2:].split()
+        elif line.upper().startswith("*.PININFO"):
+            items += line.split()[1:]
+            in_pininfo = True
+        elif line.startswith("*"):
+            in_pininfo = False
+        elif line.strip():
+            break
     info = {}
-    for line in m.group(2).splitlines():
-        if line.upper().startswith("*.PININFO"):
-            for item in line.split()[1:]:
-                name, _, d = item.partition(":")
-                if d not in DIRECTIONS:
-                    raise SystemExit(f"write_lef: {cdl}: pin {name} has no direction I, O or B")
-                info[name] = d
+    for item in items:
+        name, _, d = item.partition(":")
+        if d not in DIRECTIONS:
+            raise SystemExit(f"write_lef: {cdl}: pin {name} has no direction I, O or B")
+        info[name] = d
     missing = [p for p in ports if p not in info]
     if missing:
         raise SystemExit(f"write_lef: {cdl}: *.PININFO lacks {' '.join(missing)}")
@@ -61,6 +75,8 @@ def rects(region, dbu):
 
 
 def macro(cell_name, gds, cdl):
+    """The MACRO of a cell: SIZE from its prBoundary, a PIN per Metal1 label made of the Metal1
+    pin shapes under it (DIRECTION from the CDL), OBS for the Metal1 that no pin covers."""
     ly = db.Layout()
     ly.read(gds)
     top = ly.cell(cell_name)
@@ -125,6 +141,10 @@ def macro(cell_name, gds, cdl):
         for r in rects(pieces, dbu):
             lines.append("        RECT " + " ".join(fmt(v) for v in r) + " ;")
         lines += ["    END", f"  END {net}"]
+    stray = m1pin - covered
+    if not stray.is_empty():
+        where = "off Metal1 drawing" if not (stray - m1).is_empty() else "under no label"
+        raise SystemExit(f"write_lef: {cell_name}: a Metal1 pin shape {where} near {stray.bbox()} (dbu)")
     obs = (m1 - covered).merged()
     if not obs.is_empty():
         lines += ["  OBS", "    LAYER Metal1 ;"]

@@ -1,6 +1,7 @@
-"""Design review R2: the kit's MOS models load in a run folder although the machine's PDK is
-sky130A and HOME is empty; a run that can't load them raises."""
+"""char/ngspice.py: run folders and ngspice runs with the machine's PDK and an empty HOME, and
+its command-line form."""
 import os
+import subprocess
 import sys
 
 import pytest
@@ -48,3 +49,85 @@ def test_missing_kit_root_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError, match="ihp-sg13g2"):
         ngspice.run_folder(str(tmp_path / "run"))
+
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+BAD_MODEL_DECK = DECK.replace("sg13_hv_nmos", "sg13_hv_nofet")
+# a control loop that never ends
+ENDLESS_DECK = """* endless control loop
+V1 a 0 1
+R1 a 0 1k
+.control
+let n = 0
+while n >= 0
+  let n = n + 1
+end
+.endc
+.end
+"""
+SHORT_BOUND_S = 2
+
+
+def cli(tmp_path, deck_text, pattern, environ=None):
+    deck = tmp_path / "bench.sp"
+    deck.write_text(deck_text)
+    return subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path / "run"), str(deck), pattern],
+                          cwd=ROOT, env=environ or dict(os.environ), capture_output=True, text=True, timeout=120)
+
+
+def test_cli_prints_the_matching_lines(tmp_path):
+    r = cli(tmp_path, DECK, r"-i\(vd\)")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip().startswith("-i(vd)") and len(r.stdout.splitlines()) == 1
+    assert (tmp_path / "run" / "run.out").read_text().count("-i(vd)") == 1
+
+
+def test_cli_no_matching_line_fails(tmp_path):
+    r = cli(tmp_path, DECK, "vp")
+    assert r.returncode != 0
+    assert "char.ngspice: no line of" in r.stderr and "matches 'vp'" in r.stderr
+    assert r.stdout == ""
+
+
+def test_cli_deck_error_fails(tmp_path):
+    r = cli(tmp_path, BAD_MODEL_DECK, r"-i\(vd\)")
+    assert r.returncode != 0
+    assert "char.ngspice: ngspice failed" in r.stderr and "sg13_hv_nofet" in r.stderr
+    assert r.stdout == ""
+
+
+def test_cli_without_pdk_root_fails(tmp_path):
+    environ = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = cli(tmp_path, DECK, r"-i\(vd\)", environ)
+    assert r.returncode != 0
+    assert "char.ngspice: PDK_ROOT is not set" in r.stderr
+
+
+def test_cli_wrong_kit_root_fails(tmp_path):
+    r = cli(tmp_path, DECK, r"-i\(vd\)", dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert r.returncode != 0
+    assert "char.ngspice: PDK_ROOT" in r.stderr and "holds no ihp-sg13g2" in r.stderr
+
+
+def test_cli_missing_deck_fails(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path / "run"), str(tmp_path / "none.sp"), "vp"],
+                       cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "char.ngspice: " in r.stderr and "none.sp" in r.stderr
+
+
+def test_cli_garbled_pattern_fails(tmp_path):
+    # an unbalanced group: refused with a message, not a traceback
+    r = cli(tmp_path, DECK, "v(y")
+    assert r.returncode != 0
+    assert r.stderr.startswith("char.ngspice: ") and "Traceback" not in r.stderr, r.stderr
+
+
+def test_cli_usage(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "usage" in r.stderr
+
+
+def test_run_past_bound_raises(tmp_path):
+    with pytest.raises(RuntimeError, match=rf"ngspice ran past {SHORT_BOUND_S} s"):
+        ngspice.run(ENDLESS_DECK, str(tmp_path / "run"), bound_s=SHORT_BOUND_S)

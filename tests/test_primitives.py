@@ -1,10 +1,16 @@
 """The PCells of library "Anvek", instantiated by name with string parameters: what each
 generator promises about its drawing."""
+import re
+
 import klayout.db as db
 import pytest
 
 from anvek import library
+from anvek import template as T
+from anvek.generators import frame
 from anvek.library import CELLS
+from anvek.primitives import hv_mos, rings
+from anvek.rules import RULES as R
 from lay import region, um
 
 library.register()
@@ -143,15 +149,45 @@ def test_ring(pcell, params):
     check_ring(pcell, params)
 
 
-@pytest.mark.parametrize("side, size", [("width", "0.21u"), ("height", "0.3u")])
-def test_narrow_ring_contacts(side, size):
-    # a narrow inner box (still Act.b wide): the bars along it, not in gaps, still get contacts,
-    # or the generator refuses the ring
-    params = {"width": "2u", "height": "2u", side: size}
-    ly, cell = make("ptap1_ring", params)
-    if errors(ly, cell):
-        return
+GRID = 0.005
+LEAST_BAR = 2 * R["Cnt.c"] + R["Cnt.a"]
+LEAST_WIDTH = R["Act.b"]
+LEAST_HEIGHT = R["Cnt.a"] + 2 * (R["Cnt.b"] - R["Cnt.c"])
+ALL_GAPS = "top,bottom,left,right"
+
+
+def length(v):
+    return f"{round(v, 4):g}u"
+
+
+# each limit of rings.parse: (parameter, least value, other parameters, message below it)
+RING_LIMITS = [
+    ("bar", LEAST_BAR, {}, "is narrower than a contacted bar"),
+    ("bar", R["Act.a"], {"gaps": ALL_GAPS}, "is below the least"),
+    ("width", LEAST_WIDTH, {}, "puts the ring's bars closer than Act.b"),
+    ("width", LEAST_WIDTH, {"gaps": ALL_GAPS}, "puts the ring's bars closer than Act.b"),
+    ("height", LEAST_HEIGHT, {}, "holds no contact on the left or right bar"),
+    ("height", LEAST_HEIGHT, {"gaps": "top,bottom"}, "holds no contact on the left or right bar"),
+    ("height", R["Act.b"], {"gaps": ALL_GAPS}, "puts the ring's bars closer than Act.b"),
+]
+
+
+@pytest.mark.parametrize("name, least, others, message", RING_LIMITS,
+                         ids=[f"{n}-{o.get('gaps', 'no_gaps')}-{least:g}" for n, least, o, _ in RING_LIMITS])
+def test_ring_limits(name, least, others, message):
+    # the least value passes and draws a closed ring with its contacts; one grid step below is refused
+    params = {"width": "2u", "height": "2u", **others, name: length(least)}
     check_ring("ptap1_ring", params)
+    below = length(least - GRID)
+    ly, cell = make("ptap1_ring", {**params, name: below})
+    errs = errors(ly, cell)
+    assert len(errs) == 1 and errs[0].startswith(f"ValueError: {name}: {below!r} {message}"), errs
+
+
+def test_height_limit_lifted_by_gaps():
+    # with the vertical bars listed in gaps, one grid step below the contacted least is drawn
+    p = rings.parse("ptap1", "2u", length(LEAST_HEIGHT - GRID), gaps="left,right")
+    assert abs(p["height"] - (LEAST_HEIGHT - GRID)) < 1e-9
 
 
 @pytest.mark.parametrize("pcell, params, message", [
@@ -160,6 +196,8 @@ def test_narrow_ring_contacts(side, size):
     ("sg13_hv_nmos", {"w": "1u", "ng": "2.5"}, "ValueError: ng: '2.5' is not a whole number"),
     ("ptap1_ring", {"gaps": "left,nowhere"}, "ValueError: gaps: 'nowhere' is not one of"),
     ("ntap1_ring", {"width": "abc"}, "ValueError: width: cannot read 'abc'"),
+    ("sg13_hv_nmos", {"w": "1u", "m": "2"}, "ValueError: m: only '1' is drawn, not '2'"),
+    ("sg13_hv_pmos", {"w": "1u", "m": "2"}, "ValueError: m: only '1' is drawn, not '2'"),
 ])
 def test_bad_parameter(capfd, pcell, params, message):
     # KLayout does not raise from create_cell: the variant is empty but for the error text that
@@ -169,6 +207,30 @@ def test_bad_parameter(capfd, pcell, params, message):
     assert len(errs) == 1 and errs[0].startswith(message), errs
     assert drawn(ly, cell) == []
     assert "ERROR: " + message in capfd.readouterr().err
+
+
+@pytest.mark.parametrize("kind", hv_mos.KINDS)
+def test_m_one_only(kind):
+    assert hv_mos.parse(kind, "1u", "0.45u", m="1")["m"] == 1
+    for m in ("2", "0", "two", ""):
+        with pytest.raises(ValueError, match=r"^m: "):
+            hv_mos.parse(kind, "1u", "0.45u", m=m)
+
+
+@pytest.mark.parametrize("kind, widest", [("sg13_hv_nmos", T.WN_MAX), ("sg13_hv_pmos", T.WP_MAX)])
+def test_check_fingers(kind, widest):
+    fits = hv_mos.parse(kind, length(widest), "0.45u")
+    frame.check_fingers(fits)
+    too_wide = hv_mos.parse(kind, length(widest + GRID), "0.45u")
+    message = rf"^{kind}: a finger of {re.escape(f'{widest + GRID:g}')} um is wider than its device window"
+    with pytest.raises(ValueError, match=message):
+        frame.check_fingers(too_wide)
+    # the finger counts, not the device: two fingers of the widest pass
+    frame.check_fingers(hv_mos.parse(kind, length(2 * widest), "0.45u", ng="2"))
+    # the wide one is found among others, in either order
+    for devices in ((fits, too_wide), (too_wide, fits)):
+        with pytest.raises(ValueError, match=message):
+            frame.check_fingers(*devices)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

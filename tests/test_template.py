@@ -25,6 +25,22 @@ def test_height_fits():
     assert close(T.HEIGHT, 6.72) and close(T.HEIGHT, T.ROWS_N * T.TRACK_Y)
 
 
+def test_height_of_rows():
+    # the stack fits ROWS_N tracks exactly; one track less overruns the VDD bar by that track
+    assert T.check_height(T.ROWS_N) == (True, 0.0)
+    fits, margin = T.check_height(T.ROWS_N - 1)
+    assert not fits and close(margin, -T.TRACK_Y)
+    fits, margin = T.check_height(T.ROWS_N + 1)
+    assert fits and close(margin, T.TRACK_Y)
+    assert T.check_height() == T.check_height(T.ROWS_N)
+
+
+@pytest.mark.parametrize("rows_n", [0, -16, 15.5, 16.0, "16", None, True])
+def test_height_of_rows_refused(rows_n):
+    with pytest.raises(ValueError, match=r"^rows_n: "):
+        T.check_height(rows_n)
+
+
 def test_stack_follows_rules():
     assert close(T.BAR, R["Cnt.a"] + 2 * R["Cnt.c"])
     assert close(T.VSS_BAR[0], -T.VSS_BAR[1]) and close(sum(T.VDD_BAR) / 2, T.HEIGHT)
@@ -56,7 +72,7 @@ def test_tracks():
     assert [T.track_y(j) for j in range(3)] == [0.0, 0.42, 0.84]
 
 
-# --- built row cells ---
+# built row cells
 
 SIDE_CROSSERS = {"Activ.drawing", "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing"}
 RAILS = ("VDD", "VSS")

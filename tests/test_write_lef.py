@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from anvek.layers import layer
-from lay import ROOT, read_gds, um
+from lay import ROOT, load_script, read_gds, um
 
 SCRIPT = ROOT / "klayout" / "write_lef.py"
 CASES = ROOT / "tests" / "cases"
@@ -59,15 +59,40 @@ def edited(built, tmp_path, edit):
     return path
 
 
-def move_label_a(ly, cell):
-    shapes = cell.shapes(ly.layer(*layer("Metal1.text")))
-    for s in shapes.each():
+def texts(ly, cell):
+    return cell.shapes(ly.layer(*layer("Metal1.text")))
+
+
+def set_label(name, new_name, x, y):
+    """An edit that replaces label `name` by `new_name` at (x, y) um."""
+    def edit(ly, cell):
+        for s in texts(ly, cell).each():
+            if s.is_text() and s.text.string == name:
+                s.text = db.Text(new_name, db.Trans(um(x), um(y)))
+    return edit
+
+
+def drop_label_a(ly, cell):
+    for s in list(texts(ly, cell).each()):
         if s.is_text() and s.text.string == "A":
-            s.text = db.Text("A", db.Trans(um(0.2), um(3.0)))
+            texts(ly, cell).erase(s)
+
+
+def add_label_b(ly, cell):
+    texts(ly, cell).insert(db.Text("B", db.Trans(um(0.938), um(2.0))))
 
 
 def drop_boundary(ly, cell):
     cell.shapes(ly.layer(*layer("prBoundary.boundary"))).clear()
+
+
+def shift_boundary(dx, dy):
+    """An edit that moves the prBoundary by (dx, dy) um."""
+    def edit(ly, cell):
+        shapes = cell.shapes(ly.layer(*layer("prBoundary.boundary")))
+        for s in shapes.each():
+            s.box = s.box.moved(um(dx), um(dy))
+    return edit
 
 
 def add_slanted_metal(ly, cell):
@@ -75,39 +100,110 @@ def add_slanted_metal(ly, cell):
     cell.shapes(ly.layer(*layer("Metal1.drawing"))).insert(db.Polygon(pts))
 
 
-def label_y_on_pin_a(ly, cell):
-    shapes = cell.shapes(ly.layer(*layer("Metal1.text")))
-    for s in shapes.each():
-        if s.is_text() and s.text.string == "Y":
-            s.text = db.Text("Y", db.Trans(um(0.925), um(3.5)))
+# a spot of the inverter with no Metal1
+EMPTY = db.Box(um(0.15), um(2.9), um(0.3), um(3.1))
+GRID = 0.005
+
+
+def add_pin(ly, cell, box, drawing=False):
+    cell.shapes(ly.layer(*layer("Metal1.pin"))).insert(box)
+    if drawing:
+        cell.shapes(ly.layer(*layer("Metal1.drawing"))).insert(box)
+
+
+def pin_a_past_drawing(ly, cell):
+    # A's pin shape, one grid step wider on the left than the Metal1 under it
+    pin = next(s.box for s in cell.shapes(ly.layer(*layer("Metal1.pin"))).each()
+               if s.box.contains(next(t.text.trans.disp for t in texts(ly, cell).each() if t.text.string == "A")))
+    add_pin(ly, cell, db.Box(pin.left - um(GRID), pin.bottom, pin.left, pin.top))
+
+
+def pin_a_on_no_drawing(ly, cell):
+    add_pin(ly, cell, EMPTY)
+    set_label("A", "A", EMPTY.center().x / 1000, EMPTY.center().y / 1000)(ly, cell)
+
+
+def stray_pin_on_no_drawing(ly, cell):
+    add_pin(ly, cell, EMPTY)
+
+
+def stray_pin_on_drawing(ly, cell):
+    add_pin(ly, cell, EMPTY, drawing=True)
+
+
+GDS_EDITS = {
+    "label_on_no_pin": set_label("A", "A", 0.2, 3.0),
+    "two_labels_one_pin": set_label("Y", "Y", 0.925, 3.5),
+    "label_renamed": set_label("A", "IN", 0.938, 2.94),
+    "label_extra": add_label_b,
+    "label_missing": drop_label_a,
+    "no_boundary": drop_boundary,
+    "boundary_off_x": shift_boundary(GRID, 0),
+    "boundary_off_y": shift_boundary(0, -GRID),
+    "slanted_metal": add_slanted_metal,
+    "pin_a_past_drawing": pin_a_past_drawing,
+    "pin_a_on_no_drawing": pin_a_on_no_drawing,
+    "stray_pin_on_no_drawing": stray_pin_on_no_drawing,
+    "stray_pin_on_drawing": stray_pin_on_drawing,
+}
+CDL_CASES = ("no_pininfo", "pininfo_lacks_y", "pininfo_no_direction", "continued_ports_lack_pininfo")
+LABELS_DIFFER = r"labels \[.*\] differ from CDL ports \['A', 'VDD', 'VSS', 'Y'\]"
 
 
 @pytest.mark.parametrize("case, message", [
     ("no_pininfo", r"\*\.PININFO lacks A Y VDD VSS"),
     ("pininfo_lacks_y", r"\*\.PININFO lacks Y$"),
     ("pininfo_no_direction", r"pin A has no direction"),
+    ("continued_ports_lack_pininfo", r"\*\.PININFO lacks VDD VSS$"),
     ("label_on_no_pin", r"label A lies on no Metal1 pin shape"),
+    ("label_renamed", LABELS_DIFFER),
+    ("label_extra", LABELS_DIFFER),
+    ("label_missing", LABELS_DIFFER),
     ("no_boundary", r"needs one prBoundary box"),
+    ("boundary_off_x", r"prBoundary must start at the origin"),
+    ("boundary_off_y", r"prBoundary must start at the origin"),
     ("no_cell", r"has no cell an_inv_x1"),
     ("slanted_metal", r"not Manhattan"),
     ("two_labels_one_pin", r"pin Y shares a Metal1 pin shape"),
+    ("pin_a_past_drawing", r"pin A is not all on Metal1 drawing"),
+    ("pin_a_on_no_drawing", r"pin A is not all on Metal1 drawing"),
+    ("stray_pin_on_no_drawing", r"a Metal1 pin shape off Metal1 drawing"),
+    ("stray_pin_on_drawing", r"a Metal1 pin shape under no label"),
 ])
 def test_refused(built, tmp_path, case, message):
     gds, cdl = built["an_inv_x1"], INV_CDL
-    if case in ("no_pininfo", "pininfo_lacks_y", "pininfo_no_direction"):
+    if case in CDL_CASES:
         cdl = CASES / f"{case}.cdl"
-    elif case == "label_on_no_pin":
-        gds = edited(built, tmp_path, move_label_a)
-    elif case == "no_boundary":
-        gds = edited(built, tmp_path, drop_boundary)
     elif case == "no_cell":
         gds = built["an_tap"]
-    elif case == "slanted_metal":
-        gds = edited(built, tmp_path, add_slanted_metal)
-    elif case == "two_labels_one_pin":
-        gds = edited(built, tmp_path, label_y_on_pin_a)
+    else:
+        gds = edited(built, tmp_path, GDS_EDITS[case])
     out = tmp_path / "out.lef"
     r = run("an_inv_x1", gds, cdl, out)
     assert r.returncode != 0
     assert re.search(rf"^write_lef: .*{message}", r.stderr, re.M), r.stderr
     assert not out.exists() and not (tmp_path / "out.lef.tmp").exists()
+
+
+@pytest.mark.parametrize("case", ["continued_lines", "pininfo_lines"])
+def test_continued_cdl(built, tmp_path, case):
+    # the header split over continuation lines, or over several *.PININFO lines, gives the same LEF
+    outs = {}
+    for name, cdl in (("one_line", INV_CDL), (case, CASES / f"{case}.cdl")):
+        outs[name] = tmp_path / f"{name}.lef"
+        r = run("an_inv_x1", built["an_inv_x1"], cdl, outs[name])
+        assert r.returncode == 0, r.stderr
+    assert outs[case].read_text() == outs["one_line"].read_text()
+
+
+def test_pininfo_reader(tmp_path):
+    write_lef = load_script("write_lef")
+    ports, info = write_lef.pininfo(CASES / "continued_lines.cdl", "an_inv_x1")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert info == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+    # a '*+' line under another comment does not continue the *.PININFO line
+    cdl = tmp_path / "stray.cdl"
+    cdl.write_text(".SUBCKT an_inv_x1 A Y VDD VSS\n*.PININFO A:I Y:O\n* note\n*+ VDD:B VSS:B\n"
+                   "MN0 Y A VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1\n.ENDS\n")
+    with pytest.raises(SystemExit, match=r"\*\.PININFO lacks VDD VSS$"):
+        write_lef.pininfo(cdl, "an_inv_x1")

@@ -33,10 +33,12 @@ def parse(kind, width, height, bar="0.3u", gaps="", thick="1"):
     p["gaps"] = set(gl)
     if p["bar"] < least_bar - 1e-9 and len(p["gaps"]) < 4:
         raise ValueError(f"bar: {bar!r} is narrower than a contacted bar ({least_bar:g} um)")
-    # a contacted bar must hold one contact within the inner box's span; the vertical bars' keep
-    # Cnt.b from the horizontal bars' contacts
-    if {"bottom", "top"} - p["gaps"] and p["width"] < R["Cnt.a"] - 1e-9:
-        raise ValueError(f"width: {width!r} holds no contact on the bottom or top bar; list them in gaps")
+    # opposite bars: Act.b apart
+    for name, text in (("width", width), ("height", height)):
+        if p[name] < R["Act.b"] - 1e-9:
+            raise ValueError(f"{name}: {text!r} puts the ring's bars closer than Act.b "
+                             f"({R['Act.b']:g} um)")
+    # contacts of the vertical bars: Cnt.b from those of the horizontal bars
     least_h = R["Cnt.a"] + 2 * (R["Cnt.b"] - R["Cnt.c"])
     if {"left", "right"} - p["gaps"] and p["height"] < least_h - 1e-9:
         raise ValueError(f"height: {height!r} holds no contact on the left or right bar "

@@ -1,6 +1,5 @@
-* an_inv_x1: Y = !A, 3.3 V thick-oxide inverter. Written by hand from the cell table
-* (architecture section 6; widths set for VP near VDD/2 by char/benches/inv_vp.sp);
-* never derived from the layout.
+* an_inv_x1: Y = !A, 3.3 V thick-oxide inverter, written apart from the layout; widths set
+* for VP near VDD/2 by char/benches/inv_vp.sp.
 .SUBCKT an_inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1

@@ -1,6 +1,6 @@
-* an_nor2_x1: Y = !(A | B), 3.3 V thick-oxide NOR2. Written by hand from the function and the
-* sizes of the template study (architecture section 6, design review R5); never derived from
-* the layout. Pull-down: A and B in parallel, W 0.9 each. Pull-up: A and B in series, the
+* an_nor2_x1: Y = !(A | B), 3.3 V thick-oxide NOR2, written apart from the layout from the
+* function and the sizes of the template study. Pull-down: A and B in parallel, W 0.9 each.
+* Pull-up: A and B in series, the
 * stack doubled to W 3.6 a device as two stacks of 1.8 in parallel (a folded stack: each
 * stack keeps its own internal node, n1 and n2).
 .SUBCKT an_nor2_x1 A B Y VDD VSS

@@ -1,0 +1,232 @@
+Review table
+============
+
+One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
+round, R13-R20 from its second. The last row is case 1 of the project's second review, a case
+found by reading the plan and checked by the shortest simulation that shows it.
+
+Severity: the first round marks each finding by the kind of failure it hunted, O (ordinary
+operation), L (limits, errors and mode changes) or B (budgets); serious or minor beside the kind
+is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
+its time limit, a device would pass its limits, a cell would read a wrong level or every view
+would be redone; minor where none of that follows. The second round gives serious or minor
+itself. The project's second review gives none; its row carries this table's reading.
+
+"The signoff run of 2026-12-19" is ``signoff run signoff/anvek.toml`` in the working tree on
+that date, with library cells ``an_inv_x1`` and ``an_tap``; its verdict is SIGNOFF OPEN. A stage
+is one of the plan's order of work (*Anvek: architecture*, section 16). Stage 2 (``an_nand2_x1``,
+``an_aoi21_x1``, ``an_buf_x4``, the AOI21 swap faults, one folder a cell, this table) is in
+progress.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 23 9 31 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - The build wrote over the committed LEF, Liberty and Verilog, so "committed equals
+       rebuilt" compared a file with itself.
+     - O, L, B; serious
+     - Views are built under ``build/`` only (``build/cells/CELL/CELL.lef``,
+       ``build/lib/anvek_site.lef``). ``make views`` (developers, never CI) copies them to
+       ``cells/CELL/`` and ``lib/``; signoff reads the committed copies, and two ``[[rebuilt]]``
+       entries compare ``cells/*/*.lef`` with ``build/cells/*/*.lef`` and ``lib/*.lef`` with
+       ``build/lib/*.lef``. The function models ``cells/CELL/CELL.v`` are written apart from any
+       timing model.
+     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 3 of 3 items
+       (``an_inv_x1.lef``, ``an_tap.lef``, ``anvek_site.lef``). The three stage-2 cells' LEF in
+       rebuilt: TO FILL. Liberty and the Verilog with ``specify`` delays: not built yet: stage 3.
+   * - R2
+     - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
+       which is ``sky130A`` there, and an empty HOME reads no ``~/.spiceinit``.
+     - L; serious
+     - The Makefile exports ``PDK=ihp-sg13g2``. ``char/ngspice.py`` copies the kit's
+       ``.spiceinit`` into each run folder, sets ``PDK=ihp-sg13g2`` and one thread in the run's
+       environment, and raises on an OSDI or model error line.
+     - ``tests/test_ngspice_setup.py``: ``test_hv_nmos_loads_with_machine_pdk_and_empty_home``
+       (one ``sg13_hv_nmos`` operating point under ``PDK=sky130A`` and an empty HOME),
+       ``test_run_without_the_kit_models_raises``, ``test_missing_kit_root_raises``.
+   * - R3
+     - Ring Cont and Metal1 crossed the cells' sides, which signoff's lef check refuses.
+     - L; serious
+     - ``anvek/generators/frame.py`` draws the ring bars as bare Activ, with contacts only under
+       the rails at the middle of each site; only Activ, pSD, NWell and ThickGateOx cross a side;
+       other Cont and Metal1 stay 0.09 inside.
+     - ``tests/test_template.py::test_sides`` on every cell of library Anvek, and on the study's
+       ``an_nor2_x1`` through ``tests/test_study.py::test_template_rules``; signoff's lef check,
+       signoff run of 2026-12-19: pass for ``an_inv_x1`` and ``an_tap``. Stage-2 cells: TO FILL.
+       Every tie within LU.d1 of a Cont: ``doc/template.md`` gives 3.2 um at most from the drawn
+       figures; no own test measures it since the own tie check was removed, and whether
+       signoff's drc runs the kit's LU rules was not checked.
+   * - R4
+     - Pin crossings were half a track off Metal2, and the stock ``make_tracks.tcl`` swaps the
+       Metal1 and Metal2 pitches.
+     - O; serious
+     - Pins cover x = 0.48 k with Metal1 at least 0.21 wide there, at two tracks y = 0.42 j or
+       more. The project's own ``make_tracks.tcl`` and the core origin on the 0.48 grid come
+       with the block.
+     - ``tests/test_template.py::test_pins_reach_a_via`` on every cell of library Anvek and on
+       the study's ``an_nor2_x1``. Tracks: not built yet: routed block, stage 4.
+   * - R5
+     - The height was sized on the inverter alone; a wider stack needing N = 17 later redoes
+       every view.
+     - B; serious
+     - N = 16 was frozen only after the template study drew ``an_nor2_x1`` (9 sites) and
+       ``an_aoi21_x1`` (12 sites), folded, with poly contacts and Metal1 wiring, with no change
+       of the template. The folded 12-site ``an_aoi21_x1`` is replaced by the unfolded 8-site
+       cell of library Anvek drawn at stage 2; the study now builds ``an_nor2_x1`` alone.
+     - ``make study``, 2026-12-19, commit d2d3573 (``reports/template_study.md``): drc, lvs, lef
+       and abutment pass for both study cells and ``an_tap``. The unfolded 8-site
+       ``an_aoi21_x1``: TO FILL.
+   * - R6
+     - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
+       "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
+     - O; serious
+     - Planned (*Anvek: architecture*, section 11): wrapper instances on paths to outputs,
+       ``(* keep *)``, ``set_dont_touch`` in a ``PRE_FLOORPLAN_TCL`` hook, listed in
+       ``block/README.md``.
+     - not built yet: routed block, stage 4 (every cell at stage 6); signoff's routed check,
+       open (``anvek:routed``).
+   * - R7
+     - An AOI21 arc was characterised at its fastest side state; signoff's arcs check takes the
+       slowest state the ``when`` allows.
+     - O; serious
+     - Planned (section 9): every legal side state simulated, each its own ``when`` arc, a
+       default arc that keeps the slowest; the VTC sweeps side states too.
+     - not built yet: characterisation, stage 3; signoff's arcs check, open (``anvek:arcs``).
+       The ``an_aoi21_x1`` drawn at stage 2 is not characterised there.
+   * - R8
+     - No BiCMOS supply kept every npn13G2 inside the kit's limits (BVCEO 1.4 V, BVEBO 1.0 V)
+       and still gave the totem pole a swing.
+     - L, O; serious
+     - Planned (section 12): VDDB <= 1.4 V on a higher metal; the upper base discharges to the
+       output; the totem pole's swing row is measured and listed unmet; the full-swing variant
+       and a full-swing NAND2 carry the table; supply-ramp and DC-load benches at every corner.
+     - not built yet: BiCMOS study, stage 7 (``study:hbt_limits``, ``study:bicmos_soa``).
+   * - R9
+     - A failing test kept in the suite stops ``make test`` before ``signoff run``. The review's
+       second point, that the lock refuses new ``miss:`` rows, does not hold (a run of
+       ``signoff lock`` accepted one).
+     - L; serious
+     - ``tests/conftest.py`` takes the hooks of ``tests/misses.py``: exactly the tests named by
+       ``miss:`` rows of ``signoff/pending`` are marked ``xfail(strict=True)``; the pytest header
+       and ``.ci/run`` print the list.
+     - ``tests/test_misses.py``: ``test_listed_failures_xfail``,
+       ``test_listed_test_that_passes_fails_the_run``, ``test_function_name_marks_every_case``,
+       ``test_listed_name_with_no_test_fails_the_run``, ``test_unlisted_failure_fails_the_run``,
+       ``test_pattern_row_alone``, ``test_unreadable_list_fails_the_run``.
+   * - R10
+     - Faults without a narrow build: with none, LVS sees the clean GDS; with ``make``, each
+       copy reruns everything, about 15 minutes a fault.
+     - B; serious
+     - ``build/gds/CELL.gds`` depends only on ``anvek/`` and ``klayout/build_gds.py``
+       (``GDS_DEPS`` in the Makefile); each ``[[fault]]`` builds one GDS
+       (``make build/gds/an_inv_x1.gds``).
+     - signoff's faults check, signoff run of 2026-12-19: 2 of 2 caught, ``thin_gate`` and
+       ``ring_contacts``, both by ``lvs:an_inv_x1``. The times in ``reports/ci_times.md`` are of
+       commit 1dfa27f, with the earlier fault entries; remeasured with the AOI21 swap faults at
+       the end of stage 2: TO FILL.
+   * - R11
+     - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
+       60-minute CI limit; never measured on 2 cores.
+     - B; serious
+     - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
+       (``taskset -c 0,1``) measured at each stage that adds cells or corners.
+     - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
+       2026-12-19, commit 1dfa27f (about 90 s and 117 s whole); remeasured at the end of stage 2:
+       TO FILL. The ngspice processes: not built yet: characterisation, stage 3.
+   * - R12
+     - A change to one cell's layout waited for five-corner characterisation and the block.
+     - B; minor
+     - ``make CELLS=... gds lef`` and ``make signoff-drawn`` (``signoff run ... --only
+       drc,lvs,lef,abutment,original,pex``).
+     - no test: ``make -n CELLS=an_inv_x1 gds lef`` (dry run, 2026-12-19) names only
+       ``an_inv_x1``'s GDS and LEF and the site LEF. ``CORNERS=`` is set in the Makefile but no
+       target uses it yet: stage 3.
+   * - R13
+     - Two area bounds summed the NMOS rows at the PMOS gate length: ``an_inv_x4`` needs
+       4.34 um of its 9 sites' 4.32, ``an_buf_x16`` 17.62 of 36 sites' 17.28.
+     - serious
+     - NMOS rows use fewer, wider fingers (up to 1.00): ``an_inv_x4`` NMOS 3 x 0.87,
+       ``an_buf_x16`` about 13-14 NMOS fingers; the bounds stand.
+     - not built yet: ``an_inv_x4`` and ``an_buf_x16``, stage 6; signoff's goals check, open
+       (``anvek:goals:an_inv_x4.area_um2``, ``anvek:goals:an_buf_x16.area_um2``). Signoff run of
+       2026-12-19: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
+       ``an_buf_x4`` (11 sites, bound 35.49 um2; output stage four ``an_inv_x1`` fingers, NMOS
+       4 x 0.65): TO FILL.
+   * - R14
+     - The CI budget held only on 8 cores: on 2, characterisation takes about 32 minutes and
+       the whole run at least 69, past 60.
+     - serious
+     - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
+       ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
+       figure leaves room.
+     - ``reports/ci_times.md`` (2026-12-19, commit 1dfa27f): about 117 s whole under
+       ``taskset -c 0,1``; it gives no budget for each stage yet. Remeasured, with the stage
+       budgets, at the end of stage 2: TO FILL.
+   * - R15
+     - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
+       SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
+       nothing showed it.
+     - serious
+     - Planned (sections 9, 11): ``sdf_cond`` on every ``when`` arc; plain ``if`` and
+       ``ifnone`` paths; Icarus with ``-Tmax``; the run fails on "sorry", "SDF ERROR" or an
+       unapplied IOPATH; a test plants a known delay in an SDF and sees it applied.
+     - not built yet: Liberty and ``specify`` paths, stage 3; Icarus run and the planted-delay
+       test, stage 4 (``block:icarus``).
+   * - R16
+     - Stage 2 asked for logic and a Verilog-swap fault before the Liberty exists. The part about
+       logic does not hold: logic needs the Verilog alone.
+     - minor
+     - None needed for logic: stage 2 keeps logic and both swap entries. The ``specify`` delays
+       wait for stage 3.
+     - signoff's logic check, signoff run of 2026-12-19: pass for ``an_inv_x1`` at all five
+       corners with the Verilog alone (``an_tap`` has no output, so no logic). Logic of the
+       stage-2 cells: TO FILL. AOI21 swap faults, A1 and B1 exchanged in the layout (caught by
+       lvs) and in the Verilog (caught by logic): TO FILL.
+   * - R17
+     - Liberty functions were taken from the Verilog, which is generated from the Liberty: the
+       make cycle of R1 again.
+     - minor
+     - Planned (sections 7, 9): one function source per cell gives both the Liberty
+       ``function`` and the generated Verilog.
+     - not built yet: ``make lib``, stage 3. Until then ``cells/CELL/CELL.v`` is a function
+       model written apart, with no ``specify`` block.
+   * - R18
+     - A Metal1 strap inside a device window of unfolded ``an_aoi21_x1`` or ``an_nand2_x1``
+       limits PMOS fingers to 1.80, below the x1 rule's 1.84.
+     - minor
+     - The x1 rule allows PMOS 1.80 where a Metal1 strap crosses the window (*Anvek:
+       architecture*, section 6). The template study measured the limit: a strip over a PMOS
+       needs 0.38 between the PMOS Activ and the VDD rail (``reports/template_study.md``).
+     - in progress, stage 2: the PMOS fingers of the unfolded ``an_nand2_x1`` and
+       ``an_aoi21_x1`` and the test that holds them: TO FILL.
+   * - R19
+     - Antenna areas in the LEF let OpenROAD check antennas, not repair them: Anvek has no CORE
+       ANTENNACELL, and signoff checks no antennas.
+     - minor
+     - Repair is not claimed. ``make block`` fails when OpenROAD's antenna check reports a
+       violation; an antenna diode cell is a later cell.
+     - not built yet: routed block, stage 4. ``klayout/write_lef.py`` writes no antenna areas
+       yet; signoff's drc notes that antenna rules are not run.
+   * - R20
+     - ``an_fill1`` could go unused in the block when every gap is a multiple of four sites, and
+       "every row cell" fails in routed.
+     - minor
+     - The wrapper places one ``an_fill1`` (and one ``an_tap``) with ``(* keep *)`` and
+       ``set_dont_touch``.
+     - not built yet: ``an_fill1`` and the routed block, stage 4 (``anvek:routed``).
+   * - second review, case 1
+     - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
+       planned table compares a 0.7 V 50 % point with a 1.65 V one.
+     - serious
+     - A thick-oxide receiver restores VDDB levels to 3.3 V; a driver-load-receiver row at every
+       corner; the table is taken at the restored output (``doc/bicmos.md``).
+     - ``make receiver-1p4V``, 2026-12-19: ``an_inv_x1``, extracted, typical corner, 25 C,
+       VDD 3.3 V, input 1.4 V: output 3.01 V and 64 uA from VDD; the bench puts VIL at 1.40 V
+       and VIH at 1.88 V. The case holds. The rule: not built yet: BiCMOS study, stage 7
+       (``study:bicmos_table``).

@@ -2,7 +2,7 @@
 
 The figures every Anvek row cell is drawn to, each with the layout rule that sets it (SG13G2
 layout rules, sections 5.1-5.16 and 7.2; the kit's technology LEF for the tracks). The code is
-`anvek/template.py` (numbers) and `anvek/cells/frame.py` (what every cell draws);
+`anvek/template.py` (numbers) and `anvek/generators/frame.py` (what every cell draws);
 `tests/test_template_doc.py` compares the table below with the code. y = 0 is the VSS edge,
 y = 6.72 the VDD edge, x = 0 the cell's left side; um.
 
@@ -18,7 +18,7 @@ y = 6.72 the VDD edge, x = 0 the cell's left side; um.
 Cells are whole sites wide and start on the 0.48 grid. Every signal pin is a Metal1 shape that
 covers at least one Metal2 track x = 0.48 k (k = 1 .. sites - 1), with Metal1 at least 0.21 wide
 there (a Via1 of 0.19 with the technology LEF's 0.01 enclosure), and at least two Metal1 tracks
-y = 0.42 j (design review R4). Pins stay off the rails.
+y = 0.42 j (the plan's design review, R4). Pins stay off the rails.
 
 ## Stack-up, from the VSS edge
 
@@ -48,7 +48,7 @@ height, with no slack.
 | pSD of the ptap1 ring | 0.03 around its Activ | pSD.c1 |
 | NWell, x | -0.77 to W + 0.77 | NW.e1 0.62 past the ntap1 side bars, so abutted cells merge it |
 | ThickGateOx | -0.42 to W + 0.42, -0.42 to 7.14 | TGO.a 0.27 past every Activ (the bars reach 0.15 past the cell), one rectangle over every device (TGO.c), merged by abutted cells (TGO.e) |
-| ring Cont and Metal1 keep-out from a side | 0.09 | signoff's lef check allows no inner wire ending on a side (design review R3) |
+| ring Cont and Metal1 keep-out from a side | 0.09 | signoff's lef check allows no inner wire ending on a side (the plan's design review, R3) |
 
 Only Activ (the ring bars), pSD, NWell and ThickGateOx cross a cell's left or right side.
 
@@ -67,9 +67,12 @@ No part of a ring lies farther than 3.2 um from a rail contact (the ptap1 inner 
 2.32 above the VSS edge, the ntap1 inner bar's bottom 3.16 below the VDD edge, and contacts are
 one site apart), well inside LU.d and LU.d1 (6 um). So
 rows need no separate taps for LU.a and LU.b; `an_tap` (two sites, both rings filled solid, a
-contact column down the middle) is for flows that insert taps. `klayout/check_ties.py` checks
-that each cell's rings are contacted to their rails within 6 um (signoff's lvs does not judge a
-row cell's own ties).
+contact column down the middle) is for flows that insert taps. The sign-off configuration names
+no `tap` in `[library]`, so signoff's lvs judges each row cell's own ties: a ring left without
+contacts leaves its well or the substrate untied, and lvs fails the cell. The ring-contacts
+fault (the ntap1 ring of `an_inv_x1` drawn without its contacts) was caught that way by
+`lvs:an_inv_x1` in a `signoff run signoff/anvek.toml` of 2026-12-19 ("port VDD lacks 1
+sg13_hv_pmos body"). The 6 um distance itself is not measured by an own test.
 
 ## Devices
 
@@ -84,7 +87,7 @@ kit's `sg13g2_inv_1` at 5.44 um2). The widths put VP at 1.649 V at the typical c
 (schematic DC sweep, `make inv-vp`, run on 2026-12-19; NMOS 0.9 gave 1.549 V).
 `an_tap`: 2 sites (0.96 x 6.72 = 6.45 um2).
 
-## Template study (design review R5)
+## Template study (the plan's design review, R5)
 
 N was frozen at 16 only after the two widest cells, `an_nor2_x1` (9 sites; PMOS series stack
 doubled to 2 x 1.8 a device and folded) and `an_aoi21_x1` (12 sites; NMOS A1-A2 stack doubled
