@@ -14,7 +14,7 @@ $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 
-# python 3.12: on PATH, else under PYENV_ROOT, else under the pyenv found on PATH
+# python 3.12 from PATH or pyenv
 PYENV_DIR := $(or $(PYENV_ROOT),$(patsubst %/libexec/pyenv,%,$(patsubst %/bin/pyenv,%,$(shell readlink -f "$$(command -v pyenv)" 2>/dev/null))))
 PY312 ?= $(firstword $(shell command -v python3.12 2>/dev/null | grep -v shims) \
                      $(if $(PYENV_DIR),$(wildcard $(PYENV_DIR)/versions/3.12*/bin/python3.12)))
@@ -22,9 +22,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.anvek-requirements
 
-# $(call timed,NAME,COMMAND): run COMMAND; with STAGE_TIMES=FILE (set by .ci/run) append NAME|seconds.
-timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
-	[ -z "$(STAGE_TIMES)" ] || awk -v a=$$t0 -v b=$$(date +%s.%N) 'BEGIN { printf "$(1)|%.1f\n", b - a }' >> "$(STAGE_TIMES)"; exit $$rc
+# stage times for .ci/run
+timed = start=$$(date +%s.%N); $(2); status=$$?; \
+	[ -z "$(STAGE_TIMES)" ] || awk -v start=$$start -v stop=$$(date +%s.%N) 'BEGIN { printf "$(1)|%.1f\n", stop - start }' >> "$(STAGE_TIMES)"; exit $$status
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
@@ -38,7 +38,7 @@ $(STAMP): requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 
-# one GDS a cell, from anvek/ and klayout/build_gds.py only
+# one GDS a cell
 build/gds/%.gds: $(GDS_DEPS) | $(STAMP)
 	$(PY) klayout/build_gds.py $* $@
 
@@ -46,13 +46,13 @@ build/gds/%.gds: $(GDS_DEPS) | $(STAMP)
 build/cells/%.lef: build/gds/$$(notdir $$*).gds cells/$$*.cdl klayout/write_lef.py | $(STAMP)
 	$(PY) klayout/write_lef.py $(notdir $*) build/gds/$(notdir $*).gds cells/$*.cdl $@
 
-build/lib/anvek_site.lef: klayout/write_lef.py anvek/template.py | $(STAMP)
+build/lib/anvek_site.lef: klayout/write_lef.py anvek/template.py anvek/geom.py anvek/rules.py | $(STAMP)
 	$(PY) klayout/write_lef.py --site $@
 
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(foreach c,$(CELLS),build/cells/$(c)/$(c).lef) build/lib/anvek_site.lef
 
-# developers only: the built views into the committed folders
+# copy built views (developers)
 views: lef
 	for c in $(CELLS); do cp build/cells/$$c/$$c.lef cells/$$c/; done
 	mkdir -p lib && cp build/lib/anvek_site.lef lib/
@@ -60,30 +60,30 @@ views: lef
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
 
-# signoff's fault copies must not inherit this make's flags or the stage-time file
+# fault copies without make's flags
 signoff: all
 	@$(call timed,signoff run anvek,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u STAGE_TIMES signoff run signoff/anvek.toml)
 
 test: pytest signoff
 
-# inner loop: the drawn checks only
+# drawn checks only
 signoff-drawn: gds lef
 	signoff run signoff/anvek.toml --only drc,lvs,lef,abutment,original,pex
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/anvek.toml $*
 
-# VP of an inverter against its NMOS width
+# inverter VP against NMOS width
 inv-vp: | $(STAMP)
 	$(PY) -m char.ngspice build/char/inv_vp char/benches/inv_vp.sp 'vp|wn'
 
-# first stage of an_buf_x4 against its width
+# buffer first-stage width
 buf-size: | $(STAMP)
 	$(PY) -m char.ngspice build/char/buf_x4_size char/benches/buf_x4_size.sp 'size'
 
-# an_inv_x1 reading a 1.4 V high level
+# inverter as BiCMOS receiver
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
-	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|i\(vdd\)|vp|vil|vih'
+	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
 
 # drive table
 DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4
@@ -93,7 +93,7 @@ drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an
 clean:
 	rm -rf build
 
-# template study: an_nor2_x1 drawn from its module, outside library Anvek
+# template study, outside the library
 STUDY_CELLS := an_nor2_x1
 STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py klayout/build_gds.py
 

@@ -10,12 +10,12 @@ def read(path):
     """(name, verdict, [(check, status, seconds)], slowest first); a report it cannot read raises
     ValueError naming what is wrong."""
     try:
-        with open(path) as f:
-            report = json.load(f)
-    except OSError as e:
-        raise ValueError(f"{path}: cannot read: {e.strerror}") from None
-    except json.JSONDecodeError as e:
-        raise ValueError(f"{path}: not JSON: {e}") from None
+        with open(path) as stream:
+            report = json.load(stream)
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON: {error}") from None
     if not isinstance(report, dict):
         raise ValueError(f"{path}: not a report (a JSON object)")
     for key in ("name", "verdict"):
@@ -47,8 +47,8 @@ def main(argv):
         return 2
     try:
         name, verdict, rows = read(argv[0])
-    except ValueError as e:
-        print(f"check_times: {e}", file=sys.stderr)
+    except ValueError as error:
+        print(f"check_times: {error}", file=sys.stderr)
         return 1
     print(f"| check | status | s |  ({name}, verdict {verdict})")
     print("|---|---|---|")

@@ -1,68 +1,61 @@
-"""Small drawing helpers on klayout.db: boxes in um on named kit layers."""
+"""Drawing helpers on klayout.db: boxes, texts and pins in um on the kit's named layers."""
 import klayout.db as db
 
 from .layers import layer
+from .rules import GRID
 
 DBU = 0.001
 
 
-GRID = 0.005
+def to_dbu(value):
+    return int(round(value / DBU))
 
 
-def to_dbu(v):
-    return int(round(v / DBU))
-
-
-def snap(v):
-    """Round to the 5 nm grid."""
-    return round(round(v / GRID) * GRID, 4)
+def snap(value):
+    """Round to the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 4)
 
 
 class Canvas:
-    """Draws boxes, texts and pins into one cell of a layout, in um."""
+    """Boxes, texts and pins in um, drawn into one cell of a layout."""
 
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self._idx = {}
+        self._indices = {}
 
-    def li(self, name):
-        if name not in self._idx:
-            ln, dt = layer(name)
-            self._idx[name] = self.layout.layer(ln, dt)
-        return self._idx[name]
+    def layer_index(self, name):
+        if name not in self._indices:
+            number, datatype = layer(name)
+            self._indices[name] = self.layout.layer(number, datatype)
+        return self._indices[name]
 
     def box(self, name, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty box on {name}: ({x0}, {y0}; {x1}, {y1})")
-        b = db.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1))
-        self.cell.shapes(self.li(name)).insert(b)
-        return b
+        box = db.Box(to_dbu(x0), to_dbu(y0), to_dbu(x1), to_dbu(y1))
+        self.cell.shapes(self.layer_index(name)).insert(box)
+        return box
 
     def region(self, name, region):
-        self.cell.shapes(self.li(name)).insert(region)
+        self.cell.shapes(self.layer_index(name)).insert(region)
 
     def text(self, name, label, x, y):
-        t = db.Text(label, db.Trans(to_dbu(x), to_dbu(y)))
-        self.cell.shapes(self.li(name)).insert(t)
+        text = db.Text(label, db.Trans(to_dbu(x), to_dbu(y)))
+        self.cell.shapes(self.layer_index(name)).insert(text)
 
     def pin(self, net, x0, y0, x1, y1):
-        """Metal1 drawing, Metal1 pin and a Metal1 text label at the shape's centre."""
+        """Metal1 drawing and pin, labelled with the net at the centre."""
         self.box("Metal1.drawing", x0, y0, x1, y1)
         self.box("Metal1.pin", x0, y0, x1, y1)
         self.text("Metal1.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def cont_row(n_span, a, b):
-    """Positions (lower edges) of as many contacts of width a at space b as fit in n_span, centred.
-
-    Returns a list of offsets from the span's start; empty when not even one fits.
-    """
-    n = int((n_span + b + 1e-9) // (a + b))
-    if n < 1:
+def cont_row(span, width, space):
+    """Offsets from the span's start of as many contacts as fit in it, centred; [] if none fits."""
+    count = int((span + space + 1e-9) // (width + space))
+    if count < 1:
         return []
-    used = n * a + (n - 1) * b
-    start = (n_span - used) / 2
-    # keep contacts on the 5 nm grid
-    start = round(round(start / 0.005) * 0.005, 4)
-    return [round(start + i * (a + b), 4) for i in range(n)]
+    used = count * width + (count - 1) * space
+    start = snap((span - used) / 2)
+    return [round(start + index * (width + space), 4) for index in range(count)]

@@ -1,11 +1,9 @@
-"""The kit's layer names used by Anvek, mapped to (layer, datatype).
+"""The kit's layer names that Anvek draws on, mapped to (layer, datatype), as in sg13g2.lyp.
 
-The project's own map: ihp-gdsfactory 2.0.1 installed with --no-deps does not import on
-Python 3.12 (it needs gdsfactory). tests/test_layers.py compares every entry with the kit's
-KLayout layer properties file, sg13g2.lyp.
+Anvek keeps its own map because ihp-gdsfactory does not import on Python 3.12 without gdsfactory.
 """
 
-# name as in the kit's layer properties ("Layer.purpose") -> (layer, datatype)
+# "Layer.purpose" -> (layer, datatype)
 LAYERS = {
     "Activ.drawing": (1, 0),
     "GatPoly.drawing": (5, 0),

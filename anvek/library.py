@@ -1,5 +1,4 @@
-"""Registers the KLayout library "Anvek": the primitives (parameters as strings, as the kit's
-PCells and CDL name them) and every row cell."""
+"""The KLayout library "Anvek": the primitive PCells and every row cell."""
 import klayout.db as db
 
 from .generators import aoi21, buf, inv, nand2, tap
@@ -17,6 +16,7 @@ CELLS = {
 }
 
 
+# primitive parameters are strings, as the kit's PCells and CDL write them
 class _MOS(db.PCellDeclarationHelper):
     KIND = None
 
@@ -26,15 +26,17 @@ class _MOS(db.PCellDeclarationHelper):
         self.param("l", self.TypeString, "length", default=f"{hv_mos.L_MIN[self.KIND]}u")
         self.param("ng", self.TypeString, "gate fingers", default="1")
         self.param("m", self.TypeString, "multiplier", default="1")
-        self.param("contacts", self.TypeString, "contacted diffusions: both, source, drain, none", default="both")
+        self.param("contacts", self.TypeString, "contacted diffusions: both, source, drain, none",
+                   default="both")
         self.param("gate_contact", self.TypeString, "gate contact row: top, bottom", default="top")
 
     def display_text_impl(self):
         return f"{self.KIND} w={self.w} l={self.l} ng={self.ng}"
 
     def produce_impl(self):
-        p = hv_mos.parse(self.KIND, self.w, self.l, self.ng, self.m, self.contacts, self.gate_contact)
-        hv_mos.draw(self.layout, self.cell, p)
+        device = hv_mos.parse(self.KIND, self.w, self.l, self.ng, self.m, self.contacts,
+                              self.gate_contact)
+        hv_mos.draw(self.layout, self.cell, device)
 
 
 class HvNmos(_MOS):
@@ -53,15 +55,16 @@ class _Ring(db.PCellDeclarationHelper):
         self.param("width", self.TypeString, "inner width", default="2u")
         self.param("height", self.TypeString, "inner height", default="2u")
         self.param("bar", self.TypeString, "bar width", default="0.3u")
-        self.param("gaps", self.TypeString, "bars without contacts: bottom, top, left, right", default="")
+        self.param("gaps", self.TypeString, "bars without contacts: bottom, top, left, right",
+                   default="")
         self.param("thick", self.TypeString, "inside ThickGateOx: 1 or 0", default="1")
 
     def display_text_impl(self):
         return f"{self.KIND}_ring {self.width} x {self.height}"
 
     def produce_impl(self):
-        p = rings.parse(self.KIND, self.width, self.height, self.bar, self.gaps, self.thick)
-        rings.draw(self.layout, self.cell, p)
+        ring = rings.parse(self.KIND, self.width, self.height, self.bar, self.gaps, self.thick)
+        rings.draw(self.layout, self.cell, ring)
 
 
 class PtapRing(_Ring):
@@ -72,13 +75,13 @@ class NtapRing(_Ring):
     KIND = "ntap1"
 
 
-def _cell_pcell(name, fn):
+def _cell_pcell(name, draw):
     class _Cell(db.PCellDeclarationHelper):
         def display_text_impl(self):
             return name
 
         def produce_impl(self):
-            fn(self.layout, self.cell)
+            draw(self.layout, self.cell)
 
     _Cell.__name__ = name
     return _Cell
@@ -90,15 +93,15 @@ PCELLS = {
     "ptap1_ring": PtapRing,
     "ntap1_ring": NtapRing,
 }
-PCELLS.update({name: _cell_pcell(name, fn) for name, fn in CELLS.items()})
+PCELLS.update({name: _cell_pcell(name, draw) for name, draw in CELLS.items()})
 
 
 class AnvekLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "Anvek: 3.3 V thick-oxide logic for IHP SG13G2"
-        for name, cls in PCELLS.items():
-            self.layout().register_pcell(name, cls())
+        for name, declaration in PCELLS.items():
+            self.layout().register_pcell(name, declaration())
         self.register(LIBRARY_NAME)
 
 

@@ -1,12 +1,11 @@
-"""Layout-rule values that Anvek draws to, named as in the kit's layout rules (SG13G2 layout
-rules, sections 5.1-5.16); values in um. tests/test_rules.py compares each with the kit's DRC
-rule values file."""
+"""Layout-rule values that Anvek draws to, in um, named as in the SG13G2 layout rules."""
 
 GRID = 0.005
 
 RULES = {
     "NW.c1": 0.62,   # NWell enclosure of P+Activ inside ThickGateOx
     "NW.d1": 0.62,   # NWell space to external N+Activ inside ThickGateOx
+    "NW.e": 0.24,    # NWell enclosure of NWell tie in N+Activ
     "NW.e1": 0.62,   # NWell enclosure of NWell tie in N+Activ inside ThickGateOx
     "NW.f1": 0.62,   # NWell space to substrate tie in P+Activ inside ThickGateOx
     "Act.a": 0.15,   # Activ width
@@ -42,10 +41,13 @@ RULES = {
     "M1.b": 0.18,    # Metal1 space
     "M1.c1": 0.05,   # Metal1 endcap enclosure of Cont
     "M1.d": 0.09,    # Metal1 area (um2)
-    "M1.e": 0.22,    # Metal1 space, a line wider than 0.3 um over a run of more than 1 um
+    "M1.e": 0.22,    # Metal1 space of a wide line over a long run
     "LU.d": 6.0,     # extension of an NWell tie (Activ) beyond Cont
     "LU.d1": 6.0,    # extension of a substrate tie (Activ) beyond Cont
 }
+
+# M1.e holds for a Metal1 line wider than this
+M1E_WIDTH = 0.3
 
 
 def rule(name):

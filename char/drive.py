@@ -27,6 +27,7 @@ STEP_S = 1e-12
 MAX_STEP_S = 2e-12
 TRIGGER_TOLERANCE_S = 1e-12
 PICO = 1e12
+NANO = 1e9
 EDGES = ("rise", "fall")
 
 
@@ -38,7 +39,7 @@ class Cell:
     function: object
 
 
-CELLS = {c.name: c for c in (
+CELLS = {cell.name: cell for cell in (
     Cell("an_inv_x1", ("A",), "Y", lambda a: not a),
     Cell("an_nand2_x1", ("A", "B"), "Y", lambda a, b: not (a and b)),
     Cell("an_aoi21_x1", ("A1", "A2", "B1"), "Y", lambda a1, a2, b1: not ((a1 and a2) or b1)),
@@ -54,16 +55,16 @@ class Transition:
     output_edge: str
 
     def state(self):
-        return " ".join(f"{p}={v}" for p, v in self.side) or "none"
+        return " ".join(f"{pin}={logic}" for pin, logic in self.side) or "none"
 
 
 def value(cell, levels):
-    return bool(cell.function(*(levels[p] for p in cell.inputs)))
+    return bool(cell.function(*(levels[pin] for pin in cell.inputs)))
 
 
 def side_states(cell, pin):
     """Side levels, as ((pin, level), ...), under which `pin` toggles the output."""
-    others = [p for p in cell.inputs if p != pin]
+    others = [other for other in cell.inputs if other != pin]
     states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = tuple(zip(others, levels))
@@ -87,28 +88,28 @@ def transitions(cell):
 
 def subcircuit_ports(path, name):
     """Ports of .subckt `name` in the netlist at `path`, in their order."""
-    with open(path) as f:
-        lines = f.read().splitlines()
-    for i, line in enumerate(lines):
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+    for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             ports = words[2:]
-            for more in lines[i + 1:]:
+            for more in lines[number + 1:]:
                 if not more.startswith("+"):
                     break
                 ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
+            return [port for port in ports if "=" not in port]
     raise ValueError(f"{path}: no .subckt {name}")
 
 
 def connection(ports, nodes, name, path):
-    wanted = {p.upper() for p in nodes}
-    found = {p.upper() for p in ports}
+    wanted = {port.upper() for port in nodes}
+    found = {port.upper() for port in ports}
     if wanted != found or len(ports) != len(found):
         raise ValueError(f"{path}: .subckt {name} has ports {' '.join(ports)}, "
                          f"the description {' '.join(sorted(wanted))}")
-    upper = {p.upper(): n for p, n in nodes.items()}
-    return " ".join(upper[p.upper()] for p in ports)
+    upper = {port.upper(): net for port, net in nodes.items()}
+    return " ".join(upper[port.upper()] for port in ports)
 
 
 def node(pin):
@@ -124,10 +125,10 @@ def level(logic):
 
 
 def deck(cell, netlist, inverter_netlist, runs):
-    """The ngspice deck of `cell` running `runs` in turn, measurement i+1 named delay{i+1}."""
+    """The ngspice deck of `cell` running `runs` in turn, the Nth measured as delayN."""
     cell_ports = subcircuit_ports(netlist, cell.name)
     load_ports = subcircuit_ports(inverter_netlist, INVERTER)
-    nodes = {p: node(p) for p in cell.inputs}
+    nodes = {pin: node(pin) for pin in cell.inputs}
     nodes.update({cell.output: node(cell.output), SUPPLY: "vdd", GROUND: "0"})
     lines = [f"* drive of {cell.name} into {FANOUT} {INVERTER}, {CORNER}, {TEMP_C} C",
              f".lib {MODEL_LIBRARY} {CORNER}",
@@ -135,33 +136,33 @@ def deck(cell, netlist, inverter_netlist, runs):
     if os.path.abspath(inverter_netlist) != os.path.abspath(netlist):
         lines.append(f".include {os.path.abspath(inverter_netlist)}")
     lines += [f".temp {TEMP_C}",
-              ".param " + " ".join(f"{parameter(p, e)}=0"
-                                   for p in cell.inputs for e in ("from", "to")),
+              ".param " + " ".join(f"{parameter(pin, end)}=0"
+                                   for pin in cell.inputs for end in ("from", "to")),
               f"Vsupply vdd 0 {VDD_V:g}"]
-    for p in cell.inputs:
-        lines.append(f"V{p.lower()} {node(p)} 0 PWL(0 {{{parameter(p, 'from')}}} {START_S:g} "
-                     f"{{{parameter(p, 'from')}}} {START_S + SLEW_S:g} {{{parameter(p, 'to')}}})")
+    for pin in cell.inputs:
+        lines.append(f"V{pin.lower()} {node(pin)} 0 PWL(0 {{{parameter(pin, 'from')}}} {START_S:g} "
+                     f"{{{parameter(pin, 'from')}}} {START_S + SLEW_S:g} {{{parameter(pin, 'to')}}})")
     lines.append(f"Xcell {connection(cell_ports, nodes, cell.name, netlist)} {cell.name}")
-    for k in range(1, FANOUT + 1):
-        load = {CELLS[INVERTER].inputs[0]: node(cell.output), CELLS[INVERTER].output: f"load{k}",
+    for number in range(1, FANOUT + 1):
+        load = {CELLS[INVERTER].inputs[0]: node(cell.output), CELLS[INVERTER].output: f"load{number}",
                 SUPPLY: "vdd", GROUND: "0"}
         wiring = connection(load_ports, load, INVERTER, inverter_netlist)
-        lines.append(f"Xload{k} {wiring} {INVERTER}")
+        lines.append(f"Xload{number} {wiring} {INVERTER}")
     lines.append(".control")
     threshold = VDD_V * THRESHOLD
-    for i, t in enumerate(runs, 1):
-        levels = dict(t.side)
-        for p in cell.inputs:
-            if p == t.pin:
-                start, end = (0, 1) if t.input_edge == "rise" else (1, 0)
+    for number, run in enumerate(runs, 1):
+        levels = dict(run.side)
+        for pin in cell.inputs:
+            if pin == run.pin:
+                start, end = (0, 1) if run.input_edge == "rise" else (1, 0)
             else:
-                start = end = levels[p]
-            lines += [f"alterparam {parameter(p, 'from')}={level(start)}",
-                      f"alterparam {parameter(p, 'to')}={level(end)}"]
+                start = end = levels[pin]
+            lines += [f"alterparam {parameter(pin, 'from')}={level(start)}",
+                      f"alterparam {parameter(pin, 'to')}={level(end)}"]
         lines += ["reset",
                   f"tran {STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}",
-                  f"meas tran delay{i} trig v({node(t.pin)}) val={threshold:g} {t.input_edge}=1 "
-                  f"targ v({node(cell.output)}) val={threshold:g} {t.output_edge}=1"]
+                  f"meas tran delay{number} trig v({node(run.pin)}) val={threshold:g} {run.input_edge}=1 "
+                  f"targ v({node(cell.output)}) val={threshold:g} {run.output_edge}=1"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -175,12 +176,12 @@ class Measurement:
 
 def number(text, line):
     try:
-        x = float(text)
+        value = float(text)
     except ValueError:
         raise ValueError(f"cannot read a number in ngspice line {line!r}") from None
-    if not math.isfinite(x):
+    if not math.isfinite(value):
         raise ValueError(f"ngspice line {line!r} holds {text}")
-    return x
+    return value
 
 
 MEASURED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s+targ=\s*(\S+)\s+trig=\s*(\S+)\s*$")
@@ -202,10 +203,10 @@ def parse(out, names):
             raise ValueError(f"no line of measurement {name} in ngspice's output")
         if len(heads) > 1:
             raise ValueError(f"measurement {name} printed {len(heads)} times")
-        m = MEASURED.match(heads[0])
-        if not m or m.group(1).lower() != name.lower():
+        match = MEASURED.match(heads[0])
+        if not match or match.group(1).lower() != name.lower():
             raise ValueError(f"cannot read ngspice line {heads[0]!r}")
-        found[name] = Measurement(*(number(m.group(k), heads[0]) for k in (2, 3, 4)))
+        found[name] = Measurement(*(number(match.group(group), heads[0]) for group in (2, 3, 4)))
     return found
 
 
@@ -216,30 +217,30 @@ def trigger_time(edge_fraction=THRESHOLD):
 def delays(runs, measurements):
     """[(Transition, delay)] from the parsed measurements; a trigger off the input ramp raises."""
     out = []
-    for i, t in enumerate(runs, 1):
-        m = measurements[f"delay{i}"]
-        if abs(m.trigger - trigger_time()) > TRIGGER_TOLERANCE_S:
-            raise ValueError(f"delay{i} ({t.pin} {t.input_edge}) triggered at {m.trigger:g} s, "
-                             f"not at the input's crossing {trigger_time():g} s")
-        out.append((t, m.delay))
+    for number, run in enumerate(runs, 1):
+        measurement = measurements[f"delay{number}"]
+        if abs(measurement.trigger - trigger_time()) > TRIGGER_TOLERANCE_S:
+            raise ValueError(f"delay{number} ({run.pin} {run.input_edge}) triggered at "
+                             f"{measurement.trigger:g} s, not at the input's crossing {trigger_time():g} s")
+        out.append((run, measurement.delay))
     return out
 
 
 def simulate(cell, netlist, inverter_netlist, folder):
     runs = transitions(cell)
     out = ngspice.run(deck(cell, netlist, inverter_netlist, runs), folder, f"{cell.name}.sp")
-    with open(os.path.join(folder, "run.out"), "w") as f:
-        f.write(out)
+    with open(os.path.join(folder, "run.out"), "w") as stream:
+        stream.write(out)
     return delays(runs, parse(out, [f"delay{i}" for i in range(1, len(runs) + 1)]))
 
 
 def slowest(results):
     """{(pin, output edge): (Transition, delay)}, the greatest delay of each."""
     best = {}
-    for t, d in results:
-        key = (t.pin, t.output_edge)
-        if key not in best or d > best[key][1]:
-            best[key] = (t, d)
+    for run, delay in results:
+        key = (run.pin, run.output_edge)
+        if key not in best or delay > best[key][1]:
+            best[key] = (run, delay)
     return best
 
 
@@ -252,10 +253,10 @@ def rows(cell, results, reference):
         for edge in EDGES:
             if (pin, edge) not in best:
                 raise ValueError(f"{cell.name}: no {edge} of {cell.output} from {pin}")
-            t, d = best[(pin, edge)]
-            row[edge] = d
-            row[edge + " state"] = t.state()
-            row[edge + " ratio"] = d / reference[edge]
+            run, delay = best[(pin, edge)]
+            row[edge] = delay
+            row[edge + " state"] = run.state()
+            row[edge + " ratio"] = delay / reference[edge]
         out.append(row)
     return out
 
@@ -267,16 +268,16 @@ def reference_delays(results):
 
 
 def source(path):
-    with open(path, "rb") as f:
-        data = f.read()
+    with open(path, "rb") as stream:
+        data = stream.read()
     first = data.decode(errors="replace").splitlines()[0].lstrip("* ").strip() if data else ""
     written = datetime.datetime.fromtimestamp(os.path.getmtime(path)).astimezone()
     return (f"`{path}` ({first}; written {written:%Y-%m-%d %H:%M %Z}; "
             f"sha256 {hashlib.sha256(data).hexdigest()[:12]})")
 
 
-def picoseconds(x):
-    return f"{x * PICO:.1f}"
+def picoseconds(seconds):
+    return f"{seconds * PICO:.1f}"
 
 
 def table(all_rows, runs, netlists, when):
@@ -284,7 +285,7 @@ def table(all_rows, runs, netlists, when):
     lines = ["# Drive table", "",
              f"Run {when:%Y-%m-%d %H:%M %Z} by `python -m char.drive`: ngspice, "
              f"`.lib {MODEL_LIBRARY} {CORNER}`, {TEMP_C} C, VDD {VDD_V:g} V. "
-             f"Input: a straight ramp of {SLEW_S * 1e9:g} ns 0-100 % from {START_S * 1e9:g} ns; "
+             f"Input: a straight ramp of {SLEW_S * NANO:g} ns 0-100 % from {START_S * NANO:g} ns; "
              f"side inputs held at non-controlling levels, each legal side state run and the "
              f"slowest kept. Load: {FANOUT} extracted {INVERTER} on the output, their outputs "
              f"open. Delay: input at {THRESHOLD:.0%} of VDD to output at {THRESHOLD:.0%} of VDD. "
@@ -294,17 +295,17 @@ def table(all_rows, runs, netlists, when):
     lines += ["", "| cell | arc | rise (ps) | rise side state | fall (ps) | fall side state "
                   f"| rise / {INVERTER} | fall / {INVERTER} |",
               "|---|---|---:|---|---:|---|---:|---:|"]
-    for r in all_rows:
-        lines.append(f"| {r['cell']} | {r['arc']} | {picoseconds(r['rise'])} | {r['rise state']} "
-                     f"| {picoseconds(r['fall'])} | {r['fall state']} "
-                     f"| {r['rise ratio']:.2f} | {r['fall ratio']:.2f} |")
+    for row in all_rows:
+        lines.append(f"| {row['cell']} | {row['arc']} | {picoseconds(row['rise'])} | {row['rise state']} "
+                     f"| {picoseconds(row['fall'])} | {row['fall state']} "
+                     f"| {row['rise ratio']:.2f} | {row['fall ratio']:.2f} |")
     lines += ["", "Every run:", "",
               "| cell | input | side state | input edge | output edge | delay (ps) |",
               "|---|---|---|---|---|---:|"]
     for name, results in runs.items():
-        for t, d in results:
-            lines.append(f"| {name} | {t.pin} | {t.state()} | {t.input_edge} | {t.output_edge} "
-                         f"| {picoseconds(d)} |")
+        for run, delay in results:
+            lines.append(f"| {name} | {run.pin} | {run.state()} | {run.input_edge} | {run.output_edge} "
+                         f"| {picoseconds(delay)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -314,13 +315,13 @@ def main(argv=None):
     parser.add_argument("--out", default="build/drive/table.md")
     parser.add_argument("--extracted", default="build/extracted")
     args = parser.parse_args(argv)
-    unknown = [c for c in args.cells if c not in CELLS]
+    unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         print(f"char.drive: no description of {' '.join(unknown)}", file=sys.stderr)
         return 2
-    names = [INVERTER] + [c for c in dict.fromkeys(args.cells) if c != INVERTER]
-    netlists = {c: os.path.join(args.extracted, f"{c}.spice") for c in names}
-    missing = [p for p in netlists.values() if not os.path.isfile(p)]
+    names = [INVERTER] + [name for name in dict.fromkeys(args.cells) if name != INVERTER]
+    netlists = {name: os.path.join(args.extracted, f"{name}.spice") for name in names}
+    missing = [path for path in netlists.values() if not os.path.isfile(path)]
     if missing:
         print(f"char.drive: no netlist {' '.join(missing)} (signoff extract signoff/anvek.toml "
               f"CELL writes it)", file=sys.stderr)
@@ -328,17 +329,17 @@ def main(argv=None):
     folder = os.path.dirname(os.path.abspath(args.out))
     runs = {}
     try:
-        for c in names:
-            runs[c] = simulate(CELLS[c], netlists[c], netlists[INVERTER], os.path.join(folder, c))
+        for name in names:
+            runs[name] = simulate(CELLS[name], netlists[name], netlists[INVERTER], os.path.join(folder, name))
         reference = reference_delays(runs[INVERTER])
-        all_rows = [r for c in names for r in rows(CELLS[c], runs[c], reference)]
-    except (OSError, RuntimeError, ValueError) as e:
-        print(f"char.drive: {e}", file=sys.stderr)
+        all_rows = [row for name in names for row in rows(CELLS[name], runs[name], reference)]
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"char.drive: {error}", file=sys.stderr)
         return 1
     text = table(all_rows, runs, netlists, datetime.datetime.now().astimezone())
     os.makedirs(folder, exist_ok=True)
-    with open(args.out, "w") as f:
-        f.write(text)
+    with open(args.out, "w") as stream:
+        stream.write(text)
     print(text, end="")
     return 0
 

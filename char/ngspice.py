@@ -1,11 +1,4 @@
-"""Run folders and ngspice runs for the project's benches.
-
-Each run gets its own folder with a copy of the kit's .spiceinit, PDK=ihp-sg13g2 in its
-environment and one ngspice thread. A run that prints an OSDI or model error, exits non-zero or
-runs past its bound raises.
-
-    python -m char.ngspice FOLDER DECK PATTERN
-"""
+"""ngspice runs of the project's benches, each in its own folder with the kit's set-up."""
 import os
 import re
 import shutil
@@ -14,6 +7,7 @@ import sys
 
 KIT = "ihp-sg13g2"
 BOUND_S = 600
+USAGE = "usage: python -m char.ngspice FOLDER DECK PATTERN"
 ERRORS = re.compile(r"(osdi.*(error|fail|not found|can't|cannot)|could not find a valid modelname|"
                     r"unknown (model|subckt|device)|no such file|error)", re.I)
 
@@ -47,40 +41,40 @@ def run(deck_text, folder, name="bench.sp", environ=None, bound_s=BOUND_S):
     """Write the deck into the run folder and run ngspice -b on it there; return its output."""
     run_folder(folder)
     deck = os.path.join(folder, name)
-    with open(deck, "w") as f:
-        f.write(deck_text)
+    with open(deck, "w") as stream:
+        stream.write(deck_text)
     try:
-        p = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environ or env(),
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                           timeout=bound_s)
+        process = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environ or env(),
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                 timeout=bound_s)
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"ngspice ran past {bound_s} s on {deck}") from None
-    out = p.stdout
+    out = process.stdout
     bad = [line for line in out.splitlines() if ERRORS.search(line)]
-    if p.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {p.returncode}): " + " | ".join(bad[:5]))
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck} (exit {process.returncode}): " + " | ".join(bad[:5]))
     return out
 
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: python -m char.ngspice FOLDER DECK PATTERN", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder, deck, pattern = argv
     try:
         wanted = re.compile(rf"^\s*({pattern})\s", re.I)
-    except re.error as e:
-        print(f"char.ngspice: cannot read the pattern {pattern!r}: {e}", file=sys.stderr)
+    except re.error as error:
+        print(f"char.ngspice: cannot read the pattern {pattern!r}: {error}", file=sys.stderr)
         return 2
     try:
-        with open(deck) as f:
-            text = f.read()
+        with open(deck) as stream:
+            text = stream.read()
         out = run(text, folder, os.path.basename(deck))
-    except (OSError, RuntimeError) as e:
-        print(f"char.ngspice: {e}", file=sys.stderr)
+    except (OSError, RuntimeError) as error:
+        print(f"char.ngspice: {error}", file=sys.stderr)
         return 1
-    with open(os.path.join(folder, "run.out"), "w") as f:
-        f.write(out)
+    with open(os.path.join(folder, "run.out"), "w") as stream:
+        stream.write(out)
     lines = [line for line in out.splitlines() if wanted.match(line)]
     if not lines:
         print(f"char.ngspice: no line of {deck}'s output matches {pattern!r}", file=sys.stderr)

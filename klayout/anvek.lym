@@ -14,8 +14,8 @@
  <menu-path/>
  <interpreter>python</interpreter>
  <dsl-interpreter-name/>
- <text># Autorun macro: put the Anvek repository on sys.path and register library "Anvek".
-# The repository is $ANVEK_ROOT, else the folder above this macro's.
+ <text># register library "Anvek"
+# repository: $ANVEK_ROOT, else the macro's parent folder
 import os
 import sys
 

@@ -1,5 +1,6 @@
-"""Write the GDS of a template-study cell, drawn straight from its module (it is not in library
-Anvek); one top cell named as the cell.  Usage: python klayout/build_study.py CELL OUT.gds"""
+"""Write a template-study cell, drawn from its module outside library Anvek, to GDS.
+
+Usage: python klayout/build_study.py CELL OUT.gds"""
 import os
 import sys
 
@@ -9,7 +10,7 @@ sys.path[:0] = [os.path.join(HERE, ".."), HERE]
 import klayout.db as db  # noqa: E402
 
 from anvek.generators import nor2  # noqa: E402
-from build_gds import save  # noqa: E402
+from build_gds import DBU, save  # noqa: E402
 
 STUDY = {
     "an_nor2_x1": nor2.draw_x1,
@@ -20,7 +21,7 @@ def build(name, out):
     if name not in STUDY:
         raise SystemExit(f"build_study: no study cell {name!r} (known: {', '.join(STUDY)})")
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = DBU
     top = layout.create_cell(name)
     STUDY[name](layout, top)
     save(layout, out)

@@ -1,8 +1,4 @@
-"""Readers of the kit's own files, for the tests that compare Anvek's numbers with the kit.
-
-Every reader raises on a missing file, a missing entry or a line it cannot read: a comparison
-that cannot be made fails.
-"""
+"""Readers of the kit's own files; each raises on what it cannot read."""
 import json
 import os
 import re
@@ -27,33 +23,33 @@ def read_lyp(path):
     """
     try:
         root = ET.parse(path).getroot()
-    except ET.ParseError as e:
-        raise ValueError(f"{path}: not a layer properties file: {e}") from None
+    except ET.ParseError as error:
+        raise ValueError(f"{path}: not a layer properties file: {error}") from None
     if root.tag != "layer-properties":
         raise ValueError(f"{path}: root element is <{root.tag}>, not <layer-properties>")
     out = {}
-    props = list(root.iter("properties"))
-    if not props:
+    entries = list(root.iter("properties"))
+    if not entries:
         raise ValueError(f"{path}: no <properties>")
-    for p in props:
-        name = (p.findtext("name") or "").strip()
-        source = p.findtext("source") or ""
-        m = _SOURCE.match(source)
-        if not name or not m:
+    for entry in entries:
+        name = (entry.findtext("name") or "").strip()
+        source = entry.findtext("source") or ""
+        match = _SOURCE.match(source)
+        if not name or not match:
             raise ValueError(f"{path}: cannot read <properties> name {name!r} source {source!r}")
-        ld = (int(m.group(1)), int(m.group(2)))
-        if out.setdefault(name, ld) != ld:
-            raise ValueError(f"{path}: {name} given as both {out[name]} and {ld}")
+        pair = (int(match.group(1)), int(match.group(2)))
+        if out.setdefault(name, pair) != pair:
+            raise ValueError(f"{path}: {name} given as both {out[name]} and {pair}")
     return out
 
 
 def read_rules_json(path):
     """{"pSD_j1": 0.4, ...}: the "drc_rules" table of the kit's DRC rule values file."""
-    with open(path) as f:
+    with open(path) as stream:
         try:
-            data = json.load(f)
-        except json.JSONDecodeError as e:
-            raise ValueError(f"{path}: not JSON: {e}") from None
+            data = json.load(stream)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON: {error}") from None
     table = data.get("drc_rules") if isinstance(data, dict) else None
     if not isinstance(table, dict) or not table:
         raise ValueError(f"{path}: no \"drc_rules\" table")
@@ -67,11 +63,11 @@ def deck_value(path, rule):
     if not found:
         raise KeyError(f"{path}: no output of rule {rule}")
     values = set()
-    for desc in found:
-        m = re.search(r"=\s*([0-9]*\.?[0-9]+)\s*$", desc)
-        if not m:
-            raise ValueError(f"{path}: rule {rule}: no value in {desc!r}")
-        values.add(float(m.group(1)))
+    for description in found:
+        match = re.search(r"=\s*([0-9]*\.?[0-9]+)\s*$", description)
+        if not match:
+            raise ValueError(f"{path}: rule {rule}: no value in {description!r}")
+        values.add(float(match.group(1)))
     if len(values) != 1:
         raise ValueError(f"{path}: rule {rule} stated with values {sorted(values)}")
     return values.pop()

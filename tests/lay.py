@@ -10,26 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 DBU = 0.001
 
 
-def um(v):
-    """um to database units (1 nm)."""
-    return int(round(v / DBU))
+def um(value):
+    """um to database units."""
+    return int(round(value / DBU))
 
 
 def load_script(name):
     """A script of klayout/ (build_gds, write_lef) as a module."""
     path = ROOT / "klayout" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(f"anvek_script_{name}", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def read_gds(path, name):
-    ly = db.Layout()
-    ly.read(str(path))
-    cell = ly.cell(name)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
     assert cell is not None, f"{path} has no cell {name}"
-    return ly, cell
+    return layout, cell
 
 
 def build_cells(script, names, out):
@@ -44,46 +44,45 @@ def build_cells(script, names, out):
 
 def open_cell(path, name):
     """(name, layout, cell, prBoundary box) of a built row cell; it must have one prBoundary."""
-    ly, cell = read_gds(path, name)
-    bnd = region(ly, cell, "prBoundary.boundary")
-    assert bnd.count() == 1, f"{name}: no single prBoundary"
-    return name, ly, cell, bnd.bbox()
+    layout, cell = read_gds(path, name)
+    boundary = region(layout, cell, "prBoundary.boundary")
+    assert boundary.count() == 1, f"{name}: no single prBoundary"
+    return name, layout, cell, boundary.bbox()
 
 
-def region(ly, cell, name):
+def region(layout, cell, name):
     """The merged shapes of kit layer `name` in cell and below it."""
-    r = db.Region(cell.begin_shapes_rec(ly.layer(*layer(name))))
-    return r.merged()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer(name)))).merged()
 
 
-def labels(ly, cell, name="Metal1.text"):
+def labels(layout, cell, name="Metal1.text"):
     """[(text, Point)] on a text layer, in the cell's coordinates."""
     out = []
-    for it in cell.begin_shapes_rec(ly.layer(*layer(name))):
-        s = it.shape()
-        if s.is_text():
-            out.append((s.text.string, it.trans() * db.Point(s.text.x, s.text.y)))
+    for item in cell.begin_shapes_rec(layout.layer(*layer(name))):
+        shape = item.shape()
+        if shape.is_text():
+            out.append((shape.text.string, item.trans() * db.Point(shape.text.x, shape.text.y)))
     return out
 
 
-def pin_shapes(ly, cell):
+def pin_shapes(layout, cell):
     """{net: Region}: the Metal1.pin polygons under each Metal1.text label."""
-    pins = region(ly, cell, "Metal1.pin")
+    pins = region(layout, cell, "Metal1.pin")
     out = {}
-    for net, pt in labels(ly, cell):
-        r = out.setdefault(net, db.Region())
-        for poly in pins.each():
-            if poly.inside(pt):
-                r.insert(poly)
+    for net, point in labels(layout, cell):
+        shapes = out.setdefault(net, db.Region())
+        for polygon in pins.each():
+            if polygon.inside(point):
+                shapes.insert(polygon)
     return out
 
 
-def drawn_layers(ly, cell):
+def drawn_layers(layout, cell):
     """{(layer, datatype): Region} of every layer with shapes in cell (texts left out)."""
     out = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        r = db.Region(cell.begin_shapes_rec(li))
-        if not r.is_empty():
-            out[(info.layer, info.datatype)] = r.merged()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = db.Region(cell.begin_shapes_rec(index))
+        if not shapes.is_empty():
+            out[(info.layer, info.datatype)] = shapes.merged()
     return out

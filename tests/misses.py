@@ -1,17 +1,5 @@
-"""Listed misses (design review R9): an own test that fails stays in the suite, listed as a
-`miss:` row of signoff/pending; exactly the listed tests are marked xfail(strict=True), so a run
-stays green while they fail and fails as soon as one of them passes.
-
-A row is `miss:TEST  what fails, by how much`. TEST is a node id ("test_units.py::test_x",
-"tests/test_units.py::test_x[a]", matched against the end of the collected node id at a "/")
-or a test function's name ("test_x", every case of it). The locked row `miss:*` is the pattern
-row of the list and names no test. A miss row that names no collected test, a miss row without a
-reason, a row that cannot be read and a missing signoff/pending all stop the run.
-
-tests/conftest.py imports the two hooks below; tests/test_misses.py runs them on small projects.
-The list is read before -k/-m deselection, so such runs still see every row's test; a run of
-some test files only must name the files of every listed test.
-"""
+"""Listed misses: the own tests that fail, named by `miss:` rows of signoff/pending, run as
+xfail(strict=True)."""
 from pathlib import Path
 
 import pytest
@@ -21,27 +9,28 @@ PATTERN_ROW = "miss:*"
 
 
 def read_misses(path):
-    """[(test, reason, line number)] of the miss: rows of a pending file."""
+    """[(test, reason, line number)] of the `miss:TEST  reason` rows of a pending file; TEST is a
+    node id or a test function's name, and `miss:*` names none."""
     path = Path(path)
     if not path.is_file():
         raise pytest.UsageError(f"misses: {path} not found; the listed misses cannot be read")
     rows = []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        s = line.strip()
-        if not s or s.startswith("#"):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
             continue
-        parts = s.split(None, 1)
+        parts = text.split(None, 1)
         key = parts[0]
         if not key.startswith("miss:"):
             continue
         if len(parts) < 2 or not parts[1].strip():
-            raise pytest.UsageError(f"misses: {path}:{n}: row {key} gives no reason (what fails, by how much)")
+            raise pytest.UsageError(f"misses: {path}:{number}: row {key} gives no reason (what fails, by how much)")
         if key == PATTERN_ROW:
             continue
         test = key[len("miss:"):]
         if not test:
-            raise pytest.UsageError(f"misses: {path}:{n}: row {key!r} names no test")
-        rows.append((test, parts[1].strip(), n))
+            raise pytest.UsageError(f"misses: {path}:{number}: row {key!r} names no test")
+        rows.append((test, parts[1].strip(), number))
     return rows
 
 
@@ -61,12 +50,12 @@ def _pending(config):
 def pytest_collection_modifyitems(session, config, items):
     path = _pending(config)
     unknown = []
-    for test, reason, n in read_misses(path):
-        hit = [it for it in items if matches(it, test)]
+    for test, reason, number in read_misses(path):
+        hit = [item for item in items if matches(item, test)]
         if not hit:
-            unknown.append(f"{path}:{n}: miss:{test} names no collected test")
-        for it in hit:
-            it.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
+            unknown.append(f"{path}:{number}: miss:{test} names no collected test")
+        for item in hit:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
     if unknown:
         raise pytest.UsageError("misses:\n  " + "\n  ".join(unknown) + "\n(a run of some test files only"
                                 " does not collect every listed test: run the suite whole, narrowed with -k)")
@@ -76,8 +65,8 @@ def pytest_report_header(config):
     path = _pending(config)
     try:
         rows = read_misses(path)
-    except pytest.UsageError as e:
-        return [str(e)]
+    except pytest.UsageError as error:
+        return [str(error)]
     if not rows:
         return [f"listed misses ({PENDING}): none"]
-    return [f"listed misses ({PENDING}):"] + [f"  miss:{t}  {r}" for t, r, _ in rows]
+    return [f"listed misses ({PENDING}):"] + [f"  miss:{test}  {reason}" for test, reason, _ in rows]

@@ -30,9 +30,9 @@ def table_rows(out):
 
 
 def test_table(tmp_path):
-    r = run(write(tmp_path, report({"drc": {"status": "pass", "seconds": 14.94}})))
-    assert r.returncode == 0, r.stderr
-    lines = r.stdout.splitlines()
+    result = run(write(tmp_path, report({"drc": {"status": "pass", "seconds": 14.94}})))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
     assert lines[0] == "| check | status | s |  (anvek, verdict OPEN)"
     assert lines[2] == "| drc | pass | 14.9 |"
 
@@ -41,17 +41,17 @@ def test_table(tmp_path):
 def test_slowest_first(tmp_path, order):
     seconds = {"lvs": 0.9, "drc": 14.9}
     checks = {name: {"status": "pass", "seconds": seconds[name]} for name in order}
-    r = run(write(tmp_path, report(checks)))
-    assert r.returncode == 0, r.stderr
-    assert [row[0].strip() for row in table_rows(r.stdout)] == ["drc", "lvs"]
+    result = run(write(tmp_path, report(checks)))
+    assert result.returncode == 0, result.stderr
+    assert [row[0].strip() for row in table_rows(result.stdout)] == ["drc", "lvs"]
 
 
 @pytest.mark.parametrize("order", [("spec", "goals"), ("goals", "spec")])
 def test_equal_times_by_name(tmp_path, order):
     checks = {name: {"status": "open", "seconds": 0} for name in order}
-    r = run(write(tmp_path, report(checks)))
-    assert r.returncode == 0, r.stderr
-    assert [row[0].strip() for row in table_rows(r.stdout)] == ["goals", "spec"]
+    result = run(write(tmp_path, report(checks)))
+    assert result.returncode == 0, result.stderr
+    assert [row[0].strip() for row in table_rows(result.stdout)] == ["goals", "spec"]
 
 
 @pytest.mark.parametrize("body, message", [
@@ -74,23 +74,23 @@ def test_equal_times_by_name(tmp_path, order):
      r"check drc has \"seconds\" nan"),
 ])
 def test_garbled_report_fails(tmp_path, body, message):
-    # one good check before the bad one: a bad row is not skipped
+    # one good check first
     if isinstance(body, dict) and isinstance(body.get("checks"), dict) and body["checks"]:
         body = dict(body, checks={"lvs": {"status": "pass", "seconds": 0.9}, **body["checks"]})
-    r = run(write(tmp_path, body))
-    assert r.returncode != 0
-    assert r.stderr.startswith("check_times: ") and re.search(message, r.stderr), r.stderr
-    assert r.stdout == ""
+    result = run(write(tmp_path, body))
+    assert result.returncode != 0
+    assert result.stderr.startswith("check_times: ") and re.search(message, result.stderr), result.stderr
+    assert result.stdout == ""
 
 
 def test_missing_report_fails(tmp_path):
-    r = run(tmp_path / "none.json")
-    assert r.returncode != 0 and "cannot read" in r.stderr and r.stdout == ""
+    result = run(tmp_path / "none.json")
+    assert result.returncode != 0 and "cannot read" in result.stderr and result.stdout == ""
 
 
 def test_no_argument_fails():
-    r = run()
-    assert r.returncode != 0 and "usage" in r.stderr
+    result = run()
+    assert result.returncode != 0 and "usage" in result.stderr
 
 
 def table_script(tmp_path, body):
@@ -126,10 +126,28 @@ NO_SECONDS = report({"drc": {"status": "pass"}})
     ("not json", 0, 1),
 ])
 def test_ci_run_table_status(tmp_path, body, stage_status, status):
-    # a report check_times cannot read fails the run; a failed stage keeps its own status
-    script = table_script(tmp_path, body)
-    r = subprocess.run(["bash", str(script)], cwd=tmp_path, capture_output=True, text=True, timeout=60,
-                       env={"PATH": "/usr/bin:/bin", "FAIL": str(stage_status)})
-    assert r.returncode == status, r.stdout + r.stderr
-    assert "signoff/pending:" in r.stdout, "the table stopped before its end"
-    assert ("| drc | pass | 14.9 |" in r.stdout) == (body is GOOD)
+    # unreadable report fails the run
+    result = run_table(table_script(tmp_path, body), stage_status)
+    assert result.returncode == status, result.stdout + result.stderr
+    assert "signoff/pending:" in result.stdout, "the table stopped before its end"
+    assert ("| drc | pass | 14.9 |" in result.stdout) == (body is GOOD)
+
+
+def run_table(script, stage_status):
+    return subprocess.run(["bash", str(script)], cwd=script.parent, capture_output=True, text=True, timeout=60,
+                          env={"PATH": "/usr/bin:/bin", "FAIL": str(stage_status)})
+
+
+@pytest.mark.parametrize("missing, line", [
+    ("build/signoff/anvek/report.json", "signoff checks: not shown, no build/signoff/anvek/report.json"),
+    (".venv/bin/python", "signoff checks: not shown, no .venv/bin/python"),
+], ids=["report", "python"])
+@pytest.mark.parametrize("stage_status", [0, 4])
+def test_ci_run_table_says_what_is_missing(tmp_path, missing, line, stage_status):
+    # one plain line, stage status kept
+    script = table_script(tmp_path, GOOD)
+    (tmp_path / missing).unlink()
+    result = run_table(script, stage_status)
+    assert result.returncode == stage_status, result.stdout + result.stderr
+    assert line in result.stdout.splitlines(), result.stdout
+    assert "| drc |" not in result.stdout and "signoff/pending:" in result.stdout

@@ -1,3 +1,4 @@
+"""char/drive.py: arcs, decks and parsing, and its table against a second simulation."""
 import os
 import shutil
 import subprocess
@@ -29,7 +30,7 @@ def test_nand2_arcs():
     cell = drive.CELLS["an_nand2_x1"]
     assert drive.side_states(cell, "A") == [(("B", 1),)]
     assert drive.side_states(cell, "B") == [(("A", 1),)]
-    assert [(t.pin, t.input_edge, t.output_edge) for t in drive.transitions(cell)] == [
+    assert [(run.pin, run.input_edge, run.output_edge) for run in drive.transitions(cell)] == [
         ("A", "rise", "fall"), ("A", "fall", "rise"), ("B", "rise", "fall"), ("B", "fall", "rise")]
 
 
@@ -40,7 +41,7 @@ def test_aoi21_arcs():
     assert drive.side_states(cell, "A1") == [(("A2", 1), ("B1", 0))]
     assert drive.side_states(cell, "A2") == [(("A1", 1), ("B1", 0))]
     assert len(drive.transitions(cell)) == 2 * (3 + 1 + 1)
-    assert {(t.input_edge, t.output_edge) for t in drive.transitions(cell)} == {
+    assert {(run.input_edge, run.output_edge) for run in drive.transitions(cell)} == {
         ("rise", "fall"), ("fall", "rise")}
 
 
@@ -199,10 +200,10 @@ def inverter_netlist():
     if not os.path.isfile(EXTRACTED_INVERTER):
         if shutil.which("signoff") is None:
             pytest.fail("no signoff on PATH to extract an_inv_x1")
-        p = subprocess.run(["signoff", "extract", "signoff/anvek.toml", "an_inv_x1"], cwd=ROOT,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if p.returncode != 0 or not os.path.isfile(EXTRACTED_INVERTER):
-            pytest.fail("signoff extract an_inv_x1 failed: " + p.stdout[-2000:])
+        process = subprocess.run(["signoff", "extract", "signoff/anvek.toml", "an_inv_x1"], cwd=ROOT,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if process.returncode != 0 or not os.path.isfile(EXTRACTED_INVERTER):
+            pytest.fail("signoff extract an_inv_x1 failed: " + process.stdout[-2000:])
     return EXTRACTED_INVERTER
 
 
@@ -210,7 +211,7 @@ def read_table(text):
     """{(cell, arc): row} and {(cell, input, side state, output edge): delay} of a drive table."""
     arcs, runs = {}, {}
     for line in text.splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8 and cells[1].endswith("-> Y"):
             arcs[(cells[0], cells[1])] = {
                 "rise": float(cells[2]) * 1e-12, "rise state": cells[3],
@@ -245,7 +246,7 @@ def test_extracted_inverter_run(table):
 
 def test_hand_aoi21_run_keeps_the_slowest_of_three_states(table):
     text, (arcs, runs) = table
-    rise = {state: d for (cell, pin, state, edge), d in runs.items()
+    rise = {state: delay for (cell, pin, state, edge), delay in runs.items()
             if cell == "an_aoi21_x1" and pin == "B1" and edge == "rise"}
     assert set(rise) == {"A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"}
     row = arcs[("an_aoi21_x1", "B1 -> Y")]
@@ -278,16 +279,17 @@ AOI21_PORTS = ".subckt an_aoi21_x1 A1 A2 B1 Y VDD VSS"
 
 
 def subcircuit_line(path):
-    with open(path) as f:
-        return next(line.strip() for line in f if line.lower().startswith(".subckt"))
+    with open(path) as stream:
+        return next(line.strip() for line in stream if line.lower().startswith(".subckt"))
 
 
 def crossing(times, values, level):
     """(time, +1 rising or -1 falling) of the first crossing of `level`."""
-    for k in range(1, len(times)):
-        a, b = values[k - 1] - level, values[k] - level
-        if a != b and (a < 0 <= b or a >= 0 > b):
-            return times[k - 1] + (times[k] - times[k - 1]) * a / (a - b), 1 if b > a else -1
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before != after and (before < 0 <= after or before >= 0 > after):
+            step = times[index] - times[index - 1]
+            return times[index - 1] + step * before / (before - after), 1 if after > before else -1
     raise AssertionError(f"no crossing of {level} V")
 
 
@@ -302,17 +304,17 @@ def single_edge(folder, netlists, instance, pin, levels, rising):
     deck = "\n".join(
         ["* one edge into extracted inverters", ".lib cornerMOShv.lib mos_tt",
          f".temp {TEMPERATURE}"]
-        + [f".include {os.path.abspath(n)}" for n in netlists]
+        + [f".include {os.path.abspath(netlist)}" for netlist in netlists]
         + [f"Vpower power 0 {VDD}"] + sources + [instance]
         + [f"Xfanout{k} y open{k} power 0 an_inv_x1" for k in range(LOADS)]
         + [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {STOP} 0 {STEP}",
            f"wrdata wave.txt v({pin}) v(y)", ".endc", ".end", ""])
     ngspice.run(deck, folder, "edge.sp")
-    with open(os.path.join(folder, "wave.txt")) as f:
-        lines = f.read().splitlines()
+    with open(os.path.join(folder, "wave.txt")) as stream:
+        lines = stream.read().splitlines()
     assert lines[0].split() == ["time", f"v({pin})", "v(y)"]
-    rows = [[float(x) for x in line.split()] for line in lines[1:]]
-    assert rows and all(len(r) == 3 for r in rows)
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    assert rows and all(len(row) == 3 for row in rows)
     times, inputs, outputs = zip(*rows)
     assert len(times) > 1000
     t_in, sense_in = crossing(times, inputs, VDD / 2)

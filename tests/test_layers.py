@@ -40,14 +40,14 @@ GARBLED = {
 
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_reader_garbled_file(tmp_path, case):
-    p = tmp_path / "garbled.lyp"
-    p.write_text(GARBLED[case])
+    path = tmp_path / "garbled.lyp"
+    path.write_text(GARBLED[case])
     with pytest.raises(ValueError):
-        kit.read_lyp(p)
+        kit.read_lyp(path)
 
 
 def test_reader_source_forms(tmp_path):
-    p = tmp_path / "two.lyp"
-    p.write_text("<layer-properties><properties><name>Metal1.pin</name><source>8/2@1</source></properties>"
+    path = tmp_path / "two.lyp"
+    path.write_text("<layer-properties><properties><name>Metal1.pin</name><source>8/2@1</source></properties>"
                  "<properties><name>Activ.drawing</name><source>1/0</source></properties></layer-properties>")
-    assert kit.read_lyp(p) == {"Metal1.pin": (8, 2), "Activ.drawing": (1, 0)}
+    assert kit.read_lyp(path) == {"Metal1.pin": (8, 2), "Activ.drawing": (1, 0)}

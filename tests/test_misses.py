@@ -37,10 +37,10 @@ def run_project(tmp_path, pending, tests=TESTS):
     if pending is not None:
         (tmp_path / "signoff").mkdir()
         (tmp_path / "signoff" / "pending").write_text(HEAD + pending)
-    env = {k: v for k, v in os.environ.items() if not k.startswith("PYTEST")}
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rxX", "-p", "no:cacheprovider"],
-                       cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
-    return r.returncode, r.stdout + r.stderr
+    env = {key: value for key, value in os.environ.items() if not key.startswith("PYTEST")}
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rxX", "-p", "no:cacheprovider"],
+                            cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
 
 
 ALL_FAILING = "miss:test_fail   fails by 1\nmiss:test_p[2]   n is 2\n"
@@ -52,41 +52,41 @@ ALL_FAILING = "miss:test_fail   fails by 1\nmiss:test_p[2]   n is 2\n"
     "miss:test_fail   fails by 1\nmiss:test_a.py::test_p[2]   n is 2\n",
 ], ids=["names", "node_ids", "both"])
 def test_listed_failures_xfail(tmp_path, pending):
-    rc, out = run_project(tmp_path, pending)
-    assert rc == 0, out
+    status, out = run_project(tmp_path, pending)
+    assert status == 0, out
     assert "2 passed, 2 xfailed" in out
     assert "listed miss: fails by 1" in out
 
 
 def test_listed_test_that_passes_fails_the_run(tmp_path):
-    rc, out = run_project(tmp_path, ALL_FAILING + "miss:test_pass   said to fail\n")
-    assert rc == 1, out
+    status, out = run_project(tmp_path, ALL_FAILING + "miss:test_pass   said to fail\n")
+    assert status == 1, out
     assert "XPASS(strict)" in out and "1 failed, 1 passed, 2 xfailed" in out
 
 
 def test_function_name_marks_every_case(tmp_path):
-    # test_p[1] passes: listing all of test_p makes it an XPASS(strict)
-    rc, out = run_project(tmp_path, "miss:test_fail   fails by 1\nmiss:test_p   n is 2\n")
-    assert rc == 1, out
+    # test_p[1] passes
+    status, out = run_project(tmp_path, "miss:test_fail   fails by 1\nmiss:test_p   n is 2\n")
+    assert status == 1, out
     assert "1 failed, 1 passed, 2 xfailed" in out
 
 
 @pytest.mark.parametrize("row", ["miss:test_nothere   no such test", "miss:test_b.py::test_fail   wrong file"])
 def test_listed_name_with_no_test_fails_the_run(tmp_path, row):
-    rc, out = run_project(tmp_path, ALL_FAILING + row + "\n")
-    assert rc != 0, out
+    status, out = run_project(tmp_path, ALL_FAILING + row + "\n")
+    assert status != 0, out
     assert "names no collected test" in out and row.split()[0] in out
 
 
 def test_unlisted_failure_fails_the_run(tmp_path):
-    rc, out = run_project(tmp_path, "miss:test_p[2]   n is 2\n")
-    assert rc == 1, out
+    status, out = run_project(tmp_path, "miss:test_p[2]   n is 2\n")
+    assert status == 1, out
     assert "1 failed, 2 passed, 1 xfailed" in out
 
 
 def test_pattern_row_alone(tmp_path):
-    rc, out = run_project(tmp_path, "", tests={"test_a.py": "def test_pass():\n    pass\n"})
-    assert rc == 0, out
+    status, out = run_project(tmp_path, "", tests={"test_a.py": "def test_pass():\n    pass\n"})
+    assert status == 0, out
     assert "1 passed" in out
 
 
@@ -96,6 +96,6 @@ def test_pattern_row_alone(tmp_path):
     ("miss:   nothing named\n", "names no test"),
 ])
 def test_unreadable_list_fails_the_run(tmp_path, pending, message):
-    rc, out = run_project(tmp_path, pending)
-    assert rc != 0, out
+    status, out = run_project(tmp_path, pending)
+    assert status != 0, out
     assert message in out, out

@@ -1,5 +1,4 @@
-"""char/ngspice.py: run folders and ngspice runs with the machine's PDK and an empty HOME, and
-its command-line form."""
+"""char/ngspice.py's runs and its command line."""
 import os
 import subprocess
 import sys
@@ -22,7 +21,7 @@ print -i(vd)
 """
 
 
-def _current(out):
+def drain_current(out):
     for line in out.splitlines():
         if line.strip().startswith("-i(vd)"):
             return float(line.split("=")[1])
@@ -33,9 +32,9 @@ def test_hv_nmos_loads_with_machine_pdk_and_empty_home(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
     monkeypatch.setenv("HOME", "")
     out = ngspice.run(DECK, str(tmp_path / "run"))
-    i = _current(out)
-    # Saturation current of a W 0.9 / L 0.45 thick-oxide NMOS at 3.3 V: a few hundred uA.
-    assert 1e-4 < i < 2e-3, i
+    current = drain_current(out)
+    # a few hundred uA
+    assert 1e-4 < current < 2e-3, current
 
 
 def test_run_without_the_kit_models_raises(tmp_path):
@@ -53,7 +52,7 @@ def test_missing_kit_root_raises(tmp_path, monkeypatch):
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 BAD_MODEL_DECK = DECK.replace("sg13_hv_nmos", "sg13_hv_nofet")
-# a control loop that never ends
+# endless control loop
 ENDLESS_DECK = """* endless control loop
 V1 a 0 1
 R1 a 0 1k
@@ -76,56 +75,56 @@ def cli(tmp_path, deck_text, pattern, environ=None):
 
 
 def test_cli_prints_the_matching_lines(tmp_path):
-    r = cli(tmp_path, DECK, r"-i\(vd\)")
-    assert r.returncode == 0, r.stderr
-    assert r.stdout.strip().startswith("-i(vd)") and len(r.stdout.splitlines()) == 1
+    result = cli(tmp_path, DECK, r"-i\(vd\)")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip().startswith("-i(vd)") and len(result.stdout.splitlines()) == 1
     assert (tmp_path / "run" / "run.out").read_text().count("-i(vd)") == 1
 
 
 def test_cli_no_matching_line_fails(tmp_path):
-    r = cli(tmp_path, DECK, "vp")
-    assert r.returncode != 0
-    assert "char.ngspice: no line of" in r.stderr and "matches 'vp'" in r.stderr
-    assert r.stdout == ""
+    result = cli(tmp_path, DECK, "vp")
+    assert result.returncode != 0
+    assert "char.ngspice: no line of" in result.stderr and "matches 'vp'" in result.stderr
+    assert result.stdout == ""
 
 
 def test_cli_deck_error_fails(tmp_path):
-    r = cli(tmp_path, BAD_MODEL_DECK, r"-i\(vd\)")
-    assert r.returncode != 0
-    assert "char.ngspice: ngspice failed" in r.stderr and "sg13_hv_nofet" in r.stderr
-    assert r.stdout == ""
+    result = cli(tmp_path, BAD_MODEL_DECK, r"-i\(vd\)")
+    assert result.returncode != 0
+    assert "char.ngspice: ngspice failed" in result.stderr and "sg13_hv_nofet" in result.stderr
+    assert result.stdout == ""
 
 
 def test_cli_without_pdk_root_fails(tmp_path):
-    environ = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    r = cli(tmp_path, DECK, r"-i\(vd\)", environ)
-    assert r.returncode != 0
-    assert "char.ngspice: PDK_ROOT is not set" in r.stderr
+    environ = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = cli(tmp_path, DECK, r"-i\(vd\)", environ)
+    assert result.returncode != 0
+    assert "char.ngspice: PDK_ROOT is not set" in result.stderr
 
 
 def test_cli_wrong_kit_root_fails(tmp_path):
-    r = cli(tmp_path, DECK, r"-i\(vd\)", dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
-    assert r.returncode != 0
-    assert "char.ngspice: PDK_ROOT" in r.stderr and "holds no ihp-sg13g2" in r.stderr
+    result = cli(tmp_path, DECK, r"-i\(vd\)", dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode != 0
+    assert "char.ngspice: PDK_ROOT" in result.stderr and "holds no ihp-sg13g2" in result.stderr
 
 
 def test_cli_missing_deck_fails(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path / "run"), str(tmp_path / "none.sp"), "vp"],
-                       cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert r.returncode != 0 and "char.ngspice: " in r.stderr and "none.sp" in r.stderr
+    result = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path / "run"), str(tmp_path / "none.sp"),
+                             "vp"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "char.ngspice: " in result.stderr and "none.sp" in result.stderr
 
 
 def test_cli_garbled_pattern_fails(tmp_path):
-    # an unbalanced group: refused with a message, not a traceback
-    r = cli(tmp_path, DECK, "v(y")
-    assert r.returncode != 0
-    assert r.stderr.startswith("char.ngspice: ") and "Traceback" not in r.stderr, r.stderr
+    # unbalanced group
+    result = cli(tmp_path, DECK, "v(y")
+    assert result.returncode != 0
+    assert result.stderr.startswith("char.ngspice: ") and "Traceback" not in result.stderr, result.stderr
 
 
 def test_cli_usage(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path)], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
-    assert r.returncode != 0 and "usage" in r.stderr
+    result = subprocess.run([sys.executable, "-m", "char.ngspice", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "usage" in result.stderr
 
 
 def test_run_past_bound_raises(tmp_path):

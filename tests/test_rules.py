@@ -1,5 +1,4 @@
-"""Anvek's rule values against the kit's DRC rule values (and, for rules that file lacks, the
-values stated in the kit's maximal rule deck)."""
+"""Anvek's rule values against the kit's."""
 import json
 
 import pytest
@@ -18,7 +17,7 @@ def test_grid_as_in_kit():
 
 
 def test_deck_fallback():
-    # LU.d1 is not in the rule values file; the maximal deck states it.
+    # LU.d1 from the deck
     assert "LU_d1" not in kit.read_rules_json(kit.RULES_JSON)
     assert kit.deck_value(kit.MAXIMAL_DRC, "LU.d1") == 6.0
 
@@ -36,17 +35,17 @@ def test_reader_missing_rule():
 
 
 def test_reader_garbled(tmp_path):
-    j = tmp_path / "rules.json"
-    j.write_text('{"drc_rules": {"Act_a": 0.15,')
+    values = tmp_path / "rules.json"
+    values.write_text('{"drc_rules": {"Act_a": 0.15,')
     with pytest.raises(ValueError):
-        kit.read_rules_json(j)
-    j.write_text(json.dumps({"rules": {"Act_a": 0.15}}))
+        kit.read_rules_json(values)
+    values.write_text(json.dumps({"rules": {"Act_a": 0.15}}))
     with pytest.raises(ValueError):
-        kit.read_rules_json(j)
-    d = tmp_path / "deck.drc"
-    d.write_text('end.().output("LU.d1", "Max. extension of a substrate tie beyond Cont")\n')
+        kit.read_rules_json(values)
+    deck = tmp_path / "deck.drc"
+    deck.write_text('end.().output("LU.d1", "Max. extension of a substrate tie beyond Cont")\n')
     with pytest.raises(ValueError):
-        kit.deck_value(d, "LU.d1")
-    d.write_text('output("LU.d1", "x = 6.00")\noutput("LU.d1", "x = 5.00")\n')
+        kit.deck_value(deck, "LU.d1")
+    deck.write_text('output("LU.d1", "x = 6.00")\noutput("LU.d1", "x = 5.00")\n')
     with pytest.raises(ValueError):
-        kit.deck_value(d, "LU.d1")
+        kit.deck_value(deck, "LU.d1")

@@ -1,12 +1,12 @@
-"""The template study (design review R5): an_nor2_x1 and an_aoi21_x1, not in library Anvek yet,
-keep to what every row cell keeps to (tests/test_template.py's checks, run on them), and the
-primitive's `pads` and `short`, which their folded stacks use."""
+"""The template-study cells against the row template's checks, and the MOS primitive's `pads` and
+`short`."""
 import klayout.db as db
 import pytest
 
-import test_template as tt
+import test_template
+from anvek import template
 from anvek.primitives import hv_mos
-from lay import build_cells, open_cell, region, um
+from lay import DBU, build_cells, open_cell, region, um
 
 STUDY = ("an_nor2_x1",)
 
@@ -21,65 +21,67 @@ def study_cell(request, study_built):
     return open_cell(study_built[request.param], request.param)
 
 
-@pytest.mark.parametrize("check", [tt.test_size, tt.test_pins_reach_a_via, tt.test_sides,
-                                   tt.test_rail_contacts_mid_site, tt.test_labels_are_pins],
-                         ids=lambda f: f.__name__[5:])
+@pytest.mark.parametrize("check", [test_template.test_size, test_template.test_pins_reach_a_via,
+                                   test_template.test_sides, test_template.test_rail_contacts_mid_site,
+                                   test_template.test_labels_are_pins],
+                         ids=lambda check: check.__name__.removeprefix("test_"))
 def test_template_rules(study_cell, check):
     check(study_cell)
 
 
 def test_widths(study_cell):
-    name, ly, cell, bb = study_cell
-    assert bb.width() == um(0.48) * {"an_nor2_x1": 9}[name]
+    name, layout, cell, box = study_cell
+    assert box.width() == um(template.SITE_W) * {"an_nor2_x1": 9}[name]
 
 
 def test_no_metal2(study_cell):
-    name, ly, cell, bb = study_cell
-    assert region(ly, cell, "Metal2").is_empty() and region(ly, cell, "Via1").is_empty()
+    name, layout, cell, box = study_cell
+    assert region(layout, cell, "Metal2").is_empty() and region(layout, cell, "Via1").is_empty()
 
 
-# --- pads and short of the MOS primitive ---
+# pads and short
 
-def _draw(**kw):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell("t")
-    p = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", gate_contact="bottom", **kw)
-    return ly, cell, hv_mos.draw(ly, cell, p)
+def draw(**options):
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("t")
+    params = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", gate_contact="bottom", **options)
+    return layout, cell, hv_mos.draw(layout, cell, params)
 
 
 def test_pads_split_the_gate_row():
-    ly, cell, g = _draw(contacts="source", pads="0 1-2:2 3")
-    assert [pd["fingers"] for pd in g["pads"]] == [(0, 0), (1, 2), (3, 3)]
-    poly = region(ly, cell, "GatPoly")
-    activ = region(ly, cell, "Activ")
-    # fingers 1 and 2 are one poly piece, 0 and 3 one each
+    layout, cell, drawing = draw(contacts="source", pads="0 1-2:2 3")
+    assert [pad["fingers"] for pad in drawing["pads"]] == [(0, 0), (1, 2), (3, 3)]
+    poly = region(layout, cell, "GatPoly")
+    activ = region(layout, cell, "Activ")
+    # fingers 1 and 2 share poly
     assert poly.count() == 3
-    pad_conts = region(ly, cell, "Cont") - activ
-    xs = sorted(c.bbox().center().x for c in pad_conts.each())
-    want = sorted(um((g["gates"][i][0] + g["gates"][i][1]) / 2) for i in (0, 2, 3))
+    pad_contacts = region(layout, cell, "Cont") - activ
+    xs = sorted(contact.bbox().center().x for contact in pad_contacts.each())
+    want = sorted(um((drawing["gates"][i][0] + drawing["gates"][i][1]) / 2) for i in (0, 2, 3))
     assert xs == want
 
 
 def test_default_pad_is_unchanged():
-    _, _, g = _draw()
-    assert len(g["pads"]) == 1 and g["pad_m1"] == g["pads"][0]["m1"]
-    assert g["pads"][0]["fingers"] == (0, 3) and len(g["pads"][0]["conts"]) == 4
+    _, _, drawing = draw()
+    assert len(drawing["pads"]) == 1 and drawing["pad_m1"] == drawing["pads"][0]["m1"]
+    assert drawing["pads"][0]["fingers"] == (0, 3) and len(drawing["pads"][0]["conts"]) == 4
 
 
 def test_short_leaves_out_the_far_contact():
-    _, _, full = _draw(contacts="source")
-    ly, cell, g = _draw(contacts="source", short="2")
-    assert g["sd_m1"][2][1] == full["sd_m1"][2][1]          # same bottom (gate contacts below)
-    assert g["sd_m1"][2][3] < full["sd_m1"][2][3]           # one contact fewer at the top
-    assert g["sd_m1"][0] == full["sd_m1"][0]
+    _, _, full = draw(contacts="source")
+    _, _, short = draw(contacts="source", short="2")
+    # one top contact fewer
+    assert short["sd_m1"][2][1] == full["sd_m1"][2][1]
+    assert short["sd_m1"][2][3] < full["sd_m1"][2][3]
+    assert short["sd_m1"][0] == full["sd_m1"][0]
 
 
 @pytest.mark.parametrize("pads, short", [("0 2-3", ""), ("0-1 2", ""), ("0 1-2:3 3", ""), ("0,1", ""),
                                          ("", "1"), ("", "5"), ("", "x")])
 def test_pads_short_refused(pads, short):
-    ly = db.Layout()
-    with pytest.raises(ValueError) as e:
-        p = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", contacts="source", pads=pads, short=short)
-        hv_mos.draw(ly, ly.create_cell("t"), p)
-    assert ("pads" if pads else "short") in str(e.value)
+    layout = db.Layout()
+    with pytest.raises(ValueError) as refusal:
+        params = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", contacts="source", pads=pads, short=short)
+        hv_mos.draw(layout, layout.create_cell("t"), params)
+    assert ("pads" if pads else "short") in str(refusal.value)

@@ -20,10 +20,10 @@ def test_count():
 ])
 def test_channel_length_limit(kind, least, past, off_grid):
     assert hv_mos.parse(kind, "1u", least)["l"] == float(least[:-1])
-    # the least length less one grid step: refused for the limit
+    # one grid step below
     with pytest.raises(ValueError, match=r"^l: .*least"):
         hv_mos.parse(kind, "1u", past)
-    # just past the limit and off the grid: refused all the same
+    # off the grid
     with pytest.raises(ValueError, match=r"^l: "):
         hv_mos.parse(kind, "1u", off_grid)
 
@@ -67,7 +67,7 @@ def test_bad_choice(param, value):
 
 def test_finger_split():
     assert hv_mos.parse("sg13_hv_nmos", "2u", "0.45u", ng="2")["wf"] == 1.0
-    # 1u in 3 fingers is off the grid; 0.5u in 2 fingers is narrower than a contacted diffusion
+    # off grid, then too narrow
     with pytest.raises(ValueError, match=r"^w: .*grid"):
         hv_mos.parse("sg13_hv_nmos", "1u", "0.45u", ng="3")
     with pytest.raises(ValueError, match=r"^w: .*narrower"):
@@ -95,5 +95,5 @@ def test_ring_parse_refused(args, param):
 
 
 def test_bare_bar_without_contacts():
-    # a bar narrower than a contacted bar is allowed when no bar carries contacts (Act.a up)
+    # bare bars: Act.a only
     assert rings.parse("ptap1", "2u", "2u", "0.15u", "left,right,top,bottom")["bar"] == 0.15

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from anvek.layers import layer
+from anvek.rules import GRID
 from lay import ROOT, load_script, read_gds, um
 
 SCRIPT = ROOT / "klayout" / "write_lef.py"
@@ -25,8 +26,8 @@ def pin_blocks(lef):
 def test_inv(built, tmp_path):
     outs = [tmp_path / "a.lef", tmp_path / "b.lef"]
     for out in outs:
-        r = run("an_inv_x1", built["an_inv_x1"], INV_CDL, out)
-        assert r.returncode == 0, r.stderr
+        result = run("an_inv_x1", built["an_inv_x1"], INV_CDL, out)
+        assert result.returncode == 0, result.stderr
     assert outs[0].read_bytes() == outs[1].read_bytes(), "two runs differ"
     lef = outs[0].read_text()
     assert re.search(r"^MACRO an_inv_x1\n", lef, re.M) and re.search(r"^END an_inv_x1\n", lef, re.M)
@@ -45,90 +46,90 @@ def test_inv(built, tmp_path):
 
 def test_site(tmp_path):
     out = tmp_path / "site.lef"
-    r = run("--site", out)
-    assert r.returncode == 0, r.stderr
+    result = run("--site", out)
+    assert result.returncode == 0, result.stderr
     assert "SITE anvek_site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.480 BY 6.720 ;\nEND anvek_site\n" in out.read_text()
 
 
 def edited(built, tmp_path, edit):
     """A copy of an_inv_x1's GDS with edit(layout, cell) applied."""
-    ly, cell = read_gds(built["an_inv_x1"], "an_inv_x1")
-    edit(ly, cell)
+    layout, cell = read_gds(built["an_inv_x1"], "an_inv_x1")
+    edit(layout, cell)
     path = tmp_path / "edited.gds"
-    ly.write(str(path))
+    layout.write(str(path))
     return path
 
 
-def texts(ly, cell):
-    return cell.shapes(ly.layer(*layer("Metal1.text")))
+def texts(layout, cell):
+    return cell.shapes(layout.layer(*layer("Metal1.text")))
 
 
 def set_label(name, new_name, x, y):
     """An edit that replaces label `name` by `new_name` at (x, y) um."""
-    def edit(ly, cell):
-        for s in texts(ly, cell).each():
-            if s.is_text() and s.text.string == name:
-                s.text = db.Text(new_name, db.Trans(um(x), um(y)))
+    def edit(layout, cell):
+        for shape in texts(layout, cell).each():
+            if shape.is_text() and shape.text.string == name:
+                shape.text = db.Text(new_name, db.Trans(um(x), um(y)))
     return edit
 
 
-def drop_label_a(ly, cell):
-    for s in list(texts(ly, cell).each()):
-        if s.is_text() and s.text.string == "A":
-            texts(ly, cell).erase(s)
+def drop_label_a(layout, cell):
+    for shape in list(texts(layout, cell).each()):
+        if shape.is_text() and shape.text.string == "A":
+            texts(layout, cell).erase(shape)
 
 
-def add_label_b(ly, cell):
-    texts(ly, cell).insert(db.Text("B", db.Trans(um(0.938), um(2.0))))
+def add_label_b(layout, cell):
+    texts(layout, cell).insert(db.Text("B", db.Trans(um(0.938), um(2.0))))
 
 
-def drop_boundary(ly, cell):
-    cell.shapes(ly.layer(*layer("prBoundary.boundary"))).clear()
+def drop_boundary(layout, cell):
+    cell.shapes(layout.layer(*layer("prBoundary.boundary"))).clear()
 
 
 def shift_boundary(dx, dy):
     """An edit that moves the prBoundary by (dx, dy) um."""
-    def edit(ly, cell):
-        shapes = cell.shapes(ly.layer(*layer("prBoundary.boundary")))
-        for s in shapes.each():
-            s.box = s.box.moved(um(dx), um(dy))
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*layer("prBoundary.boundary")))
+        for shape in shapes.each():
+            shape.box = shape.box.moved(um(dx), um(dy))
     return edit
 
 
-def add_slanted_metal(ly, cell):
-    pts = [db.Point(um(x), um(y)) for x, y in [(0.3, 2.5), (0.6, 2.5), (0.6, 2.8)]]
-    cell.shapes(ly.layer(*layer("Metal1.drawing"))).insert(db.Polygon(pts))
+def add_slanted_metal(layout, cell):
+    points = [db.Point(um(x), um(y)) for x, y in [(0.3, 2.5), (0.6, 2.5), (0.6, 2.8)]]
+    cell.shapes(layout.layer(*layer("Metal1.drawing"))).insert(db.Polygon(points))
 
 
-# a spot of the inverter with no Metal1
+# no Metal1 here
 EMPTY = db.Box(um(0.15), um(2.9), um(0.3), um(3.1))
-GRID = 0.005
 
 
-def add_pin(ly, cell, box, drawing=False):
-    cell.shapes(ly.layer(*layer("Metal1.pin"))).insert(box)
+def add_pin(layout, cell, box, drawing=False):
+    cell.shapes(layout.layer(*layer("Metal1.pin"))).insert(box)
     if drawing:
-        cell.shapes(ly.layer(*layer("Metal1.drawing"))).insert(box)
+        cell.shapes(layout.layer(*layer("Metal1.drawing"))).insert(box)
 
 
-def pin_a_past_drawing(ly, cell):
-    # A's pin shape, one grid step wider on the left than the Metal1 under it
-    pin = next(s.box for s in cell.shapes(ly.layer(*layer("Metal1.pin"))).each()
-               if s.box.contains(next(t.text.trans.disp for t in texts(ly, cell).each() if t.text.string == "A")))
-    add_pin(ly, cell, db.Box(pin.left - um(GRID), pin.bottom, pin.left, pin.top))
+def pin_a_past_drawing(layout, cell):
+    # one grid step past drawing
+    label = next(text.text.trans.disp for text in texts(layout, cell).each() if text.text.string == "A")
+    pin = next(shape.box for shape in cell.shapes(layout.layer(*layer("Metal1.pin"))).each()
+               if shape.box.contains(label))
+    add_pin(layout, cell, db.Box(pin.left - um(GRID), pin.bottom, pin.left, pin.top))
 
 
-def pin_a_on_no_drawing(ly, cell):
-    add_pin(ly, cell, EMPTY)
-    set_label("A", "A", EMPTY.center().x / 1000, EMPTY.center().y / 1000)(ly, cell)
+def pin_a_on_no_drawing(layout, cell):
+    add_pin(layout, cell, EMPTY)
+    set_label("A", "A", EMPTY.center().x / 1000, EMPTY.center().y / 1000)(layout, cell)
 
 
-def stray_pin_on_no_drawing(ly, cell):
-    add_pin(ly, cell, EMPTY)
+def stray_pin_on_no_drawing(layout, cell):
+    add_pin(layout, cell, EMPTY)
 
 
-def stray_pin_on_drawing(ly, cell):
-    add_pin(ly, cell, EMPTY, drawing=True)
+def stray_pin_on_drawing(layout, cell):
+    add_pin(layout, cell, EMPTY, drawing=True)
 
 
 GDS_EDITS = {
@@ -179,20 +180,20 @@ def test_refused(built, tmp_path, case, message):
     else:
         gds = edited(built, tmp_path, GDS_EDITS[case])
     out = tmp_path / "out.lef"
-    r = run("an_inv_x1", gds, cdl, out)
-    assert r.returncode != 0
-    assert re.search(rf"^write_lef: .*{message}", r.stderr, re.M), r.stderr
+    result = run("an_inv_x1", gds, cdl, out)
+    assert result.returncode != 0
+    assert re.search(rf"^write_lef: .*{message}", result.stderr, re.M), result.stderr
     assert not out.exists() and not (tmp_path / "out.lef.tmp").exists()
 
 
 @pytest.mark.parametrize("case", ["continued_lines", "pininfo_lines"])
 def test_continued_cdl(built, tmp_path, case):
-    # the header split over continuation lines, or over several *.PININFO lines, gives the same LEF
+    # split header, same LEF
     outs = {}
     for name, cdl in (("one_line", INV_CDL), (case, CASES / f"{case}.cdl")):
         outs[name] = tmp_path / f"{name}.lef"
-        r = run("an_inv_x1", built["an_inv_x1"], cdl, outs[name])
-        assert r.returncode == 0, r.stderr
+        result = run("an_inv_x1", built["an_inv_x1"], cdl, outs[name])
+        assert result.returncode == 0, result.stderr
     assert outs[case].read_text() == outs["one_line"].read_text()
 
 
@@ -201,7 +202,7 @@ def test_pininfo_reader(tmp_path):
     ports, info = write_lef.pininfo(CASES / "continued_lines.cdl", "an_inv_x1")
     assert ports == ["A", "Y", "VDD", "VSS"]
     assert info == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
-    # a '*+' line under another comment does not continue the *.PININFO line
+    # '*+' after another comment
     cdl = tmp_path / "stray.cdl"
     cdl.write_text(".SUBCKT an_inv_x1 A Y VDD VSS\n*.PININFO A:I Y:O\n* note\n*+ VDD:B VSS:B\n"
                    "MN0 Y A VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1\n.ENDS\n")

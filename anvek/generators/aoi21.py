@@ -1,24 +1,15 @@
-"""AND-OR-invert, Y = !((A1 & A2) | B1): an_aoi21_x1, eight sites, series stacks unfolded.
-
-NMOS (L 0.45, each 1.00) on one Activ, VSS|A1|n|A2|Y|B1|VSS; PMOS (L 0.40, each 1.84) on one
-Activ, m|A1|VDD|A2|m|B1|Y. The two PMOS m regions are joined by a Metal1 strap across the foot
-of the A1 and A2 gates, where the VDD column leaves out its lowest contact. In the NMOS, Y lies
-between A2 and B1 but must reach the channel right of B1: the B1 gate contact moves left over
-the Y region, and Y crosses the B1 gate on Metal1 inside the Activ and rises right of that
-contact. Each net then runs up the channel in one wide strip over its pin track.
-"""
+"""AND-OR-invert, Y = !((A1 & A2) | B1): an_aoi21_x1. Each stack lies unfolded on one Activ; in
+the NMOS, Y crosses the B1 gate on Metal1 and rises right of the B1 gate contact."""
 from .. import template as T
 from ..geom import snap
 from ..primitives import hv_mos
-from ..rules import RULES as R
+from ..rules import M1E_WIDTH, RULES as R
 from . import frame
 
 X1 = {"sites": 8, "wn": 1.0, "ln": "0.45u", "wp": 1.84, "lp": "0.4u"}
 TRACKS = {"A1": 2, "A2": 4, "B1": 5, "Y": 6}
-LAND = 0.105
 N_X0 = 0.69
 P_X0 = 0.36
-WIDE_LINE = 0.3
 
 
 def draw_x1(layout, cell):
@@ -29,25 +20,27 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     """wn, wp: width of every NMOS and PMOS finger, um."""
     canvas = frame.draw(layout, cell, sites)
     width = frame.width_of(sites)
+    land = T.VIA1_LAND
     cont, space, end_cap, enclosure = R["Cnt.a"], R["M1.b"], R["M1.c1"], R["Cnt.d"]
-    nmos = hv_mos.parse("sg13_hv_nmos", f"{snap(3 * wn)}u", ln, ng="3", contacts="0,2,3",
-                        pads="0:- 1:- 2:-", trim="2", gate_contact="top")
-    pmos = hv_mos.parse("sg13_hv_pmos", f"{snap(3 * wp)}u", lp, ng="3", pads="0 1 2",
-                        trim="1", gate_contact="bottom")
-    frame.check_fingers(nmos, pmos)
-    n = hv_mos.draw(layout, cell, nmos, N_X0, snap(T.NMOS_WIN[1] - nmos["wf"]), implants=False)
-    p = hv_mos.draw(layout, cell, pmos, P_X0, T.PMOS_WIN[0], implants=False)
-    for device in (n, p):
+    # NMOS VSS|A1|n|A2|Y|B1|VSS, PMOS m|A1|VDD|A2|m|B1|Y
+    nmos_params = hv_mos.parse("sg13_hv_nmos", f"{snap(3 * wn)}u", ln, ng="3", contacts="0,2,3",
+                               pads="0:- 1:- 2:-", trim="2", gate_contact="top")
+    pmos_params = hv_mos.parse("sg13_hv_pmos", f"{snap(3 * wp)}u", lp, ng="3", pads="0 1 2",
+                               trim="1", gate_contact="bottom")
+    frame.check_fingers(nmos_params, pmos_params)
+    nmos = hv_mos.draw(layout, cell, nmos_params, N_X0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
+                       implants=False)
+    pmos = hv_mos.draw(layout, cell, pmos_params, P_X0, T.PMOS_WIN[0], implants=False)
+    for device in (nmos, pmos):
         if device["activ"][0] < T.NMOS_ACTIV_X0 or device["gates"][0][0] < T.GATE_X0 or \
                 device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
             raise ValueError("a device runs into a side ring bar")
-    track = {net: T.track_x(k) for net, k in TRACKS.items()}
-    land = {net: (snap(x - LAND), snap(x + LAND)) for net, x in track.items()}
+    track = {net: T.track_x(index) for net, index in TRACKS.items()}
+    landing = {net: (snap(x - land), snap(x + land)) for net, x in track.items()}
 
-    # NMOS gate contacts: A1 and A2 at the left edge of their gates; B1 over the Y region,
-    # its poly pad reaching left to Gat.b from the A2 pad
-    (a1_x0, _), (a2_x0, a2_x1), (_, b1_x1) = n["gates"]
-    row_poly, row = n["pad"], n["pad_cont"]
+    # NMOS gate contacts, B1 over the Y region
+    (a1_x0, _), (a2_x0, a2_x1), (_, b1_x1) = nmos["gates"]
+    row_poly, row = nmos["pad"], nmos["pad_cont"]
     b1_poly_x0 = snap(a2_x1 + R["Gat.b"])
     contacts = {"A1": snap(a1_x0 + enclosure), "A2": snap(a2_x0 + enclosure),
                 "B1": snap(b1_poly_x0 + enclosure)}
@@ -57,53 +50,53 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
         canvas.box("Cont.drawing", x, row[0], snap(x + cont), row[1])
         canvas.box("Metal1.drawing", x, contact_m1, snap(x + cont), row[1])
 
-    # Y: from the trimmed drain column across the B1 gate, then up right of the B1 contact
-    y_column = n["sd_m1"][2]
+    # Y: trimmed drain column across the B1 gate, riser right of the B1 contact
+    y_column = nmos["sd_m1"][2]
     riser_x0 = snap(contacts["B1"] + cont + space)
     riser = (riser_x0, snap(riser_x0 + cont))
-    vss = n["sd_m1"][3]
-    if vss[0] - riser[1] < space - 1e-9 or riser[0] > land["Y"][1] - cont + 1e-9:
+    vss = nmos["sd_m1"][3]
+    if vss[0] - riser[1] < space - 1e-9 or riser[0] > landing["Y"][1] - cont + 1e-9:
         raise ValueError("the Y riser does not fit between the B1 contact and the VSS column")
     jog = (y_column[0], snap(y_column[3] - R["M1.a"]), riser[1], y_column[3])
     canvas.box("Metal1.drawing", *jog)
 
-    # channel strips: from the NMOS contact row to the PMOS gate contacts
+    # channel strips, NMOS contact row to PMOS gate contacts
     strip_y0 = row[1]
-    top = {"A1": p["pads"][0]["m1"], "A2": p["pads"][1]["m1"], "B1": p["pads"][2]["m1"]}
+    top = {"A1": pmos["pads"][0]["m1"], "A2": pmos["pads"][1]["m1"], "B1": pmos["pads"][2]["m1"]}
     strips = {}
     for net in ("A1", "A2", "B1"):
-        x0 = min(land[net][0], contacts[net], top[net][0])
-        x1 = max(land[net][1], snap(contacts[net] + cont), top[net][2])
+        x0 = min(landing[net][0], contacts[net], top[net][0])
+        x1 = max(landing[net][1], snap(contacts[net] + cont), top[net][2])
         strips[net] = (x0, strip_y0, x1, top[net][1])
-    y_drain = p["sd_m1"][3]
-    strips["Y"] = (min(land["Y"][0], riser[0], y_drain[0]), strip_y0,
-                   max(land["Y"][1], riser[1], y_drain[2]), y_drain[1])
+    y_drain = pmos["sd_m1"][3]
+    strips["Y"] = (min(landing["Y"][0], riser[0], y_drain[0]), strip_y0,
+                   max(landing["Y"][1], riser[1], y_drain[2]), y_drain[1])
     canvas.box("Metal1.drawing", riser[0], jog[1], riser[1], strip_y0)
     order = ("A1", "A2", "B1", "Y")
     for left, right in zip(order, order[1:]):
-        wide = max(strips[net][2] - strips[net][0] for net in (left, right)) > WIDE_LINE
+        wide = max(strips[net][2] - strips[net][0] for net in (left, right)) > M1E_WIDTH
         least = R["M1.e"] if wide else space
         if strips[right][0] - strips[left][2] < least - 1e-9:
             raise ValueError(f"channel strips {left} and {right} closer than {least:g} um")
-    pad_top = max(pad["m1"][3] for pad in p["pads"])
+    pad_top = max(pad["m1"][3] for pad in pmos["pads"])
     for net in order:
         x0, y0, x1, y1 = strips[net]
         canvas.pin(net, x0, y0, x1, y1)
         if net != "Y":
             canvas.box("Metal1.drawing", x0, y1, x1, pad_top)
 
-    # PMOS: the m strap over the gate foot, the VDD column to the rail
-    m_left, m_right = p["sd_m1"][0], p["sd_m1"][2]
+    # PMOS: m strap below the trimmed VDD column, VDD column to the rail
+    m_left, m_right = pmos["sd_m1"][0], pmos["sd_m1"][2]
     strap_y0 = snap(pad_top + space)
     strap = (m_left[0], strap_y0, m_right[2], snap(strap_y0 + R["M1.a"]))
-    if p["sd_m1"][1][1] - strap[3] < space - 1e-9:
+    if pmos["sd_m1"][1][1] - strap[3] < space - 1e-9:
         raise ValueError("the m strap runs into the VDD column")
     canvas.box("Metal1.drawing", *strap)
-    source = p["sd_m1"][1]
+    source = pmos["sd_m1"][1]
     canvas.box("Metal1.drawing", source[0], source[1], source[2], T.HEIGHT)
 
     # NMOS sources to the rail
     for index in (0, 3):
-        source = n["sd_m1"][index]
+        source = nmos["sd_m1"][index]
         canvas.box("Metal1.drawing", source[0], 0, source[2], source[3])
     return canvas

@@ -1,26 +1,12 @@
-"""Two-input NOR, Y = !(A | B). an_nor2_x1, nine sites wide (template study, design review R5).
-
-NMOS: A and B in parallel, W 0.9 / L 0.45 each, as one Activ VSS|A|Y|B|VSS with a gate contact
-above each finger. PMOS: A and B in series; the stack doubles W (each series device 3.6, as two
-fingers of 1.8 / L 0.40), folded VDD|A|n1|B|Y|B|n2|A|VDD: the two internal nodes are uncontacted
-shared diffusion, so the fold is two A-B stacks in parallel sharing Y. Gate contacts lie below
-the PMOS: one pad joins the inner B fingers, with its contact right of the Y column, which
-crosses the pad's poly going down; the outer A fingers have a pad each, joined over the top of
-the PMOS by Metal1 (one leg over each A finger and a strip M1.e below the VDD rail), so that Y
-and B reach the channel between the rings without crossing A. The Y column leaves out its top
-contact for that strip. A, Y and B run straight down the channel on Metal1 across the two inner
-ring bars; each pin holds a Via1 landing (0.21) centred on a Metal2 track x = 0.48 k.
-"""
+"""Two-input NOR, Y = !(A | B): an_nor2_x1. The NMOS pair lies in parallel on one Activ; the
+PMOS series stack is folded on one Activ into two A-B stacks that share Y."""
 from .. import template as T
+from ..geom import snap
 from ..primitives import hv_mos
 from ..rules import RULES as R
 from . import frame
 
-_r = T.snap
-
 X1 = {"sites": 9, "wn": 0.9, "ln": "0.45u", "wp": 1.8, "lp": "0.4u"}
-LAND = 0.105          # half the Via1 landing on Metal1: 0.19 + 2 x 0.01 (technology LEF)
-M1E = R["M1.e"]       # the strip over the PMOS runs more than 1 um beside the wide VDD rail
 
 
 def draw_x1(layout, cell):
@@ -28,74 +14,80 @@ def draw_x1(layout, cell):
 
 
 def draw(layout, cell, sites, wn, ln, wp, lp):
-    """wn: width of each NMOS (one finger); wp: width of each PMOS finger (two per series device)."""
-    cv = frame.draw(layout, cell, sites)
-    W = frame.width_of(sites)
-    H = T.HEIGHT
-    n = hv_mos.parse("sg13_hv_nmos", f"{_r(2 * wn)}u", ln, ng="2", pads="0 1", gate_contact="top")
-    p = hv_mos.parse("sg13_hv_pmos", f"{_r(4 * wp)}u", lp, ng="4", contacts="source",
-                     pads="0 1-2:2 3", short="2", gate_contact="bottom")
-    frame.check_fingers(n, p)
-    nw, pw = hv_mos.region_widths(n), hv_mos.region_widths(p)
+    """wn: width of each NMOS; wp: width of each PMOS finger, two to a series device."""
+    canvas = frame.draw(layout, cell, sites)
+    width = frame.width_of(sites)
+    height = T.HEIGHT
+    land = T.VIA1_LAND
+    # NMOS VSS|A|Y|B|VSS; PMOS VDD|A|n1|B|Y|B|n2|A|VDD, the inner B fingers on one pad and the
+    # Y column without its top contact, below the strap that joins the A fingers
+    nmos_params = hv_mos.parse("sg13_hv_nmos", f"{snap(2 * wn)}u", ln, ng="2", pads="0 1",
+                               gate_contact="top")
+    pmos_params = hv_mos.parse("sg13_hv_pmos", f"{snap(4 * wp)}u", lp, ng="4", contacts="source",
+                               pads="0 1-2:2 3", short="2", gate_contact="bottom")
+    frame.check_fingers(nmos_params, pmos_params)
+    n_widths, p_widths = hv_mos.region_widths(nmos_params), hv_mos.region_widths(pmos_params)
 
-    # x: the Y columns of both devices share their right edge, which is LAND right of the Metal2
-    # track k = 4; the Y pin reaches LAND left of the track above the NMOS gate contacts
-    ky = 4
-    y_right = _r(T.track_x(ky) + LAND)
-    px0 = _r(y_right - (pw[0] + p["l"] + pw[1] + p["l"] + R["Cnt.f"] + R["Cnt.a"]))
-    nx0 = _r(y_right - (nw[0] + n["l"] + R["Cnt.f"] + R["Cnt.a"]))
-    for x0, wds, least in ((px0, pw, T.PMOS_ACTIV_X0), (nx0, nw, T.NMOS_ACTIV_X0)):
-        if x0 < least or x0 + wds[0] < T.GATE_X0:
+    # x: both Y columns end a landing right of their track
+    y_track = 4
+    y_right = snap(T.track_x(y_track) + land)
+    p_x0 = snap(y_right - (p_widths[0] + pmos_params["l"] + p_widths[1] + pmos_params["l"]
+                           + R["Cnt.f"] + R["Cnt.a"]))
+    n_x0 = snap(y_right - (n_widths[0] + nmos_params["l"] + R["Cnt.f"] + R["Cnt.a"]))
+    for x0, widths, least in ((p_x0, p_widths, T.PMOS_ACTIV_X0), (n_x0, n_widths, T.NMOS_ACTIV_X0)):
+        if x0 < least or x0 + widths[0] < T.GATE_X0:
             raise ValueError("device too near the left ring bar")
 
-    gn = hv_mos.draw(layout, cell, n, nx0, _r(T.NMOS_WIN[1] - n["wf"]), implants=False)
-    gp = hv_mos.draw(layout, cell, p, px0, T.PMOS_WIN[0], implants=False)
-    for g in (gn, gp):
-        if g["activ"][2] > W - T.NMOS_ACTIV_X0 + 1e-9:
+    nmos = hv_mos.draw(layout, cell, nmos_params, n_x0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
+                       implants=False)
+    pmos = hv_mos.draw(layout, cell, pmos_params, p_x0, T.PMOS_WIN[0], implants=False)
+    for device in (nmos, pmos):
+        if device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
             raise ValueError("device runs into the right ring bar; widen the cell")
 
-    na, nb = gn["pads"][0]["m1"], gn["pads"][1]["m1"]
-    pa0, pb, pa3 = gp["pads"][0], gp["pads"][1], gp["pads"][2]
-    n_y, p_y = gn["sd_m1"][1], gp["sd_m1"][2]
+    n_a_pad, n_b_pad = nmos["pads"][0]["m1"], nmos["pads"][1]["m1"]
+    p_a_left, p_b_pad, p_a_right = pmos["pads"][0], pmos["pads"][1], pmos["pads"][2]
+    n_y, p_y = nmos["sd_m1"][1], pmos["sd_m1"][2]
 
-    # Y: one straight column from the NMOS drain to the PMOS drain; the pin widens it to the
-    # left above the NMOS gate contacts and below the PMOS gate contacts
+    # Y: one column from drain to drain, its pin between the gate contacts
     if abs(n_y[2] - p_y[2]) > 1e-9:
         raise ValueError("the Y columns do not line up")
-    cv.box("Metal1.drawing", n_y[0], n_y[1], n_y[2], p_y[3])
-    if n_y[0] - na[2] < R["M1.b"] - 1e-9 or pb["m1"][0] - y_right < R["M1.b"] - 1e-9:
+    canvas.box("Metal1.drawing", n_y[0], n_y[1], n_y[2], p_y[3])
+    if n_y[0] - n_a_pad[2] < R["M1.b"] - 1e-9 or p_b_pad["m1"][0] - y_right < R["M1.b"] - 1e-9:
         raise ValueError("Y column too near a gate contact")
-    cv.pin("Y", _r(T.track_x(ky) - LAND), _r(na[3] + R["M1.b"]), y_right, pb["m1"][1])
+    canvas.pin("Y", snap(T.track_x(y_track) - land), snap(n_a_pad[3] + R["M1.b"]), y_right,
+               p_b_pad["m1"][1])
 
-    # A: the NMOS A contact runs left to a straight strip on track k = 2 up to the PMOS A pad of
-    # finger 0; fingers 0 and 3 are joined over the PMOS
-    ka = 2
-    a0, a1 = _r(T.track_x(ka) - LAND), _r(T.track_x(ka) + LAND)
-    if not (a0 < pa0["m1"][2] and a1 > pa0["m1"][0]):
+    # A: NMOS contact to a strip on its track, up to the left PMOS A pad
+    a_track = 2
+    a_x0, a_x1 = snap(T.track_x(a_track) - land), snap(T.track_x(a_track) + land)
+    if not (a_x0 < p_a_left["m1"][2] and a_x1 > p_a_left["m1"][0]):
         raise ValueError("A strip misses the PMOS A pad")
-    cv.box("Metal1.drawing", a0, na[1], na[2], _r(na[1] + R["Cnt.a"]))
-    cv.pin("A", a0, na[1], a1, pa0["m1"][3])
-    strip1 = _r(H - T.RAIL_W / 2 - M1E)
-    strip0 = _r(strip1 - R["M1.a"])
-    if strip0 - p_y[3] < R["M1.b"] - 1e-9:
+    canvas.box("Metal1.drawing", a_x0, n_a_pad[1], n_a_pad[2], snap(n_a_pad[1] + R["Cnt.a"]))
+    canvas.pin("A", a_x0, n_a_pad[1], a_x1, p_a_left["m1"][3])
+    # A strap over the PMOS, M1.e below the wide VDD rail
+    strap_y1 = snap(height - T.RAIL_W / 2 - R["M1.e"])
+    strap_y0 = snap(strap_y1 - R["M1.a"])
+    if strap_y0 - p_y[3] < R["M1.b"] - 1e-9:
         raise ValueError("the strip over the PMOS runs into the Y column")
-    (l0x0, l0x1), (l3x0, l3x1) = pa0["conts"][0], pa3["conts"][0]
-    cv.box("Metal1.drawing", l0x0, gp["pad_cont"][0], l0x1, strip1)
-    cv.box("Metal1.drawing", l3x0, gp["pad_cont"][0], l3x1, strip1)
-    cv.box("Metal1.drawing", l0x0, strip0, l3x1, strip1)
+    (left_x0, left_x1), (right_x0, right_x1) = p_a_left["conts"][0], p_a_right["conts"][0]
+    canvas.box("Metal1.drawing", left_x0, pmos["pad_cont"][0], left_x1, strap_y1)
+    canvas.box("Metal1.drawing", right_x0, pmos["pad_cont"][0], right_x1, strap_y1)
+    canvas.box("Metal1.drawing", left_x0, strap_y0, right_x1, strap_y1)
 
-    # B: straight from the NMOS B contact to the PMOS B pad, its pin on track k = 5
-    kb = 5
-    b0, b1 = min(nb[0], pb["m1"][0]), max(nb[2], pb["m1"][2], _r(T.track_x(kb) + LAND))
-    if _r(T.track_x(kb) - LAND) < b0 or b0 - n_y[2] < R["M1.b"] - 1e-9:
+    # B: NMOS contact to the PMOS B pad
+    b_track = 5
+    b_x0 = min(n_b_pad[0], p_b_pad["m1"][0])
+    b_x1 = max(n_b_pad[2], p_b_pad["m1"][2], snap(T.track_x(b_track) + land))
+    if snap(T.track_x(b_track) - land) < b_x0 or b_x0 - n_y[2] < R["M1.b"] - 1e-9:
         raise ValueError("B strip misses its Via1 landing or runs into Y")
-    cv.pin("B", b0, nb[1], b1, pb["m1"][3])
+    canvas.pin("B", b_x0, n_b_pad[1], b_x1, p_b_pad["m1"][3])
 
     # sources to the rails
-    for i in (0, 2):
-        s = gn["sd_m1"][i]
-        cv.box("Metal1.drawing", s[0], 0, s[2], s[3])
-    for i in (0, 4):
-        s = gp["sd_m1"][i]
-        cv.box("Metal1.drawing", s[0], s[1], s[2], H)
-    return cv
+    for index in (0, 2):
+        source = nmos["sd_m1"][index]
+        canvas.box("Metal1.drawing", source[0], 0, source[2], source[3])
+    for index in (0, 4):
+        source = pmos["sd_m1"][index]
+        canvas.box("Metal1.drawing", source[0], source[1], source[2], height)
+    return canvas

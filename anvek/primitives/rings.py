@@ -1,107 +1,115 @@
 """Guard rings that serve as taps: ptap1 (P+ Activ in pSD, to the substrate) and ntap1 (N+ Activ
-in NWell). A ring is four bars of width `bar` around an inner box; `gaps` names the bars that
-carry no Cont (and no Metal1). Contacts run along a bar within the inner box's span, so they keep
-clear of the corners, at Cnt.a and Cnt.b and Cnt.c inside the bar.
-"""
+in NWell). A ring is four bars around an inner box, contacted along the box's span, clear of the
+corners."""
 from .. import units
-from ..geom import Canvas, cont_row
+from ..geom import Canvas, cont_row, snap
 from ..rules import RULES as R
 
 KINDS = ("ptap1", "ntap1")
 SIDES = ("bottom", "top", "left", "right")
 
 
-def _r(v):
-    return round(round(v / 0.005) * 0.005, 4)
-
-
 def parse(kind, width, height, bar="0.3u", gaps="", thick="1"):
+    """Read the string parameters; gaps lists the bars without Cont and Metal1."""
     units.choice("kind", kind, KINDS)
     least_bar = 2 * R["Cnt.c"] + R["Cnt.a"]
-    p = {
+    ring = {
         "kind": kind,
         "width": units.length("width", width),
         "height": units.length("height", height),
         "bar": units.length("bar", bar, minimum=R["Act.a"]),
         "thick": units.choice("thick", thick, ("0", "1")) == "1",
     }
-    gl = [g.strip() for g in gaps.split(",") if g.strip()] if isinstance(gaps, str) else None
-    if gl is None:
+    if not isinstance(gaps, str):
         raise ValueError("gaps: expected a string such as 'left,right'")
-    for g in gl:
-        units.choice("gaps", g, SIDES)
-    p["gaps"] = set(gl)
-    if p["bar"] < least_bar - 1e-9 and len(p["gaps"]) < 4:
+    sides = [side.strip() for side in gaps.split(",") if side.strip()]
+    for side in sides:
+        units.choice("gaps", side, SIDES)
+    ring["gaps"] = set(sides)
+    if ring["bar"] < least_bar - 1e-9 and len(ring["gaps"]) < 4:
         raise ValueError(f"bar: {bar!r} is narrower than a contacted bar ({least_bar:g} um)")
-    # opposite bars: Act.b apart
+    # opposite bars Act.b apart
     for name, text in (("width", width), ("height", height)):
-        if p[name] < R["Act.b"] - 1e-9:
+        if ring[name] < R["Act.b"] - 1e-9:
             raise ValueError(f"{name}: {text!r} puts the ring's bars closer than Act.b "
                              f"({R['Act.b']:g} um)")
-    # contacts of the vertical bars: Cnt.b from those of the horizontal bars
-    least_h = R["Cnt.a"] + 2 * (R["Cnt.b"] - R["Cnt.c"])
-    if {"left", "right"} - p["gaps"] and p["height"] < least_h - 1e-9:
+    # side-bar contacts Cnt.b from those of the bottom and top bars
+    least_height = R["Cnt.a"] + 2 * (R["Cnt.b"] - R["Cnt.c"])
+    if {"left", "right"} - ring["gaps"] and ring["height"] < least_height - 1e-9:
         raise ValueError(f"height: {height!r} holds no contact on the left or right bar "
-                         f"(needs {least_h:g} um); list them in gaps")
-    return p
+                         f"(needs {least_height:g} um); list them in gaps")
+    return ring
 
 
-def draw(layout, cell, p, x0=0.0, y0=0.0, implants=True, metal=True):
-    """Draw ring p around the inner box whose lower-left corner is (x0, y0).
+def draw(layout, cell, ring, x0=0.0, y0=0.0, implants=True, metal=True):
+    """Draw a parsed ring around the inner box whose lower-left corner is (x0, y0).
 
-    implants=False leaves out pSD, NWell and ThickGateOx, for a cell that draws them whole.
-    metal=False leaves out the Metal1 strips over the contacts (a cell's rail covers them).
+    implants=False leaves out pSD, NWell and ThickGateOx, for a cell that draws them whole;
+    metal=False leaves out the Metal1 over the contacts, for a cell whose rail covers them.
     Returns {'outer': box, 'inner': box, 'conts': [boxes]}.
     """
-    cv = Canvas(layout, cell)
-    b, w, h = p["bar"], p["width"], p["height"]
-    ix0, iy0, ix1, iy1 = x0, y0, _r(x0 + w), _r(y0 + h)
-    ox0, oy0, ox1, oy1 = _r(ix0 - b), _r(iy0 - b), _r(ix1 + b), _r(iy1 + b)
+    canvas = Canvas(layout, cell)
+    bar, width, height = ring["bar"], ring["width"], ring["height"]
+    inner_x0, inner_y0, inner_x1, inner_y1 = x0, y0, snap(x0 + width), snap(y0 + height)
+    outer_x0, outer_y0 = snap(inner_x0 - bar), snap(inner_y0 - bar)
+    outer_x1, outer_y1 = snap(inner_x1 + bar), snap(inner_y1 + bar)
     bars = {
-        "bottom": (ox0, oy0, ox1, iy0),
-        "top": (ox0, iy1, ox1, oy1),
-        "left": (ox0, iy0, ix0, iy1),
-        "right": (ix1, iy0, ox1, iy1),
+        "bottom": (outer_x0, outer_y0, outer_x1, inner_y0),
+        "top": (outer_x0, inner_y1, outer_x1, outer_y1),
+        "left": (outer_x0, inner_y0, inner_x0, inner_y1),
+        "right": (inner_x1, inner_y0, outer_x1, inner_y1),
     }
     for side in SIDES:
-        cv.box("Activ.drawing", *bars[side])
+        canvas.box("Activ.drawing", *bars[side])
 
     conts = []
-    a, s, c = R["Cnt.a"], R["Cnt.b"], R["Cnt.c"]
+    cont, space, enclosure, end_cap = R["Cnt.a"], R["Cnt.b"], R["Cnt.c"], R["M1.c1"]
     for side in SIDES:
-        if side in p["gaps"]:
+        if side in ring["gaps"]:
             continue
-        bx0, by0, bx1, by1 = bars[side]
+        bar_x0, bar_y0, bar_x1, bar_y1 = bars[side]
         if side in ("bottom", "top"):
-            off = cont_row(w, a, s)
-            cy = _r((by0 + by1) / 2 - a / 2)
-            boxes = [(_r(ix0 + o), cy, _r(ix0 + o + a), _r(cy + a)) for o in off]
+            offsets = cont_row(width, cont, space)
+            cont_y0 = snap((bar_y0 + bar_y1) / 2 - cont / 2)
+            boxes = [(snap(inner_x0 + offset), cont_y0,
+                      snap(inner_x0 + offset + cont), snap(cont_y0 + cont)) for offset in offsets]
         else:
-            off = cont_row(h - 2 * (s - c), a, s)  # clear of the contacts of the horizontal bars
-            cx = _r((bx0 + bx1) / 2 - a / 2)
-            boxes = [(cx, _r(iy0 + s - c + o), _r(cx + a), _r(iy0 + s - c + o + a)) for o in off]
-        for bx in boxes:
-            cv.box("Cont.drawing", *bx)
+            # clear of the bottom and top bars' contacts
+            start = inner_y0 + space - enclosure
+            offsets = cont_row(height - 2 * (space - enclosure), cont, space)
+            cont_x0 = snap((bar_x0 + bar_x1) / 2 - cont / 2)
+            boxes = [(cont_x0, snap(start + offset),
+                      snap(cont_x0 + cont), snap(start + offset + cont)) for offset in offsets]
+        for box in boxes:
+            canvas.box("Cont.drawing", *box)
         conts.extend(boxes)
         if metal and boxes:
-            e = R["M1.c1"]
             if side in ("bottom", "top"):
-                cv.box("Metal1.drawing", _r(boxes[0][0] - e), by0, _r(boxes[-1][2] + e), by1)
+                canvas.box("Metal1.drawing", snap(boxes[0][0] - end_cap), bar_y0,
+                           snap(boxes[-1][2] + end_cap), bar_y1)
             else:
-                cv.box("Metal1.drawing", bx0, _r(boxes[0][1] - e), bx1, _r(boxes[-1][3] + e))
+                canvas.box("Metal1.drawing", bar_x0, snap(boxes[0][1] - end_cap),
+                           bar_x1, snap(boxes[-1][3] + end_cap))
 
     if implants:
-        if p["kind"] == "ptap1":
-            e = R["pSD.c1"]
-            cv.box("pSD.drawing", _r(ox0 - e), _r(oy0 - e), _r(ox1 + e), _r(iy0 + e))
-            cv.box("pSD.drawing", _r(ox0 - e), _r(iy1 - e), _r(ox1 + e), _r(oy1 + e))
-            cv.box("pSD.drawing", _r(ox0 - e), _r(iy0 + e), _r(ix0 + e), _r(iy1 - e))
-            cv.box("pSD.drawing", _r(ix1 - e), _r(iy0 + e), _r(ox1 + e), _r(iy1 - e))
+        if ring["kind"] == "ptap1":
+            psd = R["pSD.c1"]
+            canvas.box("pSD.drawing", snap(outer_x0 - psd), snap(outer_y0 - psd),
+                       snap(outer_x1 + psd), snap(inner_y0 + psd))
+            canvas.box("pSD.drawing", snap(outer_x0 - psd), snap(inner_y1 - psd),
+                       snap(outer_x1 + psd), snap(outer_y1 + psd))
+            canvas.box("pSD.drawing", snap(outer_x0 - psd), snap(inner_y0 + psd),
+                       snap(inner_x0 + psd), snap(inner_y1 - psd))
+            canvas.box("pSD.drawing", snap(inner_x1 - psd), snap(inner_y0 + psd),
+                       snap(outer_x1 + psd), snap(inner_y1 - psd))
         else:
-            n = R["NW.e1"] if p["thick"] else 0.24
-            cv.box("NWell.drawing", _r(ox0 - n), _r(oy0 - n), _r(ox1 + n), _r(oy1 + n))
-        if p["thick"]:
-            t = R["TGO.a"]
-            cv.box("ThickGateOx.drawing", _r(ox0 - t), _r(oy0 - t), _r(ox1 + t), _r(oy1 + t))
+            well = R["NW.e1"] if ring["thick"] else R["NW.e"]
+            canvas.box("NWell.drawing", snap(outer_x0 - well), snap(outer_y0 - well),
+                       snap(outer_x1 + well), snap(outer_y1 + well))
+        if ring["thick"]:
+            oxide = R["TGO.a"]
+            canvas.box("ThickGateOx.drawing", snap(outer_x0 - oxide), snap(outer_y0 - oxide),
+                       snap(outer_x1 + oxide), snap(outer_y1 + oxide))
 
-    return {"outer": (ox0, oy0, ox1, oy1), "inner": (ix0, iy0, ix1, iy1), "conts": conts}
+    return {"outer": (outer_x0, outer_y0, outer_x1, outer_y1),
+            "inner": (inner_x0, inner_y0, inner_x1, inner_y1), "conts": conts}

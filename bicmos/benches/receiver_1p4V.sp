@@ -1,6 +1,5 @@
-* an_inv_x1 at VDD 3.3 V receiving a BiCMOS driver's high level of 1.4 V (second review, case 1)
-* Run by `make receiver-1p4V` in build/bicmos/receiver_1p4V/, on the netlist that
-* `signoff extract signoff/anvek.toml an_inv_x1` writes; typical corner, 25 C.
+* an_inv_x1 receiving a BiCMOS driver's high level
+* run by make receiver-1p4V on the extracted netlist
 .lib cornerMOShv.lib mos_tt
 .include ../../extracted/an_inv_x1.spice
 .temp 25

@@ -1,5 +1,5 @@
-* First stage of an_buf_x4 against its width: an_inv_x1 driver, buffer, 16 an_inv_x1 loads
-* Run in a folder with the kit's .spiceinit and PDK=ihp-sg13g2; typical corner, 25 C, schematic.
+* First stage of an_buf_x4 against its width
+* run through char/ngspice.py
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param wn1=0.65u wp1=1.84u
@@ -19,7 +19,7 @@ XP2 X N VDD VDD sg13_hv_pmos w=7.36u l=0.4u ng=4
 .ends
 
 VDD vdd 0 3.3
-* 0 to 100 % in 100 ps
+* input edge
 VIN a 0 PWL(0 0 1n 0 1.1n 3.3 6n 3.3 6.1n 0)
 
 * driver
@@ -66,7 +66,7 @@ while k < length(wns)
   * charge into b over each edge
   meas tran qf integ i(vq) from=0.5n to=5.5n
   meas tran qr integ i(vq) from=5.5n to=10.5n
-  let s = wp/1.84e-6
+  let size = wp/1.84e-6
   let wnu = wn*1e6
   let wpu = wp*1e6
   let buf_r = tbr*1e12
@@ -75,7 +75,7 @@ while k < length(wns)
   let path_f = tpf*1e12
   let cin_r = qr*1e15/3.3
   let cin_f = -qf*1e15/3.3
-  echo "size s $&s wn_um $&wnu wp_um $&wpu buf_rise_ps $&buf_r buf_fall_ps $&buf_f path_rise_ps $&path_r path_fall_ps $&path_f cin_rise_fF $&cin_r cin_fall_fF $&cin_f"
+  echo "size s $&size wn_um $&wnu wp_um $&wpu buf_rise_ps $&buf_r buf_fall_ps $&buf_f path_rise_ps $&path_r path_fall_ps $&path_f cin_rise_fF $&cin_r cin_fall_fF $&cin_f"
   let k = k + 1
 end
 .endc

@@ -1,5 +1,5 @@
-* Switching point VP of a thick-oxide inverter (PMOS 1.84/0.40) against its NMOS width (sizing of an_inv_x1)
-* Run in a folder with the kit's .spiceinit and PDK=ihp-sg13g2; typical corner, 25 C, schematic.
+* Switching point VP of a thick-oxide inverter against its NMOS width
+* run through char/ngspice.py
 .lib cornerMOShv.lib mos_tt
 .temp 25
 .param wn=0.65u

@@ -1,0 +1,6 @@
+* an_inv_x1: thin-oxide NMOS
+.SUBCKT an_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.65u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.84u l=0.4u ng=1 m=1
+.ENDS
