@@ -12,11 +12,11 @@ its time limit, a device would pass its limits, a cell would read a wrong level 
 would be redone; minor where none of that follows. The second round gives serious or minor
 itself. The project's second review gives none; its row carries this table's reading.
 
-"The signoff run of 2026-12-19" is ``signoff run signoff/anvek.toml`` in the working tree on
-that date, with library cells ``an_inv_x1`` and ``an_tap``; its verdict is SIGNOFF OPEN. A stage
-is one of the plan's order of work (*Anvek: architecture*, section 16). Stage 2 (``an_nand2_x1``,
-``an_aoi21_x1``, ``an_buf_x4``, the AOI21 swap faults, one folder a cell, this table) is in
-progress.
+"The signoff run of 2026-12-19" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a
+clean clone of commit 6fedc13, on 8 cores at 21:55 UTC (``reports/ci_times.md``), with library
+cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap``; its verdict
+is SIGNOFF OPEN. A stage is one of the plan's order of work (*Anvek: architecture*, section 16);
+stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this table.
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +37,9 @@ progress.
        entries compare ``cells/*/*.lef`` with ``build/cells/*/*.lef`` and ``lib/*.lef`` with
        ``build/lib/*.lef``. The function models ``cells/CELL/CELL.v`` are written apart from any
        timing model.
-     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 3 of 3 items
-       (``an_inv_x1.lef``, ``an_tap.lef``, ``anvek_site.lef``). The three stage-2 cells' LEF in
-       rebuilt: TO FILL. Liberty and the Verilog with ``specify`` delays: not built yet: stage 3.
+     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 6 of 6 items (the five cells'
+       LEF and ``anvek_site.lef``). Liberty and the Verilog with ``specify`` delays: not built
+       yet: stage 3.
    * - R2
      - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
        which is ``sky130A`` there, and an empty HOME reads no ``~/.spiceinit``.
@@ -58,10 +58,10 @@ progress.
        other Cont and Metal1 stay 0.09 inside.
      - ``tests/test_template.py::test_sides`` on every cell of library Anvek, and on the study's
        ``an_nor2_x1`` through ``tests/test_study.py::test_template_rules``; signoff's lef check,
-       signoff run of 2026-12-19: pass for ``an_inv_x1`` and ``an_tap``. Stage-2 cells: TO FILL.
+       signoff run of 2026-12-19: pass, 15 of 15 items, for all five cells.
        Every tie within LU.d1 of a Cont: ``doc/template.md`` gives 3.2 um at most from the drawn
-       figures; no own test measures it since the own tie check was removed, and whether
-       signoff's drc runs the kit's LU rules was not checked.
+       figures; signoff's drc runs the kit's maximal rule deck, whose report of that run lists
+       LU.a, LU.c, LU.c1, LU.d and LU.d1 (LU.b in its first deck) with no violation.
    * - R4
      - Pin crossings were half a track off Metal2, and the stock ``make_tracks.tcl`` swaps the
        Metal1 and Metal2 pitches.
@@ -81,7 +81,8 @@ progress.
        cell of library Anvek drawn at stage 2; the study now builds ``an_nor2_x1`` alone.
      - ``make study``, 2026-12-19, commit d2d3573 (``reports/template_study.md``): drc, lvs, lef
        and abutment pass for both study cells and ``an_tap``. The unfolded 8-site
-       ``an_aoi21_x1``: TO FILL.
+       ``an_aoi21_x1``: drc, lvs, lef, abutment and its area goal (25.81 um2 against 25.81) pass
+       in the signoff run of 2026-12-19, with N = 16 unchanged.
    * - R6
      - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
        "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
@@ -126,10 +127,10 @@ progress.
      - ``build/gds/CELL.gds`` depends only on ``anvek/`` and ``klayout/build_gds.py``
        (``GDS_DEPS`` in the Makefile); each ``[[fault]]`` builds one GDS
        (``make build/gds/an_inv_x1.gds``).
-     - signoff's faults check, signoff run of 2026-12-19: 2 of 2 caught, ``thin_gate`` and
-       ``ring_contacts``, both by ``lvs:an_inv_x1``. The times in ``reports/ci_times.md`` are of
-       commit 1dfa27f, with the earlier fault entries; remeasured with the AOI21 swap faults at
-       the end of stage 2: TO FILL.
+     - signoff's faults check, signoff run of 2026-12-19: 4 of 4 caught: ``thin_gate`` and
+       ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
+       ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
+       build) by logic. Each fault's time, 3 to 41 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
@@ -137,8 +138,8 @@ progress.
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19, commit 1dfa27f (about 90 s and 117 s whole); remeasured at the end of stage 2:
-       TO FILL. The ngspice processes: not built yet: characterisation, stage 3.
+       2026-12-19, commit 6fedc13: 151 s and 207 s whole. The ngspice processes of
+       characterisation: not built yet, stage 3.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -156,8 +157,10 @@ progress.
      - not built yet: ``an_inv_x4`` and ``an_buf_x16``, stage 6; signoff's goals check, open
        (``anvek:goals:an_inv_x4.area_um2``, ``anvek:goals:an_buf_x16.area_um2``). Signoff run of
        2026-12-19: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
-       ``an_buf_x4`` (11 sites, bound 35.49 um2; output stage four ``an_inv_x1`` fingers, NMOS
-       4 x 0.65): TO FILL.
+       ``an_buf_x4`` (11 sites; output stage four ``an_inv_x1`` fingers, NMOS 4 x 0.65 on one
+       Activ with the first stage) 35.48 um2 against 35.49, pass; ``an_nand2_x1`` 19.35 against
+       19.36 and ``an_aoi21_x1`` 25.81 against 25.81, pass.
+       ``tests/test_cells.py`` holds the widths and every built cell's area under its bound.
    * - R14
      - The CI budget held only on 8 cores: on 2, characterisation takes about 32 minutes and
        the whole run at least 69, past 60.
@@ -165,9 +168,8 @@ progress.
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (2026-12-19, commit 1dfa27f): about 117 s whole under
-       ``taskset -c 0,1``; it gives no budget for each stage yet. Remeasured, with the stage
-       budgets, at the end of stage 2: TO FILL.
+     - ``reports/ci_times.md`` (2026-12-19, commit 6fedc13): 207 s whole under
+       ``taskset -c 0,1``, against 3000 s; a 2-core budget for each stage beside it.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
@@ -185,9 +187,10 @@ progress.
      - None needed for logic: stage 2 keeps logic and both swap entries. The ``specify`` delays
        wait for stage 3.
      - signoff's logic check, signoff run of 2026-12-19: pass for ``an_inv_x1`` at all five
-       corners with the Verilog alone (``an_tap`` has no output, so no logic). Logic of the
-       stage-2 cells: TO FILL. AOI21 swap faults, A1 and B1 exchanged in the layout (caught by
-       lvs) and in the Verilog (caught by logic): TO FILL.
+       corners with the Verilog alone (``an_tap`` has no output, so no logic), and for
+       ``an_nand2_x1``, ``an_aoi21_x1`` and ``an_buf_x4`` too: 21 of 21 items. AOI21 swap faults,
+       A1 and B1 exchanged in the layout and in the Verilog: caught by lvs and by logic in the
+       same run.
    * - R17
      - Liberty functions were taken from the Verilog, which is generated from the Liberty: the
        make cycle of R1 again.
@@ -203,8 +206,11 @@ progress.
      - The x1 rule allows PMOS 1.80 where a Metal1 strap crosses the window (*Anvek:
        architecture*, section 6). The template study measured the limit: a strip over a PMOS
        needs 0.38 between the PMOS Activ and the VDD rail (``reports/template_study.md``).
-     - in progress, stage 2: the PMOS fingers of the unfolded ``an_nand2_x1`` and
-       ``an_aoi21_x1`` and the test that holds them: TO FILL.
+     - The unfolded cells need no strap above a PMOS: their crossings run on Metal1 over a gate
+       inside an Activ (``doc/cells.md``), so every PMOS finger keeps 1.84.
+       ``tests/test_cells.py`` reads each cell's CDL and holds the x1 widths (NMOS at least 0.65,
+       PMOS at least 1.84, series devices one finger no wider than the window); lvs in the
+       signoff run of 2026-12-19 matches the layouts to those CDL.
    * - R19
      - Antenna areas in the LEF let OpenROAD check antennas, not repair them: Anvek has no CORE
        ANTENNACELL, and signoff checks no antennas.

@@ -8,14 +8,14 @@ from the layout, a Verilog function model and a LEF abstract; Liberty per corner
 transfer-curve characterisation, a routed comparator and BiCMOS driver blocks follow
 (`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
 
-Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (working tree, 2026-12-19)
-ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment, rebuilt and faults (2 of 2 caught)
-pass for `an_inv_x1` and `an_tap`; original passes for `an_inv_x1` (signoff compares no cell
-without devices, so not `an_tap`); logic passes for `an_inv_x1` at all five corners (`an_tap`
-has no output); the area goals of both pass (12.90 um2 against 12.91, 6.45 against 6.46).
-Open, each on a row of `signoff/pending`: liberty, arcs and routed (not built yet) and the area
-goals of the other cells.
-Cells being drawn (`an_nand2_x1`, `an_aoi21_x1`, `an_buf_x4`): TO FILL.
+Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
+clone of commit 6fedc13, 2026-12-19, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc,
+lvs, pex, lef, abutment and rebuilt pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
+`an_buf_x4` and `an_tap`; original passes for the four cells with devices (signoff compares no
+cell without devices, so not `an_tap`); logic passes for the four cells with an output at all
+five corners; each cell's area is inside its bound (goals); the four faults are caught. Open,
+each on a row of `signoff/pending`: liberty, arcs and routed (not built yet) and the area goals
+of the cells not drawn yet. `doc/cells.md` gives the cells' sizes, devices and drive.
 
 ## Commands
 
@@ -28,6 +28,9 @@ Cells being drawn (`an_nand2_x1`, `an_aoi21_x1`, `an_buf_x4`): TO FILL.
 `make signoff-drawn` (drc, lvs, lef, abutment, original, pex only). `make views` copies
 `build/cells/CELL/CELL.lef` to `cells/CELL/` and `build/lib/anvek_site.lef` to `lib/` for a
 commit; CI never runs it, so signoff's rebuilt check compares the committed with the built.
+Benches: `make drive` (each cell's arcs into four `an_inv_x1`, on the extracted netlists),
+`make inv-vp` and `make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the
+template study's folded `an_nor2_x1`.
 
 ## What it needs
 

@@ -85,7 +85,8 @@ row to the PMOS contact row.
 `an_inv_x1`: NMOS 0.65/0.45, PMOS 1.84/0.40, 4 sites (1.92 x 6.72 = 12.90 um2, 2.37 times the
 kit's `sg13g2_inv_1` at 5.44 um2). The widths put VP at 1.649 V at the typical corner and 25 C
 (schematic DC sweep, `make inv-vp`, run on 2026-12-19; NMOS 0.9 gave 1.549 V).
-`an_tap`: 2 sites (0.96 x 6.72 = 6.45 um2).
+`an_tap`: 2 sites (0.96 x 6.72 = 6.45 um2). The other cells, with their sizes, crossings and
+drive, are in `doc/cells.md`.
 
 ## Template study (the plan's design review, R5)
 
@@ -96,6 +97,9 @@ Metal1 wiring and passed signoff's drc, lvs, lef and abutment (`make study`, run
 `reports/template_study.md`). Neither needed a change of the template. What the study found:
 a Metal1 strip that joins the outer fingers of a fold around the device limits PMOS fingers
 under such a strip to 1.80 (not the window's 1.84) and NMOS fingers to about 0.9 (not 1.00).
+The folded 12-site `an_aoi21_x1` was then replaced in library Anvek by an unfolded cell of
+8 sites in the same template (`doc/cells.md`), which joins its nodes inside the Activ and keeps
+the full windows; `an_nor2_x1` stays folded in the study until its unfolded cell is drawn.
 
 ## LEF
 
