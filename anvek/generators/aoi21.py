@@ -19,7 +19,6 @@ def draw_x1(layout, cell):
 def draw(layout, cell, sites, wn, ln, wp, lp):
     """wn, wp: width of every NMOS and PMOS finger, um."""
     canvas = frame.draw(layout, cell, sites)
-    width = frame.width_of(sites)
     land = T.VIA1_LAND
     cont, space, end_cap, enclosure = R["Cnt.a"], R["M1.b"], R["M1.c1"], R["Cnt.d"]
     # NMOS VSS|A1|n|A2|Y|B1|VSS, PMOS m|A1|VDD|A2|m|B1|Y
@@ -27,14 +26,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
                                pads="0:- 1:- 2:-", trim="2", gate_contact="top")
     pmos_params = hv_mos.parse("sg13_hv_pmos", f"{snap(3 * wp)}u", lp, ng="3", pads="0 1 2",
                                trim="1", gate_contact="bottom")
-    frame.check_fingers(nmos_params, pmos_params)
-    nmos = hv_mos.draw(layout, cell, nmos_params, N_X0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
-                       implants=False)
-    pmos = hv_mos.draw(layout, cell, pmos_params, P_X0, T.PMOS_WIN[0], implants=False)
-    for device in (nmos, pmos):
-        if device["activ"][0] < T.NMOS_ACTIV_X0 or device["gates"][0][0] < T.GATE_X0 or \
-                device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
-            raise ValueError("a device runs into a side ring bar")
+    nmos, pmos = frame.place_devices(layout, cell, sites, nmos_params, pmos_params, N_X0, P_X0)
     track = {net: T.track_x(index) for net, index in TRACKS.items()}
     landing = {net: (snap(x - land), snap(x + land)) for net, x in track.items()}
 

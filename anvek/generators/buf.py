@@ -20,7 +20,6 @@ def draw_x4(layout, cell):
 def draw(layout, cell, sites, wn, ln, wp, lp, fingers):
     """wn, wp: finger widths of both stages; fingers: output-stage fingers."""
     canvas = frame.draw(layout, cell, sites)
-    width = frame.width_of(sites)
     land = T.VIA1_LAND
     cont, space, end_cap = R["Cnt.a"], R["M1.b"], R["M1.c1"]
     # Xb|A|S|B|X|B|S|B|X|B|S, S the rail and B the output gates
@@ -30,14 +29,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp, fingers):
                                ng=str(gates), pads=pads, trim="0", gate_contact="top")
     pmos_params = hv_mos.parse("sg13_hv_pmos", f"{snap(gates * float(wp[:-1]))}u", lp,
                                ng=str(gates), pads=pads, trim="0", gate_contact="bottom")
-    frame.check_fingers(nmos_params, pmos_params)
-    nmos = hv_mos.draw(layout, cell, nmos_params, N_X0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
-                       implants=False)
-    pmos = hv_mos.draw(layout, cell, pmos_params, P_X0, T.PMOS_WIN[0], implants=False)
-    for device in (nmos, pmos):
-        if device["activ"][0] < T.NMOS_ACTIV_X0 or device["gates"][0][0] < T.GATE_X0 or \
-                device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
-            raise ValueError("a device runs into a side ring bar")
+    nmos, pmos = frame.place_devices(layout, cell, sites, nmos_params, pmos_params, N_X0, P_X0)
 
     nets = {}
     for device, top in ((nmos, True), (pmos, False)):

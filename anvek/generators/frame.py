@@ -1,7 +1,7 @@
 """The frame that every row cell shares: tap rings, rails, wells, implants and boundary."""
 from .. import template as T
 from ..geom import Canvas, snap
-from ..primitives import rings
+from ..primitives import hv_mos, rings
 from ..rules import RULES as R
 
 
@@ -16,6 +16,22 @@ def check_fingers(*devices):
         if device["wf"] > most + 1e-9:
             raise ValueError(f"{device['kind']}: a finger of {device['wf']:g} um is wider than its "
                              f"device window ({most:g} um, row template)")
+
+
+def place_devices(layout, cell, sites, nmos_params, pmos_params, nmos_x0, pmos_x0):
+    """Draw the NMOS against the top of its window and the PMOS against the bottom of its own,
+    each inside the side ring bars; return both drawn devices."""
+    check_fingers(nmos_params, pmos_params)
+    nmos = hv_mos.draw(layout, cell, nmos_params, nmos_x0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
+                       implants=False)
+    pmos = hv_mos.draw(layout, cell, pmos_params, pmos_x0, T.PMOS_WIN[0], implants=False)
+    width = width_of(sites)
+    for device, params, least in ((nmos, nmos_params, T.NMOS_ACTIV_X0),
+                                  (pmos, pmos_params, T.PMOS_ACTIV_X0)):
+        if device["activ"][0] < least - 1e-9 or device["gates"][0][0] < T.GATE_X0 - 1e-9 or \
+                device["activ"][2] > width - least + 1e-9:
+            raise ValueError(f"{params['kind']} runs into a side ring bar")
+    return nmos, pmos
 
 
 def draw(layout, cell, sites, solid=False):

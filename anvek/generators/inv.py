@@ -20,7 +20,6 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     height = T.HEIGHT
     nmos_params = hv_mos.parse("sg13_hv_nmos", wn, ln, gate_contact="top")
     pmos_params = hv_mos.parse("sg13_hv_pmos", wp, lp, gate_contact="bottom")
-    frame.check_fingers(nmos_params, pmos_params)
 
     # x: NMOS source side clear of the left ring bar, drain columns in line
     n_x0 = T.NMOS_ACTIV_X0
@@ -30,16 +29,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     n_widths, p_widths = hv_mos.region_widths(nmos_params), hv_mos.region_widths(pmos_params)
     n_drain = snap(n_x0 + n_widths[0] + nmos_params["l"] + R["Cnt.f"])
     p_x0 = snap(n_drain - R["Cnt.f"] - pmos_params["l"] - p_widths[0])
-    if p_x0 < T.PMOS_ACTIV_X0 or p_x0 + p_widths[0] < T.GATE_X0:
-        raise ValueError("PMOS source side too near the left ring bar")
-
-    # y: each device against the inner ring bar beyond its gate contact
-    nmos = hv_mos.draw(layout, cell, nmos_params, n_x0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
-                       implants=False)
-    pmos = hv_mos.draw(layout, cell, pmos_params, p_x0, T.PMOS_WIN[0], implants=False)
-    for device in (nmos, pmos):
-        if device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
-            raise ValueError("device runs into the right ring bar; widen the cell")
+    nmos, pmos = frame.place_devices(layout, cell, sites, nmos_params, pmos_params, n_x0, p_x0)
 
     # pins A and Y, each with a Via1 landing on a track
     land = T.VIA1_LAND

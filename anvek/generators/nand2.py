@@ -25,20 +25,13 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
                                contacts="source", pads="0:- 1:-", gate_contact="top")
     pmos_params = hv_mos.parse("sg13_hv_pmos", f"{2 * float(wp[:-1]):g}u", lp, ng="2", pads="0 1",
                                gate_contact="bottom")
-    frame.check_fingers(nmos_params, pmos_params)
     track = {net: T.track_x(index) for net, index in TRACKS.items()}
 
     # x: PMOS drain column and NMOS node on Y's track
     p_widths, n_widths = hv_mos.region_widths(pmos_params), hv_mos.region_widths(nmos_params)
     p_x0 = snap(track["Y"] - cont / 2 - (p_widths[0] + pmos_params["l"] + R["Cnt.f"]))
     n_x0 = snap(track["Y"] - (n_widths[0] + nmos_params["l"] + n_widths[1] / 2))
-    n_y0 = snap(T.NMOS_WIN[1] - nmos_params["wf"])
-    nmos = hv_mos.draw(layout, cell, nmos_params, n_x0, n_y0, implants=False)
-    pmos = hv_mos.draw(layout, cell, pmos_params, p_x0, T.PMOS_WIN[0], implants=False)
-    for device in (nmos, pmos):
-        if device["activ"][0] < T.NMOS_ACTIV_X0 or device["gates"][0][0] < T.GATE_X0 or \
-                device["activ"][2] > frame.width_of(sites) - T.NMOS_ACTIV_X0 + 1e-9:
-            raise ValueError("a device runs into a side ring bar")
+    nmos, pmos = frame.place_devices(layout, cell, sites, nmos_params, pmos_params, n_x0, p_x0)
 
     # NMOS gate contacts: A at the left edge of its gate, B right of the Y riser
     gate_a, gate_b = nmos["gates"]

@@ -16,7 +16,6 @@ def draw_x1(layout, cell):
 def draw(layout, cell, sites, wn, ln, wp, lp):
     """wn: width of each NMOS; wp: width of each PMOS finger, two to a series device."""
     canvas = frame.draw(layout, cell, sites)
-    width = frame.width_of(sites)
     height = T.HEIGHT
     land = T.VIA1_LAND
     # NMOS VSS|A|Y|B|VSS; PMOS VDD|A|n1|B|Y|B|n2|A|VDD, the inner B fingers on one pad and the
@@ -25,7 +24,6 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
                                gate_contact="top")
     pmos_params = hv_mos.parse("sg13_hv_pmos", f"{snap(4 * wp)}u", lp, ng="4", contacts="source",
                                pads="0 1-2:2 3", short="2", gate_contact="bottom")
-    frame.check_fingers(nmos_params, pmos_params)
     n_widths, p_widths = hv_mos.region_widths(nmos_params), hv_mos.region_widths(pmos_params)
 
     # x: both Y columns end a landing right of their track
@@ -34,16 +32,7 @@ def draw(layout, cell, sites, wn, ln, wp, lp):
     p_x0 = snap(y_right - (p_widths[0] + pmos_params["l"] + p_widths[1] + pmos_params["l"]
                            + R["Cnt.f"] + R["Cnt.a"]))
     n_x0 = snap(y_right - (n_widths[0] + nmos_params["l"] + R["Cnt.f"] + R["Cnt.a"]))
-    for x0, widths, least in ((p_x0, p_widths, T.PMOS_ACTIV_X0), (n_x0, n_widths, T.NMOS_ACTIV_X0)):
-        if x0 < least or x0 + widths[0] < T.GATE_X0:
-            raise ValueError("device too near the left ring bar")
-
-    nmos = hv_mos.draw(layout, cell, nmos_params, n_x0, snap(T.NMOS_WIN[1] - nmos_params["wf"]),
-                       implants=False)
-    pmos = hv_mos.draw(layout, cell, pmos_params, p_x0, T.PMOS_WIN[0], implants=False)
-    for device in (nmos, pmos):
-        if device["activ"][2] > width - T.NMOS_ACTIV_X0 + 1e-9:
-            raise ValueError("device runs into the right ring bar; widen the cell")
+    nmos, pmos = frame.place_devices(layout, cell, sites, nmos_params, pmos_params, n_x0, p_x0)
 
     n_a_pad, n_b_pad = nmos["pads"][0]["m1"], nmos["pads"][1]["m1"]
     p_a_left, p_b_pad, p_a_right = pmos["pads"][0], pmos["pads"][1], pmos["pads"][2]

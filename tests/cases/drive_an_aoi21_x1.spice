@@ -1,4 +1,4 @@
-* an_aoi21_x1 written by hand (the template study sizes), no parasitics
+* an_aoi21_x1 netlist written for the drive tests apart from any layout (the template study sizes), no parasitics
 .subckt an_aoi21_x1 A1 A2 B1 Y VDD VSS
 X0 Y A2 n1 VSS sg13_hv_nmos w=0.9u l=0.45u ng=1
 X1 n1 A1 VSS VSS sg13_hv_nmos w=0.9u l=0.45u ng=1

@@ -1,4 +1,4 @@
-* an_nand2_x1 written by hand, ports in an order of their own, no parasitics
+* an_nand2_x1 netlist written for the drive tests apart from any layout, ports in an order of their own, no parasitics
 .subckt an_nand2_x1 VSS Y B
 + A VDD
 X0 Y A n1 VSS sg13_hv_nmos w=1.3u l=0.45u ng=1
