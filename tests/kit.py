@@ -5,7 +5,9 @@ import re
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2"
 LYP = KIT / "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_DECKS = KIT / "libs.tech/klayout/tech/drc/rule_decks"

@@ -85,3 +85,45 @@ def test_pads_short_refused(pads, short):
         params = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", contacts="source", pads=pads, short=short)
         hv_mos.draw(layout, layout.create_cell("t"), params)
     assert ("pads" if pads else "short") in str(refusal.value)
+
+
+def test_trim_leaves_out_the_near_contact():
+    _, _, full = draw(contacts="both")
+    _, _, trimmed = draw(contacts="both", trim="2")
+    # gate contacts below: one bottom contact fewer
+    assert trimmed["sd_m1"][2][3] == full["sd_m1"][2][3]
+    assert trimmed["sd_m1"][2][1] > full["sd_m1"][2][1]
+    assert trimmed["sd_m1"][1] == full["sd_m1"][1]
+
+
+def test_uncontacted_pad_draws_poly_only():
+    layout, cell, drawing = draw(contacts="source", pads="0:- 1-2:2 3")
+    first = drawing["pads"][0]
+    assert first["conts"] == [] and first["m1"] is None
+    pad_contacts = region(layout, cell, "Cont") - region(layout, cell, "Activ")
+    assert pad_contacts.count() == 2
+
+
+def test_contacts_as_a_region_list():
+    _, _, drawing = draw(contacts="0,2,3")
+    assert [column is not None for column in drawing["sd"]] == [True, False, True, True, False]
+
+
+@pytest.mark.parametrize("options, name", [
+    ({"contacts": "0,5"}, "contacts"), ({"contacts": "0;2"}, "contacts"), ({"contacts": ""}, "contacts"),
+    ({"trim": "2", "short": "2"}, "trim"), ({"trim": "1"}, "trim"), ({"trim": "9"}, "trim"),
+    ({"pads": "0:- 1-3:-+1"}, "pads"),
+])
+def test_contacts_and_trim_refused(options, name):
+    layout = db.Layout()
+    with pytest.raises(ValueError) as refusal:
+        params = hv_mos.parse("sg13_hv_pmos", "7.2u", "0.4u", ng="4", **{"contacts": "source", **options})
+        hv_mos.draw(layout, layout.create_cell("t"), params)
+    assert str(refusal.value).startswith(name + ":")
+
+
+def test_trim_refused_on_a_single_contact():
+    layout = db.Layout()
+    params = hv_mos.parse("sg13_hv_nmos", "0.4u", "0.45u", trim="0")
+    with pytest.raises(ValueError, match="^trim: region 0 holds a single contact"):
+        hv_mos.draw(layout, layout.create_cell("t"), params)

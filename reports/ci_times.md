@@ -2,7 +2,7 @@
 
 The last measured runs of `.ci/run`, each on a fresh clone of commit 6fedc13 next to the
 project's folder (so signoff's lock check ran), with an empty HOME, no PYENV_ROOT and the
-machine's `PDK=sky130A`: `env -i PATH="$PATH" PDK_ROOT=/opt/pdk PDK=sky130A HOME= .ci/run`, on
+machine's `PDK=sky130A`: `env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK=sky130A HOME= .ci/run`, on
 2026-12-19. The 8-core run used all 8 cores of this machine (21:53-21:55 UTC); the 2-core run was
 the same command under `taskset -c 0,1` (21:55-21:58 UTC). Both ended with `SIGNOFF OPEN` (only
 pending rows open: liberty, arcs, routed and the goals of the cells not drawn yet) and exit 0.
