@@ -21,11 +21,18 @@ def pdk_root():
     return root
 
 
+ONE_THREAD = "set num_threads=1"
+
+
 def run_folder(path):
-    """Make `path` a run folder: the kit's .spiceinit copied in. Returns the path."""
+    """Make `path` a run folder: the kit's .spiceinit copied in, one simulation thread added.
+    Returns the path."""
     os.makedirs(path, exist_ok=True)
     source = os.path.join(pdk_root(), KIT, "libs.tech", "ngspice", ".spiceinit")
-    shutil.copyfile(source, os.path.join(path, ".spiceinit"))
+    target = os.path.join(path, ".spiceinit")
+    shutil.copyfile(source, target)
+    with open(target, "a") as f:
+        f.write(f"\n* one thread a run\n{ONE_THREAD}\n")
     return path
 
 

@@ -45,11 +45,14 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
        which is ``sky130A`` there, and an empty HOME reads no ``~/.spiceinit``.
      - L; serious
      - The Makefile exports ``PDK=ihp-sg13g2``. ``char/ngspice.py`` copies the kit's
-       ``.spiceinit`` into each run folder, sets ``PDK=ihp-sg13g2`` and one thread in the run's
-       environment, and raises on an OSDI or model error line.
+       ``.spiceinit`` into each run folder with ``set num_threads=1`` added (the kit's set-up
+       alone ran two threads a process), sets ``PDK=ihp-sg13g2`` in the run's environment, and
+       raises on an OSDI or model error line or a run past its bound.
      - ``tests/test_ngspice_setup.py``: ``test_hv_nmos_loads_with_machine_pdk_and_empty_home``
        (one ``sg13_hv_nmos`` operating point under ``PDK=sky130A`` and an empty HOME),
-       ``test_run_without_the_kit_models_raises``, ``test_missing_kit_root_raises``.
+       ``test_run_without_the_kit_models_raises``, ``test_missing_kit_root_raises``,
+       ``test_run_folder_gives_one_thread`` (threads counted while a run goes) against
+       ``test_kit_setup_alone_runs_more_threads``.
    * - R3
      - Ring Cont and Metal1 crossed the cells' sides, which signoff's lef check refuses.
      - L; serious

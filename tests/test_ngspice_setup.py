@@ -1,7 +1,9 @@
 """char/ngspice.py's runs and its command line."""
 import os
+import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -130,3 +132,54 @@ def test_cli_usage(tmp_path):
 def test_run_past_bound_raises(tmp_path):
     with pytest.raises(RuntimeError, match=rf"ngspice ran past {SHORT_BOUND_S} s"):
         ngspice.run(ENDLESS_DECK, str(tmp_path / "run"), bound_s=SHORT_BOUND_S)
+
+
+# a transient of some seconds
+LONG_DECK = """* inverter transient, long enough to watch its threads
+.lib cornerMOShv.lib mos_tt
+VDD vdd 0 3.3
+VIN a 0 pulse(0 3.3 0 1n 1n 50n 100n)
+XN y a 0 0 sg13_hv_nmos w=0.65u l=0.45u ng=1
+XP y a vdd vdd sg13_hv_pmos w=1.84u l=0.4u ng=1
+C1 y 0 10f
+.control
+tran 1p 1500n
+.endc
+.end
+"""
+
+
+def most_threads(folder):
+    """Most threads seen in an ngspice run of LONG_DECK in `folder`, sampled while it runs."""
+    with open(os.path.join(folder, "long.sp"), "w") as f:
+        f.write(LONG_DECK)
+    process = subprocess.Popen(["ngspice", "-b", "long.sp"], cwd=folder, env=ngspice.env(),
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    most, samples = 0, 0
+    try:
+        while process.poll() is None and samples < 400:
+            try:
+                most = max(most, len(os.listdir(f"/proc/{process.pid}/task")))
+            except FileNotFoundError:
+                break
+            samples += 1
+            time.sleep(0.01)
+    finally:
+        process.kill()
+        process.wait()
+    assert samples > 20, "the run ended before its threads could be seen"
+    return most
+
+
+def test_run_folder_gives_one_thread(tmp_path):
+    folder = ngspice.run_folder(str(tmp_path / "run"))
+    assert open(os.path.join(folder, ".spiceinit")).read().rstrip().endswith(ngspice.ONE_THREAD)
+    assert most_threads(folder) == 1
+
+
+def test_kit_setup_alone_runs_more_threads(tmp_path):
+    folder = str(tmp_path / "kit")
+    os.makedirs(folder)
+    source = os.path.join(ngspice.pdk_root(), ngspice.KIT, "libs.tech", "ngspice", ".spiceinit")
+    shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
+    assert most_threads(folder) > 1

@@ -44,8 +44,8 @@ template study's folded `an_nor2_x1`.
   `versions/3.12*/bin/python3.12` under `$PYENV_ROOT`, else under the root of the pyenv found
   on PATH; `PY312=...` names one. `make venv` installs the pinned `requirements.txt`: klayout,
   numpy, jinja2, liberty-parser, pytest.
-- ngspice runs export `PDK=ihp-sg13g2` and copy the kit's `.spiceinit` into each run folder
-  (`char/ngspice.py`); the machine's `PDK` is `sky130A`.
+- ngspice runs export `PDK=ihp-sg13g2` and copy the kit's `.spiceinit` into each run folder,
+  with one simulation thread set (`char/ngspice.py`); the machine's `PDK` is `sky130A`.
 
 The layer map is the project's own (`anvek/layers.py`, tested against the kit's `sg13g2.lyp`):
 `ihp-gdsfactory` 2.0.1 installed with `--no-deps` on Python 3.12 does not import, because it
