@@ -13,7 +13,7 @@ would be redone; minor where none of that follows. The second round gives seriou
 itself. The project's second review gives none; its row carries this table's reading.
 
 "The signoff run of 2026-12-19" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a
-clean clone of commit 6fedc13, on 8 cores at 21:55 UTC (``reports/ci_times.md``), with library
+clean clone of commit d967a49, on 8 cores, ending 22:10 UTC (``reports/ci_times.md``), with library
 cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap``; its verdict
 is SIGNOFF OPEN. A stage is one of the plan's order of work (*Anvek: architecture*, section 16);
 stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this table.
@@ -133,7 +133,7 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - signoff's faults check, signoff run of 2026-12-19: 4 of 4 caught: ``thin_gate`` and
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
-       build) by logic. Each fault's time, 3 to 41 s, is in ``reports/ci_times.md``.
+       build) by logic. Each fault's time, 4 to 32 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
@@ -141,7 +141,7 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19, commit 6fedc13: 151 s and 207 s whole. The ngspice processes of
+       2026-12-19, commit d967a49: 156 s and 194 s whole. The ngspice processes of
        characterisation: not built yet, stage 3.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
@@ -171,7 +171,7 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (2026-12-19, commit 6fedc13): 207 s whole under
+     - ``reports/ci_times.md`` (2026-12-19, commit d967a49): 194 s whole under
        ``taskset -c 0,1``, against 3000 s; a 2-core budget for each stage beside it.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical

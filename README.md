@@ -9,7 +9,7 @@ transfer-curve characterisation, a routed comparator and BiCMOS driver blocks fo
 (`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
 
 Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
-clone of commit 6fedc13, 2026-12-19, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc,
+clone of commit d967a49, 2026-12-19, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc,
 lvs, pex, lef, abutment and rebuilt pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
 `an_buf_x4` and `an_tap`; original passes for the four cells with devices (signoff compares no
 cell without devices, so not `an_tap`); logic passes for the four cells with an output at all
