@@ -1,7 +1,7 @@
 """Write the LEF abstract of a row cell from its GDS, and the site LEF.
 
-    python klayout/write_lef.py CELL build/gds/CELL.gds cells/CELL/CELL.cdl build/lef/CELL.lef
-    python klayout/write_lef.py --site build/lef/anvek_site.lef
+    python klayout/write_lef.py CELL build/gds/CELL.gds cells/CELL/CELL.cdl build/cells/CELL/CELL.lef
+    python klayout/write_lef.py --site build/lib/anvek_site.lef
 """
 import os
 import re
