@@ -4,8 +4,17 @@ SHELL := /bin/bash
 
 ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap
 CELLS ?= $(ALL_CELLS)
+# cells with no logic: in the Liberty by area alone
+PHYSICAL_CELLS := an_tap
+LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
+# drawn only in the template study, outside the library
+STUDY_CELLS := an_nor2_x1
+# the locked corners; the Verilog's delays come from the typical one
 ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C
 CORNERS ?= $(ALL_CORNERS)
+TYPICAL := typ_3p3V_25C
+# ngspice processes at a time
+JOBS ?= $(shell nproc)
 
 # the kit's ngspice set-up reads $$PDK
 export PDK := ihp-sg13g2
@@ -28,8 +37,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef views test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
-all: venv gds lef
+.PHONY: all venv gds lef char lib compare views test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
+all: venv gds lef lib
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -52,10 +61,42 @@ build/lib/anvek_site.lef: klayout/write_lef.py anvek/template.py anvek/geom.py a
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(foreach c,$(CELLS),build/cells/$(c)/$(c).lef) build/lib/anvek_site.lef
 
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/anvek.toml $*
+
+# characterisation: one ngspice process a (cell, arc, corner), JOBS at a time
+CHAR_CELLS := $(filter-out $(PHYSICAL_CELLS),$(CELLS))
+CHAR_DEPS := char/characterise.py char/cells.py char/corners.py char/ngspice.py $(wildcard char/benches/*.sp.j2) \
+             signoff/anvek.limits.toml
+CHAR_RESULTS := $(foreach c,$(CHAR_CELLS),$(foreach k,$(CORNERS),build/char/$(c)/$(k).json))
+$(CHAR_RESULTS) &: $(CHAR_CELLS:%=build/extracted/%.spice) $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).toml) $(CHAR_DEPS) | $(STAMP)
+	@$(call timed,characterisation,$(PY) -m char.characterise --jobs $(JOBS) --cells $(CHAR_CELLS) --corners $(CORNERS))
+char: $(CHAR_RESULTS)
+
+# Liberty a corner, Verilog a cell
+LIBERTY_DEPS := char/liberty.py char/templates/liberty.lib.j2 $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).toml) \
+                $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef)
+build/lib/anvek_%.lib: $$(foreach c,$$(LOGIC_CELLS),build/char/$$(c)/$$*.json) $(LIBERTY_DEPS) | $(STAMP)
+	$(PY) -m char.liberty --cells $(ALL_CELLS) --corner $* --out $@
+
+build/cells/%.v: build/lib/anvek_$(TYPICAL).lib cells/$$*.toml char/verilog.py char/templates/verilog.v.j2 | $(STAMP)
+	$(PY) -m char.verilog $(notdir $*) --lib build/lib/anvek_$(TYPICAL).lib --out $@
+
+# a study cell's Verilog: the function alone
+build/cells/an_nor2_x1/an_nor2_x1.v: cells/an_nor2_x1/an_nor2_x1.toml char/verilog.py char/templates/verilog.v.j2 | $(STAMP)
+	$(PY) -m char.verilog an_nor2_x1 --function-only --out $@
+
+lib: $(CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),build/cells/$(c)/$(c).v)
+
+# the comparison with the kit's cells, from the committed typical Liberty (developers)
+compare: | $(STAMP)
+	$(PY) -m char.compare --out reports/compare_kit.md
+
 # copy built views (developers)
-views: lef
-	for c in $(CELLS); do cp build/cells/$$c/$$c.lef cells/$$c/; done
-	mkdir -p lib && cp build/lib/anvek_site.lef lib/
+views: lef lib
+	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/cells/$$c/$$c.v cells/$$c/; done
+	for c in $(STUDY_CELLS); do cp build/cells/$$c/$$c.v cells/$$c/; done
+	mkdir -p lib && cp build/lib/anvek_site.lef $(CORNERS:%=build/lib/anvek_%.lib) lib/
 
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
@@ -69,9 +110,6 @@ test: pytest signoff
 # drawn checks only
 signoff-drawn: gds lef
 	signoff run signoff/anvek.toml --only drc,lvs,lef,abutment,original,pex
-
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
-	signoff extract signoff/anvek.toml $*
 
 # inverter VP against NMOS width
 inv-vp: | $(STAMP)
@@ -94,7 +132,6 @@ clean:
 	rm -rf build
 
 # template study, outside the library
-STUDY_CELLS := an_nor2_x1
 STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py klayout/build_gds.py
 
 build/study/gds/%.gds: $(STUDY_DEPS) | $(STAMP)

@@ -9,7 +9,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from char import ngspice
+from char import cells, ngspice
 
 INVERTER = "an_inv_x1"
 SUPPLY = "VDD"
@@ -39,12 +39,16 @@ class Cell:
     function: object
 
 
-CELLS = {cell.name: cell for cell in (
-    Cell("an_inv_x1", ("A",), "Y", lambda a: not a),
-    Cell("an_nand2_x1", ("A", "B"), "Y", lambda a, b: not (a and b)),
-    Cell("an_aoi21_x1", ("A1", "A2", "B1"), "Y", lambda a1, a2, b1: not ((a1 and a2) or b1)),
-    Cell("an_buf_x4", ("A",), "X", lambda a: a),
-)}
+def described(name):
+    """The Cell of `name` from its function source (one output)."""
+    source = cells.load(name)
+    if len(source.outputs) != 1:
+        raise ValueError(f"{name}: the drive table takes cells of one output")
+    (output, function), = source.outputs.items()
+    return Cell(name, source.inputs, output, lambda *levels: function(dict(zip(source.inputs, levels))))
+
+
+CELLS = {name: described(name) for name in ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")}
 
 
 @dataclass(frozen=True)
