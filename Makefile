@@ -64,29 +64,34 @@ lef: $(foreach c,$(CELLS),build/cells/$(c)/$(c).lef) build/lib/anvek_site.lef
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/anvek.toml $*
 
-# characterisation: one ngspice process a (cell, arc, corner), JOBS at a time
-CHAR_CELLS := $(filter-out $(PHYSICAL_CELLS),$(CELLS))
+# characterisation: one ngspice process a (cell, arc, corner), JOBS at a time; the Liberty takes
+# every logic cell at every corner, `make char` the chosen CELLS and CORNERS (always run)
 CHAR_DEPS := char/characterise.py char/cells.py char/corners.py char/ngspice.py $(wildcard char/benches/*.sp.j2) \
              signoff/anvek.limits.toml
-CHAR_RESULTS := $(foreach c,$(CHAR_CELLS),$(foreach k,$(CORNERS),build/char/$(c)/$(k).json))
-$(CHAR_RESULTS) &: $(CHAR_CELLS:%=build/extracted/%.spice) $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).toml) $(CHAR_DEPS) | $(STAMP)
-	@$(call timed,characterisation,$(PY) -m char.characterise --jobs $(JOBS) --cells $(CHAR_CELLS) --corners $(CORNERS))
-char: $(CHAR_RESULTS)
+CHAR_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/char/$(c)/$(k).json))
+$(CHAR_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
+                   $(CHAR_DEPS) | $(STAMP)
+	@$(call timed,characterisation,$(PY) -m char.characterise --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS))
+
+CHAR_CELLS := $(filter-out $(PHYSICAL_CELLS),$(CELLS))
+char: $(CHAR_CELLS:%=build/extracted/%.spice) | $(STAMP)
+	$(PY) -m char.characterise --jobs $(JOBS) --cells $(CHAR_CELLS) --corners $(CORNERS)
 
 # Liberty a corner, Verilog a cell
-LIBERTY_DEPS := char/liberty.py char/templates/liberty.lib.j2 $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).toml) \
-                $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef)
+LIBERTY_DEPS := char/liberty.py char/cells.py char/characterise.py char/corners.py char/templates/liberty.lib.j2 \
+                $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).toml) $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef)
 build/lib/anvek_%.lib: $$(foreach c,$$(LOGIC_CELLS),build/char/$$(c)/$$*.json) $(LIBERTY_DEPS) | $(STAMP)
 	$(PY) -m char.liberty --cells $(ALL_CELLS) --corner $* --out $@
 
-build/cells/%.v: build/lib/anvek_$(TYPICAL).lib cells/$$*.toml char/verilog.py char/templates/verilog.v.j2 | $(STAMP)
+VERILOG_DEPS := char/verilog.py char/cells.py char/liberty.py char/templates/verilog.v.j2
+build/cells/%.v: build/lib/anvek_$(TYPICAL).lib cells/$$*.toml $(VERILOG_DEPS) | $(STAMP)
 	$(PY) -m char.verilog $(notdir $*) --lib build/lib/anvek_$(TYPICAL).lib --out $@
 
 # a study cell's Verilog: the function alone
-build/cells/an_nor2_x1/an_nor2_x1.v: cells/an_nor2_x1/an_nor2_x1.toml char/verilog.py char/templates/verilog.v.j2 | $(STAMP)
+build/cells/an_nor2_x1/an_nor2_x1.v: cells/an_nor2_x1/an_nor2_x1.toml $(VERILOG_DEPS) | $(STAMP)
 	$(PY) -m char.verilog an_nor2_x1 --function-only --out $@
 
-lib: $(CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),build/cells/$(c)/$(c).v)
+lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),build/cells/$(c)/$(c).v)
 
 # the comparison with the kit's cells, from the committed typical Liberty (developers)
 compare: | $(STAMP)
@@ -96,7 +101,7 @@ compare: | $(STAMP)
 views: lef lib
 	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/cells/$$c/$$c.v cells/$$c/; done
 	for c in $(STUDY_CELLS); do cp build/cells/$$c/$$c.v cells/$$c/; done
-	mkdir -p lib && cp build/lib/anvek_site.lef $(CORNERS:%=build/lib/anvek_%.lib) lib/
+	mkdir -p lib && cp build/lib/anvek_site.lef $(ALL_CORNERS:%=build/lib/anvek_%.lib) lib/
 
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)

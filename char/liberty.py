@@ -95,12 +95,18 @@ def read_result(path, cell, corner):
         characterise.check_axis(loads, f"{path}: load")
         if list(slews) != list(characterise.SLEWS_NS):
             raise ValueError(f"{path}: slew axis {slews}, not the library's {list(characterise.SLEWS_NS)}")
-        if not loads[-1] <= result["max_capacitance"] * (1 + 1e-9):
-            raise ValueError(f"{path}: the load axis runs past the maximum capacitance")
-        expected = {(arc.pin, arc.output, tuple(arc.side)) for arc in cell.all_arcs()}
-        found = {(arc["pin"], arc["output"], tuple(tuple(pair) for pair in arc["side"])) for arc in result["arcs"]}
+        if list(loads) != characterise.load_axis(result["max_capacitance"]):
+            raise ValueError(f"{path}: load axis {loads} is not the one of maximum capacitance "
+                             f"{result['max_capacitance']} pF")
+        point = result["capacitance_point"]
+        if (len(point) != 2 or not all(isinstance(index, int) for index in point)
+                or not (0 <= point[0] < len(slews) and 0 <= point[1] < len(loads))):
+            raise ValueError(f"{path}: capacitance point {point} is not a grid point")
+        expected = {(arc.pin, arc.output, tuple(arc.side), arc.inverting) for arc in cell.all_arcs()}
+        found = {(arc["pin"], arc["output"], tuple(tuple(pair) for pair in arc["side"]), arc["inverting"])
+                 for arc in result["arcs"]}
         if expected != found or len(result["arcs"]) != len(expected):
-            raise ValueError(f"{path}: its arcs are not those of {cell.name}'s function")
+            raise ValueError(f"{path}: its arcs and their senses are not those of {cell.name}'s function")
         for arc in result["arcs"]:
             for key in TABLES + CAPACITANCES:
                 check_table(arc["tables"][key], len(slews), len(loads), f"{path}: {arc['pin']} {key}")
@@ -116,7 +122,8 @@ def read_result(path, cell, corner):
 
 
 def slowest(tables):
-    """Each table entry's greatest value over `tables` ({name: rows} each)."""
+    """Each table entry's greatest value over `tables` ({name: rows} each): the default arc of a
+    pin with several side states, no less than any state in any entry."""
     if not tables:
         raise ValueError("no tables to take the slowest of")
     out = {}
@@ -139,7 +146,7 @@ def state_when(cell, state):
 
 def arc_views(arcs):
     """Timing views of one (pin, output): one plain arc, or a `when` arc a side state and a default
-    arc that keeps the slowest."""
+    arc that keeps, entry by entry, the greatest value over the states."""
     def view(arc, tables, conditioned):
         return {"pin": arc["pin"], "sense": "negative_unate" if arc["inverting"] else "positive_unate",
                 "when": when(arc["side"]) if conditioned else "",

@@ -35,11 +35,12 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
        ``build/lib/anvek_site.lef``). ``make views`` (developers, never CI) copies them to
        ``cells/CELL/`` and ``lib/``; signoff reads the committed copies, and two ``[[rebuilt]]``
        entries compare ``cells/*/*.lef`` with ``build/cells/*/*.lef`` and ``lib/*.lef`` with
-       ``build/lib/*.lef``. The function models ``cells/CELL/CELL.v`` are written apart from any
-       timing model.
-     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 6 of 6 items (the five cells'
-       LEF and ``anvek_site.lef``). Liberty and the Verilog with ``specify`` delays: not built
-       yet: stage 3.
+       ``build/lib/*.lef``; two more compare ``lib/*.lib`` with ``build/lib/*.lib`` and
+       ``cells/*/*.v`` with ``build/cells/*/*.v``. The Verilog is generated from each cell's
+       function source and the built typical Liberty, never from the committed Verilog.
+     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 17 of 17 items (the five cells'
+       LEF, ``anvek_site.lef``, the five Liberty files and six Verilog files, the study cell's
+       included).
    * - R2
      - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
        which is ``sky130A`` there, and an empty HOME reads no ``~/.spiceinit``.
@@ -99,10 +100,16 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - An AOI21 arc was characterised at its fastest side state; signoff's arcs check takes the
        slowest state the ``when`` allows.
      - O; serious
-     - Planned (section 9): every legal side state simulated, each its own ``when`` arc, a
-       default arc that keeps the slowest; the VTC sweeps side states too.
-     - not built yet: characterisation, stage 3; signoff's arcs check, open (``anvek:arcs``).
-       The ``an_aoi21_x1`` drawn at stage 2 is not characterised there.
+     - Every side state that lets an input switch the output is simulated; each gets its own
+       ``when`` arc with its ``sdf_cond``, and a default arc keeps the greatest value of every
+       table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The VTC
+       sweep of side states waits for stage 5.
+     - signoff's arcs check, signoff run of 2026-12-19: pass at all five corners, with B1 of
+       ``an_aoi21_x1`` in each of its three states and its default.
+       ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
+       ``test_when_arcs_and_their_default``. At the typical corner, 0.25 ns and 30.3 fF, B1's
+       output rise takes 277 ps with A1 A2 = 00 and 355 ps with 01 (``make lib``, commit
+       523703e).
    * - R8
      - No BiCMOS supply kept every npn13G2 inside the kit's limits (BVCEO 1.4 V, BVEBO 1.0 V)
        and still gave the totem pole a swing.
@@ -141,16 +148,18 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19, commit d967a49: 156 s and 194 s whole. The ngspice processes of
-       characterisation: not built yet, stage 3.
+       2026-12-19. Characterisation runs one ngspice process a (cell, arc, corner), 45 for the
+       four cells with logic at five corners, plus the maximum-load search and leakage; its
+       times on 8 and 2 cores and the projection to 13 cells at 7 corners are in
+       ``reports/ci_times.md``.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
      - ``make CELLS=... gds lef`` and ``make signoff-drawn`` (``signoff run ... --only
        drc,lvs,lef,abutment,original,pex``).
      - no test: ``make -n CELLS=an_inv_x1 gds lef`` (dry run, 2026-12-19) names only
-       ``an_inv_x1``'s GDS and LEF and the site LEF. ``CORNERS=`` is set in the Makefile but no
-       target uses it yet: stage 3.
+       ``an_inv_x1``'s GDS and LEF and the site LEF. ``make char CELLS=an_nand2_x1
+       CORNERS=typ_3p3V_25C`` characterises that cell at that corner alone.
    * - R13
      - Two area bounds summed the NMOS rows at the PMOS gate length: ``an_inv_x4`` needs
        4.34 um of its 9 sites' 4.32, ``an_buf_x16`` 17.62 of 36 sites' 17.28.
@@ -178,11 +187,13 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
        nothing showed it.
      - serious
-     - Planned (sections 9, 11): ``sdf_cond`` on every ``when`` arc; plain ``if`` and
-       ``ifnone`` paths; Icarus with ``-Tmax``; the run fails on "sorry", "SDF ERROR" or an
-       unapplied IOPATH; a test plants a known delay in an SDF and sees it applied.
-     - not built yet: Liberty and ``specify`` paths, stage 3; Icarus run and the planted-delay
-       test, stage 4 (``block:icarus``).
+     - ``sdf_cond`` on every ``when`` arc and plain ``if`` and ``ifnone`` paths in the Verilog
+       (``char/verilog.py``). Planned (section 11): Icarus with ``-Tmax``; the run fails on
+       "sorry", "SDF ERROR" or an unapplied IOPATH; a test plants a known delay in an SDF and
+       sees it applied.
+     - ``tests/test_char_figures.py``: ``test_each_verilog_delay_is_its_table_entry`` matches each
+       ``if`` condition to exactly one ``sdf_cond``, ``test_when_arcs_have_a_default_path``.
+       Icarus run and the planted-delay test: not built yet, stage 4 (``block:icarus``).
    * - R16
      - Stage 2 asked for logic and a Verilog-swap fault before the Liberty exists. The part about
        logic does not hold: logic needs the Verilog alone.
@@ -198,10 +209,12 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - Liberty functions were taken from the Verilog, which is generated from the Liberty: the
        make cycle of R1 again.
      - minor
-     - Planned (sections 7, 9): one function source per cell gives both the Liberty
-       ``function`` and the generated Verilog.
-     - not built yet: ``make lib``, stage 3. Until then ``cells/CELL/CELL.v`` is a function
-       model written apart, with no ``specify`` block.
+     - One function source per cell, ``cells/CELL/CELL.toml``, gives the Liberty ``function``,
+       the Verilog's ``assign``, the arcs that are characterised and the drive table's cells
+       (``char/cells.py``).
+     - ``tests/test_char.py``: ``test_aoi21_function_and_arcs`` and the garbled-source cases;
+       signoff's logic and liberty checks, signoff run of 2026-12-19: pass (the Liberty's
+       functions agree with the Verilog and the transistors).
    * - R18
      - A Metal1 strap inside a device window of unfolded ``an_aoi21_x1`` or ``an_nand2_x1``
        limits PMOS fingers to 1.80, below the x1 rule's 1.84.

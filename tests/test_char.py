@@ -382,10 +382,24 @@ def missing_arcs(result):
     del result["arcs"]
 
 
+def wrong_sense(result):
+    result["arcs"][0]["inverting"] = False
+
+
+def short_loads(result):
+    result["loads"] = [round(load / 2, 4) for load in result["loads"]]
+
+
+def capacitance_point_off_the_grid(result):
+    result["capacitance_point"] = [9, 0]
+
+
 @pytest.mark.parametrize("change, message", [
-    (falling_loads, "does not rise"), (past_maximum, "runs past the maximum capacitance"),
+    (falling_loads, "does not rise"), (past_maximum, "not the one of maximum capacitance"),
     (other_corner, "differs from the locked"), (missing_state, "every input state"),
     (nan_entry, "not a number"), (short_table, "not a 7 x 7 table"), (missing_arcs, "cannot read"),
+    (wrong_sense, "senses"), (short_loads, "not the one of maximum capacitance"),
+    (capacitance_point_off_the_grid, "not a grid point"),
 ])
 def test_bad_result_fails(tmp_path, change, message):
     with pytest.raises(ValueError, match=message):
@@ -424,3 +438,21 @@ def test_bad_lef_area_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ValueError, match=message):
         liberty.lef_area(str(path), "an_inv_x1")
+
+
+# bench sources named apart from any pin
+
+def test_bench_element_names_are_unique_whatever_the_pins(tmp_path):
+    source = cells.Cell("an_odd_x1", "a test cell", ("IN", "SUPPLY", "GROUND"),
+                        {"Y": cells.Function("!(IN & SUPPLY & GROUND)", ("IN", "SUPPLY", "GROUND"))})
+    netlist = tmp_path / "an_odd_x1.spice"
+    netlist.write_text(".subckt an_odd_x1 IN SUPPLY GROUND Y VDD VSS\n.ends an_odd_x1\n")
+    corner = corners.typical()
+    decks = [characterise.arc_deck(source, arc, corner, str(netlist), [0.001, 0.01], lambda load: 0.05)
+             for arc in source.all_arcs()]
+    decks += [characterise.leakage_deck(source, corner, str(netlist)),
+              characterise.search_deck(source, corner, str(netlist), 0.1, 2.5, 5.0)]
+    for deck in decks:
+        names = [line.split()[0].lower() for line in deck.splitlines()
+                 if line[:1].upper() in ("V", "X", "C") and not line.startswith(".")]
+        assert len(names) == len(set(names)), names

@@ -4,33 +4,41 @@ Anvek is a Python PCell library of 3.3 V thick-oxide logic for IHP SG13G2, for c
 the 3.3 V domain next to `sg13g2_io`, from -40 to 125 C. Cells are drawn by the project's own
 KLayout PCells (library `Anvek`) from `sg13_hv_nmos` and `sg13_hv_pmos`, inside `ptap1` and
 `ntap1` rings that serve as the row's taps. Each row cell has a GDS (built), a CDL written apart
-from the layout, a Verilog function model and a LEF abstract; Liberty per corner, a
-transfer-curve characterisation, a routed comparator and BiCMOS driver blocks follow
-(`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
+from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract;
+the library has a Liberty file at each of the five locked corners. A transfer-curve
+characterisation, a routed comparator and BiCMOS driver blocks follow (`doc/design_review.rst`
+and `signoff/pending` say what is built and what is not).
 
 Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
-clone of commit d967a49, 2026-12-19, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc,
-lvs, pex, lef, abutment and rebuilt pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
-`an_buf_x4` and `an_tap`; original passes for the four cells with devices (signoff compares no
-cell without devices, so not `an_tap`); logic passes for the four cells with an output at all
-five corners; each cell's area is inside its bound (goals); the four faults are caught. Open,
-each on a row of `signoff/pending`: liberty, arcs and routed (not built yet) and the area goals
-of the cells not drawn yet. `doc/cells.md` gives the cells' sizes, devices and drive.
+clone, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment,
+rebuilt, logic, liberty and arcs pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`, `an_buf_x4`
+and `an_tap` at all five corners (logic, liberty's arcs and arcs judge the four cells with an
+output; `an_tap` is in the Liberty by its area); original passes for the four cells with
+devices (signoff compares no cell without devices); each cell's area is inside its bound
+(goals); the four faults are caught. Open, each on a row of `signoff/pending`: routed (not
+built yet) and the area goals of the cells not drawn yet. `doc/cells.md` gives the cells' sizes,
+devices and drive, `doc/characterisation.md` how the Liberty is made, and
+`reports/compare_kit.md` the central cells beside the kit's.
 
 ## Commands
 
     make          # sets up .venv (Python 3.12) and builds every view under build/
     make test     # pytest, then signoff run signoff/anvek.toml, whole
 
-`make` writes `build/gds/CELL.gds`, `build/cells/CELL/CELL.lef` and `build/lib/anvek_site.lef`.
-`.ci/run` installs what the project uses, runs both, and prints a stage table and
-`signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds lef`, then
-`make signoff-drawn` (drc, lvs, lef, abutment, original, pex only). `make views` copies
-`build/cells/CELL/CELL.lef` to `cells/CELL/` and `build/lib/anvek_site.lef` to `lib/` for a
-commit; CI never runs it, so signoff's rebuilt check compares the committed with the built.
-Benches: `make drive` (each cell's arcs into four `an_inv_x1`, on the extracted netlists),
-`make inv-vp` and `make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the
-template study's folded `an_nor2_x1`.
+`make` writes `build/gds/CELL.gds`, `build/cells/CELL/CELL.lef`, `build/lib/anvek_site.lef`,
+the extracted netlists `build/extracted/CELL.spice` (`signoff extract`), the characterisation
+`build/char/` (`make char`: ngspice, one process a cell, arc and corner, `JOBS` at a time, all
+cores by default), the Liberty files `build/lib/anvek_CORNER.lib` and the Verilog
+`build/cells/CELL/CELL.v` (`make lib`). `.ci/run` installs what the project uses, runs both, and
+prints a stage table and `signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds
+lef`, then `make signoff-drawn` (drc, lvs, lef, abutment, original, pex only); while
+characterising, `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`. `make views` copies the
+built LEF, Verilog and Liberty to `cells/CELL/` and `lib/` for a commit; CI never runs it, so
+signoff's rebuilt check compares the committed with the built. `make compare` writes
+`reports/compare_kit.md` from the committed typical Liberty and the kit's. Benches: `make drive`
+(each cell's arcs into four `an_inv_x1`, on the extracted netlists), `make inv-vp` and
+`make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the template study's folded
+`an_nor2_x1`.
 
 ## What it needs
 
@@ -61,8 +69,11 @@ strings, such as `w = "1.8u"`, `ng = "2"`) and every row cell.
 
 `anvek/` the PCells (layers, units, rules, template, primitives; `anvek/generators/` draws the
 row cells); `klayout/` the GDS builders, the LEF writer, the autorun macro; `cells/CELL/` one
-folder a cell: CDL, Verilog and the committed LEF (generated by `klayout/write_lef.py`); `lib/`
-the committed site LEF `anvek_site.lef`; `char/` characterisation; `bicmos/` the BiCMOS study;
+folder a cell: CDL, function source (`CELL.toml`), and the committed Verilog and LEF (generated
+by `char/verilog.py` and `klayout/write_lef.py`); `lib/` the committed Liberty files and site LEF
+(generated by `char/liberty.py` and `klayout/write_lef.py`); `char/` characterisation, Liberty,
+Verilog, the comparison with the kit and the benches; `bicmos/` the BiCMOS study;
 `signoff/` the sign-off configuration, the locked limits and the pending list; `tests/` pytest,
-own inputs in `tests/cases/`, fault patches in `tests/faults/`; `doc/` the template, the BiCMOS
-rules, the review table (`doc/design_review.rst`); `reports/` CI times and study reports.
+own inputs in `tests/cases/`, fault patches in `tests/faults/`; `doc/` the template, the cells,
+the characterisation, the BiCMOS rules, the review table (`doc/design_review.rst`); `reports/` CI
+times, the comparison with the kit and study reports.

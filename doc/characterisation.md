@@ -1,0 +1,109 @@
+# Characterisation and Liberty
+
+`make char` characterises every cell with logic on the netlist that `signoff extract
+signoff/anvek.toml CELL` writes (`build/extracted/CELL.spice`, the very netlist that signoff's
+arcs check simulates), at each locked corner of `signoff/anvek.limits.toml`. `make lib` writes
+one Liberty a corner (`build/lib/anvek_CORNER.lib`) and each cell's Verilog
+(`build/cells/CELL/CELL.v`); `make views` copies both to `lib/` and `cells/CELL/` for a commit,
+and signoff's rebuilt check holds the committed files to the rebuilt ones. Inner loop:
+`make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`.
+
+## Runs
+
+`char/characterise.py` runs one ngspice process a (cell, arc, corner), each in its own folder
+under `build/char/CELL/CORNER/ARC/`, `JOBS` of them at a time (the number of cores by default),
+each with one simulation thread (`char/ngspice.py`). A process loops over its 49 grid points in
+`.control` with `alterparam` and `reset`; only the measured figures are kept, in
+`build/char/CELL/CORNER.json`. Leakage is one more process a (cell, corner). The benches are
+jinja2 templates, `char/benches/arc.sp.j2`, `leakage.sp.j2` and `search.sp.j2`. Models: the
+kit's `cornerMOShv.lib`, section `mos_tt` or `mos_ss` by the corner's process, at the corner's
+temperature and 3.3 V.
+
+## Definitions
+
+| figure | definition |
+|---|---|
+| input edge | a straight ramp whose 20-80 % time is the table's input slew (0-100 % in slew / 0.6); `slew_derate_from_library : 1` |
+| delay | input at 50 % of VDD to output at 50 % of VDD; it may be negative where a slow input ramp lets the output cross first |
+| transition | output 20 % to 80 % of VDD, either way |
+| input slews | 0.02, 0.06, 0.12, 0.25, 0.5, 1.1, 2.5 ns, the same for every cell; 2.5 ns is the library's maximum transition |
+| loads | 0.005, 0.05, 0.1, 0.2, 0.35, 0.6 and 1 times the cell's maximum capacitance, at least 1 fF, rounded to 0.1 fF |
+| maximum capacitance | the load at which the slowest output transition of the cell, over every arc and both edges at input slew 2.5 ns, reaches 2.5 ns at the slow corners (`ss`, -40 and 125 C): the smaller of the two. Secant steps from 0.1 and 0.4 pF until the transition is within 0.2 % of 2.5 ns, at most 8 more runs, else the run fails |
+| a grid point | two transients from the DC state, the input rising in one and falling in the other; each lasts 1.2 ramps plus six expected output transitions plus 0.3 ns, and the output must end within 0.1 % of VDD of its rail, else the run fails |
+| internal energy | the supply's energy over the transient, less the load's C VDD^2 where the output rises, less the leakage of the state the edge leaves over the transient's length; Liberty's `rise_power` and `fall_power` by output edge |
+| pin capacitance | the charge that the input source gives over its edge, divided by VDD, at input slew 0.25 ns and the least load; the greatest over the pin's side states; `capacitance` is the mean of rise and fall |
+| leakage | VDD times the supply current at the DC operating point of each input state, one `leakage_power` a state; `cell_leakage_power` is their mean |
+| area | width times height of the cell's LEF `SIZE` |
+| function | from the cell's function source, `cells/CELL/CELL.toml`, which also gives the Verilog's `assign` (`char/cells.py`) |
+
+A measurement that ngspice does not print, prints as failed or prints twice, a number it cannot
+read, an output that never crosses a threshold, a transition that is not positive, an output
+that does not settle, a load axis that does not rise and a corner that is not in the locked
+limits each stop the run with an error (`tests/test_char.py`).
+
+## Side states
+
+An arc whose side inputs have more than one state that lets the input switch the output is
+simulated in each. Of the central cells only `B1` of `an_aoi21_x1` has more than one: A1 A2 =
+00, 01 and 10. Each gets a Liberty `timing` and `internal_power` group with its `when`, and the
+`timing` group its `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1` for `!A1 & A2`); a default group with
+no `when` keeps the greatest value of every table entry over the states, as signoff's arcs
+check takes the slowest state that a `when` allows. At the typical corner, at 0.25 ns and
+30.3 fF, B1's output rise takes 277 ps with 00 (two parallel PMOS in series with B1's), 355 ps
+with 01 and 336 ps with 10 (`make lib` at commit 523703e).
+
+## Verilog
+
+`char/verilog.py` writes each cell's module from its function source, and its `specify` block
+from the typical Liberty (`anvek_typ_3p3V_25C`): one path an arc, `if (sdf_cond)` paths for the
+`when` arcs and an `ifnone` path for their default, all plain paths (`(B1 => Y)`), never
+edge-sensitive. Each delay is its arc's `cell_rise` and `cell_fall` at the grid point (4, 4),
+counted from 1: input slew 0.25 ns and the fourth load, 0.2 times the maximum capacitance
+(`VERILOG_POINT` in `char/verilog.py`, held by `tests/test_char_figures.py`). The study cell
+`an_nor2_x1` is outside the Liberty, so its Verilog has the function alone.
+
+## Figures
+
+From `make lib` at commit 523703e, 2026-12-19. Maximum capacitance, set at `slow_3p3V_125C` for
+every cell:
+
+| cell | maximum capacitance (pF) | loads (pF) |
+|---|---:|---|
+| an_inv_x1 | 0.2667 | 0.0013 to 0.2667 |
+| an_nand2_x1 | 0.2435 | 0.0012 to 0.2435 |
+| an_aoi21_x1 | 0.1517 | 0.001 to 0.1517 |
+| an_buf_x4 | 1.1112 | 0.0056 to 1.1112 |
+
+The Verilog's delay point (0.25 ns, fourth load) at each corner, rise / fall in ps, default arcs:
+
+| cell | arc | typ_3p3V_25C | typ_3p3V_m40C | typ_3p3V_125C | slow_3p3V_m40C | slow_3p3V_125C |
+|---|---|---|---|---|---|---|
+| an_inv_x1 | A -> Y | 304 / 354 | 283 / 324 | 339 / 408 | 330 / 367 | 396 / 456 |
+| an_nand2_x1 | A -> Y | 301 / 314 | 280 / 274 | 335 / 389 | 326 / 310 | 390 / 432 |
+| an_nand2_x1 | B -> Y | 294 / 330 | 274 / 290 | 327 / 404 | 318 / 323 | 381 / 446 |
+| an_aoi21_x1 | A1 -> Y | 339 / 238 | 310 / 208 | 387 / 293 | 373 / 235 | 462 / 325 |
+| an_aoi21_x1 | A2 -> Y | 324 / 254 | 296 / 224 | 370 / 309 | 355 / 248 | 441 / 338 |
+| an_aoi21_x1 | B1 -> Y | 355 / 185 | 328 / 169 | 399 / 212 | 391 / 189 | 475 / 232 |
+| an_buf_x4 | A -> X | 438 / 486 | 395 / 447 | 511 / 560 | 459 / 512 | 585 / 635 |
+
+The loads differ between cells, so the columns compare corners, not cells. `an_inv_x1` leaks
+0.54 pW at typ 25 C, 0.036 pW at typ -40 C and 221 pW at typ 125 C.
+`reports/compare_kit.md` sets the central cells beside the kit's (`make compare`).
+
+## What holds the figures
+
+signoff's liberty and arcs checks read the five Liberty files and simulate delays, slews, pin
+capacitance, leakage and energy again. What they do not simulate is tested here:
+
+- `tests/test_char_figures.py`: the inverter's maximum capacitance against a second simulation at
+  both slow corners (its slower transition at 2.5 ns input slew is 2.5 ns within 1 %, and no
+  more than 0.5 % over); its energy and leakage at the Verilog's table entry against a second
+  simulation (leakage within 1 %, rise plus fall energy within 3 %, each edge within 3 fJ); each
+  Verilog delay against its table entry, in every cell.
+- `tests/test_compare.py`: the comparison's reading, units and interpolation against hand
+  calculations on a small Liberty (`tests/cases/compare_small.lib`) and on the kit's
+  `sg13g2_inv_1`; the inverter's delay and energy at 0.25 ns and 50 fF against a second
+  simulation (2 % and 5 %); its FO4 delay against a chain of inverters, each with a fan-out of
+  four (5 %); the committed report against the one the script writes now.
+- `tests/test_char.py`: function sources, corners, parsing and every limit of the run, the
+  slowest side state with unequal tables in both orders.
