@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 
 from char import cells, ngspice
+from char.characterise import subcircuit_ports
 
 INVERTER = "an_inv_x1"
 SUPPLY = "VDD"
@@ -88,22 +89,6 @@ def transitions(cell):
                 rising_output = high if edge == "rise" else not high
                 out.append(Transition(pin, side, edge, "rise" if rising_output else "fall"))
     return out
-
-
-def subcircuit_ports(path, name):
-    """Ports of .subckt `name` in the netlist at `path`, in their order."""
-    with open(path) as stream:
-        lines = stream.read().splitlines()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = words[2:]
-            for more in lines[number + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise ValueError(f"{path}: no .subckt {name}")
 
 
 def connection(ports, nodes, name, path):
