@@ -50,7 +50,6 @@ LEAST_STEP_NS = 0.0005
 SETTLE_SHARE = 0.001
 NANO = 1e-9
 PICO = 1e-12
-FEMTO = 1e-15
 
 
 def ramp_ns(slew_ns):
@@ -69,7 +68,9 @@ def load_axis(max_capacitance_pf):
 
 def check_axis(values, what):
     """A table axis must rise strictly; anything else raises."""
-    if len(values) < 2 or any(not math.isfinite(v) or v <= 0 for v in values):
+    if len(values) < 2:
+        raise ValueError(f"{what} axis {values} has fewer than two values")
+    if any(not math.isfinite(v) or v <= 0 for v in values):
         raise ValueError(f"{what} axis {values} holds a value that is not a positive number")
     if any(b <= a for a, b in zip(values, values[1:])):
         raise ValueError(f"{what} axis {values} does not rise")

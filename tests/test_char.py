@@ -456,3 +456,53 @@ def test_bench_element_names_are_unique_whatever_the_pins(tmp_path):
         names = [line.split()[0].lower() for line in deck.splitlines()
                  if line[:1].upper() in ("V", "X", "C") and not line.startswith(".")]
         assert len(names) == len(set(names)), names
+
+
+# the search for the maximum load, with the simulation replaced by a known curve
+
+def search_with(monkeypatch, curve, steps=None):
+    calls = []
+
+    def fake(cell, corner, netlist, load, folder, slew_ns=characterise.MAX_TRANSITION_NS, expected_ns=None):
+        calls.append(load)
+        return curve(load, slew_ns)
+    monkeypatch.setattr(characterise, "worst_slew", fake)
+    if steps is not None:
+        monkeypatch.setattr(characterise, "SEARCH_STEPS", steps)
+    found = characterise.search(cells.load("an_inv_x1"), corners.corner("slow_3p3V_125C"), "none", "none")
+    return found, calls
+
+
+def test_search_of_a_straight_line(monkeypatch):
+    # slew = 0.05 ns + 9 ns/pF x C reaches 2.5 ns at C = 2.45 / 9 pF
+    (capacitance, tried, intrinsic), calls = search_with(monkeypatch, lambda load, slew: 0.05 + 9.0 * load)
+    assert capacitance == pytest.approx(2.45 / 9.0, rel=1e-9)
+    assert intrinsic == pytest.approx(0.05 + 9.0 * characterise.LEAST_LOAD_PF)
+    assert calls[:2] == list(characterise.SEARCH_LOADS_PF) and calls[-1] == characterise.LEAST_LOAD_PF
+
+
+def test_search_stops_just_inside_its_tolerance(monkeypatch):
+    # the second load already gives 2.5 ns x (1 + 0.99 x tolerance)
+    inside = characterise.MAX_TRANSITION_NS * (1 + 0.99 * characterise.SEARCH_TOLERANCE)
+    (capacitance, tried, _), _ = search_with(
+        monkeypatch, lambda load, slew: inside * load / characterise.SEARCH_LOADS_PF[1])
+    assert capacitance == characterise.SEARCH_LOADS_PF[1] and len(tried) == 2
+
+
+def test_search_goes_on_just_past_its_tolerance(monkeypatch):
+    past = characterise.MAX_TRANSITION_NS * (1 + 1.01 * characterise.SEARCH_TOLERANCE)
+    (capacitance, tried, _), _ = search_with(
+        monkeypatch, lambda load, slew: past * load / characterise.SEARCH_LOADS_PF[1])
+    assert len(tried) == 3
+    assert capacitance == pytest.approx(characterise.SEARCH_LOADS_PF[1] * characterise.MAX_TRANSITION_NS / past)
+
+
+def test_search_of_a_flat_curve_fails(monkeypatch):
+    with pytest.raises(ValueError, match="does not change"):
+        search_with(monkeypatch, lambda load, slew: 1.0)
+
+
+def test_search_bounded_by_count_fails(monkeypatch):
+    # a curve that bends hard: one secant step does not reach the tolerance
+    with pytest.raises(ValueError, match="after 3 runs"):
+        search_with(monkeypatch, lambda load, slew: 40.0 * load ** 3 + 0.1, steps=1)
