@@ -13,10 +13,11 @@ would be redone; minor where none of that follows. The second round gives seriou
 itself. The project's second review gives none; its row carries this table's reading.
 
 "The signoff run of 2026-12-19" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a
-clean clone of commit d967a49, on 8 cores, ending 22:10 UTC (``reports/ci_times.md``), with library
-cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap``; its verdict
-is SIGNOFF OPEN. A stage is one of the plan's order of work (*Anvek: architecture*, section 16);
-stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this table.
+clean clone of commit fdf02a7, on 8 cores, ending 23:05 UTC (``reports/ci_times.md``), with library
+cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap`` and a Liberty
+file at each of the five locked corners; its verdict is SIGNOFF OPEN. A stage is one of the
+plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells, the AOI21
+swap faults, one folder a cell and this table; stage 3 their characterisation and Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +141,7 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - signoff's faults check, signoff run of 2026-12-19: 4 of 4 caught: ``thin_gate`` and
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
-       build) by logic. Each fault's time, 4 to 32 s, is in ``reports/ci_times.md``.
+       build) by logic. Each fault's time, 4 to 14 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
@@ -148,10 +149,9 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19. Characterisation runs one ngspice process a (cell, arc, corner), 45 for the
-       four cells with logic at five corners, plus the maximum-load search and leakage; its
-       times on 8 and 2 cores and the projection to 13 cells at 7 corners are in
-       ``reports/ci_times.md``.
+       2026-12-19, commit fdf02a7: 278 s and 499 s whole. Characterisation runs one ngspice
+       process a (cell, arc, corner), 45 for the four cells with logic at five corners, plus the
+       maximum-load search and leakage: 614 process seconds, 94 s on 8 cores and 272 s on 2.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -180,8 +180,10 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (2026-12-19, commit d967a49): 194 s whole under
-       ``taskset -c 0,1``, against 3000 s; a 2-core budget for each stage beside it.
+     - ``reports/ci_times.md`` (2026-12-19, commit fdf02a7): 499 s whole under
+       ``taskset -c 0,1``, against 3000 s, with characterisation 272 s of the build stage's
+       1200; a 2-core budget for each stage beside it, and the projection of characterisation to
+       13 cells at 7 corners, about 740 s on 2 cores.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
@@ -198,11 +200,10 @@ stage 2 is the central cells, the AOI21 swap faults, one folder a cell and this 
      - Stage 2 asked for logic and a Verilog-swap fault before the Liberty exists. The part about
        logic does not hold: logic needs the Verilog alone.
      - minor
-     - None needed for logic: stage 2 keeps logic and both swap entries. The ``specify`` delays
-       wait for stage 3.
-     - signoff's logic check, signoff run of 2026-12-19: pass for ``an_inv_x1`` at all five
-       corners with the Verilog alone (``an_tap`` has no output, so no logic), and for
-       ``an_nand2_x1``, ``an_aoi21_x1`` and ``an_buf_x4`` too: 21 of 21 items. AOI21 swap faults,
+     - None needed for logic: stage 2 kept logic and both swap entries. The ``specify`` delays
+       came with stage 3 (R15, R17).
+     - signoff's logic check, signoff run of 2026-12-19: pass for the four cells with an output
+       at all five corners (``an_tap`` has no output, so no logic): 41 of 41 items. AOI21 swap faults,
        A1 and B1 exchanged in the layout and in the Verilog: caught by lvs and by logic in the
        same run.
    * - R17
