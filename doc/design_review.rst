@@ -108,7 +108,10 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - signoff's arcs check, signoff run of 2026-12-19: pass at all five corners, with B1 of
        ``an_aoi21_x1`` in each of its three states and its default.
        ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
-       ``test_when_arcs_and_their_default``. At the typical corner, 0.25 ns and 30.3 fF, B1's
+       ``test_when_arcs_and_their_default``, and ``tests/test_char_figures.py``'s default-arc
+       tests, which catch the fault ``aoi21_fastest_state`` (the default arc at the fastest
+       state); signoff's arcs check passed that fault in a run of 2026-12-19. At the typical
+       corner, 0.25 ns and 30.3 fF, B1's
        output rise takes 277 ps with A1 A2 = 00 and 355 ps with 01 (``make lib``, commit
        523703e).
    * - R8

@@ -186,3 +186,50 @@ def test_when_arcs_have_a_default_path():
     # the default keeps the slowest state's delays
     assert float(b1[3]["rise"]) == max(float(path["rise"]) for path in b1[:3])
     assert float(b1[3]["fall"]) == max(float(path["fall"]) for path in b1[:3])
+
+
+# default arcs: no table entry faster than any side state's (signoff's arcs check, in the run of
+# 2026-12-19 with the default arc of B1 at the fastest state, passed it: this check stands in)
+
+CORNERS = ("typ_3p3V_25C", "typ_3p3V_m40C", "typ_3p3V_125C", "slow_3p3V_m40C", "slow_3p3V_125C")
+DEFAULT_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def default_arcs_faster_than_a_state(library_text):
+    """[(cell, pin, table, i, j)] where a default arc's entry is below one of its `when` arcs'."""
+    lib = parse_liberty(library_text)
+    found = []
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            timings = pin.get_groups("timing")
+            for related in {unquoted(group["related_pin"]) for group in timings}:
+                own = [group for group in timings if unquoted(group["related_pin"]) == related]
+                states = [group for group in own if group.get("when") is not None]
+                defaults = [group for group in own if group.get("when") is None]
+                if not states:
+                    continue
+                assert len(defaults) == 1, f"{unquoted(cell.args[0])} {related}: {len(defaults)} default arcs"
+                for table in DEFAULT_TABLES:
+                    default = defaults[0].get_group(table).get_array("values")
+                    for state in states:
+                        values = state.get_group(table).get_array("values")
+                        found += [(unquoted(cell.args[0]), related, table, i, j)
+                                  for i in range(len(values)) for j in range(len(values[i]))
+                                  if float(default[i][j]) < float(values[i][j])]
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_default_arcs_keep_the_slowest_state(corner):
+    with open(os.path.join(LIB, f"anvek_{corner}.lib")) as stream:
+        faster = default_arcs_faster_than_a_state(stream.read())
+    assert not faster, f"a default arc faster than a side state: {faster[:3]}"
+
+
+def test_built_default_arcs_keep_the_slowest_state():
+    # the generator on this build's characterisation, as `make lib` runs it
+    from char import liberty
+    text = liberty.build(["an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4", "an_tap"], "typ_3p3V_25C",
+                         os.path.join(ROOT, "build", "char"), os.path.join(ROOT, "build", "cells"))
+    faster = default_arcs_faster_than_a_state(text)
+    assert not faster, f"a default arc faster than a side state: {faster[:3]}"

@@ -107,3 +107,9 @@ capacitance, leakage and energy again. What they do not simulate is tested here:
   four (5 %); the committed report against the one the script writes now.
 - `tests/test_char.py`: function sources, corners, parsing and every limit of the run, the
   slowest side state with unequal tables in both orders.
+- Default arcs: in a signoff run of 2026-12-19 (the fault `aoi21_fastest_state`, which makes
+  the default arc of B1 keep the fastest state), signoff's arcs check passed that arc: at
+  typ_3p3V_25C it gave the table's 333.4 ps rise beside ngspice's "334.4 to 461.1 ps" over the
+  three states. `tests/test_char_figures.py` holds every default arc of the committed Liberty
+  files, and of the typical one built from `build/char`, no faster than any of its states in
+  any entry; the fault is caught by that test (`signoff/anvek.toml`).

@@ -62,7 +62,7 @@ stage's 900 s.
 |---|---|---|---|
 | arcs | 17.5 | 55.5 | pass |
 | abutment | 16.9 | 35.2 | pass |
-| faults (4 entries) | 15.8 | 22.6 | pass |
+| faults (4 entries then) | 15.8 | 22.6 | pass |
 | drc | 15.5 | 22.0 | pass |
 | logic | 10.8 | 41.6 | pass |
 | liberty | 1.6 | 2.0 | pass |
@@ -85,5 +85,9 @@ Checks run side by side, so their seconds add up to more than the signoff stage.
 | ring_contacts | `make build/gds/an_inv_x1.gds` | 4.0 | 4.6 | lvs:an_inv_x1 (port VDD lacks a sg13_hv_pmos body) |
 | aoi21_swap_layout | `make build/gds/an_aoi21_x1.gds` | 3.8 | 3.7 | lvs:an_aoi21_x1 (devices wired differently) |
 | aoi21_swap_verilog | none (the patch edits the Verilog) | 11.2 | 14.3 | logic:an_aoi21_x1 (8 of 26 steps differ at typ_3p3V_25C) |
+| aoi21_fastest_state | none (the command builds the typical Liberty from build/char) | 9.1 | | `tests/test_char_figures.py` (a default arc faster than a side state) |
+
+`aoi21_fastest_state` came after those runs: its time is from `signoff run signoff/anvek.toml
+--only faults` on 8 cores, 2026-12-19 23:40 UTC; its 2-core time is not measured.
 
 The Verilog fault reruns logic for every cell at five corners in its copy, so it is the slowest.
