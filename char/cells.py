@@ -109,32 +109,21 @@ class Function:
 
     def verilog(self):
         """The function as a Verilog expression."""
-        return self._verilog(self.tree, top=True)
-
-    def _verilog(self, node, top=False):
-        kind, body = node
-        if kind == "pin":
-            return body
-        if kind == "constant":
-            return "1'b1" if body else "1'b0"
-        if kind == "!":
-            return "~" + self._verilog(body)
-        text = f" {kind} ".join(self._verilog(part) for part in body)
-        return text if top else f"({text})"
+        return self._written(self.tree, "~", ("1'b0", "1'b1"), top=True)
 
     def liberty(self):
         """The function as Liberty writes it."""
-        return self._liberty(self.tree, top=True)
+        return self._written(self.tree, "!", ("0", "1"), top=True)
 
-    def _liberty(self, node, top=False):
+    def _written(self, node, inverse, constants, top=False):
         kind, body = node
         if kind == "pin":
             return body
         if kind == "constant":
-            return "1" if body else "0"
+            return constants[int(body)]
         if kind == "!":
-            return "!" + self._liberty(body)
-        text = f" {kind} ".join(self._liberty(part) for part in body)
+            return inverse + self._written(body, inverse, constants)
+        text = f" {kind} ".join(self._written(part, inverse, constants) for part in body)
         return text if top else f"({text})"
 
 
