@@ -13,7 +13,7 @@ would be redone; minor where none of that follows. The second round gives seriou
 itself. The project's second review gives none; its row carries this table's reading.
 
 "The signoff run of 2026-12-19" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a
-clean clone of commit fdf02a7, on 8 cores, ending 23:05 UTC (``reports/ci_times.md``), with library
+clean clone of commit e3f8d84, on 8 cores, ending 23:31 UTC (``reports/ci_times.md``), with library
 cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap`` and a Liberty
 file at each of the five locked corners; its verdict is SIGNOFF OPEN. A stage is one of the
 plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells, the AOI21
@@ -141,10 +141,11 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ``build/gds/CELL.gds`` depends only on ``anvek/`` and ``klayout/build_gds.py``
        (``GDS_DEPS`` in the Makefile); each ``[[fault]]`` builds one GDS
        (``make build/gds/an_inv_x1.gds``).
-     - signoff's faults check, signoff run of 2026-12-19: 4 of 4 caught: ``thin_gate`` and
+     - signoff's faults check, signoff run of 2026-12-19: 5 of 5 caught: ``thin_gate`` and
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
-       build) by logic. Each fault's time, 4 to 14 s, is in ``reports/ci_times.md``.
+       build) by logic, ``aoi21_fastest_state`` (no build) by ``tests/test_char_figures.py``.
+       Each fault's time, 4 to 21 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
@@ -152,9 +153,9 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19, commit fdf02a7: 278 s and 499 s whole. Characterisation runs one ngspice
+       2026-12-19, commit e3f8d84: 260 s and 582 s whole. Characterisation runs one ngspice
        process a (cell, arc, corner), 45 for the four cells with logic at five corners, plus the
-       maximum-load search and leakage: 614 process seconds, 94 s on 8 cores and 272 s on 2.
+       maximum-load search and leakage: 614 process seconds, 72 s on 8 cores and 290 s on 2.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -183,10 +184,10 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (2026-12-19, commit fdf02a7): 499 s whole under
-       ``taskset -c 0,1``, against 3000 s, with characterisation 272 s of the build stage's
+     - ``reports/ci_times.md`` (2026-12-19, commit e3f8d84): 582 s whole under
+       ``taskset -c 0,1``, against 3000 s, with characterisation 290 s of the build stage's
        1200; a 2-core budget for each stage beside it, and the projection of characterisation to
-       13 cells at 7 corners, about 740 s on 2 cores.
+       13 cells at 7 corners, about 780 s on 2 cores.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and

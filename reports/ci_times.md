@@ -1,27 +1,27 @@
 # CI times
 
-The last measured runs of `.ci/run`, each on a fresh clone of commit fdf02a7 next to the
+The last measured runs of `.ci/run`, each on a fresh clone of commit e3f8d84 next to the
 project's folder (so signoff's lock check ran), with an empty HOME, no PYENV_ROOT and the
 machine's `PDK=sky130A`: `env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK=sky130A HOME= .ci/run`, on
-2026-12-19. The 8-core run used all 8 cores of this machine (ending 23:05 UTC); the 2-core run was
-the same command under `taskset -c 0,1` (ending 23:14 UTC). Both ended with `SIGNOFF OPEN` (only
-pending rows open: routed and the goals of the cells not drawn yet) and exit 0. Library cells:
-an_inv_x1, an_nand2_x1, an_aoi21_x1, an_buf_x4, an_tap; the four with logic characterised at the
-five locked corners.
+2026-12-19. The 8-core run used all 8 cores of this machine (ending 23:31 UTC); the 2-core run was
+the same command under `taskset -c 0,1` (ending 23:41 UTC), while other work ran on cores 2 to 7.
+Both ended with `SIGNOFF OPEN` (only pending rows open: routed and the goals of the cells not
+drawn yet) and exit 0. Library cells: an_inv_x1, an_nand2_x1, an_aoi21_x1, an_buf_x4, an_tap; the
+four with logic characterised at the five locked corners.
 
 ## Stages (wall seconds)
 
 | stage | 8 cores | 2 cores | 2-core budget |
 |---|---|---|---|
 | install (apt, tools) | 0 | 0 | 180, with the venv |
-| venv (Python 3.12, pip from PyPI) | 48 | 52 | |
-| build (make: GDS, LEF, extraction, characterisation, Liberty, Verilog) | 101 | 284 | 1200 |
-| - characterisation (`char/characterise.py`, JOBS = cores) | 93.8 | 271.8 | |
-| test (make test) | 129 | 163 | |
-| - pytest (529 tests) | 93.3 | 83.5 | 240 |
-| - signoff run signoff/anvek.toml | 35.4 | 79.6 | 900 |
+| venv (Python 3.12, pip from PyPI) | 49 | 53 | |
+| build (make: GDS, LEF, extraction, characterisation, Liberty, Verilog) | 78 | 304 | 1200 |
+| - characterisation (`char/characterise.py`, JOBS = cores) | 72.0 | 290.0 | |
+| test (make test) | 133 | 224 | |
+| - pytest (540 tests) | 81.4 | 100.5 | 240 |
+| - signoff run signoff/anvek.toml | 51.4 | 123.5 | 900 |
 | routed block (not built yet) | | | 480 |
-| whole run (`time`) | 278 | 499 | 3000 |
+| whole run (`time`) | 260 | 582 | 3000 |
 
 The budgets are the plan's 2-core proposal for each stage (*Anvek: architecture*, section 14),
 the whole run at most 50 minutes. The routed block does not exist yet, so its budget is not
@@ -31,7 +31,8 @@ used. pytest's ngspice benches run one at a time, so it gains little from more c
 
 One ngspice process a (cell, arc, corner), 45 for the four cells at five corners, plus one a
 (cell, corner) for leakage and 40 runs of the maximum-load search at the two slow corners.
-Process seconds, summed from each run folder's deck and output times in the 8-core run:
+Process seconds, summed from each run folder's deck and output times in an 8-core run of commit
+fdf02a7 (the same characterisation):
 
 | cell | arcs | seconds an arc process | all its processes |
 |---|---:|---:|---:|
@@ -42,8 +43,9 @@ Process seconds, summed from each run folder's deck and output times in the 8-co
 | search (all cells) | | | 41.3 |
 | total | | | 614 |
 
-Wall time: 93.8 s on 8 cores, 271.8 s on 2. The process seconds were taken with all 8 cores
-busy; over 2 cores they would be 307 s, and on 2 cores each process ran a little faster.
+Wall time: 72.0 s on 8 cores and 290.0 s on 2 in the runs above (93.8 and 271.8 s in the runs
+of fdf02a7). The process seconds were taken with all 8 cores busy; over 2 cores they would be
+307 s.
 
 Projection to the first release's 13 cells at 7 corners (5 locked, 3.0 V slow and 3.6 V fast
 added), by arc count and netlist size, not run: 14 arcs (inverters x1, x2, x4 and buffers x4,
@@ -51,27 +53,27 @@ x16 one each, NAND2 and NOR2 two each, AOI21 five; the tie, tap and fills none) 
 Per corner, at the measured seconds an arc process, with x2 and x4 inverters at 8 and 10 s and
 `an_buf_x16` at three times `an_buf_x4` (65 s, four times its output devices): 218 process
 seconds, 1523 at 7 corners, about 1660 with leakage and the search. That is about 2.7 times
-this run: about 740 s (12.3 minutes) on 2 cores and 4 minutes on 8, inside the build stage's
+this run: about 780 s (13 minutes) on 2 cores and 4 minutes on 8, inside the build stage's
 1200 s with the GDS, LEF and extraction (under 15 s on 2 cores). signoff's arcs and logic checks
-grow alike: 55.5 and 41.6 s on 2 cores now, about 150 and 110 s then, inside the signoff
+grow alike: 72.5 and 55.8 s on 2 cores now, about 200 and 150 s then, inside the signoff
 stage's 900 s.
 
 ## signoff checks (from build/signoff/anvek/report.json)
 
 | check | 8 cores s | 2 cores s | status |
 |---|---|---|---|
-| arcs | 17.5 | 55.5 | pass |
-| abutment | 16.9 | 35.2 | pass |
-| faults (4 entries then) | 15.8 | 22.6 | pass |
-| drc | 15.5 | 22.0 | pass |
-| logic | 10.8 | 41.6 | pass |
-| liberty | 1.6 | 2.0 | pass |
-| lvs | 1.5 | 4.3 | pass |
-| pex | 1.5 | 4.3 | pass |
-| rebuilt | 0.5 | 1.0 | pass |
-| lef | 0.4 | 0.5 | pass |
-| original | 0.4 | 0.3 | pass |
-| lock | 0.1 | 0.3 | pass |
+| faults (5 entries) | 31.4 | 48.9 | pass |
+| arcs | 18.1 | 72.5 | pass |
+| abutment | 16.6 | 51.3 | pass |
+| drc | 16.3 | 33.3 | pass |
+| logic | 12.5 | 55.8 | pass |
+| pex | 1.8 | 5.8 | pass |
+| lvs | 1.7 | 5.8 | pass |
+| rebuilt | 1.5 | 1.3 | pass |
+| liberty | 1.4 | 2.4 | pass |
+| original | 0.4 | 0.5 | pass |
+| lef | 0.3 | 0.6 | pass |
+| lock | 0.1 | 0.2 | pass |
 | routed, goals | 0 | 0 | open (pending rows) |
 | spec | 0 | 0 | N/A |
 
@@ -81,13 +83,10 @@ Checks run side by side, so their seconds add up to more than the signoff stage.
 
 | fault | build | 8 cores s | 2 cores s | caught by |
 |---|---|---|---|---|
-| thin_gate | `make build/gds/an_inv_x1.gds` | 3.8 | 4.7 | lvs:an_inv_x1 (sg13_lv_nmos in place of sg13_hv_nmos) |
-| ring_contacts | `make build/gds/an_inv_x1.gds` | 4.0 | 4.6 | lvs:an_inv_x1 (port VDD lacks a sg13_hv_pmos body) |
-| aoi21_swap_layout | `make build/gds/an_aoi21_x1.gds` | 3.8 | 3.7 | lvs:an_aoi21_x1 (devices wired differently) |
-| aoi21_swap_verilog | none (the patch edits the Verilog) | 11.2 | 14.3 | logic:an_aoi21_x1 (8 of 26 steps differ at typ_3p3V_25C) |
-| aoi21_fastest_state | none (the command builds the typical Liberty from build/char) | 9.1 | | `tests/test_char_figures.py` (a default arc faster than a side state) |
-
-`aoi21_fastest_state` came after those runs: its time is from `signoff run signoff/anvek.toml
---only faults` on 8 cores, 2026-12-19 23:40 UTC; its 2-core time is not measured.
+| thin_gate | `make build/gds/an_inv_x1.gds` | 4.4 | 5.9 | lvs:an_inv_x1 (sg13_lv_nmos in place of sg13_hv_nmos) |
+| ring_contacts | `make build/gds/an_inv_x1.gds` | 4.1 | 5.9 | lvs:an_inv_x1 (port VDD lacks a sg13_hv_pmos body) |
+| aoi21_swap_layout | `make build/gds/an_aoi21_x1.gds` | 4.1 | 4.7 | lvs:an_aoi21_x1 (devices wired differently) |
+| aoi21_swap_verilog | none (the patch edits the Verilog) | 17.3 | 20.5 | logic:an_aoi21_x1 (8 of 26 steps differ at typ_3p3V_25C) |
+| aoi21_fastest_state | none (its command builds the typical Liberty from build/char) | 10.5 | 10.7 | `tests/test_char_figures.py` (a default arc faster than a side state) |
 
 The Verilog fault reruns logic for every cell at five corners in its copy, so it is the slowest.
