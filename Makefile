@@ -2,10 +2,10 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap
+ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap an_fill4 an_fill1
 CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
-PHYSICAL_CELLS := an_tap
+PHYSICAL_CELLS := an_tap an_fill4 an_fill1
 LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
 # drawn only in the template study, outside the library
 STUDY_CELLS := an_nor2_x1

@@ -1,7 +1,7 @@
 """The KLayout library "Anvek": the primitive PCells and every row cell."""
 import klayout.db as db
 
-from .generators import aoi21, buf, inv, nand2, tap
+from .generators import aoi21, buf, fill, inv, nand2, tap
 from .primitives import hv_mos, rings
 
 LIBRARY_NAME = "Anvek"
@@ -13,6 +13,8 @@ CELLS = {
     "an_aoi21_x1": aoi21.draw_x1,
     "an_buf_x4": buf.draw_x4,
     "an_tap": tap.draw,
+    "an_fill4": fill.draw_fill4,
+    "an_fill1": fill.draw_fill1,
 }
 
 

@@ -8,15 +8,19 @@ import klayout.db as db
 import pytest
 
 import cdl
+from anvek import template
 from anvek.layers import layer
 from anvek.library import CELLS
 from anvek.rules import GRID
-from lay import ROOT, load_script, read_gds, region, um
+from lay import ROOT, load_script, open_cell, read_gds, region, um
 
 CASES = ROOT / "tests" / "cases"
 SIZING_CASES = CASES / "sizing"
 LIMITS = ROOT / "signoff" / "anvek.limits.toml"
 SIZED = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
+# fill cells and their width in sites
+FILLS = {"an_fill4": 4, "an_fill1": 1}
+PHYSICAL = ("an_tap", *FILLS)
 
 
 def cell_cdl(name):
@@ -45,6 +49,17 @@ def problems(path, name):
 def test_every_cell_with_devices_is_sized():
     with_devices = {name for name in CELLS if cdl.read_cell(cell_cdl(name), name).devices}
     assert with_devices == set(SIZED)
+
+
+@pytest.mark.parametrize("name", PHYSICAL)
+def test_physical_cell_has_no_device(name):
+    subcircuit = cdl.read_cell(cell_cdl(name), name)
+    assert subcircuit.ports == ("VDD", "VSS")
+    assert subcircuit.devices == ()
+
+
+def test_every_cell_is_sized_or_physical():
+    assert sorted(CELLS) == sorted(SIZED + PHYSICAL)
 
 
 @pytest.mark.parametrize("name", SIZED)
@@ -218,6 +233,22 @@ def area_bounds(path):
     return bounds
 
 
+def area_floors(path):
+    """{cell: least area in um2} of the CELL.area_um2 goal rows of a limits file that have a min."""
+    with open(path, "rb") as stream:
+        limits = tomllib.load(stream)
+    floors = {}
+    for goal in limits.get("goal", []):
+        cell, _, kind = goal.get("figure", "").partition(".")
+        if kind != "area_um2" or "min" not in goal:
+            continue
+        floor = goal["min"]
+        if isinstance(floor, bool) or not isinstance(floor, (int, float)):
+            raise ValueError(f"{path}: {cell}.area_um2 has no min number")
+        floors[cell] = Decimal(str(floor))
+    return floors
+
+
 def drawn_area(path, name):
     """The prBoundary area of cell `name` in a GDS, in um2; one box or it raises."""
     layout = db.Layout()
@@ -238,14 +269,54 @@ def check_area(name, area, bounds):
         raise ValueError(f"{name}: drawn area {area} um2 is above the bound {bounds[name]} um2")
 
 
+def check_area_floor(name, area, floors):
+    if name in floors and area < floors[name]:
+        raise ValueError(f"{name}: drawn area {area} um2 is below the floor {floors[name]} um2")
+
+
 @pytest.fixture(scope="module")
 def bounds():
     return area_bounds(LIMITS)
 
 
+@pytest.fixture(scope="module")
+def floors():
+    return area_floors(LIMITS)
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_area_within_bound(built, bounds, name):
     check_area(name, drawn_area(built[name], name), bounds)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_area_above_floor(built, floors, name):
+    check_area_floor(name, drawn_area(built[name], name), floors)
+
+
+def test_fills_have_floors(floors):
+    assert sorted(floors) == sorted(FILLS)
+
+
+def test_area_just_below_floor_refused():
+    floor = Decimal("3.22")
+    check_area_floor("an_fill1", floor, {"an_fill1": floor})
+    check_area_floor("an_inv_x1", Decimal(0), {"an_fill1": floor})
+    with pytest.raises(ValueError, match="below the floor 3.22 um2"):
+        check_area_floor("an_fill1", floor - Decimal("1e-6"), {"an_fill1": floor})
+
+
+@pytest.mark.parametrize("name, sites", FILLS.items())
+def test_fill_width_in_sites(built, name, sites):
+    _, _, _, box = open_cell(built[name], name)
+    assert (box.left, box.bottom) == (0, 0)
+    assert (box.width(), box.height()) == (um(template.SITE_W) * sites, um(template.HEIGHT))
+
+
+def test_fill_one_grid_step_narrower_refused(built, floors, tmp_path):
+    path = widened(built, tmp_path, "an_fill4", -GRID)
+    with pytest.raises(ValueError, match="an_fill4: drawn area .* is below the floor"):
+        check_area_floor("an_fill4", drawn_area(path, "an_fill4"), floors)
 
 
 def test_area_just_past_bound_refused():

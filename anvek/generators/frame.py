@@ -37,22 +37,26 @@ def place_devices(layout, cell, sites, nmos_params, pmos_params, nmos_x0, pmos_x
 def draw(layout, cell, sites, solid=False):
     """Draw the frame of a row cell `sites` wide and return a Canvas on the cell.
 
-    solid=True fills each ring's inside with its tie Activ, for tap and narrow fill cells.
+    solid=True fills each ring's inside with its tie Activ, for tap and narrow fill cells. A cell
+    narrower than two half bars plus Act.b has no ring inside: it is drawn solid.
     """
     canvas = Canvas(layout, cell)
     width = width_of(sites)
     height = T.HEIGHT
     half = T.BAR / 2
     inner_width = snap(width - T.BAR)
+    narrow = inner_width < R["Act.b"] - 1e-9
+    solid = solid or narrow
 
-    # ptap1 ring: outer bar under VSS, inner bar above the NMOS window
-    ptap = rings.parse("ptap1", f"{inner_width}u", f"{snap(T.PTAP_INNER[0] - half)}u", f"{T.BAR}u",
-                       gaps="left,right,top,bottom")
-    rings.draw(layout, cell, ptap, half, half, implants=True, metal=False)
-    # ntap1 ring: inner bar below the PMOS window, outer bar under VDD
-    ntap = rings.parse("ntap1", f"{inner_width}u", f"{snap(T.VDD_BAR[0] - T.NTAP_INNER[1])}u",
-                       f"{T.BAR}u", gaps="left,right,top,bottom")
-    rings.draw(layout, cell, ntap, half, T.NTAP_INNER[1], implants=False, metal=False)
+    if not narrow:
+        # ptap1 ring: outer bar under VSS, inner bar above the NMOS window
+        ptap = rings.parse("ptap1", f"{inner_width}u", f"{snap(T.PTAP_INNER[0] - half)}u",
+                           f"{T.BAR}u", gaps="left,right,top,bottom")
+        rings.draw(layout, cell, ptap, half, half, implants=True, metal=False)
+        # ntap1 ring: inner bar below the PMOS window, outer bar under VDD
+        ntap = rings.parse("ntap1", f"{inner_width}u", f"{snap(T.VDD_BAR[0] - T.NTAP_INNER[1])}u",
+                           f"{T.BAR}u", gaps="left,right,top,bottom")
+        rings.draw(layout, cell, ntap, half, T.NTAP_INNER[1], implants=False, metal=False)
 
     # Outer-bar contacts under the rails, one mid-site: a flipped neighbour across the rail puts
     # its own on the same spots (partly overlapping contacts would form a ContBar).
