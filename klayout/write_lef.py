@@ -23,6 +23,11 @@ def decimal(value):
     return f"{value:.3f}"
 
 
+def area(value, dbu):
+    """An area in dbu squared as um2, exact on the grid, with no trailing zeros."""
+    return f"{value * dbu * dbu:.6f}".rstrip("0").rstrip(".")
+
+
 def pininfo(cdl, cell):
     """(ports, {pin: direction letter}) of the cell's .SUBCKT in the CDL.
 
@@ -74,9 +79,50 @@ def rects(region, dbu):
     return sorted(out, key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
 
 
+def antennas(cell_name, dbu, merged, metal1):
+    """A function of a pin and its label points that gives (gate area, diffusion area), in dbu
+    squared, of the net under the labels. The net runs through Metal1, Cont, GatPoly and the source
+    and drain Activ; a gate is GatPoly over Activ, all inside ThickGateOx; the diffusion is the
+    Activ of the pieces that hold a gate, less GatPoly, so the tie rings are not counted."""
+    regions = {}
+    for name in ("Cont.drawing", "GatPoly.drawing", "Activ.drawing", "ThickGateOx.drawing"):
+        regions[name] = merged(name)
+        if regions[name].is_empty():
+            raise SystemExit(f"write_lef: {cell_name}: no {name} shapes to take the pins' antenna areas from")
+    contact, poly, activ = regions["Cont.drawing"], regions["GatPoly.drawing"], regions["Activ.drawing"]
+    gate = activ & poly
+    thin = gate - regions["ThickGateOx.drawing"]
+    if not thin.is_empty():
+        raise SystemExit(f"write_lef: {cell_name}: a gate outside ThickGateOx near {thin.bbox()} (dbu)")
+    diffusion = activ.interacting(gate) - poly
+
+    extractor = db.LayoutToNetlist(cell_name, dbu)
+    for region, name in ((metal1, "metal1"), (contact, "cont"), (poly, "poly"), (diffusion, "diffusion")):
+        extractor.register(region, name)
+        extractor.connect(region)
+    extractor.connect(metal1, contact)
+    extractor.connect(contact, poly)
+    extractor.connect(contact, diffusion)
+    extractor.extract_netlist()
+
+    def areas(pin, points):
+        nets = {}
+        for point in points:
+            net = extractor.probe_net(metal1, point)
+            if net is None:
+                raise SystemExit(f"write_lef: {cell_name}: label {pin} lies on no extracted Metal1 net")
+            nets[net.cluster_id] = net
+        gates = sum((extractor.shapes_of_net(net, poly) & gate).area() for net in nets.values())
+        drains = sum(extractor.shapes_of_net(net, diffusion).area() for net in nets.values())
+        return gates, drains
+
+    return areas
+
+
 def macro(cell_name, gds, cdl):
     """The MACRO of a cell: SIZE from its prBoundary, a PIN per Metal1 label made of the Metal1
-    pin shapes under it (DIRECTION from the CDL), OBS for the Metal1 that no pin covers."""
+    pin shapes under it (DIRECTION from the CDL; a signal pin's antenna gate and diffusion areas
+    from its net in the layout), OBS for the Metal1 that no pin covers."""
     layout = db.Layout()
     layout.read(gds)
     top = layout.cell(cell_name)
@@ -108,6 +154,8 @@ def macro(cell_name, gds, cdl):
             labels.setdefault(shape.text.string, []).append(point)
     if sorted(labels) != sorted(ports):
         raise SystemExit(f"write_lef: {cell_name}: labels {sorted(labels)} differ from CDL ports {sorted(ports)}")
+    if any(net not in ("VDD", "VSS") for net in ports):
+        areas = antennas(cell_name, dbu, merged, metal1)
 
     lines = [f"MACRO {cell_name}",
              f"  CLASS {CLASSES.get(cell_name, 'CORE')} ;",
@@ -137,6 +185,17 @@ def macro(cell_name, gds, cdl):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            gates, drains = areas(net, labels[net])
+            if info[net] == "I" and not gates:
+                raise SystemExit(f"write_lef: {cell_name}: input {net} reaches no gate")
+            if info[net] == "O" and not drains:
+                raise SystemExit(f"write_lef: {cell_name}: output {net} reaches no source or drain diffusion")
+            if not gates and not drains:
+                raise SystemExit(f"write_lef: {cell_name}: pin {net} reaches no gate and no diffusion")
+            if gates:
+                lines.append(f"    ANTENNAGATEAREA {area(gates, dbu)} LAYER Metal1 ;")
+            if drains:
+                lines.append(f"    ANTENNADIFFAREA {area(drains, dbu)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for rect in rects(pieces, dbu):
             lines.append("        RECT " + " ".join(decimal(value) for value in rect) + " ;")

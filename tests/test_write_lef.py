@@ -8,11 +8,12 @@ import pytest
 
 from anvek.layers import layer
 from anvek.rules import GRID
-from lay import ROOT, load_script, read_gds, um
+from lay import ROOT, load_script, read_gds, region, um
 
 SCRIPT = ROOT / "klayout" / "write_lef.py"
 CASES = ROOT / "tests" / "cases"
 INV_CDL = ROOT / "cells" / "an_inv_x1" / "an_inv_x1.cdl"
+EXTRACTED_INVERTER = ROOT / "build" / "extracted" / "an_inv_x1.spice"
 
 
 def run(*args):
@@ -42,6 +43,61 @@ def test_inv(built, tmp_path):
         assert "LAYER Metal1 ;" in body and re.search(r"RECT -?\d+\.\d{3} -?\d+\.\d{3} -?\d+\.\d{3} -?\d+\.\d{3} ;", body), net
     assert re.search(r"^  OBS\n    LAYER Metal1 ;\n(      RECT .*\n)+  END\n", lef, re.M)
     assert lef.rstrip().endswith("END LIBRARY")
+
+
+def antenna(body, keyword):
+    """The area of a PIN block's antenna field, or None; the field must name Metal1."""
+    found = re.findall(rf"^    {keyword} (\S+) LAYER Metal1 ;$", body, re.M)
+    assert len(found) <= 1, body
+    return float(found[0]) if found else None
+
+
+# an_inv_x1 as drawn, um: W and L of each gate (NMOS, PMOS), and W and length of each drain
+INV_GATES = [(0.65, 0.45), (1.84, 0.40)]
+INV_DRAINS = [(0.65, 0.34), (1.84, 0.34)]
+
+
+def test_inv_antenna(built, tmp_path):
+    layout, cell = read_gds(built["an_inv_x1"], "an_inv_x1")
+    gates = region(layout, cell, "Activ") & region(layout, cell, "GatPoly")
+    drawn = sorted((round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))
+                   for box in (polygon.bbox() for polygon in gates.each()))
+    assert drawn == INV_GATES
+    out = tmp_path / "inv.lef"
+    result = run("an_inv_x1", built["an_inv_x1"], INV_CDL, out)
+    assert result.returncode == 0, result.stderr
+    pins = pin_blocks(out.read_text())
+    # 0.65 x 0.45 + 1.84 x 0.40 = 0.2925 + 0.736
+    assert antenna(pins["A"], "ANTENNAGATEAREA") == pytest.approx(1.0285, abs=1e-6)
+    assert sum(w * l for w, l in INV_GATES) == pytest.approx(1.0285, abs=1e-6)
+    # 0.65 x 0.34 + 1.84 x 0.34 = 0.221 + 0.6256
+    assert antenna(pins["Y"], "ANTENNADIFFAREA") == pytest.approx(0.8466, abs=1e-6)
+    assert sum(w * l for w, l in INV_DRAINS) == pytest.approx(0.8466, abs=1e-6)
+    assert antenna(pins["A"], "ANTENNADIFFAREA") is None and antenna(pins["Y"], "ANTENNAGATEAREA") is None
+    for net in ("VDD", "VSS"):
+        assert "ANTENNA" not in pins[net], net
+
+
+def test_inv_antenna_extracted(built, tmp_path):
+    # second source: the extracted netlist's gates and drains
+    gate = drain = 0.0
+    for line in EXTRACTED_INVERTER.read_text().splitlines():
+        if line.startswith("X"):
+            nodes = line.split()[1:5]
+            size = dict(item.split("=") for item in line.split()[6:])
+            if nodes[1] == "A":
+                gate += float(size["w"].rstrip("u")) * float(size["l"].rstrip("u"))
+            if nodes[0] == "Y":
+                drain += float(size["ad"].rstrip("p"))
+            if nodes[2] == "Y":
+                drain += float(size["as"].rstrip("p"))
+    assert gate and drain, f"no devices on A or Y in {EXTRACTED_INVERTER}"
+    out = tmp_path / "inv.lef"
+    result = run("an_inv_x1", built["an_inv_x1"], INV_CDL, out)
+    assert result.returncode == 0, result.stderr
+    pins = pin_blocks(out.read_text())
+    assert antenna(pins["A"], "ANTENNAGATEAREA") == pytest.approx(gate, abs=1e-6)
+    assert antenna(pins["Y"], "ANTENNADIFFAREA") == pytest.approx(drain, abs=1e-6)
 
 
 def test_site(tmp_path):
@@ -81,6 +137,29 @@ def drop_label_a(layout, cell):
 
 def add_label_b(layout, cell):
     texts(layout, cell).insert(db.Text("B", db.Trans(um(0.938), um(2.0))))
+
+
+def drop_layer(name):
+    """An edit that erases kit layer `name`."""
+    def edit(layout, cell):
+        cell.shapes(layout.layer(*layer(name))).clear()
+    return edit
+
+
+def cut_poly_a(layout, cell):
+    # GatPoly broken between A's contacts and its gates
+    shapes = cell.shapes(layout.layer(*layer("GatPoly")))
+    poly = db.Region(shapes) - db.Region([db.Box(um(0.6), um(1.59), um(1.2), um(1.64)),
+                                          db.Box(um(0.6), um(4.24), um(1.2), um(4.29))])
+    shapes.clear()
+    shapes.insert(poly)
+
+
+def thin_pmos(layout, cell):
+    # ThickGateOx over the NMOS half only
+    shapes = cell.shapes(layout.layer(*layer("ThickGateOx")))
+    shapes.clear()
+    shapes.insert(db.Box(um(-0.42), um(-0.42), um(2.34), um(2.59)))
 
 
 def drop_boundary(layout, cell):
@@ -146,8 +225,14 @@ GDS_EDITS = {
     "pin_a_on_no_drawing": pin_a_on_no_drawing,
     "stray_pin_on_no_drawing": stray_pin_on_no_drawing,
     "stray_pin_on_drawing": stray_pin_on_drawing,
+    "no_thick_oxide": drop_layer("ThickGateOx"),
+    "no_cont": drop_layer("Cont"),
+    "no_gatpoly": drop_layer("GatPoly"),
+    "poly_cut_from_a": cut_poly_a,
+    "thin_pmos": thin_pmos,
 }
-CDL_CASES = ("no_pininfo", "pininfo_lacks_y", "pininfo_no_direction", "continued_ports_lack_pininfo")
+CDL_CASES = ("no_pininfo", "pininfo_lacks_y", "pininfo_no_direction", "continued_ports_lack_pininfo",
+             "pininfo_swapped", "pininfo_y_input")
 LABELS_DIFFER = r"labels \[.*\] differ from CDL ports \['A', 'VDD', 'VSS', 'Y'\]"
 
 
@@ -170,6 +255,13 @@ LABELS_DIFFER = r"labels \[.*\] differ from CDL ports \['A', 'VDD', 'VSS', 'Y'\]
     ("pin_a_on_no_drawing", r"pin A is not all on Metal1 drawing"),
     ("stray_pin_on_no_drawing", r"a Metal1 pin shape off Metal1 drawing"),
     ("stray_pin_on_drawing", r"a Metal1 pin shape under no label"),
+    ("no_thick_oxide", r"no ThickGateOx.drawing shapes"),
+    ("no_cont", r"no Cont.drawing shapes"),
+    ("no_gatpoly", r"no GatPoly.drawing shapes"),
+    ("poly_cut_from_a", r"input A reaches no gate$"),
+    ("thin_pmos", r"a gate outside ThickGateOx"),
+    ("pininfo_swapped", r"output A reaches no source or drain diffusion$"),
+    ("pininfo_y_input", r"input Y reaches no gate$"),
 ])
 def test_refused(built, tmp_path, case, message):
     gds, cdl = built["an_inv_x1"], INV_CDL

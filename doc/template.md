@@ -106,6 +106,11 @@ the full windows; `an_nor2_x1` stays folded in the study until its unfolded cell
 `klayout/write_lef.py` writes each cell's LEF from its GDS and CDL: SIZE from the prBoundary,
 SITE `anvek_site`, SYMMETRY X Y, one PIN per Metal1 label (direction from the CDL's
 `*.PININFO`; VDD and VSS as POWER and GROUND, SHAPE ABUTMENT) and every other Metal1 shape as
-OBS. Magic's `lef write -hide` was tried first on `an_inv_x1` (Magic 8.3.629, 2026-12-19): it
-wrote CLASS BLOCK with no SITE, DIRECTION or USE, and moved the 5 nm edge of pin A from 0.795 to
+OBS. Each signal pin carries its antenna areas on Metal1, taken from the drawn layout by
+klayout.db's LayoutToNetlist: an INPUT its ANTENNAGATEAREA, the GatPoly over Activ inside
+ThickGateOx that its net reaches through Metal1, Cont and GatPoly; an OUTPUT its ANTENNADIFFAREA,
+the source and drain Activ (not the tie rings) that its net contacts. An input that reaches no
+gate, an output that reaches no diffusion, a gate outside ThickGateOx or a cell with signal pins
+and no Activ, GatPoly, Cont or ThickGateOx is refused. Magic's `lef write -hide` was tried first
+on `an_inv_x1` (Magic 8.3.629, 2026-12-19): it wrote CLASS BLOCK with no SITE, DIRECTION or USE, and moved the 5 nm edge of pin A from 0.795 to
 0.790, onto its own grid; so the project writes its own.
