@@ -37,8 +37,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
-all: venv gds lef lib
+.PHONY: all venv gds lef char lib compare views platform block block-report test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
+all: venv gds lef lib block
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -151,3 +151,39 @@ study-views: $(STUDY_CELLS:%=build/study/gds/%.gds) $(foreach c,$(STUDY_CELLS),b
 
 study: study-views
 	signoff run signoff/template_study.toml --only drc,lvs,lef,abutment
+
+# routed block: the platform from the built views, then OpenROAD-flow-scripts ($(FLOW_HOME))
+PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef build/gds/$(c).gds) build/lib/anvek_site.lef \
+                  $(ALL_CORNERS:%=build/lib/anvek_%.lib)
+build/platform/config.mk: block/platform/config.mk $(wildcard block/platform/*.tcl) $(PLATFORM_VIEWS)
+	@test -n "$(FLOW_HOME)" -a -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf build/platform && mkdir -p build/platform/lef build/platform/lib build/platform/gds
+	cp block/platform/*.tcl build/platform/
+	cp $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl build/platform/
+	cp $(filter %.lef,$(PLATFORM_VIEWS)) build/platform/lef/
+	cp $(filter %.lib,$(PLATFORM_VIEWS)) build/platform/lib/
+	cp $(filter %.gds,$(PLATFORM_VIEWS)) build/platform/gds/
+	cp block/platform/config.mk $@
+
+BLOCK_WORK := build/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/anvek/comparator/base
+ORFS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+        DESIGN_CONFIG=$(abspath block/config.mk) BLOCK_DIR=$(abspath block) \
+        PLATFORM_DIR=$(abspath build/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS)
+BLOCK_SOURCES := block/config.mk block/constraint.sdc block/dont_touch.tcl $(wildcard block/*.sv)
+BLOCK_FINAL := $(foreach x,odb gds v spef sdc,build/block/6_final.$(x))
+$(BLOCK_FINAL) &: build/platform/config.mk $(BLOCK_SOURCES) block/antennas.tcl block/antennas.py | $(STAMP)
+	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
+	@$(call timed,block flow,$(ORFS) > $(BLOCK_WORK)/flow.log 2>&1 || { tail -30 $(BLOCK_WORK)/flow.log; exit 1; })
+	ODB=$(BLOCK_RESULTS)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
+	  > build/block/antennas.log 2>&1 \
+	  < /dev/null || { cat build/block/antennas.log; exit 1; }
+	$(PY) block/antennas.py build/block/antennas.log
+	for x in odb gds v spef sdc; do cp $(BLOCK_RESULTS)/6_final.$$x build/block/; done
+
+platform: build/platform/config.mk
+block: $(BLOCK_FINAL)
+
+# the block's figures (developers)
+block-report: $(BLOCK_FINAL) | $(STAMP)
+	$(PY) block/report.py --out reports/block.md

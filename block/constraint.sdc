@@ -1,0 +1,8 @@
+# the comparator has no clock: a virtual one bounds its input-to-output paths
+current_design comparator_top
+set period 5.0
+create_clock -name virtual -period $period
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_load 0.02 [all_outputs]
+set_driving_cell -lib_cell an_buf_x4 -pin X [all_inputs]

@@ -1,0 +1,146 @@
+"""block/: the antenna verdict, the block report's reading, and its figures against a hand
+calculation (cell area, utilisation) and a second computation (a stage's delay from the
+Liberty's tables)."""
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from char import compare
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+BLOCK = os.path.join(ROOT, "build", "block")
+TYPICAL = os.path.join(ROOT, "build", "lib", "anvek_typ_3p3V_25C.lib")
+sys.path.insert(0, os.path.join(ROOT, "block"))
+
+import antennas  # noqa: E402
+import report  # noqa: E402
+
+CLEAN = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+
+
+# antennas
+
+def test_no_violation_passes(tmp_path):
+    log = tmp_path / "antennas.log"
+    log.write_text(CLEAN)
+    assert antennas.main([str(log)]) == 0
+
+
+@pytest.mark.parametrize("text", [
+    CLEAN.replace("Found 0 net", "Found 1 net"),
+    CLEAN.replace("Found 0 pin", "Found 1 pin"),
+])
+def test_one_violation_fails(tmp_path, text):
+    log = tmp_path / "antennas.log"
+    log.write_text(text)
+    assert antennas.main([str(log)]) == 1
+
+
+@pytest.mark.parametrize("text", ["", CLEAN.splitlines()[0] + "\n", CLEAN + CLEAN,
+                                  CLEAN.replace("Found 0 net", "Found no net")])
+def test_missing_or_garbled_count_fails(tmp_path, text):
+    log = tmp_path / "antennas.log"
+    log.write_text(text)
+    assert antennas.main([str(log)]) == 1
+
+
+def test_missing_log_fails(tmp_path):
+    assert antennas.main([str(tmp_path / "none.log")]) == 1
+
+
+# the report's reading
+
+def test_elapsed_time():
+    assert report.elapsed("x\nElapsed time: 1:02.50[h:]min:sec. CPU time\n") == pytest.approx(62.5)
+    assert report.elapsed("Elapsed time: 1:00:01.00[h:]min:sec. CPU\n") == pytest.approx(3601.0)
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: 0:01.00[h:]min:sec.\n" * 2, "Elapsed time: soon\n"])
+def test_elapsed_time_not_once_fails(text):
+    with pytest.raises(ValueError):
+        report.elapsed(text)
+
+
+PATH = """Startpoint: A[0] (input port clocked by virtual)
+Endpoint: LT (output port clocked by virtual)
+             1.4677   data arrival time
+            -1.4677   data arrival time
+"""
+
+
+def test_worst_path():
+    assert report.worst_path(PATH) == ("A[0]", "LT", 1.4677)
+
+
+@pytest.mark.parametrize("text", ["", PATH + PATH, PATH.replace("Endpoint", "End")])
+def test_worst_path_not_once_fails(text):
+    with pytest.raises(ValueError):
+        report.worst_path(text)
+
+
+def test_missing_metric_fails(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text(json.dumps({"finish__design__instance__area": 1.0}))
+    with pytest.raises(ValueError, match="no finish__design__core__area"):
+        report.metrics(str(path))
+
+
+# the figures, by hand and by a second computation
+
+def liberty_areas():
+    library = compare.Library(TYPICAL)
+    return {compare.text(cell.args[0]): float(cell["area"]) for cell in library.group.get_groups("cell")}
+
+
+def test_cell_area_and_utilisation_by_hand():
+    figures, _ = report.metrics(os.path.join(ROOT, report.LOGS, "6_report.json"))
+    with open(os.path.join(BLOCK, "6_final.v")) as stream:
+        netlist = stream.read()
+    areas = liberty_areas()
+    instances = re.findall(r"^\s*(an_\w+)\s+\S+\s*\(", netlist, re.M)
+    assert "an_tap" not in instances and not any(cell.startswith("an_fill") for cell in instances)
+    # 6_final.v leaves out the cells with no signal pin; the flow's area counts the wrapper's one
+    # tap and no fill
+    by_hand = sum(areas[cell] for cell in instances) + areas["an_tap"]
+    assert figures["finish__design__instance__area"] == pytest.approx(by_hand, abs=0.01)
+    assert figures["finish__design__instance__utilization"] == pytest.approx(
+        by_hand / figures["finish__design__core__area"], rel=1e-3)
+
+
+STAGE = re.compile(r"^\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[\d.]+\s+([v^])\s+(\S+)/(\w+)\s+\((an_\w+)\)\s*$")
+INPUT = re.compile(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s+([v^])\s+(\S+)/(\w+)\s+\((an_\w+)\)\s*$")
+
+
+def test_stage_delays_against_the_liberty_tables():
+    script = os.path.join(CASES, "path_fields.tcl")
+    env = dict(os.environ, LIB=TYPICAL, BLOCK=BLOCK)
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
+                         env=env, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    library = compare.Library(TYPICAL)
+    slews = {}
+    compared = 0
+    for line in run.stdout.splitlines():
+        given = INPUT.match(line)
+        if given:
+            slews[given.group(3)] = float(given.group(1))
+            continue
+        stage = STAGE.match(line)
+        if not stage or stage.group(7) == "an_aoi21_x1":
+            continue
+        cap, _, delay, edge, instance, pin, cell = stage.groups()
+        group = library.cell(cell)
+        inputs = [compare.text(p.args[0]) for p in group.get_groups("pin") if compare.text(p["direction"]) == "input"]
+        if len(inputs) != 1:
+            continue
+        timing = compare.default_timing(library, group, compare.Row("own", cell, inputs[0], pin))
+        table = compare.Table(library, timing.get_group("cell_rise" if edge == "^" else "cell_fall"), library.time)
+        expected = table.at(slews[instance] * 1e-9, float(cap) * 1e-12) / 1e-9
+        assert float(delay) == pytest.approx(expected, rel=0.03), line
+        compared += 1
+    assert compared >= 3
