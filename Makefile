@@ -37,7 +37,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
+.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
 all: venv gds lef lib block
 
 venv: $(STAMP)
@@ -187,3 +187,11 @@ block: $(BLOCK_FINAL)
 # the block's figures (developers)
 block-report: $(BLOCK_FINAL) | $(STAMP)
 	$(PY) block/report.py --out reports/block.md
+
+# the routed block against the RTL in Icarus, all 256 vectors, with the SDF that OpenSTA writes from
+# the typical Liberty and the routed parasitics (developers; tests/test_icarus.py runs it in CI)
+build/block/6_final.sdf: $(BLOCK_FINAL) block/sdf.tcl lib/anvek_$(TYPICAL).lib
+	LIBERTY=lib/anvek_$(TYPICAL).lib SDF=$@ sta -no_init -no_splash -exit block/sdf.tcl
+
+icarus: build/block/6_final.sdf | $(STAMP)
+	$(PY) block/icarus.py

@@ -1,0 +1,347 @@
+"""block/icarus.py: the routed block against the RTL in Icarus, and the faults it must catch."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from block import icarus
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+FAULTS = os.path.join(os.path.dirname(__file__), "faults")
+BLOCK = os.path.join(ROOT, "build", "block")
+# a vector whose EQ rises from the one before: A=1 B=0, then A=1 B=1
+EQ_RISES = 17
+PLANTED = 7.0
+
+
+@pytest.fixture(scope="module")
+def sdf(tmp_path_factory):
+    """The routed block's SDF, written afresh by block/sdf.tcl."""
+    for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
+        if not os.path.isfile(os.path.join(BLOCK, name)):
+            pytest.fail(f"no build/block/{name}: run `make block` first")
+    if shutil.which("sta") is None:
+        pytest.fail("no sta on PATH to write the SDF")
+    path = tmp_path_factory.mktemp("sdf") / "6_final.sdf"
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "block/sdf.tcl"], cwd=ROOT,
+                             env={**os.environ, "SDF": str(path)}, capture_output=True, text=True)
+    if process.returncode != 0 or not path.is_file():
+        pytest.fail("block/sdf.tcl failed: " + (process.stdout + process.stderr)[-2000:])
+    return str(path)
+
+
+def instance_block(text, instance):
+    """(start, end) of the CELL of one instance in an SDF's text."""
+    start = text.index(f"(INSTANCE {instance})")
+    return start, text.index("\n (CELL", start) if "\n (CELL" in text[start:] else len(text)
+
+
+def planted(text, instance, pattern, replacement):
+    """The SDF text with one substitution inside one instance's CELL; none made raises."""
+    start, end = instance_block(text, instance)
+    block, count = re.subn(pattern, replacement, text[start:end], count=1)
+    assert count == 1, f"{pattern} not in the CELL of {instance}"
+    return text[:start] + block + text[end:]
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def read(path):
+    with open(path) as stream:
+        return stream.read()
+
+
+def eq_rise(output):
+    """The time after the input change at which the traced vector's EQ reads 1."""
+    times = [float(match.group(1)) for match in
+             re.finditer(rf"trace: vector {EQ_RISES} .* EQ=1 .* at (\d+\.\d+) ns", output)]
+    assert times, f"no trace of EQ rising in:\n{output}"
+    return times[0]
+
+
+def besides_conds(reasons):
+    """The reasons other than the COND IOPATHs that Icarus 13 does not apply."""
+    return [reason for reason in reasons if not reason.startswith("Icarus did not apply the COND IOPATH")]
+
+
+# the real block
+
+def test_routed_block_equals_rtl(sdf):
+    output, reasons = icarus.check(sdf=sdf)
+    assert reasons == []
+    assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in output.splitlines()
+
+
+def test_sdf_has_min_and_max_only(sdf):
+    delays = re.findall(r"\(IOPATH \S+ \S+ (\([^)]*\))", read(sdf))
+    assert delays and all(re.fullmatch(r"\(\d+\.\d+::\d+\.\d+\)", delay) for delay in delays)
+
+
+def test_routed_block_vectors_equal_and_conds_covered(sdf):
+    # what holds while Icarus 13 applies no COND: every vector equal, and each COND IOPATH that it
+    # drops has an IOPATH of the same pins without COND, no faster, in its place
+    output, reasons = icarus.check(sdf=sdf)
+    conds = len(re.findall(r"\(COND ", read(sdf)))
+    assert conds > 0 and len(reasons) - len(besides_conds(reasons)) == conds
+    assert besides_conds(reasons) == []
+    assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in output.splitlines()
+
+
+def test_script_reports_the_vectors(sdf):
+    process = subprocess.run([sys.executable, "block/icarus.py", "--sdf", sdf], cwd=ROOT,
+                             capture_output=True, text=True)
+    assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in process.stdout
+    assert process.returncode == (1 if "did not apply the COND IOPATH" in process.stderr else 0)
+
+
+# planted faults
+
+def test_fault_patch_says_it_is_a_test_bug():
+    assert read(os.path.join(FAULTS, "rtl_inverts_eq.patch")).startswith("Deliberate test bug")
+
+
+def test_rtl_that_inverts_eq_fails(sdf, tmp_path):
+    copy = tmp_path / "block" / "comparator.sv"
+    copy.parent.mkdir()
+    shutil.copy(os.path.join(ROOT, "block", "comparator.sv"), copy)
+    subprocess.run(["git", "apply", os.path.abspath(os.path.join(FAULTS, "rtl_inverts_eq.patch"))],
+                   cwd=tmp_path, check=True)
+    assert "DELIBERATE TEST BUG" in copy.read_text()
+    output, reasons = icarus.check(rtl=str(copy), sdf=sdf)
+    unequal = [reason for reason in reasons if reason.startswith("the routed block differs from the RTL")]
+    assert len(unequal) == 256
+    assert "0 of 256 vectors equal" in reasons
+
+
+def test_planted_delay_is_applied(sdf, tmp_path):
+    real = eq_rise(icarus.check(sdf=sdf, trace=EQ_RISES)[0])
+    rise = f"(IOPATH A X ({PLANTED:.4f}::{PLANTED:.4f})"
+    slow = write(tmp_path / "slow.sdf", planted(read(sdf), "output9", r"\(IOPATH A X \([^)]*\)", rise))
+    output, reasons = icarus.check(sdf=slow, trace=EQ_RISES)
+    assert besides_conds(reasons) == []
+    assert real < PLANTED <= eq_rise(output)
+
+
+def test_missing_sdf_fails(tmp_path):
+    with pytest.raises(icarus.Failure, match="no SDF"):
+        icarus.check(sdf=str(tmp_path / "absent.sdf"))
+
+
+def test_missing_netlist_fails(sdf, tmp_path):
+    with pytest.raises(icarus.Failure, match="no netlist"):
+        icarus.check(netlist=str(tmp_path / "absent.v"), sdf=sdf)
+
+
+def test_script_fails_without_sdf(tmp_path):
+    process = subprocess.run([sys.executable, "block/icarus.py", "--sdf", str(tmp_path / "absent.sdf")],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert process.returncode == 1
+    assert "icarus: no SDF" in process.stderr
+
+
+def test_iopath_on_a_missing_pin_fails(sdf, tmp_path):
+    wrong = write(tmp_path / "pin.sdf", planted(read(sdf), "_38_", r"\(IOPATH A Y ", "(IOPATH A Z "))
+    output, reasons = icarus.check(sdf=wrong)
+    assert "Unable to match ModPath A -> Z in tb_routed.device._38_" in output
+    assert any(reason.startswith("Icarus did not apply the IOPATH A Z") for reason in reasons)
+
+
+def test_cell_on_a_missing_instance_fails(sdf, tmp_path):
+    wrong = write(tmp_path / "instance.sdf", read(sdf).replace("(INSTANCE _38_)", "(INSTANCE _99_)"))
+    output, reasons = icarus.check(sdf=wrong)
+    assert any(reason.startswith("Icarus did not apply the CELL") for reason in reasons)
+    assert "the SDF has no CELL for _38_ (an_inv_x1)" in reasons
+
+
+def test_cond_of_no_specify_path_fails(sdf, tmp_path):
+    # Icarus drops every COND without a word of the condition, so the check reads it against the model
+    wrong = write(tmp_path / "cond.sdf", planted(read(sdf), "_47_", r"\(COND A1 == 1'b1 && A2 == 1'b0",
+                                                 "(COND A1 == 1'b1 && A2 == 1'b1"))
+    output, reasons = icarus.check(sdf=wrong)
+    assert [reason for reason in reasons if "matches no `if` path of an_aoi21_x1" in reason]
+
+
+def test_cond_slower_than_its_plain_iopath_fails(sdf, tmp_path):
+    wrong = write(tmp_path / "slow_cond.sdf", planted(read(sdf), "_47_", r"\(COND A1 == 1'b1 && A2 == 1'b0\n"
+                                                      r"\s*\(IOPATH B1 Y \([^)]*\)",
+                                                      "(COND A1 == 1'b1 && A2 == 1'b0\n     (IOPATH B1 Y (5.0::5.0)"))
+    output, reasons = icarus.check(sdf=wrong)
+    assert [reason for reason in reasons if "the rise delay 5.0 ns that Icarus drops is slower" in reason]
+
+
+def test_undriven_net_reads_x(sdf, tmp_path):
+    netlist = read(os.path.join(BLOCK, "6_final.v"))
+    assert " an_nand2_x1 _68_ (.A(_09_)," in netlist
+    netlist = netlist.replace(" wire net1;\n", " wire net1;\n wire undriven;\n")
+    netlist = netlist.replace(" an_nand2_x1 _68_ (.A(_09_),", " an_nand2_x1 _68_ (.A(undriven),")
+    # the SDF without the wire to the pin left undriven
+    text = read(sdf)
+    wire = re.search(r"\n\s*\(INTERCONNECT _47_/Y _68_/A [^\n]*", text)
+    assert wire
+    output, reasons = icarus.check(netlist=write(tmp_path / "undriven.v", netlist),
+                                   sdf=write(tmp_path / "undriven.sdf", text.replace(wire.group(), "")))
+    unknown = [reason for reason in reasons if reason.startswith("an output reads X or Z")]
+    assert unknown and all("EQ=x" in reason for reason in unknown)
+    assert besides_conds(reasons) == unknown + [f"{256 - len(unknown)} of 256 vectors equal"]
+
+
+def test_simulator_missing_fails(sdf, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(icarus.Failure, match="no iverilog on PATH"):
+        icarus.check(sdf=sdf)
+
+
+def test_simulator_exiting_nonzero_fails(sdf, monkeypatch, tmp_path):
+    os.symlink(shutil.which("iverilog"), tmp_path / "iverilog")
+    vvp = tmp_path / "vvp"
+    vvp.write_text("#!/bin/sh\necho 'tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown'\nexit 3\n")
+    vvp.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(icarus.Failure, match="vvp exits 3"):
+        icarus.check(sdf=sdf)
+
+
+# what the check takes of Icarus 13: a COND dropped, with a warning under -sdf-warn, and an IOPATH
+# without COND put on every specify path of its pins, an `if` one too
+
+AOI21_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+  reg a1, a2, b1;
+  wire y;
+  an_aoi21_x1 aoi21 (.A1(a1), .A2(a2), .B1(b1), .Y(y));
+  always @(y) $display("y=%b at %.4f", y, $realtime);
+  initial begin
+    $sdf_annotate("aoi21.sdf", aoi21);
+    {a1, a2, b1} = 3'b000;
+    #20 b1 = 1;
+    #20 b1 = 0;
+    #20 a1 = 1;
+    #20 b1 = 1;
+    #20 $finish;
+  end
+endmodule
+"""
+
+AOI21_SDF = """\
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "an_aoi21_x1")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH B1 Y (5.0::5.0) (7.0::7.0))
+    (COND A1 == 1'b1 && A2 == 1'b0
+     (IOPATH B1 Y (1.0::1.0) (1.0::1.0)))
+   )
+  )
+ )
+)
+"""
+
+
+def test_icarus_drops_cond_and_applies_plain_iopath_to_if_paths(tmp_path):
+    (tmp_path / "bench.v").write_text(AOI21_BENCH)
+    (tmp_path / "aoi21.sdf").write_text(AOI21_SDF)
+    subprocess.run(["iverilog", *icarus.COMPILE[:-2], "-o", "bench.vvp",
+                    os.path.abspath(os.path.join(ROOT, "cells", "an_aoi21_x1", "an_aoi21_x1.v")), "bench.v"],
+                   cwd=tmp_path, check=True)
+    process = subprocess.run(["vvp", "-n", "bench.vvp", "-sdf-warn"], cwd=tmp_path, capture_output=True,
+                             text=True, check=True)
+    assert icarus.COND_DROPPED.search(process.stdout)
+    # B1 falls Y through `if (A1 == 1'b0 && A2 == 1'b0)`, then through the COND's state, 7 ns each
+    falls = [float(time) for time in re.findall(r"y=0 at (\d+\.\d+)", process.stdout)]
+    assert falls == [27.0, 87.0]
+
+
+# judging the simulator's output
+
+GOOD = """\
+tb_routed: latest output change 1.0350 ns after its input change, vector 220; each vector held 20.0000 ns
+tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown
+block/tb_routed.v:60: $finish called at 5120000 (1ps)
+"""
+
+
+def test_good_output_passes():
+    assert icarus.judge(GOOD) == []
+
+
+def test_sorry_fails():
+    reasons = icarus.judge("sorry: constant selects in always_* processes are not currently supported\n" + GOOD)
+    assert "Icarus says sorry: a construct is not simulated" in reasons
+
+
+def test_sdf_error_fails():
+    reasons = icarus.judge("SDF ERROR: x.sdf:40: Could not find intermodpath!\n" + GOOD)
+    assert "Icarus reports an SDF ERROR: an IOPATH, INTERCONNECT or instance it did not apply" in reasons
+
+
+def test_unmatched_iopath_text_fails():
+    reasons = icarus.judge("SDF ERROR: x.sdf:114: Unable to match ModPath A -> Z in tb_routed.device._38_\n"
+                           + GOOD)
+    assert ("Icarus did not apply the IOPATH A Z at SDF line 114: no specify path of tb_routed.device._38_ "
+            "matches it") in reasons
+
+
+def test_vector_with_x_fails():
+    text = GOOD.replace("256 of 256 vectors equal, 0 unequal, 0 unknown",
+                        "255 of 256 vectors equal, 0 unequal, 1 unknown")
+    reasons = icarus.judge("unknown: vector 5 A=0 B=5 device GT=0 EQ=x LT=1\n" + text)
+    assert "an output reads X or Z: unknown: vector 5 A=0 B=5 device GT=0 EQ=x LT=1" in reasons
+
+
+def test_count_just_short_fails():
+    text = GOOD.replace("256 of 256 vectors equal, 0 unequal", "255 of 256 vectors equal, 1 unequal")
+    reasons = icarus.judge("unequal: vector 3 A=0 B=3 device GT=0 EQ=1 LT=1 reference GT=0 EQ=0 LT=1\n" + text)
+    assert "255 of 256 vectors equal" in reasons
+
+
+def test_counts_that_do_not_add_up_fail():
+    reasons = icarus.judge(GOOD.replace("0 unequal, 0 unknown", "0 unequal, 1 unknown"))
+    assert "the summary counts 257 vectors, not 256" in reasons
+
+
+def test_garbled_summary_fails():
+    reasons = icarus.judge(GOOD.replace("256 of 256 vectors equal", "256 of 256 vectors eqaul"))
+    assert "the testbench's summary line appears 0 times, not once" in reasons
+
+
+def test_missing_summary_fails():
+    reasons = icarus.judge("\n".join(line for line in GOOD.splitlines() if "vectors equal" not in line))
+    assert "the testbench's summary line appears 0 times, not once" in reasons
+
+
+def test_summary_twice_fails():
+    reasons = icarus.judge(GOOD + "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown\n")
+    assert "the testbench's summary line appears 2 times, not once" in reasons
+
+
+def test_output_changing_after_the_read_fails():
+    reasons = icarus.judge(GOOD.replace("change 1.0350 ns", "change 21.0000 ns"))
+    assert [reason for reason in reasons if "not within the 20.0 ns each vector is held" in reason]
+
+
+def test_unknown_line_fails():
+    reasons = icarus.judge('SDF WARNING: tb.v:37: Unable to open SDF file "x.sdf". Skipping this annotation.\n'
+                           + GOOD)
+    assert [reason for reason in reasons if reason.startswith("unexpected output: SDF WARNING")]
+
+
+def test_cond_not_reported_dropped_fails():
+    reasons = icarus.judge(GOOD, dropped_lines={203})
+    assert [reason for reason in reasons if "did not report the COND of SDF lines [203] dropped" in reason]
+
+
+def test_cond_reported_dropped_fails():
+    reasons = icarus.judge("SDF WARNING: x.sdf:203: COND not supported.\n" + GOOD, dropped_lines={203})
+    assert reasons == ["Icarus did not apply the COND IOPATH at SDF line 203: it applies no COND, and the "
+                       "IOPATH of the same pins without COND runs in its place"]
