@@ -72,10 +72,11 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        Metal1 and Metal2 pitches.
      - O; serious
      - Pins cover x = 0.48 k with Metal1 at least 0.21 wide there, at two tracks y = 0.42 j or
-       more. The project's own ``make_tracks.tcl`` and the core origin on the 0.48 grid come
-       with the block.
+       more. The project's own ``block/platform/make_tracks.tcl`` makes Metal1 tracks at 0.42 and
+       Metal2 at 0.48, offset 0; the core starts at (4.80, 6.72), on the 0.48 and 0.42 grids.
      - ``tests/test_template.py::test_pins_reach_a_via`` on every cell of library Anvek and on
-       the study's ``an_nor2_x1``. Tracks: not built yet: routed block, stage 4.
+       the study's ``an_nor2_x1``. ``make block`` routed every pin of the comparator, and
+       signoff's routed check passed its DRC and LVS in the signoff run of 2026-12-19.
    * - R5
      - The height was sized on the inverter alone; a wider stack needing N = 17 later redoes
        every view.
@@ -92,11 +93,13 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
        "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
      - O; serious
-     - Planned (*Anvek: architecture*, section 11): wrapper instances on paths to outputs,
-       ``(* keep *)``, ``set_dont_touch`` in a ``PRE_FLOORPLAN_TCL`` hook, listed in
-       ``block/README.md``.
-     - not built yet: routed block, stage 4 (every cell at stage 6); signoff's routed check,
-       open (``anvek:routed``).
+     - The wrapper ``block/comparator_top.sv`` places ``an_buf_x4`` on the GT output, one
+       ``an_tap`` and one ``an_fill1``, each ``(* keep *)``; ``block/dont_touch.tcl``, the
+       flow's ``PRE_FLOORPLAN_TCL``, ties their supplies (the flow's later global connections
+       skip an instance it may not touch) and sets ``set_dont_touch``; ``block/README.md`` lists
+       them. No tie cell exists yet, so none is placed (stage 6).
+     - signoff's routed check, signoff run of 2026-12-19: the block uses every listed row cell
+       as now drawn (``uses/CELL``, 7 items) and passes DRC and LVS.
    * - R7
      - An AOI21 arc was characterised at its fastest side state; signoff's arcs check takes the
        slowest state the ``when`` allows.
@@ -194,12 +197,20 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        nothing showed it.
      - serious
      - ``sdf_cond`` on every ``when`` arc and plain ``if`` and ``ifnone`` paths in the Verilog
-       (``char/verilog.py``). Planned (section 11): Icarus with ``-Tmax``; the run fails on
-       "sorry", "SDF ERROR" or an unapplied IOPATH; a test plants a known delay in an SDF and
-       sees it applied.
+       (``char/verilog.py``). ``block/icarus.py`` runs Icarus with ``-gspecify -ginterconnect
+       -Tmax`` on the SDF that OpenSTA writes (``block/sdf.tcl``), and fails on "sorry", an "SDF
+       ERROR", an IOPATH not applied, an output that reads X, a vector unequal to the RTL, or a
+       simulator that does not start. Icarus 13 applies no SDF COND: it drops each of the 15
+       COND IOPATHs (``vvp -sdf-warn`` says so), and the IOPATH of the same pins without COND,
+       the default arc's slowest values, runs in every state; so the check fails (a listed
+       miss), and a test holds each dropped COND to an IOPATH without COND that is no faster.
      - ``tests/test_char_figures.py``: ``test_each_verilog_delay_is_its_table_entry`` matches each
        ``if`` condition to exactly one ``sdf_cond``, ``test_when_arcs_have_a_default_path``.
-       Icarus run and the planted-delay test: not built yet, stage 4 (``block:icarus``).
+       ``tests/test_icarus.py``: 256 of 256 vectors equal; a planted 7 ns IOPATH delays EQ to
+       7.75 ns (0.93 ns with the real SDF); the RTL with EQ inverted, a missing SDF, an IOPATH on
+       a missing pin or instance, an undriven net and a failing simulator each fail;
+       ``test_routed_block_equals_rtl`` fails on the unapplied CONDs
+       (``miss:tests/test_icarus.py::test_routed_block_equals_rtl``).
    * - R16
      - Stage 2 asked for logic and a Verilog-swap fault before the Liberty exists. The part about
        logic does not hold: logic needs the Verilog alone.
@@ -236,17 +247,21 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - Antenna areas in the LEF let OpenROAD check antennas, not repair them: Anvek has no CORE
        ANTENNACELL, and signoff checks no antennas.
      - minor
-     - Repair is not claimed. ``make block`` fails when OpenROAD's antenna check reports a
-       violation; an antenna diode cell is a later cell.
-     - not built yet: routed block, stage 4. ``klayout/write_lef.py`` writes no antenna areas
-       yet; signoff's drc notes that antenna rules are not run.
+     - Repair is not claimed. ``klayout/write_lef.py`` gives each input its ANTENNAGATEAREA and
+       each output its ANTENNADIFFAREA from the drawn layout; ``make block`` runs OpenROAD's
+       ``check_antennas`` on the routed block and fails when it reports a violation
+       (``block/antennas.py``); an antenna diode cell is a later cell.
+     - ``tests/test_write_lef.py`` (each kind against a hand calculation from the drawn gates
+       and drains), ``tests/test_block.py`` (one violation fails, a missing count fails);
+       ``make block``, 2026-12-19: no net and no pin violation.
    * - R20
      - ``an_fill1`` could go unused in the block when every gap is a multiple of four sites, and
        "every row cell" fails in routed.
      - minor
      - The wrapper places one ``an_fill1`` (and one ``an_tap``) with ``(* keep *)`` and
        ``set_dont_touch``.
-     - not built yet: ``an_fill1`` and the routed block, stage 4 (``anvek:routed``).
+     - signoff's routed check, signoff run of 2026-12-19: ``uses/an_fill1`` and
+       ``uses/an_fill4`` pass.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.

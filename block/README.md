@@ -41,3 +41,14 @@ After the flow, `make block` runs OpenROAD's `check_antennas` on the routed bloc
 Repair is not claimed: the library has no antenna diode cell. `make block-report` writes
 `reports/block.md` (`report.py`, with OpenSTA through `timing.tcl` at the typical and slow
 corners).
+
+`make icarus` runs the routed netlist (`build/block/6_final.v`) against the RTL over all 256
+input vectors in Icarus (`tb_routed.v`, `icarus.py`), with the cells' Verilog models and the SDF
+that OpenSTA writes from the typical Liberty and the routed parasitics (`sdf.tcl`), compiled
+with `-gspecify -ginterconnect -Tmax` (OpenSTA leaves each typical value empty). It fails on
+"sorry", an "SDF ERROR", an IOPATH not applied, an output that reads X, a vector unequal to the
+RTL and a simulator that does not start. Icarus 13 applies no SDF COND: it drops the 15 COND
+IOPATHs of the `an_aoi21_x1` instances' B1 (with `vvp -sdf-warn` it says so), and their IOPATH
+without COND, the slowest state's, runs in every state. So `make icarus` fails today although
+256 of 256 vectors are equal; `tests/test_icarus.py` holds both, the first as a listed miss in
+`signoff/pending`.
