@@ -4,21 +4,24 @@ Anvek is a Python PCell library of 3.3 V thick-oxide logic for IHP SG13G2, for c
 the 3.3 V domain next to `sg13g2_io`, from -40 to 125 C. Cells are drawn by the project's own
 KLayout PCells (library `Anvek`) from `sg13_hv_nmos` and `sg13_hv_pmos`, inside `ptap1` and
 `ntap1` rings that serve as the row's taps. Each row cell has a GDS (built), a CDL written apart
-from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract;
-the library has a Liberty file at each of the five locked corners. A transfer-curve
-characterisation, a routed comparator and BiCMOS driver blocks follow (`doc/design_review.rst`
-and `signoff/pending` say what is built and what is not).
+from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract
+with antenna areas; the library has a Liberty file at each of the five locked corners, and a
+4-bit comparator routed with every drawn cell (`block/`). A transfer-curve characterisation,
+the rest of the row cells and BiCMOS driver blocks follow (`doc/design_review.rst` and
+`signoff/pending` say what is built and what is not).
 
 Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
 clone, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment,
-rebuilt, logic, liberty and arcs pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`, `an_buf_x4`
-and `an_tap` at all five corners (logic, liberty's arcs and arcs judge the four cells with an
-output; `an_tap` is in the Liberty by its area); original passes for the four cells with
-devices (signoff compares no cell without devices); each cell's area is inside its bound
-(goals); the four faults are caught. Open, each on a row of `signoff/pending`: routed (not
-built yet) and the area goals of the cells not drawn yet. `doc/cells.md` gives the cells' sizes,
-devices and drive, `doc/characterisation.md` how the Liberty is made, and
-`reports/compare_kit.md` the central cells beside the kit's.
+rebuilt, logic, liberty, arcs and routed pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
+`an_buf_x4`, `an_tap`, `an_fill4` and `an_fill1` at all five corners (logic, liberty's arcs and
+arcs judge the four cells with an output; the tap and fills are in the Liberty by their area);
+original passes for the four cells with devices (signoff compares no cell without devices);
+each cell's area is inside its bound (goals); the five faults are caught. Open, each on a row
+of `signoff/pending`: the area goals of the cells not drawn yet. The Icarus check of the routed
+block reads 256 of 256 vectors equal to the RTL but fails, because Icarus 13 applies no SDF
+COND; it is a listed miss. `doc/cells.md` gives the cells' sizes, devices and drive,
+`doc/characterisation.md` how the Liberty is made, `reports/compare_kit.md` the central cells
+beside the kit's, and `block/README.md` and `reports/block.md` the routed block.
 
 ## Commands
 
@@ -29,7 +32,10 @@ devices and drive, `doc/characterisation.md` how the Liberty is made, and
 the extracted netlists `build/extracted/CELL.spice` (`signoff extract`), the characterisation
 `build/char/` (`make char`: ngspice, one process a cell, arc and corner, `JOBS` at a time, all
 cores by default), the Liberty files `build/lib/anvek_CORNER.lib` and the Verilog
-`build/cells/CELL/CELL.v` (`make lib`). `.ci/run` installs what the project uses, runs both, and
+`build/cells/CELL/CELL.v` (`make lib`), and the routed comparator `build/block/6_final.*`
+(`make block`: the platform under `build/platform`, then OpenROAD-flow-scripts from
+`$FLOW_HOME`, then OpenROAD's antenna check). `make icarus` runs the routed netlist against the
+RTL in Icarus, and `make block-report` writes `reports/block.md`. `.ci/run` installs what the project uses, runs both, and
 prints a stage table and `signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds
 lef`, then `make signoff-drawn` (drc, lvs, lef, abutment, original, pex only); while
 characterising, `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`. `make views` copies the
@@ -46,7 +52,8 @@ signoff's rebuilt check compares the committed with the built. `make compare` wr
   nothing. The last line of `signoff run` is the verdict: only **SIGNOFF PASS** is signed off;
   SIGNOFF OPEN means that all that failed is on `signoff/pending`.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout 0.30, Magic, Netgen and
-  ngspice 45 on PATH (signoff runs the kit's decks through them). An unset `PDK_ROOT` is an
+  ngspice 45 on PATH (signoff runs the kit's decks through them); OpenROAD-flow-scripts under
+  `$FLOW_HOME`, with OpenROAD, OpenSTA (`sta`), Yosys and Icarus Verilog on PATH. An unset `PDK_ROOT` is an
   error: `make` stops before any target.
 - Python 3.12: `python3.12` on PATH (a pyenv shim does not count), else
   `versions/3.12*/bin/python3.12` under `$PYENV_ROOT`, else under the root of the pyenv found
@@ -72,8 +79,9 @@ row cells); `klayout/` the GDS builders, the LEF writer, the autorun macro; `cel
 folder a cell: CDL, function source (`CELL.toml`), and the committed Verilog and LEF (generated
 by `char/verilog.py` and `klayout/write_lef.py`); `lib/` the committed Liberty files and site LEF
 (generated by `char/liberty.py` and `klayout/write_lef.py`); `char/` characterisation, Liberty,
-Verilog, the comparison with the kit and the benches; `bicmos/` the BiCMOS study;
-`signoff/` the sign-off configuration, the locked limits and the pending list; `tests/` pytest,
-own inputs in `tests/cases/`, fault patches in `tests/faults/`; `doc/` the template, the cells,
-the characterisation, the BiCMOS rules, the review table (`doc/design_review.rst`); `reports/` CI
-times, the comparison with the kit and study reports.
+Verilog, the comparison with the kit and the benches; `block/` the routed comparator, its
+platform and its checks; `bicmos/` the BiCMOS study; `signoff/` the sign-off configuration, the
+locked limits and the pending list; `tests/` pytest, own inputs in `tests/cases/`, fault patches
+in `tests/faults/`; `doc/` the template, the cells, the characterisation, the BiCMOS rules, the
+review table (`doc/design_review.rst`); `reports/` CI times, the comparison with the kit, the
+routed block and study reports.

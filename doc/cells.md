@@ -21,6 +21,8 @@ the kit column is the SIZE of the kit's 1.2 V cell in its standard-cell LEF.
 | an_aoi21_x1 | 8 | 25.81 | 25.81 | a21oi_1, 23.99 | sg13g2_a21oi_1, 9.07 |
 | an_buf_x4 | 11 | 35.48 | 35.49 | buf_4, 41.13 | sg13g2_buf_4, 14.52 |
 | an_tap | 2 | 6.45 | 6.46 | none | none |
+| an_fill4 | 4 | 12.90 | 12.90 to 12.91 | none | sg13g2_fill_4, 7.26 |
+| an_fill1 | 1 | 3.23 | 3.22 to 3.23 | none | sg13g2_fill_1, 1.81 |
 
 Every cell is inside its bound; all but `an_aoi21_x1` are below the peer cell, as the
 specification expects (its NMOS row of three gates with the rings' margins needs 3.38 um, and
@@ -85,8 +87,14 @@ the test.
 
 ## Checks
 
-The same run passed drc, lvs, pex, lef, abutment and
-logic (five corners) for all five cells, original for the four with devices (signoff does not
-compare `an_tap`), rebuilt for their LEF and the goals of the five bounds. The faults
-`thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs) and `aoi21_swap_verilog` (logic) were
-each caught. Liberty, arcs and the routed block are not built yet.
+The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (five corners) for
+all seven cells (logic and arcs judge the four with an output), original for the four with
+devices (signoff does not compare cells without devices), rebuilt for their LEF, Verilog and
+Liberty, routed (the comparator uses every cell and passes DRC and LVS) and the goals of the
+seven bounds. The faults `thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs),
+`aoi21_swap_verilog` (logic) and `aoi21_fastest_state` (`tests/test_char_figures.py`) were each
+caught.
+
+`an_fill4` and `an_fill1` are the frame alone (`anvek/generators/fill.py`): rails, rings, wells,
+implants and ThickGateOx with no device. `an_fill1` is one site, narrower than two half ring
+bars plus Act.b, so its ring areas are filled solid with their tie Activ, as `an_tap`'s are.
