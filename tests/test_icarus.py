@@ -33,6 +33,24 @@ def sdf(tmp_path_factory):
     return str(path)
 
 
+def netlist_text():
+    return read(os.path.join(BLOCK, "6_final.v"))
+
+
+def first_instance(cell):
+    """The name of the routed netlist's first instance of `cell`."""
+    match = re.search(rf"^\s*{cell}\s+(\S+)\s*\(", netlist_text(), re.M)
+    assert match, f"no {cell} in the routed netlist"
+    return match.group(1)
+
+
+def eq_driver():
+    """The instance that drives the EQ output."""
+    match = re.search(r"^\s*an_\w+\s+(\S+)\s*\([^;]*\.\w+\(EQ\)\s*\);", netlist_text(), re.M)
+    assert match, "no instance drives EQ in the routed netlist"
+    return match.group(1)
+
+
 def instance_block(text, instance):
     """(start, end) of the CELL of one instance in an SDF's text."""
     start = text.index(f"(INSTANCE {instance})")
@@ -122,7 +140,7 @@ def test_rtl_that_inverts_eq_fails(sdf, tmp_path):
 def test_planted_delay_is_applied(sdf, tmp_path):
     real = eq_rise(icarus.check(sdf=sdf, trace=EQ_RISES)[0])
     rise = f"(IOPATH A X ({PLANTED:.4f}::{PLANTED:.4f})"
-    slow = write(tmp_path / "slow.sdf", planted(read(sdf), "output9", r"\(IOPATH A X \([^)]*\)", rise))
+    slow = write(tmp_path / "slow.sdf", planted(read(sdf), eq_driver(), r"\(IOPATH A X \([^)]*\)", rise))
     output, reasons = icarus.check(sdf=slow, trace=EQ_RISES)
     assert besides_conds(reasons) == []
     assert real < PLANTED <= eq_rise(output)
@@ -146,29 +164,31 @@ def test_script_fails_without_sdf(tmp_path):
 
 
 def test_iopath_on_a_missing_pin_fails(sdf, tmp_path):
-    wrong = write(tmp_path / "pin.sdf", planted(read(sdf), "_38_", r"\(IOPATH A Y ", "(IOPATH A Z "))
+    inverter = first_instance("an_inv_x1")
+    wrong = write(tmp_path / "pin.sdf", planted(read(sdf), inverter, r"\(IOPATH A Y ", "(IOPATH A Z "))
     output, reasons = icarus.check(sdf=wrong)
-    assert "Unable to match ModPath A -> Z in tb_routed.device._38_" in output
+    assert f"Unable to match ModPath A -> Z in tb_routed.device.{inverter}" in output
     assert any(reason.startswith("Icarus did not apply the IOPATH A Z") for reason in reasons)
 
 
 def test_cell_on_a_missing_instance_fails(sdf, tmp_path):
-    wrong = write(tmp_path / "instance.sdf", read(sdf).replace("(INSTANCE _38_)", "(INSTANCE _99_)"))
+    inverter = first_instance("an_inv_x1")
+    wrong = write(tmp_path / "instance.sdf", read(sdf).replace(f"(INSTANCE {inverter})", "(INSTANCE absent)"))
     output, reasons = icarus.check(sdf=wrong)
     assert any(reason.startswith("Icarus did not apply the CELL") for reason in reasons)
-    assert "the SDF has no CELL for _38_ (an_inv_x1)" in reasons
+    assert f"the SDF has no CELL for {inverter} (an_inv_x1)" in reasons
 
 
 def test_cond_of_no_specify_path_fails(sdf, tmp_path):
     # Icarus drops every COND without a word of the condition, so the check reads it against the model
-    wrong = write(tmp_path / "cond.sdf", planted(read(sdf), "_47_", r"\(COND A1 == 1'b1 && A2 == 1'b0",
+    wrong = write(tmp_path / "cond.sdf", planted(read(sdf), first_instance("an_aoi21_x1"), r"\(COND A1 == 1'b1 && A2 == 1'b0",
                                                  "(COND A1 == 1'b1 && A2 == 1'b1"))
     output, reasons = icarus.check(sdf=wrong)
     assert [reason for reason in reasons if "matches no `if` path of an_aoi21_x1" in reason]
 
 
 def test_cond_slower_than_its_plain_iopath_fails(sdf, tmp_path):
-    wrong = write(tmp_path / "slow_cond.sdf", planted(read(sdf), "_47_", r"\(COND A1 == 1'b1 && A2 == 1'b0\n"
+    wrong = write(tmp_path / "slow_cond.sdf", planted(read(sdf), first_instance("an_aoi21_x1"), r"\(COND A1 == 1'b1 && A2 == 1'b0\n"
                                                       r"\s*\(IOPATH B1 Y \([^)]*\)",
                                                       "(COND A1 == 1'b1 && A2 == 1'b0\n     (IOPATH B1 Y (5.0::5.0)"))
     output, reasons = icarus.check(sdf=wrong)
@@ -176,19 +196,22 @@ def test_cond_slower_than_its_plain_iopath_fails(sdf, tmp_path):
 
 
 def test_undriven_net_reads_x(sdf, tmp_path):
-    netlist = read(os.path.join(BLOCK, "6_final.v"))
-    assert " an_nand2_x1 _68_ (.A(_09_)," in netlist
-    netlist = netlist.replace(" wire net1;\n", " wire net1;\n wire undriven;\n")
-    netlist = netlist.replace(" an_nand2_x1 _68_ (.A(_09_),", " an_nand2_x1 _68_ (.A(undriven),")
+    # the input of the cell that drives EQ left on a wire that nothing drives
+    driver = eq_driver()
+    netlist = netlist_text()
+    instance = re.search(rf"^(\s*an_\w+\s+{re.escape(driver)}\s*\(\.A\()(\S+?)(\),)", netlist, re.M)
+    assert instance, f"{driver} has no input A first"
+    netlist = netlist.replace(instance.group(0), instance.group(1) + "undriven" + instance.group(3))
+    netlist = re.sub(r"^(\s*)wire ", r"\1wire undriven;\n\1wire ", netlist, count=1, flags=re.M)
     # the SDF without the wire to the pin left undriven
     text = read(sdf)
-    wire = re.search(r"\n\s*\(INTERCONNECT _47_/Y _68_/A [^\n]*", text)
+    wire = re.search(rf"\n\s*\(INTERCONNECT \S+ {re.escape(driver)}/A [^\n]*", text)
     assert wire
     output, reasons = icarus.check(netlist=write(tmp_path / "undriven.v", netlist),
                                    sdf=write(tmp_path / "undriven.sdf", text.replace(wire.group(), "")))
     unknown = [reason for reason in reasons if reason.startswith("an output reads X or Z")]
-    assert unknown and all("EQ=x" in reason for reason in unknown)
-    assert besides_conds(reasons) == unknown + [f"{256 - len(unknown)} of 256 vectors equal"]
+    assert len(unknown) == 256 and all(re.search(r"EQ=[xz] ", reason) for reason in unknown)
+    assert besides_conds(reasons) == unknown + ["0 of 256 vectors equal"]
 
 
 def test_simulator_missing_fails(sdf, monkeypatch, tmp_path):
