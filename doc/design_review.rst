@@ -12,10 +12,11 @@ its time limit, a device would pass its limits, a cell would read a wrong level 
 would be redone; minor where none of that follows. The second round gives serious or minor
 itself. The project's second review gives none; its row carries this table's reading.
 
-"The signoff run of 2026-12-19" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a
-clean clone of commit e3f8d84, on 8 cores, ending 23:31 UTC (``reports/ci_times.md``), with library
-cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4`` and ``an_tap`` and a Liberty
-file at each of the five locked corners; its verdict is SIGNOFF OPEN. A stage is one of the
+"The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
+of commit 7b6f6c0, on 8 cores, ending 2026-12-20 00:11 UTC (``reports/ci_times.md``), with
+library cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4``, ``an_tap``,
+``an_fill4`` and ``an_fill1``, a Liberty file at each of the five locked corners and the routed
+comparator; its verdict is SIGNOFF OPEN. A stage is one of the
 plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells, the AOI21
 swap faults, one folder a cell and this table; stage 3 their characterisation and Liberty.
 
@@ -39,7 +40,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``build/lib/*.lef``; two more compare ``lib/*.lib`` with ``build/lib/*.lib`` and
        ``cells/*/*.v`` with ``build/cells/*/*.v``. The Verilog is generated from each cell's
        function source and the built typical Liberty, never from the committed Verilog.
-     - signoff's rebuilt check, signoff run of 2026-12-19: pass, 17 of 17 items (the five cells'
+     - signoff's rebuilt check, last signoff run: pass, 17 of 17 items (the five cells'
        LEF, ``anvek_site.lef``, the five Liberty files and six Verilog files, the study cell's
        included).
    * - R2
@@ -63,7 +64,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        other Cont and Metal1 stay 0.09 inside.
      - ``tests/test_template.py::test_sides`` on every cell of library Anvek, and on the study's
        ``an_nor2_x1`` through ``tests/test_study.py::test_template_rules``; signoff's lef check,
-       signoff run of 2026-12-19: pass, 15 of 15 items, for all five cells.
+       last signoff run: pass, 15 of 15 items, for all five cells.
        Every tie within LU.d1 of a Cont: ``doc/template.md`` gives 3.2 um at most from the drawn
        figures; signoff's drc runs the kit's maximal rule deck, whose report of that run lists
        LU.a, LU.c, LU.c1, LU.d and LU.d1 (LU.b in its first deck) with no violation.
@@ -76,7 +77,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        Metal2 at 0.48, offset 0; the core starts at (4.80, 6.72), on the 0.48 and 0.42 grids.
      - ``tests/test_template.py::test_pins_reach_a_via`` on every cell of library Anvek and on
        the study's ``an_nor2_x1``. ``make block`` routed every pin of the comparator, and
-       signoff's routed check passed its DRC and LVS in the signoff run of 2026-12-19.
+       signoff's routed check passed its DRC and LVS in the last signoff run.
    * - R5
      - The height was sized on the inverter alone; a wider stack needing N = 17 later redoes
        every view.
@@ -88,7 +89,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ``make study``, 2026-12-19, commit d2d3573 (``reports/template_study.md``): drc, lvs, lef
        and abutment pass for both study cells and ``an_tap``. The unfolded 8-site
        ``an_aoi21_x1``: drc, lvs, lef, abutment and its area goal (25.81 um2 against 25.81) pass
-       in the signoff run of 2026-12-19, with N = 16 unchanged.
+       in the last signoff run, with N = 16 unchanged.
    * - R6
      - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
        "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
@@ -98,7 +99,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        flow's ``PRE_FLOORPLAN_TCL``, ties their supplies (the flow's later global connections
        skip an instance it may not touch) and sets ``set_dont_touch``; ``block/README.md`` lists
        them. No tie cell exists yet, so none is placed (stage 6).
-     - signoff's routed check, signoff run of 2026-12-19: the block uses every listed row cell
+     - signoff's routed check, last signoff run: the block uses every listed row cell
        as now drawn (``uses/CELL``, 7 items) and passes DRC and LVS.
    * - R7
      - An AOI21 arc was characterised at its fastest side state; signoff's arcs check takes the
@@ -108,7 +109,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``when`` arc with its ``sdf_cond``, and a default arc keeps the greatest value of every
        table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The VTC
        sweep of side states waits for stage 5.
-     - signoff's arcs check, signoff run of 2026-12-19: pass at all five corners, with B1 of
+     - signoff's arcs check, last signoff run: pass at all five corners, with B1 of
        ``an_aoi21_x1`` in each of its three states and its default.
        ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
        ``test_when_arcs_and_their_default``, and ``tests/test_char_figures.py``'s default-arc
@@ -144,11 +145,11 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ``build/gds/CELL.gds`` depends only on ``anvek/`` and ``klayout/build_gds.py``
        (``GDS_DEPS`` in the Makefile); each ``[[fault]]`` builds one GDS
        (``make build/gds/an_inv_x1.gds``).
-     - signoff's faults check, signoff run of 2026-12-19: 5 of 5 caught: ``thin_gate`` and
+     - signoff's faults check, last signoff run: 5 of 5 caught: ``thin_gate`` and
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
        build) by logic, ``aoi21_fastest_state`` (no build) by ``tests/test_char_figures.py``.
-       Each fault's time, 4 to 21 s, is in ``reports/ci_times.md``.
+       Each fault's time, 4 to 19 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
@@ -156,9 +157,9 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
      - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       2026-12-19, commit e3f8d84: 260 s and 582 s whole. Characterisation runs one ngspice
+       commits 7b6f6c0 and 398eb9c: 319 s and 562 s whole. Characterisation runs one ngspice
        process a (cell, arc, corner), 45 for the four cells with logic at five corners, plus the
-       maximum-load search and leakage: 614 process seconds, 72 s on 8 cores and 290 s on 2.
+       maximum-load search and leakage: 614 process seconds, 73 s on 8 cores and 248 s on 2.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -174,8 +175,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - NMOS rows use fewer, wider fingers (up to 1.00): ``an_inv_x4`` NMOS 3 x 0.87,
        ``an_buf_x16`` about 13-14 NMOS fingers; the bounds stand.
      - not built yet: ``an_inv_x4`` and ``an_buf_x16``, stage 6; signoff's goals check, open
-       (``anvek:goals:an_inv_x4.area_um2``, ``anvek:goals:an_buf_x16.area_um2``). Signoff run of
-       2026-12-19: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
+       (``anvek:goals:an_inv_x4.area_um2``, ``anvek:goals:an_buf_x16.area_um2``). Last signoff
+       run: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
        ``an_buf_x4`` (11 sites; output stage four ``an_inv_x1`` fingers, NMOS 4 x 0.65 on one
        Activ with the first stage) 35.48 um2 against 35.49, pass; ``an_nand2_x1`` 19.35 against
        19.36 and ``an_aoi21_x1`` 25.81 against 25.81, pass.
@@ -187,10 +188,10 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (2026-12-19, commit e3f8d84): 582 s whole under
-       ``taskset -c 0,1``, against 3000 s, with characterisation 290 s of the build stage's
-       1200; a 2-core budget for each stage beside it, and the projection of characterisation to
-       13 cells at 7 corners, about 780 s on 2 cores.
+     - ``reports/ci_times.md`` (commit 398eb9c): 562 s whole under ``taskset -c 0,1``, against
+       3000 s, with characterisation 248 s and the block flow 53 s of the build stage's 1200; a
+       2-core budget for each stage beside it, and the projection of characterisation to 13
+       cells at 7 corners, about 670 s on 2 cores.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
@@ -217,7 +218,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - minor
      - None needed for logic: stage 2 kept logic and both swap entries. The ``specify`` delays
        came with stage 3 (R15, R17).
-     - signoff's logic check, signoff run of 2026-12-19: pass for the four cells with an output
+     - signoff's logic check, last signoff run: pass for the four cells with an output
        at all five corners (``an_tap`` has no output, so no logic): 41 of 41 items. AOI21 swap faults,
        A1 and B1 exchanged in the layout and in the Verilog: caught by lvs and by logic in the
        same run.
@@ -229,7 +230,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        the Verilog's ``assign``, the arcs that are characterised and the drive table's cells
        (``char/cells.py``).
      - ``tests/test_char.py``: ``test_aoi21_function_and_arcs`` and the garbled-source cases;
-       signoff's logic and liberty checks, signoff run of 2026-12-19: pass (the Liberty's
+       signoff's logic and liberty checks, last signoff run: pass (the Liberty's
        functions agree with the Verilog and the transistors).
    * - R18
      - A Metal1 strap inside a device window of unfolded ``an_aoi21_x1`` or ``an_nand2_x1``
@@ -242,7 +243,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        inside an Activ (``doc/cells.md``), so every PMOS finger keeps 1.84.
        ``tests/test_cells.py`` reads each cell's CDL and holds the x1 widths (NMOS at least 0.65,
        PMOS at least 1.84, series devices one finger no wider than the window); lvs in the
-       signoff run of 2026-12-19 matches the layouts to those CDL.
+       last signoff run matches the layouts to those CDL.
    * - R19
      - Antenna areas in the LEF let OpenROAD check antennas, not repair them: Anvek has no CORE
        ANTENNACELL, and signoff checks no antennas.
@@ -260,7 +261,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - minor
      - The wrapper places one ``an_fill1`` (and one ``an_tap``) with ``(* keep *)`` and
        ``set_dont_touch``.
-     - signoff's routed check, signoff run of 2026-12-19: ``uses/an_fill1`` and
+     - signoff's routed check, last signoff run: ``uses/an_fill1`` and
        ``uses/an_fill4`` pass.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the

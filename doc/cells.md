@@ -10,7 +10,8 @@ made.
 ## Size
 
 Areas are signoff's figures (`CELL.area_um2`) from the `signoff run signoff/anvek.toml` of
-`.ci/run` on a clean clone of commit e3f8d84, 2026-12-19 23:31 UTC (`reports/ci_times.md`); the bounds are the specification's locked `[[goal]]` rows; the peer
+`.ci/run` on a clean clone of commit 7b6f6c0, 2026-12-20 00:11 UTC (`reports/ci_times.md`); the
+bounds are the specification's locked `[[goal]]` rows; the peer
 column is the open thick-oxide library proposed for SG13G2, as the plan's cell table gives it;
 the kit column is the SIZE of the kit's 1.2 V cell in its standard-cell LEF.
 
