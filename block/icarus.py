@@ -1,5 +1,5 @@
 """Fails unless Icarus, with the delays of the routed block's SDF, finds the routed comparator_top equal
-to the RTL comparator on all 256 input vectors, with every IOPATH of the SDF applied or covered."""
+to the RTL comparator on all 256 input vectors, with every IOPATH of the SDF applied."""
 import argparse
 import glob
 import os
@@ -181,9 +181,10 @@ def read_instances(text):
 
 
 def coverage(cells, models, instances):
-    """Reasons the SDF leaves a specify path of the netlist unannotated. Icarus 13 drops every COND, and
-    an IOPATH without one reaches every specify path of its two pins, the `if` ones too: a COND passes
-    when it names an `if` path of its cell and the same pins carry an IOPATH without COND, no faster."""
+    """Reasons the SDF leaves a specify path of the netlist unannotated or slower in the model than
+    Icarus runs it. Icarus 13 drops every COND (judge fails on each), and an IOPATH without one reaches
+    every specify path of its two pins, the `if` ones too: each COND must name an `if` path of its
+    cell, and the same pins must carry an IOPATH without COND, no faster."""
     reasons = []
     annotated = {}
     for cell in cells:
@@ -302,34 +303,34 @@ def tool(name):
     return path
 
 
+def run(name, arguments):
+    """The output, stdout then stderr, of `name` on PATH with `arguments`; one that does not start,
+    runs past TIMEOUT or exits non-zero raises."""
+    try:
+        ran = subprocess.run([tool(name), *arguments], capture_output=True, text=True, timeout=TIMEOUT,
+                             cwd=ROOT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise Failure(f"{name} does not run: {error}")
+    output = ran.stdout + ran.stderr
+    if ran.returncode != 0:
+        raise Failure(f"{name} exits {ran.returncode}:\n{output.strip()}")
+    return output
+
+
 def simulate(netlist, rtl, sdf, trace=None):
-    """The simulator's output, stdout then stderr; a compiler or simulator that fails raises."""
+    """The simulator's output, the compiler's then the run's; a compiler or simulator that fails raises."""
     models = sorted(glob.glob(MODELS))
     if not models:
         raise Failure(f"no cell models match {MODELS}")
     with tempfile.TemporaryDirectory(prefix="icarus") as work:
         image = os.path.join(work, "tb_routed.vvp")
-        command = [tool("iverilog"), *COMPILE, "-o", image, *models, netlist, rtl, TESTBENCH]
-        try:
-            compiled = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, cwd=ROOT)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise Failure(f"iverilog does not run: {error}")
-        messages = compiled.stdout + compiled.stderr
-        if compiled.returncode != 0:
-            raise Failure(f"iverilog exits {compiled.returncode}:\n{messages.strip()}")
+        messages = run("iverilog", [*COMPILE, "-o", image, *models, netlist, rtl, TESTBENCH])
         if "sorry" in messages.lower():
             raise Failure(f"iverilog says sorry:\n{messages.strip()}")
-        command = [tool("vvp"), "-n", image, "-sdf-warn", f"+sdf={sdf}"]
+        arguments = ["-n", image, "-sdf-warn", f"+sdf={sdf}"]
         if trace is not None:
-            command.append(f"+trace={trace}")
-        try:
-            ran = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, cwd=ROOT)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise Failure(f"vvp does not run: {error}")
-        output = ran.stdout + ran.stderr
-        if ran.returncode != 0:
-            raise Failure(f"vvp exits {ran.returncode}:\n{output.strip()}")
-        return messages + output
+            arguments.append(f"+trace={trace}")
+        return messages + run("vvp", arguments)
 
 
 def check(netlist=NETLIST, rtl=RTL, sdf=SDF, trace=None):
