@@ -1,6 +1,3 @@
-"""Characterisation of the row cells on the netlists that `signoff extract` writes: per arc and
-corner, delay, transition and internal energy over a slew x load grid; per corner, leakage in
-every input state and pin capacitance. Results go to build/char/CELL/CORNER.json."""
 import argparse
 import concurrent.futures
 import json
@@ -24,29 +21,29 @@ BENCHES = os.path.join(ROOT, "char", "benches")
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 DELAY_MID = 0.5
-# input slews (20-80 %, ns); the last is the library's maximum transition
+# input slews (ns), the last being the maximum transition
 SLEWS_NS = (0.02, 0.06, 0.12, 0.25, 0.5, 1.1, 2.5)
 MAX_TRANSITION_NS = SLEWS_NS[-1]
-# loads as shares of the cell's maximum capacitance, and the least load
+# loads as shares of the maximum capacitance
 LOAD_SHARES = (0.005, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0)
 LEAST_LOAD_PF = 0.001
 LOAD_DIGITS = 4
-# the grid point of pin capacitance: input slew and load indices
+# pin capacitance grid point
 CAPACITANCE_POINT = (3, 0)
-# maximum-load search: first two loads, tolerance on the slew, most steps
+# maximum-load search
 SEARCH_LOADS_PF = (0.1, 0.4)
 SEARCH_TOLERANCE = 0.002
 SEARCH_STEPS = 8
-# a transition no less than any cell's at the least load and input slew (ns)
+# no cell's transition at the least load and slew exceeds this (ns)
 LEAST_EXPECTED_NS = 0.3
-# transient: start, window = ramp * WINDOW_RAMP + slew estimate * WINDOW_SLEWS + WINDOW_EXTRA_NS
+# transient window, in ramps, expected output slews and a margin
 START_NS = 0.1
 WINDOW_RAMP = 1.2
 WINDOW_SLEWS = 6.0
 WINDOW_EXTRA_NS = 0.3
 STEPS_PER_EDGE = 40
 LEAST_STEP_NS = 0.0005
-# an output within this share of its rail at a window's end has settled
+# settled output, share of the supply
 SETTLE_SHARE = 0.001
 NANO = 1e-9
 PICO = 1e-12
@@ -130,10 +127,10 @@ def seconds(value_ns):
     return f"{value_ns * NANO:.6g}"
 
 
-def points(loads_pf, estimate):
+def points(loads_pf, estimate, slews_ns=SLEWS_NS):
     """The grid points, each with its times; `estimate(load_pf)` is an output slew in ns."""
     out = []
-    for i, slew in enumerate(SLEWS_NS):
+    for i, slew in enumerate(slews_ns):
         ramp = ramp_ns(slew)
         for j, load in enumerate(loads_pf):
             expected = estimate(load)
@@ -145,10 +142,10 @@ def points(loads_pf, estimate):
     return out
 
 
-def arc_deck(cell, arc, corner, netlist, loads_pf, estimate):
+def arc_deck(cell, arc, corner, netlist, loads_pf, estimate, slews_ns=SLEWS_NS):
     return templates().get_template("arc.sp.j2").render(
         cell=cell.name, arc=arc, corner=corner, netlist=os.path.abspath(netlist), vdd=corner.vdd,
-        node=node, wiring=wiring(cell, netlist), points=points(loads_pf, estimate),
+        node=node, wiring=wiring(cell, netlist), points=points(loads_pf, estimate, slews_ns),
         mid=f"{corner.vdd * DELAY_MID:g}", low=f"{corner.vdd * SLEW_LOW:g}", high=f"{corner.vdd * SLEW_HIGH:g}")
 
 
