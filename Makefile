@@ -37,8 +37,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive
-all: venv gds lef lib block
+.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet vtc-3p6V
+all: venv gds lef lib block vtc datasheet
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -93,15 +93,54 @@ build/cells/an_nor2_x1/an_nor2_x1.v: cells/an_nor2_x1/an_nor2_x1.toml $(VERILOG_
 
 lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),build/cells/$(c)/$(c).v)
 
+# transfer curves (the code of the vtc_CELL benches) and delay against load, every logic cell and corner
+VTC_DEPS := char/transfer.py char/vtc.py char/characterise.py char/cells.py char/corners.py char/ngspice.py \
+            char/benches/vtc.sp.j2 signoff/anvek.limits.toml
+VTC_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).json))
+$(VTC_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
+                  $(VTC_DEPS) | $(STAMP)
+	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+
+# the same sweeps at 3.6 V, ahead of a 3.6 V corner
+VTC_HIGH := 3.6
+VTC_HIGH_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc_3p6V/$(c)/$(k).json))
+$(VTC_HIGH_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
+                       $(VTC_DEPS) | $(STAMP)
+	@$(call timed,transfer curves at 3.6 V,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --vdd $(VTC_HIGH) --out build/vtc_3p6V)
+
+LOAD_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
+$(LOAD_RESULTS) &: $(CHAR_RESULTS) char/load_sweep.py char/benches/arc.sp.j2 | $(STAMP)
+	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+
+vtc: $(VTC_RESULTS) $(VTC_HIGH_RESULTS) $(LOAD_RESULTS)
+
+# the datasheet, from the Liberty files and the sweeps; make views copies it to doc/
+build/datasheet/datasheet.md: $(VTC_RESULTS) $(VTC_HIGH_RESULTS) $(LOAD_RESULTS) $(ALL_CORNERS:%=build/lib/anvek_%.lib) \
+                              char/datasheet.py char/templates/datasheet.md.j2 char/compare.py char/cells.py \
+                              char/corners.py char/vtc.py signoff/anvek.limits.toml \
+                              $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).toml) | $(STAMP)
+	@$(call timed,datasheet,$(PY) -m char.datasheet --out build/datasheet)
+
+datasheet: build/datasheet/datasheet.md
+
+# the vtc_CELL benches themselves at 3.6 V, through signoff (developers)
+vtc-3p6V: $(LOGIC_CELLS:%=build/extracted/%.spice) | $(STAMP)
+	set -o pipefail; { echo "# Transfer-curve benches at $(VTC_HIGH) V"; echo; \
+	  echo "Written by \`make vtc-3p6V\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
+	  echo "\`signoff sim signoff/anvek.toml vtc_CELL --at vdd=$(VTC_HIGH)\` at every locked corner, as printed."; echo; echo '```'; \
+	  for cell in $(LOGIC_CELLS); do signoff sim signoff/anvek.toml vtc_$$cell --at vdd=$(VTC_HIGH) | grep -v '^Not a sign-off' || exit 1; done; \
+	  echo '```'; } > reports/vtc_3p6V.md.new && mv reports/vtc_3p6V.md.new reports/vtc_3p6V.md
+
 # the comparison with the kit's cells, from the committed typical Liberty (developers)
 compare: | $(STAMP)
 	$(PY) -m char.compare --out reports/compare_kit.md
 
 # copy built views (developers)
-views: lef lib
+views: lef lib datasheet
 	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/cells/$$c/$$c.v cells/$$c/; done
 	for c in $(STUDY_CELLS); do cp build/cells/$$c/$$c.v cells/$$c/; done
 	mkdir -p lib && cp build/lib/anvek_site.lef $(ALL_CORNERS:%=build/lib/anvek_%.lib) lib/
+	cp build/datasheet/datasheet.md doc/datasheet.md
 
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)

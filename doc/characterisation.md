@@ -90,6 +90,49 @@ The loads differ between cells, so the columns compare corners, not cells. `an_i
 0.54 pW at typ 25 C, 0.036 pW at typ -40 C and 221 pW at typ 125 C.
 `reports/compare_kit.md` sets the central cells beside the kit's (`make compare`).
 
+## Transfer curves
+
+Each logic cell's static levels and noise margins come from DC sweeps of its extracted netlist:
+one input swept from 0 to VDD in 1 mV steps (3,301 points at 3.3 V), in each side state that
+lets it switch the output, the other inputs held at a rail. One ngspice process with one thread
+runs each sweep, and `char/vtc.py` reads the curve that ngspice writes.
+
+| figure | definition |
+|---|---|
+| VOH, VOL | output at the input rail that gives a high or a low output |
+| VIL, VIH | the lowest and the highest input where the gain \|dVout/dVin\| is 1, by linear interpolation between points; with more than two such points (several knees) the outermost |
+| VP | input where Vout = Vin (inverting), or Vout = VDD/2 (non-inverting) |
+| NML, NMH | VIL - VOL and VOH - VIH, also given as fractions of VDD |
+
+A curve is refused, and its run fails, when it holds NaN, is truncated, has a step other than
+1 mV, has fewer than two unity-gain points, or moves against its sense by more than 1 uV from
+the running extreme. The 1 uV tolerance lets through the reversals of up to 2.2e-13 V that
+gate-induced drain leakage gives near the rails.
+
+The same code serves signoff and the build. Under signoff, `python -m char.transfer bench CELL`
+is the `command` of the bench `vtc_CELL` (`signoff/anvek.toml`), which signoff runs at every
+locked corner on its own extraction and judges against the specification's rows `CELL_nml` and
+`CELL_nmh`. For each input and side state it prints `nml_v`, `nmh_v`, `vp_v`, `nml_of_vdd` and
+`nmh_of_vdd`, with a label line that names the input and state. `make vtc` runs the same sweeps
+at every corner into `build/vtc/CELL/CORNER.json`, and again at 3.6 V into `build/vtc_3p6V/`.
+`make vtc-3p6V` runs the benches themselves through `signoff sim --at vdd=3.6` and writes
+`reports/vtc_3p6V.md`.
+
+## Delay against load
+
+`make vtc` also runs `char/load_sweep.py`: each arc at each corner, input slew 0.25 ns (the
+middle of the table's slews), into eight loads from 0.01 to 1 times the cell's maximum
+capacitance, no less than 2 fF. Most of these loads lie between the Liberty's grid loads. The
+bench is the characteriser's (`char/benches/arc.sp.j2`), so the definitions above hold. Results
+go to `build/vtc/CELL/CORNER.load.json`.
+
+## Datasheet
+
+`make datasheet` writes `build/datasheet/datasheet.md` and its plots from the Liberty files and
+the sweeps above (`char/datasheet.py`); `make views` copies the text to `doc/datasheet.md`. At
+the fifth swept load each arc's delays are held to the same corner's Liberty table interpolated
+there, and a difference past 3 % stops the build.
+
 ## What holds the figures
 
 signoff's liberty and arcs checks read the five Liberty files and simulate delays, slews, pin
