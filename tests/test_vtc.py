@@ -175,6 +175,23 @@ def test_single_reversal(inverting, share, passes):
             vtc.margins(sweep(), vout, VDD, inverting)
 
 
+@pytest.mark.parametrize("name, inverting", [("inv_x1_typ_m40C.txt", True), ("buf_x4_slow_m40C.txt", False)])
+def test_real_curves_with_leakage_reversals(name, inverting):
+    vin, vout = vtc.read_curve(os.path.join(CASES, name))
+    steps = numpy.diff(vout)
+    assert (steps > 0).sum() if inverting else (steps < 0).sum()
+    found = vtc.margins(vin, vout, VDD, inverting)
+    assert found.unity_points == 2
+
+    # one point moved just past the tolerance against its sense, where the curve is flat
+    index = len(vout) - 10 if inverting else 10
+    extreme = vout[:index].min() if inverting else vout[:index].max()
+    shift = 1.1 * vtc.MONOTONIC_TOLERANCE_V
+    vout[index] = extreme + shift if inverting else extreme - shift
+    with pytest.raises(CurveError, match="not monotonic"):
+        vtc.margins(vin, vout, VDD, inverting)
+
+
 def test_small_rises_that_add_up():
     vout = flat_rails()
     vout[3000:3200] += 1e-8 * numpy.arange(1, 201)
