@@ -1,10 +1,12 @@
-"""Drawing helpers on klayout.db: boxes, texts and pins in um on the kit's named layers."""
 import klayout.db as db
 
 from .layers import layer
 from .rules import GRID
 
 DBU = 0.001
+
+# slack in um when comparing lengths that were snapped to the grid
+TOLERANCE = 1e-9
 
 
 def to_dbu(value):
@@ -51,9 +53,9 @@ class Canvas:
         self.text("Metal1.text", net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
-def cont_row(span, width, space):
+def contact_row(span, width, space):
     """Offsets from the span's start of as many contacts as fit in it, centred; [] if none fits."""
-    count = int((span + space + 1e-9) // (width + space))
+    count = int((span + space + TOLERANCE) // (width + space))
     if count < 1:
         return []
     used = count * width + (count - 1) * space

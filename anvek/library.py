@@ -1,4 +1,3 @@
-"""The KLayout library "Anvek": the primitive PCells and every row cell."""
 import klayout.db as db
 
 from .generators import aoi21, buf, fill, inv, nand2, tap
@@ -31,13 +30,15 @@ class _MOS(db.PCellDeclarationHelper):
         self.param("contacts", self.TypeString, "contacted diffusions: both, source, drain, none",
                    default="both")
         self.param("gate_contact", self.TypeString, "gate contact row: top, bottom", default="top")
+        self.param("widths", self.TypeString, "finger widths such as '1u 0.65u', or w / ng each",
+                   default="")
 
     def display_text_impl(self):
         return f"{self.KIND} w={self.w} l={self.l} ng={self.ng}"
 
     def produce_impl(self):
         device = hv_mos.parse(self.KIND, self.w, self.l, self.ng, self.m, self.contacts,
-                              self.gate_contact)
+                              self.gate_contact, widths=self.widths)
         hv_mos.draw(self.layout, self.cell, device)
 
 

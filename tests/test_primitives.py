@@ -1,5 +1,3 @@
-"""The PCells of library "Anvek", instantiated by name with string parameters: what each
-generator promises about its drawing."""
 import re
 
 import klayout.db as db
@@ -84,6 +82,57 @@ def test_mos(kind, params):
         assert (activ - nwell).is_empty(), "NWell does not cover the PMOS"
     else:
         assert psd.is_empty() and nwell.is_empty(), "an NMOS has no pSD and no NWell"
+
+
+STEPPED_CASES = [
+    ("sg13_hv_nmos", {"w": "2.65u", "l": "0.45u", "ng": "3", "widths": "1u 1u 0.65u"}),
+    ("sg13_hv_nmos", {"w": "1.65u", "l": "0.45u", "ng": "2", "widths": "0.65u 1u", "gate_contact": "bottom"}),
+    ("sg13_hv_pmos", {"w": "2.49u", "l": "0.4u", "ng": "2", "widths": "1.84u 0.65u", "contacts": "source"}),
+    ("sg13_hv_pmos", {"w": "2.49u", "l": "0.4u", "ng": "2", "widths": "0.65u 1.84u", "contacts": "source",
+                      "gate_contact": "bottom"}),
+]
+
+
+def rule_errors(layout, cell):
+    """{rule: count} of the layout rules around an Activ step that the drawing breaks."""
+    activ, poly = region(layout, cell, "Activ"), region(layout, cell, "GatPoly")
+    on_activ = region(layout, cell, "Cont") & activ
+    counts = {
+        "Act.a": activ.width_check(um(RULES["Act.a"])).count(),
+        "Act.c": poly.enclosed_check(activ, um(RULES["Act.c"]), False, db.Metrics.Projection).count(),
+        "Gat.c": activ.enclosed_check(poly, um(RULES["Gat.c"])).count(),
+        "Gat.d": poly.separation_check(activ, um(RULES["Gat.d"])).count(),
+        "Cnt.c": activ.enclosing_check(on_activ, um(RULES["Cnt.c"])).count(),
+        "Cnt.f": on_activ.separation_check(poly, um(RULES["Cnt.f"])).count(),
+    }
+    return {rule: count for rule, count in counts.items() if count}
+
+
+@pytest.mark.parametrize("kind, params", STEPPED_CASES, ids=[case_id(case) for case in STEPPED_CASES])
+def test_stepped_mos(kind, params):
+    layout, cell = make(kind, params)
+    assert errors(layout, cell) == []
+    activ = region(layout, cell, "Activ")
+    assert activ.count() == 1, "the Activ is not one polygon"
+    gates = sorted((gate.bbox() for gate in (region(layout, cell, "GatPoly") & activ).each()),
+                   key=lambda box: box.left)
+    length_um = float(params["l"][:-1])
+    assert [(gate.width(), gate.height()) for gate in gates] == \
+        [(um(length_um), um(float(width[:-1]))) for width in params["widths"].split()]
+    # channels flush with the gate contact side
+    if params.get("gate_contact", "top") == "top":
+        assert {gate.top for gate in gates} == {activ.bbox().top}
+    else:
+        assert {gate.bottom for gate in gates} == {activ.bbox().bottom}
+    assert rule_errors(layout, cell) == {}
+
+
+def test_step_too_close_is_seen(monkeypatch):
+    # drawn with half of Gat.d, checked at the full value
+    monkeypatch.setitem(RULES, "Gat.d", RULES["Gat.d"] / 2)
+    layout, cell = make(*STEPPED_CASES[2])
+    monkeypatch.undo()
+    assert "Gat.d" in rule_errors(layout, cell)
 
 
 RING_CASES = [
@@ -202,6 +251,7 @@ def test_height_limit_lifted_by_gaps():
     ("ntap1_ring", {"width": "abc"}, "ValueError: width: cannot read 'abc'"),
     ("sg13_hv_nmos", {"w": "1u", "m": "2"}, "ValueError: m: only '1' is drawn, not '2'"),
     ("sg13_hv_pmos", {"w": "1u", "m": "2"}, "ValueError: m: only '1' is drawn, not '2'"),
+    ("sg13_hv_nmos", {"w": "2u", "ng": "2", "widths": "1u 1x"}, "ValueError: widths: cannot read '1x'"),
 ])
 def test_bad_parameter(capfd, pcell, params, message):
     # error text, nothing drawn
@@ -242,3 +292,12 @@ def test_row_cell_from_library(name):
     assert errors(layout, cell) == []
     assert region(layout, cell, "prBoundary.boundary").count() == 1
     assert not region(layout, cell, "Metal1").is_empty()
+
+
+def test_aoi21_b1_nmos_is_the_narrow_one():
+    layout, cell = make("an_aoi21_x1", {})
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    nmos = sorted((gate.bbox() for gate in gates.each() if gate.bbox().top < um(template.NWELL_Y0)),
+                  key=lambda box: box.left)
+    # A1, A2, B1 from the left
+    assert [gate.height() for gate in nmos] == [um(1.0), um(1.0), um(0.65)]

@@ -1,5 +1,3 @@
-"""The template-study cells against the row template's checks, and the MOS primitive's `pads` and
-`short`."""
 import klayout.db as db
 import pytest
 
@@ -64,17 +62,17 @@ def test_pads_split_the_gate_row():
 
 def test_default_pad_is_unchanged():
     _, _, drawing = draw()
-    assert len(drawing["pads"]) == 1 and drawing["pad_m1"] == drawing["pads"][0]["m1"]
-    assert drawing["pads"][0]["fingers"] == (0, 3) and len(drawing["pads"][0]["conts"]) == 4
+    assert len(drawing["pads"]) == 1 and drawing["pad_metal1"] == drawing["pads"][0]["metal1"]
+    assert drawing["pads"][0]["fingers"] == (0, 3) and len(drawing["pads"][0]["contacts"]) == 4
 
 
 def test_short_leaves_out_the_far_contact():
     _, _, full = draw(contacts="source")
     _, _, short = draw(contacts="source", short="2")
     # one top contact fewer
-    assert short["sd_m1"][2][1] == full["sd_m1"][2][1]
-    assert short["sd_m1"][2][3] < full["sd_m1"][2][3]
-    assert short["sd_m1"][0] == full["sd_m1"][0]
+    assert short["column_metal1"][2][1] == full["column_metal1"][2][1]
+    assert short["column_metal1"][2][3] < full["column_metal1"][2][3]
+    assert short["column_metal1"][0] == full["column_metal1"][0]
 
 
 @pytest.mark.parametrize("pads, short", [("0 2-3", ""), ("0-1 2", ""), ("0 1-2:3 3", ""), ("0,1", ""),
@@ -91,22 +89,22 @@ def test_trim_leaves_out_the_near_contact():
     _, _, full = draw(contacts="both")
     _, _, trimmed = draw(contacts="both", trim="2")
     # gate contacts below: one bottom contact fewer
-    assert trimmed["sd_m1"][2][3] == full["sd_m1"][2][3]
-    assert trimmed["sd_m1"][2][1] > full["sd_m1"][2][1]
-    assert trimmed["sd_m1"][1] == full["sd_m1"][1]
+    assert trimmed["column_metal1"][2][3] == full["column_metal1"][2][3]
+    assert trimmed["column_metal1"][2][1] > full["column_metal1"][2][1]
+    assert trimmed["column_metal1"][1] == full["column_metal1"][1]
 
 
 def test_uncontacted_pad_draws_poly_only():
     layout, cell, drawing = draw(contacts="source", pads="0:- 1-2:2 3")
     first = drawing["pads"][0]
-    assert first["conts"] == [] and first["m1"] is None
+    assert first["contacts"] == [] and first["metal1"] is None
     pad_contacts = region(layout, cell, "Cont") - region(layout, cell, "Activ")
     assert pad_contacts.count() == 2
 
 
 def test_contacts_as_a_region_list():
     _, _, drawing = draw(contacts="0,2,3")
-    assert [column is not None for column in drawing["sd"]] == [True, False, True, True, False]
+    assert [column is not None for column in drawing["columns"]] == [True, False, True, True, False]
 
 
 @pytest.mark.parametrize("options, name", [

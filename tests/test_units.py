@@ -1,4 +1,5 @@
-"""String parameters: anvek.units and the parse functions of the primitives."""
+import re
+
 import pytest
 
 from anvek import units
@@ -66,7 +67,7 @@ def test_bad_choice(param, value):
 
 
 def test_finger_split():
-    assert hv_mos.parse("sg13_hv_nmos", "2u", "0.45u", ng="2")["wf"] == 1.0
+    assert hv_mos.parse("sg13_hv_nmos", "2u", "0.45u", ng="2")["widest_finger"] == 1.0
     # off grid, then too narrow
     with pytest.raises(ValueError, match=r"^w: .*grid"):
         hv_mos.parse("sg13_hv_nmos", "1u", "0.45u", ng="3")
@@ -97,3 +98,34 @@ def test_ring_parse_refused(args, param):
 def test_bare_bar_without_contacts():
     # bare bars: Act.a only
     assert rings.parse("ptap1", "2u", "2u", "0.15u", "left,right,top,bottom")["bar"] == 0.15
+
+
+def test_finger_widths():
+    device = hv_mos.parse("sg13_hv_nmos", "2.65u", "0.45u", ng="3", widths="1u 1u 0.65u")
+    assert device["widths"] == [1.0, 1.0, 0.65] and device["widest_finger"] == 1.0
+    # empty: w split evenly
+    assert hv_mos.parse("sg13_hv_nmos", "2u", "0.45u", ng="2", widths="")["widths"] == [1.0, 1.0]
+    # a contacted diffusion passes, one grid step below is refused
+    assert hv_mos.parse("sg13_hv_nmos", "1.3u", "0.45u", ng="2", widths="1u 0.3u")["widths"] == [1.0, 0.3]
+
+
+@pytest.mark.parametrize("w, widths, message", [
+    ("2.65u", "1u 1x 0.65u", "cannot read '1x'"),
+    ("2.65u", "1u,1u,0.65u", "cannot read '1u,1u,0.65u'"),
+    ("2.65u", "1u 1u 0.652u", "'0.652u' is off the 5 nm grid"),
+    ("2u", "1u 1u 0u", "'0u' must be positive"),
+    ("1.35u", "1u 1u -0.65u", "'-0.65u' must be positive"),
+    ("2.65u", "1.65u 1u", "gives 2 fingers, not ng 3"),
+    ("3.3u", "1u 1u 0.65u 0.65u", "gives 4 fingers, not ng 3"),
+    ("2.6u", "1u 1u 0.65u", "adds up to 2.65 um, not w 2.6 um"),
+    ("2.295u", "1u 1u 0.295u", "a finger of 0.295 um is narrower than a contacted diffusion"),
+])
+def test_finger_widths_refused(w, widths, message):
+    with pytest.raises(ValueError, match=rf"^widths: .*{re.escape(message)}"):
+        hv_mos.parse("sg13_hv_nmos", w, "0.45u", ng="3", widths=widths)
+
+
+@pytest.mark.parametrize("widths", [None, 0.65])
+def test_finger_widths_not_a_string(widths):
+    with pytest.raises(ValueError, match=r"^widths: expected a string"):
+        hv_mos.parse("sg13_hv_nmos", "1u", "0.45u", widths=widths)

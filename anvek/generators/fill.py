@@ -1,6 +1,3 @@
-"""Fill cells, LEF CLASS CORE SPACER: an_fill4 and an_fill1. The frame alone, with no device:
-rails, rings, wells, implants and ThickGateOx carried across a gap in a row. One site leaves no
-Act.b inside the side bars, so an_fill1's rings are filled with their tie Activ."""
 from . import frame
 
 
@@ -9,4 +6,5 @@ def draw_fill4(layout, cell):
 
 
 def draw_fill1(layout, cell):
+    # one site leaves no Act.b inside the side bars, so the frame fills its rings with tie Activ
     frame.draw(layout, cell, 1)

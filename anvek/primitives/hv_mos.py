@@ -1,16 +1,13 @@
-"""Fingered thick-oxide MOS devices, sg13_hv_nmos and sg13_hv_pmos.
-
-Vertical GatPoly fingers over one Activ, with source and drain regions alternating from the left;
-each gate reaches past the Activ to a poly contact row on one side and ends in a cap on the other.
-"""
 import re
 
+import klayout.db as db
+
 from .. import units
-from ..geom import Canvas, cont_row, snap
-from ..rules import RULES as R
+from ..geom import TOLERANCE, Canvas, contact_row, snap, to_dbu
+from ..rules import RULES
 
 KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
-L_MIN = {"sg13_hv_nmos": R["Gat.a3"], "sg13_hv_pmos": R["Gat.a4"]}
+L_MIN = {"sg13_hv_nmos": RULES["Gat.a3"], "sg13_hv_pmos": RULES["Gat.a4"]}
 CONTACTS = ("both", "source", "drain", "none")
 GATE_CONTACT = ("top", "bottom")
 
@@ -64,11 +61,19 @@ def parse_regions(name, text, ng):
     return out
 
 
-def parse_short(text, ng):
-    return parse_regions("short", text, ng)
+def parse_widths(text, total, ng):
+    """Width of each finger in um, from a string such as "1u 1u 0.65u" that adds up to w."""
+    fingers = [units.length("widths", item) for item in text.split()]
+    if len(fingers) != ng:
+        raise ValueError(f"widths: {text!r} gives {len(fingers)} fingers, not ng {ng}")
+    if abs(sum(fingers) - total) > TOLERANCE:
+        raise ValueError(f"widths: {text!r} adds up to {snap(sum(fingers)):g} um, "
+                         f"not w {total:g} um")
+    return fingers
 
 
-def parse(kind, w, l, ng="1", m="1", contacts="both", gate_contact="top", pads="", short="", trim=""):
+def parse(kind, w, l, ng="1", m="1", contacts="both", gate_contact="top", pads="", short="",
+          trim="", widths=""):
     """Read the string parameters; errors name the parameter."""
     units.choice("kind", kind, KINDS)
     device = {
@@ -100,13 +105,24 @@ def parse(kind, w, l, ng="1", m="1", contacts="both", gate_contact="top", pads="
     both = device["short"] & device["trim"]
     if both:
         raise ValueError(f"trim: regions {sorted(both)} are also in short")
-    finger = device["w"] / device["ng"]
-    if abs(snap(finger) - finger) > 1e-9:
-        raise ValueError(f"w: {w!r} split into {device['ng']} fingers is off the 5 nm grid")
-    least = 2 * R["Cnt.c"] + R["Cnt.a"]
-    if finger < least - 1e-9:
-        raise ValueError(f"w: a finger of {finger:g} um is narrower than a contacted diffusion ({least:g} um)")
-    device["wf"] = snap(finger)
+
+    # finger widths
+    if not isinstance(widths, str):
+        raise ValueError("widths: expected a string such as '1u 1u 0.65u'")
+    if widths.strip():
+        name, fingers = "widths", parse_widths(widths, device["w"], device["ng"])
+    else:
+        finger = device["w"] / device["ng"]
+        if abs(snap(finger) - finger) > TOLERANCE:
+            raise ValueError(f"w: {w!r} split into {device['ng']} fingers is off the 5 nm grid")
+        name, fingers = "w", [snap(finger)] * device["ng"]
+    least = 2 * RULES["Cnt.c"] + RULES["Cnt.a"]
+    for finger in fingers:
+        if finger < least - TOLERANCE:
+            raise ValueError(f"{name}: a finger of {finger:g} um is narrower than a contacted "
+                             f"diffusion ({least:g} um)")
+    device["widths"] = fingers
+    device["widest_finger"] = max(fingers)
     return device
 
 
@@ -115,62 +131,119 @@ def contacted(device, region):
     return region in device["contacted"]
 
 
+def narrower_side(device, region):
+    """Which gate beside a middle diffusion region is the narrower one: "left", "right" or None."""
+    if region in (0, device["ng"]):
+        return None
+    left, right = device["widths"][region - 1], device["widths"][region]
+    if abs(left - right) < TOLERANCE:
+        return None
+    return "left" if left < right else "right"
+
+
+def step_offset(device, region):
+    """Distance from the wider gate to the Activ step in a middle region between unequal fingers.
+
+    The step must clear the wider gate by Act.c and a contact column by Cnt.c, and it stands
+    Gat.d off the end cap of the narrower gate.
+    """
+    if contacted(device, region):
+        return snap(max(RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"], RULES["Act.c"]))
+    return RULES["Act.c"]
+
+
 def region_widths(device):
     """Widths along x of the ng + 1 diffusion regions."""
     ng = device["ng"]
     out = []
     for region in range(ng + 1):
         end = region in (0, ng)
-        if contacted(device, region):
-            width = R["Cnt.c"] + R["Cnt.a"] + R["Cnt.f"] if end else 2 * R["Cnt.f"] + R["Cnt.a"]
+        if narrower_side(device, region):
+            width = max(step_offset(device, region) + RULES["Gat.d"], RULES["Gat.b1"])
+        elif contacted(device, region):
+            if end:
+                width = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
+            else:
+                width = 2 * RULES["Cnt.f"] + RULES["Cnt.a"]
         else:
-            width = R["Act.c"] if end else R["Gat.b1"]
+            width = RULES["Act.c"] if end else RULES["Gat.b1"]
         out.append(snap(width))
     return out
 
 
-def size(device):
-    """Activ extent (width along x, height along y)."""
-    return snap(sum(region_widths(device)) + device["ng"] * device["l"]), device["wf"]
+def finger_rows(device, y0):
+    """(bottom, top) of each finger's channel, flush with the gate contact side of the Activ."""
+    top = snap(y0 + device["widest_finger"])
+    if device["gate_contact"] == "top":
+        return [(snap(top - width), top) for width in device["widths"]]
+    return [(y0, snap(y0 + width)) for width in device["widths"]]
+
+
+def region_rows(device, y0):
+    """(bottom, top) of each diffusion region where it meets its wider gate."""
+    fingers = finger_rows(device, y0)
+    out = []
+    for region in range(device["ng"] + 1):
+        beside = [fingers[index] for index in (region - 1, region) if 0 <= index < device["ng"]]
+        out.append(max(beside, key=lambda row: row[1] - row[0]))
+    return out
 
 
 def pad_rows(device, y0):
     """(poly row, contact row) of the gate contacts, each (bottom, top), for an Activ from y0."""
-    cont, enclosure, gap = R["Cnt.a"], R["Cnt.d"], R["Cnt.e"]
-    height = snap(enclosure + cont + enclosure)
+    contact, enclosure, gap = RULES["Cnt.a"], RULES["Cnt.d"], RULES["Cnt.e"]
+    height = snap(enclosure + contact + enclosure)
     if device["gate_contact"] == "top":
-        top = snap(y0 + device["wf"])
+        top = snap(y0 + device["widest_finger"])
         poly = (snap(top + gap - enclosure), snap(top + gap - enclosure + height))
     else:
         poly = (snap(y0 - gap + enclosure - height), snap(y0 - gap + enclosure))
-    return poly, (snap(poly[0] + enclosure), snap(poly[0] + enclosure + cont))
+    return poly, (snap(poly[0] + enclosure), snap(poly[0] + enclosure + contact))
 
 
 def draw(layout, cell, device, x0=0.0, y0=0.0, implants=True):
     """Draw a parsed device with its Activ's lower-left corner at (x0, y0).
 
     implants=False leaves out ThickGateOx, pSD and NWell, for a cell that draws them whole.
-    Returns what a cell wires to: 'activ' box, 'gates' [(x0, x1)], 'sd' [(x0, x1) of each
-    region's contact column, or None], 'sd_m1' [its Metal1 box, or None], 'pad' and 'pad_cont'
-    (bottom, top) of the poly and contact rows, 'pad_m1' the first pad's Metal1 box, and 'pads':
-    for each pad 'fingers' (first, last), 'poly' box, 'conts' [(x0, x1)] and 'm1' box or None.
+    Returns what a cell wires to: 'activ' box, 'gates' [(x0, x1)], 'columns' [(x0, x1) of each
+    region's contact column, or None], 'column_metal1' [its Metal1 box, or None], 'pad' and
+    'contact_row' (bottom, top) of the poly and contact rows, 'pad_metal1' the first pad's Metal1
+    box, and 'pads': for each pad 'fingers' (first, last), 'poly' box, 'contacts' [(x0, x1)] and
+    'metal1' box or None.
     """
     canvas = Canvas(layout, cell)
-    finger, length = device["wf"], device["l"]
-    cont, end_cap = R["Cnt.a"], R["M1.c1"]
+    length = device["l"]
+    contact, end_cap = RULES["Cnt.a"], RULES["M1.c1"]
     widths = region_widths(device)
     activ_x1 = snap(x0 + sum(widths) + device["ng"] * length)
-    activ_y1 = snap(y0 + finger)
-    canvas.box("Activ.drawing", x0, y0, activ_x1, activ_y1)
+    activ_y1 = snap(y0 + device["widest_finger"])
+    fingers, rows = finger_rows(device, y0), region_rows(device, y0)
 
     # diffusion contact columns
-    column = cont_row(finger - 2 * R["Cnt.c"], cont, R["Cnt.b"])
     far_last = device["gate_contact"] == "bottom"
-    sd, sd_m1, gates = [], [], []
+    columns, column_metal1, gates, activ = [], [], [], []
     x = x0
     for region, width in enumerate(widths):
+        row_y0, row_y1 = rows[region]
+        narrower = narrower_side(device, region)
+        if narrower == "right":
+            step = snap(x + step_offset(device, region))
+            narrow_y0, narrow_y1 = fingers[region]
+            activ += [(x, row_y0, step, row_y1), (step, narrow_y0, snap(x + width), narrow_y1)]
+        elif narrower == "left":
+            step = snap(x + width - step_offset(device, region))
+            narrow_y0, narrow_y1 = fingers[region - 1]
+            activ += [(x, narrow_y0, step, narrow_y1), (step, row_y0, snap(x + width), row_y1)]
+        else:
+            activ.append((x, row_y0, snap(x + width), row_y1))
         if contacted(device, region):
-            cont_x0 = snap(x + (R["Cnt.c"] if region == 0 else R["Cnt.f"]))
+            if region == 0:
+                contact_x0 = snap(x + RULES["Cnt.c"])
+            elif narrower == "left":
+                contact_x0 = snap(x + width - RULES["Cnt.f"] - contact)
+            else:
+                contact_x0 = snap(x + RULES["Cnt.f"])
+            column = contact_row(row_y1 - row_y0 - 2 * RULES["Cnt.c"], contact, RULES["Cnt.b"])
             offsets = column
             for name, drop_far in (("short", True), ("trim", False)):
                 if region in device[name]:
@@ -178,65 +251,82 @@ def draw(layout, cell, device, x0=0.0, y0=0.0, implants=True):
                         raise ValueError(f"{name}: region {region} holds a single contact")
                     offsets = column[:-1] if drop_far == far_last else column[1:]
             for offset in offsets:
-                bottom = snap(y0 + R["Cnt.c"] + offset)
-                canvas.box("Cont.drawing", cont_x0, bottom, snap(cont_x0 + cont),
-                           snap(bottom + cont))
-            m1_bottom = snap(y0 + R["Cnt.c"] + offsets[0] - end_cap)
-            m1_top = snap(y0 + R["Cnt.c"] + offsets[-1] + cont + end_cap)
-            canvas.box("Metal1.drawing", cont_x0, m1_bottom, snap(cont_x0 + cont), m1_top)
-            sd.append((cont_x0, snap(cont_x0 + cont)))
-            sd_m1.append((cont_x0, m1_bottom, snap(cont_x0 + cont), m1_top))
+                bottom = snap(row_y0 + RULES["Cnt.c"] + offset)
+                canvas.box("Cont.drawing", contact_x0, bottom, snap(contact_x0 + contact),
+                           snap(bottom + contact))
+            metal1_bottom = snap(row_y0 + RULES["Cnt.c"] + offsets[0] - end_cap)
+            metal1_top = snap(row_y0 + RULES["Cnt.c"] + offsets[-1] + contact + end_cap)
+            canvas.box("Metal1.drawing", contact_x0, metal1_bottom, snap(contact_x0 + contact),
+                       metal1_top)
+            columns.append((contact_x0, snap(contact_x0 + contact)))
+            column_metal1.append((contact_x0, metal1_bottom, snap(contact_x0 + contact),
+                                  metal1_top))
         else:
             for name in ("short", "trim"):
                 if region in device[name]:
                     raise ValueError(f"{name}: region {region} carries no contacts")
-            sd.append(None)
-            sd_m1.append(None)
+            columns.append(None)
+            column_metal1.append(None)
         x = snap(x + width)
         if region < device["ng"]:
             gates.append((x, snap(x + length)))
+            channel_y0, channel_y1 = fingers[region]
+            activ.append((x, channel_y0, snap(x + length), channel_y1))
             x = snap(x + length)
 
-    # gates: end cap on one side, contact row on the other
-    pad, pad_cont = pad_rows(device, y0)
-    if device["gate_contact"] == "top":
-        gate_y0, gate_y1 = snap(y0 - R["Gat.c"]), pad[1]
+    # Activ, one box unless the fingers differ in width
+    if len(set(device["widths"])) == 1:
+        canvas.box("Activ.drawing", x0, y0, activ_x1, activ_y1)
     else:
-        gate_y0, gate_y1 = pad[0], snap(activ_y1 + R["Gat.c"])
-    for gate_x0, gate_x1 in gates:
+        outline = db.Region()
+        for box_x0, box_y0, box_x1, box_y1 in activ:
+            outline.insert(db.Box(to_dbu(box_x0), to_dbu(box_y0), to_dbu(box_x1), to_dbu(box_y1)))
+        canvas.region("Activ.drawing", outline.merged())
+
+    # gates, end cap on one side and contact row on the other
+    pad, pad_contact_row = pad_rows(device, y0)
+    for (gate_x0, gate_x1), (channel_y0, channel_y1) in zip(gates, fingers):
+        if device["gate_contact"] == "top":
+            gate_y0, gate_y1 = snap(channel_y0 - RULES["Gat.c"]), pad[1]
+        else:
+            gate_y0, gate_y1 = pad[0], snap(channel_y1 + RULES["Gat.c"])
         canvas.box("GatPoly.drawing", gate_x0, gate_y0, gate_x1, gate_y1)
     pads = []
     for first, last, contacted_fingers in device["pads"]:
         poly = (gates[first][0], pad[0], gates[last][1], pad[1])
         canvas.box("GatPoly.drawing", *poly)
-        conts = []
+        contacts = []
         for index in contacted_fingers:
-            cont_x0 = snap((gates[index][0] + gates[index][1]) / 2 - cont / 2)
-            canvas.box("Cont.drawing", cont_x0, pad_cont[0], snap(cont_x0 + cont), pad_cont[1])
-            conts.append((cont_x0, snap(cont_x0 + cont)))
-        m1 = None
-        if conts:
+            contact_x0 = snap((gates[index][0] + gates[index][1]) / 2 - contact / 2)
+            canvas.box("Cont.drawing", contact_x0, pad_contact_row[0], snap(contact_x0 + contact),
+                       pad_contact_row[1])
+            contacts.append((contact_x0, snap(contact_x0 + contact)))
+        metal1 = None
+        if contacts:
             # least Metal1 area, grown away from the Activ
-            m1_x0, m1_x1 = snap(conts[0][0] - end_cap), snap(conts[-1][1] + end_cap)
-            height = max(cont + end_cap, R["M1.d"] / (m1_x1 - m1_x0))
+            metal1_x0, metal1_x1 = snap(contacts[0][0] - end_cap), snap(contacts[-1][1] + end_cap)
+            height = max(contact + end_cap, RULES["M1.d"] / (metal1_x1 - metal1_x0))
             height = snap(height + 0.0049)  # up to the grid
+            row_y0, row_y1 = pad_contact_row
             if device["gate_contact"] == "top":
-                m1 = (m1_x0, pad_cont[0], m1_x1, snap(pad_cont[0] + height))
+                metal1 = (metal1_x0, row_y0, metal1_x1, snap(row_y0 + height))
             else:
-                m1 = (m1_x0, snap(pad_cont[1] - height), m1_x1, pad_cont[1])
-            canvas.box("Metal1.drawing", *m1)
-        pads.append({"fingers": (first, last), "poly": poly, "conts": conts, "m1": m1})
+                metal1 = (metal1_x0, snap(row_y1 - height), metal1_x1, row_y1)
+            canvas.box("Metal1.drawing", *metal1)
+        pads.append({"fingers": (first, last), "poly": poly, "contacts": contacts,
+                     "metal1": metal1})
 
     if implants:
-        oxide = R["TGO.c"]
+        oxide = RULES["TGO.c"]
         canvas.box("ThickGateOx.drawing", snap(x0 - oxide), snap(min(y0, pad[0]) - oxide),
                    snap(activ_x1 + oxide), snap(max(activ_y1, pad[1]) + oxide))
         if device["kind"] == "sg13_hv_pmos":
-            canvas.box("pSD.drawing", snap(x0 - R["pSD.c"]), snap(y0 - R["pSD.i1"]),
-                       snap(activ_x1 + R["pSD.c"]), snap(activ_y1 + R["pSD.i1"]))
-            well = R["NW.c1"]
+            canvas.box("pSD.drawing", snap(x0 - RULES["pSD.c"]), snap(y0 - RULES["pSD.i1"]),
+                       snap(activ_x1 + RULES["pSD.c"]), snap(activ_y1 + RULES["pSD.i1"]))
+            well = RULES["NW.c1"]
             canvas.box("NWell.drawing", snap(x0 - well), snap(min(y0, pad[0]) - well),
                        snap(activ_x1 + well), snap(max(activ_y1, pad[1]) + well))
 
-    return {"activ": (x0, y0, activ_x1, activ_y1), "gates": gates, "sd": sd, "sd_m1": sd_m1,
-            "pad": pad, "pad_cont": pad_cont, "pad_m1": pads[0]["m1"], "pads": pads}
+    return {"activ": (x0, y0, activ_x1, activ_y1), "gates": gates, "columns": columns,
+            "column_metal1": column_metal1, "pad": pad, "contact_row": pad_contact_row,
+            "pad_metal1": pads[0]["metal1"], "pads": pads}

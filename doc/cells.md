@@ -26,7 +26,7 @@ the kit column is the SIZE of the kit's 1.2 V cell in its standard-cell LEF.
 | an_fill1 | 1 | 3.23 | 3.22 to 3.23 | none | sg13g2_fill_1, 1.81 |
 
 Every cell is inside its bound; all but `an_aoi21_x1` are below the peer cell, as the
-specification expects (its NMOS row of three gates with the rings' margins needs 3.38 um, and
+specification expects (its NMOS row of three gates with the rings' margins needs 3.41 um, and
 seven sites give 3.36).
 
 ## Devices
@@ -37,12 +37,19 @@ W/L in um; L is 0.45 for every sg13_hv_nmos and 0.40 for every sg13_hv_pmos.
 |---|---|---|---|
 | an_inv_x1 | A 0.65 | A 1.84 | one device each |
 | an_nand2_x1 | A, B 1.00 each, in series | A, B 1.84 each, in parallel | VSS, A, n, B, Y on one Activ; VDD, A, Y, B, VDD on one Activ |
-| an_aoi21_x1 | A1, A2 1.00 each, in series; B1 1.00 | A1, A2 1.84 each, in parallel, in series with B1 1.84 | VSS, A1, n, A2, Y, B1, VSS; m, A1, VDD, A2, m, B1, Y |
+| an_aoi21_x1 | A1, A2 1.00 each, in series; B1 0.65 | A1, A2 1.84 each, in parallel, in series with B1 1.84 | VSS, A1, n, A2, Y, B1, VSS; m, A1, VDD, A2, m, B1, Y |
 | an_buf_x4 | first stage 0.65; output 4 x 0.65 | first stage 1.84; output 4 x 1.84 | first stage and output stage share one Activ in each row |
 
 Series stacks are unfolded and every device is at least as wide as the inverter's of its kind.
 A series NMOS pair takes the widest finger of the window (1.00), not twice the inverter's 0.65,
 which the window can't hold.
+
+The B1 NMOS of `an_aoi21_x1` is held at the inverter's 0.65. With A1 = 0 and A2 = 1, B1 works
+against two PMOS in series, and at 1.00 its low noise margin at 3.6 V fell to 0.291 of VDD
+(ss, -40 C), under the 0.30 that the specification sets at 3.3 V (`doc/design_review.rst`,
+R21). Its Activ is flush with the others at the gate contact row and steps down in the Y
+region. The step lies Cnt.c past the Y contacts and Gat.d from the end cap of the B1 gate, so
+the Y region is 0.41 wide instead of 0.38.
 
 Where a net must cross another inside a cell, it does so on Metal1 over a gate inside an Activ,
 where no contact lies: in `an_nand2_x1` the NMOS drain Y crosses the B gate to rise over the
