@@ -2,7 +2,7 @@ Review table
 ============
 
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
-round, R13-R20 from its second. The last row is case 1 of the project's second review, a case
+round, R13-R20 from its second, R21-R24 from its third. The last row is case 1 of the project's second review, a case
 found by reading the plan and checked by the shortest simulation that shows it.
 
 Severity: the first round marks each finding by the kind of failure it hunted, O (ordinary
@@ -10,7 +10,7 @@ operation), L (limits, errors and mode changes) or B (budgets); serious or minor
 is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
 its time limit, a device would pass its limits, a cell would read a wrong level or every view
 would be redone; minor where none of that follows. The second round gives serious or minor
-itself. The project's second review gives none; its row carries this table's reading.
+itself, and the third medium or low. The project's second review gives none; its row carries this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
 of commit 7b6f6c0, on 8 cores, ending 2026-12-20 00:11 UTC (``reports/ci_times.md``), with
@@ -40,8 +40,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``build/lib/*.lef``; two more compare ``lib/*.lib`` with ``build/lib/*.lib`` and
        ``cells/*/*.v`` with ``build/cells/*/*.v``. The Verilog is generated from each cell's
        function source and the built typical Liberty, never from the committed Verilog.
-     - signoff's rebuilt check, last signoff run: pass, 17 of 17 items (the five cells'
-       LEF, ``anvek_site.lef``, the five Liberty files and six Verilog files, the study cell's
+     - signoff's rebuilt check, last signoff run: pass, 21 of 21 items (the seven cells'
+       LEF, ``anvek_site.lef``, the five Liberty files and eight Verilog files, the study cell's
        included).
    * - R2
      - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
@@ -64,7 +64,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        other Cont and Metal1 stay 0.09 inside.
      - ``tests/test_template.py::test_sides`` on every cell of library Anvek, and on the study's
        ``an_nor2_x1`` through ``tests/test_study.py::test_template_rules``; signoff's lef check,
-       last signoff run: pass, 15 of 15 items, for all five cells.
+       last signoff run: pass, 21 of 21 items, for all seven cells.
        Every tie within LU.d1 of a Cont: ``doc/template.md`` gives 3.2 um at most from the drawn
        figures; signoff's drc runs the kit's maximal rule deck, whose report of that run lists
        LU.a, LU.c, LU.c1, LU.d and LU.d1 (LU.b in its first deck) with no violation.
@@ -107,17 +107,18 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - O; serious
      - Every side state that lets an input switch the output is simulated; each gets its own
        ``when`` arc with its ``sdf_cond``, and a default arc keeps the greatest value of every
-       table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The VTC
-       sweep of side states waits for stage 5.
+       table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The
+       transfer curves sweep every side state too, and each bench ``vtc_CELL`` prints the
+       margins of every state (R21).
      - signoff's arcs check, last signoff run: pass at all five corners, with B1 of
        ``an_aoi21_x1`` in each of its three states and its default.
        ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
        ``test_when_arcs_and_their_default``, and ``tests/test_char_figures.py``'s default-arc
        tests, which catch the fault ``aoi21_fastest_state`` (the default arc at the fastest
        state); signoff's arcs check passed that fault in a run of 2026-12-19. At the typical
-       corner, 0.25 ns and 30.3 fF, B1's
-       output rise takes 277 ps with A1 A2 = 00 and 355 ps with 01 (``make lib``, commit
-       523703e).
+       corner, 0.25 ns and 30.1 fF, B1's
+       output rise takes 272 ps with A1 A2 = 00 and 348 ps with 01 (``make lib``, commit
+       ceb6bb1).
    * - R8
      - No BiCMOS supply kept every npn13G2 inside the kit's limits (BVCEO 1.4 V, BVEBO 1.0 V)
        and still gave the totem pole a swing.
@@ -263,6 +264,52 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``set_dont_touch``.
      - signoff's routed check, last signoff run: ``uses/an_fill1`` and
        ``uses/an_fill4`` pass.
+   * - R21
+     - The margin rows, fractions of VDD, do not carry over to a 3.6 V corner: VIL follows the
+       threshold, not VDD. B1 of ``an_aoi21_x1`` with A1 = 0, A2 = 1 (two PMOS of 1.84 in
+       series against B1's NMOS of 1.00) falls under 0.30 at 3.6 V.
+     - medium
+     - Every ``vtc_CELL`` bench is run at 3.6 V (``make vtc-3p6V``, ``signoff sim ... --at
+       vdd=3.6``) and the datasheet's notes table each cell's worst margins there. B1's NMOS
+       goes to the x1 floor of 0.65 (a stepped Activ in the Y region, ``doc/cells.md``): the
+       lowest NML at 3.6 V then meets 0.30 at every corner, at the cost of B1's fall delay.
+     - Before, B1 NMOS 1.00: ``signoff sim signoff/anvek.toml vtc_an_aoi21_x1 --at vdd=3.6``,
+       2026-12-20, on the bench code that commit dcff94e holds: least NML/VDD 0.297 at
+       typ_3p3V_m40C and 0.291 at slow_3p3V_m40C, both at B1 with A1 = 0, A2 = 1; at 3.3 V
+       0.307 at both. After, B1 NMOS 0.65 (``reports/vtc_3p6V.md``, commit 30091c4): least
+       NML/VDD 0.305 at slow_3p3V_m40C and 0.312 at typ_3p3V_m40C, now at A1 with A2 = 1,
+       B1 = 0; B1's own least is 0.358; at 3.3 V the cell's least is 0.322
+       (``doc/datasheet.md``). A sweep of the same cell with the kit's ``mos_ff`` models at
+       3.6 V and -40 C, not a locked corner, gave 0.316 (A1), a one-off run of
+       ``char.transfer.sweep`` on 2026-12-20. The cost: B1's fall into four ``an_inv_x1``
+       went from 117.1 ps (0.79 of the inverter's) to 158.8 ps (1.07), its rise from 243.0 to
+       239.4 ps (``doc/cells.md``, ``make drive`` on commits 3b4d1a5 and ceb6bb1).
+   * - R22
+     - "Not monotonic is an error" refused healthy curves: gate-induced drain leakage makes
+       real curves reverse by up to about 2e-12 V near the rails.
+     - low
+     - ``char/vtc.py`` allows 1 uV against the running extreme (``MONOTONIC_TOLERANCE_V``), so
+       many small reversals that add up past it still fail.
+     - ``tests/test_vtc.py``: ``test_real_curves_with_leakage_reversals`` on two swept curves
+       kept in ``tests/cases/vtc/`` (``an_inv_x1`` tt -40 C, 49 rises of at most 1.7e-12 V;
+       ``an_buf_x4`` ss -40 C, 462 falls of at most 2.8e-16 V), each passing and each failing
+       with one point moved 1.1 uV; ``test_single_reversal`` at 0.9 and 1.1 uV in both senses;
+       ``test_small_rises_that_add_up``.
+   * - R23
+     - The committed datasheet was to be rewritten by ``make`` and compared with nothing.
+     - low
+     - ``make datasheet`` writes ``build/datasheet/``; ``make views`` (developers) copies
+       ``datasheet.md`` to ``doc/``.
+     - ``tests/test_datasheet.py``: the committed ``doc/datasheet.md`` against the built one,
+       every number within 1 % and the text equal, its run line aside; a number 1.1 % off, a
+       changed word and an extra line each fail.
+   * - R24
+     - matplotlib was not in the venv, so the plots stop ``make``.
+     - low
+     - ``matplotlib==3.11.2`` in ``requirements.txt``; ``char/datasheet.py`` selects the Agg
+       back end before pyplot loads.
+     - ``.ci/run`` on a clean clone, last signoff run's commit: ``make`` wrote the datasheet
+       and eight plots, and ``tests/test_datasheet.py`` found a PNG for each logic cell.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.

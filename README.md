@@ -6,21 +6,24 @@ KLayout PCells (library `Anvek`) from `sg13_hv_nmos` and `sg13_hv_pmos`, inside 
 `ntap1` rings that serve as the row's taps. Each row cell has a GDS (built), a CDL written apart
 from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract
 with antenna areas; the library has a Liberty file at each of the five locked corners, and a
-4-bit comparator routed with every drawn cell (`block/`). A transfer-curve characterisation,
-the rest of the row cells and BiCMOS driver blocks follow (`doc/design_review.rst` and
-`signoff/pending` say what is built and what is not).
+4-bit comparator routed with every drawn cell (`block/`). Each logic cell's transfer curves give
+its levels and noise margins, which signoff holds at every corner, and `doc/datasheet.md` tables
+them with the delay against load. The rest of the row cells and BiCMOS driver blocks follow
+(`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
 
 Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
 clone, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment,
 rebuilt, logic, liberty, arcs and routed pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
 `an_buf_x4`, `an_tap`, `an_fill4` and `an_fill1` at all five corners (logic, liberty's arcs and
-arcs judge the four cells with an output; the tap and fills are in the Liberty by their area);
+arcs judge the four cells with an output; the tap and fills are in the Liberty by their area),
+and the noise-margin rows of the four logic cells pass at every corner;
 original passes for the four cells with devices (signoff compares no cell without devices);
 each cell's area is inside its bound (goals); the five faults are caught. Open, each on a row
-of `signoff/pending`: the area goals of the cells not drawn yet. The Icarus check of the routed
+of `signoff/pending`: the area goals and margin rows of the cells not drawn yet. The Icarus check of the routed
 block reads 256 of 256 vectors equal to the RTL but fails, because Icarus 13 applies no SDF
 COND; it is a listed miss. `doc/cells.md` gives the cells' sizes, devices and drive,
-`doc/characterisation.md` how the Liberty is made, `reports/compare_kit.md` the central cells
+`doc/characterisation.md` how the Liberty and the transfer curves are made, `doc/datasheet.md`
+each cell's figures and margins at every corner, `reports/compare_kit.md` the central cells
 beside the kit's, and `block/README.md` and `reports/block.md` the routed block.
 
 ## Commands
@@ -32,18 +35,21 @@ beside the kit's, and `block/README.md` and `reports/block.md` the routed block.
 the extracted netlists `build/extracted/CELL.spice` (`signoff extract`), the characterisation
 `build/char/` (`make char`: ngspice, one process a cell, arc and corner, `JOBS` at a time, all
 cores by default), the Liberty files `build/lib/anvek_CORNER.lib` and the Verilog
-`build/cells/CELL/CELL.v` (`make lib`), and the routed comparator `build/block/6_final.*`
+`build/cells/CELL/CELL.v` (`make lib`), the routed comparator `build/block/6_final.*`
 (`make block`: the platform under `build/platform`, then OpenROAD-flow-scripts from
-`$FLOW_HOME`, then OpenROAD's antenna check). `make icarus` runs the routed netlist against the
+`$FLOW_HOME`, then OpenROAD's antenna check), the transfer curves and delay against load
+`build/vtc/` (`make vtc`, also at 3.6 V into `build/vtc_3p6V/`) and the datasheet
+`build/datasheet/` with its plots (`make datasheet`). `make icarus` runs the routed netlist against the
 RTL in Icarus, and `make block-report` writes `reports/block.md`. `.ci/run` installs what the project uses, runs both, and
 prints a stage table and `signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds
 lef`, then `make signoff-drawn` (drc, lvs, lef, abutment, original, pex only); while
 characterising, `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`. `make views` copies the
-built LEF, Verilog and Liberty to `cells/CELL/` and `lib/` for a commit; CI never runs it, so
+built LEF, Verilog, Liberty and datasheet to `cells/CELL/`, `lib/` and `doc/` for a commit; CI never runs it, so
 signoff's rebuilt check compares the committed with the built. `make compare` writes
 `reports/compare_kit.md` from the committed typical Liberty and the kit's. Benches: `make drive`
 (each cell's arcs into four `an_inv_x1`, on the extracted netlists), `make inv-vp` and
-`make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the template study's folded
+`make buf-size` (sizing), `make receiver-1p4V`; `make vtc-3p6V` runs the `vtc_CELL` benches at 3.6 V through `signoff sim`
+into `reports/vtc_3p6V.md`; `make study` checks the template study's folded
 `an_nor2_x1`.
 
 ## What it needs
@@ -58,7 +64,7 @@ signoff's rebuilt check compares the committed with the built. `make compare` wr
 - Python 3.12: `python3.12` on PATH (a pyenv shim does not count), else
   `versions/3.12*/bin/python3.12` under `$PYENV_ROOT`, else under the root of the pyenv found
   on PATH; `PY312=...` names one. `make venv` installs the pinned `requirements.txt`: klayout,
-  numpy, jinja2, liberty-parser, pytest.
+  numpy, jinja2, liberty-parser, pytest, matplotlib.
 - ngspice runs export `PDK=ihp-sg13g2` and copy the kit's `.spiceinit` into each run folder,
   with one simulation thread set (`char/ngspice.py`); the machine's `PDK` is `sky130A`.
 

@@ -49,8 +49,8 @@ simulated in each. Of the central cells only `B1` of `an_aoi21_x1` has more than
 `timing` group its `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1` for `!A1 & A2`); a default group with
 no `when` keeps the greatest value of every table entry over the states, as signoff's arcs
 check takes the slowest state that a `when` allows. At the typical corner, at 0.25 ns and
-30.3 fF, B1's output rise takes 277 ps with 00 (two parallel PMOS in series with B1's), 355 ps
-with 01 and 336 ps with 10 (`make lib` at commit 523703e).
+30.1 fF, B1's output rise takes 272 ps with 00 (two parallel PMOS in series with B1's), 348 ps
+with 01 and 329 ps with 10 (`make lib` at commit ceb6bb1).
 
 ## Verilog
 
@@ -64,14 +64,14 @@ counted from 1: input slew 0.25 ns and the fourth load, 0.2 times the maximum ca
 
 ## Figures
 
-From `make lib` at commit 523703e, 2026-12-19. Maximum capacitance, set at `slow_3p3V_125C` for
+From `make lib` at commit ceb6bb1, 2026-12-20. Maximum capacitance, set at `slow_3p3V_125C` for
 every cell:
 
 | cell | maximum capacitance (pF) | loads (pF) |
 |---|---:|---|
 | an_inv_x1 | 0.2667 | 0.0013 to 0.2667 |
 | an_nand2_x1 | 0.2435 | 0.0012 to 0.2435 |
-| an_aoi21_x1 | 0.1517 | 0.001 to 0.1517 |
+| an_aoi21_x1 | 0.1504 | 0.001 to 0.1504 |
 | an_buf_x4 | 1.1112 | 0.0056 to 1.1112 |
 
 The Verilog's delay point (0.25 ns, fourth load) at each corner, rise / fall in ps, default arcs:
@@ -81,9 +81,9 @@ The Verilog's delay point (0.25 ns, fourth load) at each corner, rise / fall in 
 | an_inv_x1 | A -> Y | 304 / 354 | 283 / 324 | 339 / 408 | 330 / 367 | 396 / 456 |
 | an_nand2_x1 | A -> Y | 301 / 314 | 280 / 274 | 335 / 389 | 326 / 310 | 390 / 432 |
 | an_nand2_x1 | B -> Y | 294 / 330 | 274 / 290 | 327 / 404 | 318 / 323 | 381 / 446 |
-| an_aoi21_x1 | A1 -> Y | 339 / 238 | 310 / 208 | 387 / 293 | 373 / 235 | 462 / 325 |
-| an_aoi21_x1 | A2 -> Y | 324 / 254 | 296 / 224 | 370 / 309 | 355 / 248 | 441 / 338 |
-| an_aoi21_x1 | B1 -> Y | 355 / 185 | 328 / 169 | 399 / 212 | 391 / 189 | 475 / 232 |
+| an_aoi21_x1 | A1 -> Y | 337 / 237 | 309 / 207 | 384 / 292 | 370 / 233 | 459 / 323 |
+| an_aoi21_x1 | A2 -> Y | 322 / 253 | 294 / 223 | 367 / 307 | 353 / 247 | 438 / 336 |
+| an_aoi21_x1 | B1 -> Y | 348 / 250 | 322 / 230 | 392 / 286 | 385 / 257 | 468 / 316 |
 | an_buf_x4 | A -> X | 438 / 486 | 395 / 447 | 511 / 560 | 459 / 512 | 585 / 635 |
 
 The loads differ between cells, so the columns compare corners, not cells. `an_inv_x1` leaks
@@ -150,6 +150,20 @@ capacitance, leakage and energy again. What they do not simulate is tested here:
   four (5 %); the committed report against the one the script writes now.
 - `tests/test_char.py`: function sources, corners, parsing and every limit of the run, the
   slowest side state with unequal tables in both orders.
+- `tests/test_vtc.py`: the extractor against the reference's figures (the BiCMOS inverter of
+  *Digital Electronics, 14. BiCMOS Technology: BiCMOS circuits*, section "Static transfer
+  characteristic of inverter (b), and its levels and noise margins"), logistic curves with knees
+  solved by hand (2 mV), a curve with two knees a side, a steepest slope of 0.99 and of 1.01,
+  reversals just inside and just past 1 uV, two real curves with leakage reversals, the worst of
+  unequal margins in both orders, and each garbled, truncated or missing input.
+- `tests/test_transfer.py`: the bench prints five figures a sweep and fails outside signoff, on a
+  failed sweep or a missing netlist; a second simulation of operating points, written apart, at
+  VIL and VIH plus and minus 5 mV gives a slope within 10 % of -1 with the output above VP at
+  VIL and below it at VIH, and at VP gives Vout within 5 mV of VP (`an_inv_x1` at typ 25 C, B1 of
+  `an_aoi21_x1` with A1 = 0, A2 = 1 at typ -40 C); the load sweep's inputs and limits.
+- `tests/test_datasheet.py`: the committed `doc/datasheet.md` against the built one (every
+  number within 1 %, the run line aside), and the Liberty check of the delay against load with
+  swapped edges, doubled delays and 3.1 % off, each of which fails.
 - Default arcs: in a signoff run of 2026-12-19 (the fault `aoi21_fastest_state`, which makes
   the default arc of B1 keep the fastest state), signoff's arcs check passed that arc: at
   typ_3p3V_25C it gave the table's 333.4 ps rise beside ngspice's "334.4 to 461.1 ps" over the
