@@ -20,15 +20,20 @@ class Corner:
         return PROCESSES[self.process]
 
 
-def corners(path=LIMITS):
-    """[Corner] in the order of the limits file; a missing or garbled file raises."""
+def limits(path=LIMITS):
+    """The locked limits file as read; a missing or garbled file raises."""
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
         raise ValueError(f"no limits file {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    """[Corner] in the order of the limits file; a missing or garbled file raises."""
+    data = limits(path)
     out = []
     for entry in data.get("corner", []):
         try:

@@ -6,7 +6,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 
 import jinja2
@@ -213,13 +212,7 @@ def read_load(folder, cell, corner_name):
 
 def read_bound(path=cornerlist.LIMITS, names=()):
     """The specification's least NML and NMH as a share of VDD, one value for every cell named."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise ValueError(f"no limits file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    data = cornerlist.limits(path)
     bounds = {spec.get("figure"): spec.get("min") for spec in data.get("spec", []) if isinstance(spec, dict)}
     found = set()
     for name in names:

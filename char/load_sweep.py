@@ -10,6 +10,7 @@ import numpy
 from char import cells as cellsource
 from char import characterise
 from char import corners as cornerlist
+from char import liberty
 from char import ngspice
 
 # loads as shares of the cell's maximum capacitance, most of them between the Liberty's grid loads
@@ -25,23 +26,6 @@ def sweep_loads(max_capacitance_pf):
              for share in LOAD_SHARES]
     characterise.check_axis(loads, "swept load")
     return loads
-
-
-def read_characterisation(path):
-    """The characteriser's result of one cell and corner; a missing or garbled file raises."""
-    try:
-        with open(path) as stream:
-            data = json.load(stream)
-    except FileNotFoundError:
-        raise ValueError(f"no characterisation {path} (make char writes it)") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
-    for key in ("max_capacitance", "loads", "slews", "arcs"):
-        if key not in data:
-            raise ValueError(f"{path}: no {key}")
-    if list(data["slews"]) != list(characterise.SLEWS_NS):
-        raise ValueError(f"{path}: input slews {data['slews']} are not the characteriser's {list(characterise.SLEWS_NS)}")
-    return data
 
 
 def transition_estimate(result):
@@ -90,7 +74,8 @@ def run(names, corner_names, out, extracted, characterised, jobs, log=print):
         for cell in cells:
             netlist = characterise.netlist_of(cell.name, extracted)
             for corner in chosen:
-                result = read_characterisation(os.path.join(characterised, cell.name, f"{corner.name}.json"))
+                result = liberty.read_result(os.path.join(characterised, cell.name, f"{corner.name}.json"),
+                                             cell, corner)
                 loads = sweep_loads(result["max_capacitance"])
                 estimate = transition_estimate(result)
                 futures = [(arc, pool.submit(run_arc, cell, arc, corner, netlist, loads, estimate,

@@ -189,31 +189,19 @@ def test_swept_loads_of_a_tiny_cell_do_not_rise():
         load_sweep.sweep_loads(0.05)
 
 
-def characterisation(tmp_path, **changes):
-    result = {"max_capacitance": 0.2, "loads": [0.001, 0.01, 0.2], "slews": list(characterise.SLEWS_NS),
-              "arcs": []}
-    result.update(changes)
-    path = tmp_path / "result.json"
-    path.write_text(json.dumps(result))
-    return str(path)
-
-
-def test_characterisation_missing_garbled_or_incomplete_fails(tmp_path):
+def test_sweep_without_its_characterisation_fails(tmp_path):
     with pytest.raises(ValueError, match="make char"):
-        load_sweep.read_characterisation(str(tmp_path / "none.json"))
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"max_capacitance": 0.2,')
-    with pytest.raises(ValueError, match="garbled.json"):
-        load_sweep.read_characterisation(str(garbled))
-    path = characterisation(tmp_path)
-    assert load_sweep.read_characterisation(path)["max_capacitance"] == 0.2
-    data = json.loads(open(path).read())
-    del data["loads"]
-    (tmp_path / "result.json").write_text(json.dumps(data))
-    with pytest.raises(ValueError, match="no loads"):
-        load_sweep.read_characterisation(path)
-    with pytest.raises(ValueError, match="input slews"):
-        load_sweep.read_characterisation(characterisation(tmp_path, slews=[0.1, 0.2]))
+        load_sweep.run(["an_inv_x1"], ["typ_3p3V_25C"], str(tmp_path), EXTRACTED, str(tmp_path / "none"), 1)
+
+
+def test_sweep_of_a_characterisation_of_another_corner_fails(tmp_path):
+    source = os.path.join(ROOT, "build", "char", "an_inv_x1", "typ_3p3V_m40C.json")
+    assert os.path.isfile(source), f"{source} is missing: make writes it before the tests"
+    folder = tmp_path / "char" / "an_inv_x1"
+    folder.mkdir(parents=True)
+    (folder / "typ_3p3V_25C.json").write_text(open(source).read())
+    with pytest.raises(ValueError, match="holds an_inv_x1 at typ_3p3V_m40C"):
+        load_sweep.run(["an_inv_x1"], ["typ_3p3V_25C"], str(tmp_path), EXTRACTED, str(tmp_path / "char"), 1)
 
 
 def arc_tables(rise, fall):
