@@ -2,8 +2,9 @@ Review table
 ============
 
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
-round, R13-R20 from its second, R21-R24 from its third. The last row is case 1 of the project's second review, a case
-found by reading the plan and checked by the shortest simulation that shows it.
+round, R13-R20 from its second, R21-R24 from its third. The last row is case 1 of the project's
+second review, a case found by reading the plan and checked by the shortest simulation that
+shows it.
 
 Severity: the first round marks each finding by the kind of failure it hunted, O (ordinary
 operation), L (limits, errors and mode changes) or B (budgets); serious or minor beside the kind
@@ -13,10 +14,12 @@ would be redone; minor where none of that follows. The second round gives seriou
 itself, and the third medium or low. The project's second review gives none; its row carries this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
-of commit 7b6f6c0, on 8 cores, ending 2026-12-20 00:11 UTC (``reports/ci_times.md``), with
+of commit 027077d, on 8 cores, ending 2026-12-20 04:25 UTC (``reports/ci_times.md``), with
 library cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4``, ``an_tap``,
-``an_fill4`` and ``an_fill1``, a Liberty file at each of the five locked corners and the routed
-comparator; its verdict is SIGNOFF OPEN. A stage is one of the
+``an_fill4`` and ``an_fill1``, a Liberty file at each of the five locked corners, the routed
+comparator and the ``vtc_CELL`` benches of the four logic cells; its verdict is SIGNOFF OPEN,
+with the goals and margin rows of the cells not drawn yet open. The 2-core run of the same
+commit ended alike. A stage is one of the
 plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells, the AOI21
 swap faults, one folder a cell and this table; stage 3 their characterisation and Liberty.
 
@@ -150,17 +153,19 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
        build) by logic, ``aoi21_fastest_state`` (no build) by ``tests/test_char_figures.py``.
-       Each fault's time, 4 to 19 s, is in ``reports/ci_times.md``.
+       Each fault's time, 6 to 26 s, is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
      - B; serious
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
-     - ``reports/ci_times.md``: ``.ci/run`` on 8 cores and under ``taskset -c 0,1``,
-       commits 7b6f6c0 and 398eb9c: 319 s and 562 s whole. Characterisation runs one ngspice
-       process a (cell, arc, corner), 45 for the four cells with logic at five corners, plus the
-       maximum-load search and leakage: 614 process seconds, 73 s on 8 cores and 248 s on 2.
+     - ``reports/ci_times.md``: ``.ci/run`` of commit 027077d on 8 cores and under ``taskset
+       -c 0,1``: 607 s and 865 s whole. Characterisation runs one ngspice process a (cell, arc,
+       corner), 45 for the four cells with logic at five corners, plus the maximum-load search
+       and leakage: 614 process seconds (commit fdf02a7), 133 s on 8 cores and 376 s on 2 in
+       those runs; the transfer curves and the delay against load add 45 processes each at each
+       supply, 136 s on 2 cores.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -180,7 +185,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        run: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
        ``an_buf_x4`` (11 sites; output stage four ``an_inv_x1`` fingers, NMOS 4 x 0.65 on one
        Activ with the first stage) 35.48 um2 against 35.49, pass; ``an_nand2_x1`` 19.35 against
-       19.36 and ``an_aoi21_x1`` 25.81 against 25.81, pass.
+       19.36 and ``an_aoi21_x1`` 25.805 against 25.81 (8 sites with B1's NMOS stepped to 0.65,
+       R21), pass.
        ``tests/test_cells.py`` holds the widths and every built cell's area under its bound.
    * - R14
      - The CI budget held only on 8 cores: on 2, characterisation takes about 32 minutes and
@@ -189,10 +195,10 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (commit 398eb9c): 562 s whole under ``taskset -c 0,1``, against
-       3000 s, with characterisation 248 s and the block flow 53 s of the build stage's 1200; a
-       2-core budget for each stage beside it, and the projection of characterisation to 13
-       cells at 7 corners, about 670 s on 2 cores.
+     - ``reports/ci_times.md`` (commit 027077d): 865 s whole under ``taskset -c 0,1``, against
+       3000 s, with a build stage of 489 s of its 1200 (characterisation 376 s, the block flow
+       95 s); a 2-core budget for each stage beside it, and the projection to 13 cells at 7
+       corners: a build stage of about 1130 s, close to its budget, and about 1800 s whole.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and

@@ -10,7 +10,7 @@ made.
 ## Size
 
 Areas are signoff's figures (`CELL.area_um2`) from the `signoff run signoff/anvek.toml` of
-`.ci/run` on a clean clone of commit 7b6f6c0, 2026-12-20 00:11 UTC (`reports/ci_times.md`); the
+`.ci/run` on a clean clone of commit 027077d, 2026-12-20 04:25 UTC (`reports/ci_times.md`); the
 bounds are the specification's locked `[[goal]]` rows; the peer
 column is the open thick-oxide library proposed for SG13G2, as the plan's cell table gives it;
 the kit column is the SIZE of the kit's 1.2 V cell in its standard-cell LEF.
@@ -99,8 +99,9 @@ the test.
 The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (five corners) for
 all seven cells (logic and arcs judge the four with an output), original for the four with
 devices (signoff does not compare cells without devices), rebuilt for their LEF, Verilog and
-Liberty, routed (the comparator uses every cell and passes DRC and LVS) and the goals of the
-seven bounds. The faults `thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs),
+Liberty, routed (the comparator uses every cell and passes DRC and LVS), the goals of the
+seven bounds, and the noise-margin rows of the four cells with logic, whose `vtc_CELL` benches
+ran at every corner (`doc/datasheet.md` gives their margins). The faults `thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs),
 `aoi21_swap_verilog` (logic) and `aoi21_fastest_state` (`tests/test_char_figures.py`) were each
 caught.
 
