@@ -242,7 +242,7 @@ def worst(sweeps, kind):
     sweeps = list(sweeps)
     if not sweeps:
         raise ValueError(f"no sweeps to take the worst {kind.upper()} of")
-    return min(sweeps, key=lambda sweep: getattr(sweep, f"{kind}_of_vdd"))
+    return vtc.worst([(sweep, sweep) for sweep in sweeps])[kind][0]
 
 
 def switching_points(sweeps):
@@ -368,13 +368,8 @@ def plot_transfer(cell, corner, transfer, out):
         if sweep.unity_points == 2:
             knees = [sweep.vil, sweep.vih]
             axes.plot(knees, numpy.interp(knees, vin, vout), "o", color=lines[0].get_color(), markersize=4)
-    axes.set_xlabel("Vin (V)")
-    axes.set_ylabel("Vout (V)")
-    axes.set_title(f"{cell.name} at {corner}: transfer curves, VIL and VIH marked")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    figure.savefig(os.path.join(out, f"{cell.name}_vtc.png"), dpi=120, bbox_inches="tight")
-    pyplot.close(figure)
+    save(figure, axes, "Vin (V)", "Vout (V)", f"{cell.name} at {corner}: transfer curves, VIL and VIH marked",
+         os.path.join(out, f"{cell.name}_vtc.png"))
 
 
 def plot_delays(cell, corner, sweep, out):
@@ -386,12 +381,17 @@ def plot_delays(cell, corner, sweep, out):
                           label=f"{label} tpLH")
         axes.plot(loads, [value * NANO / PICO for value in arc.fall_ns], "s--", markersize=3,
                   color=lines[0].get_color(), label=f"{label} tpHL")
-    axes.set_xlabel("load (fF)")
-    axes.set_ylabel("delay (ps)")
-    axes.set_title(f"{cell.name} at {corner}: delay at input slew {sweep.slew_ns:g} ns")
+    save(figure, axes, "load (fF)", "delay (ps)", f"{cell.name} at {corner}: delay at input slew {sweep.slew_ns:g} ns",
+         os.path.join(out, f"{cell.name}_delay.png"))
+
+
+def save(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize="small")
-    figure.savefig(os.path.join(out, f"{cell.name}_delay.png"), dpi=120, bbox_inches="tight")
+    figure.savefig(path, dpi=120, bbox_inches="tight")
     pyplot.close(figure)
 
 
