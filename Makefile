@@ -10,7 +10,8 @@ LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
 # drawn only in the template study, outside the library
 STUDY_CELLS := an_nor2_x1
 # the locked corners; the Verilog's delays come from the typical one
-ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C
+ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C slow_3p0V_125C \
+               fast_3p6V_m40C
 CORNERS ?= $(ALL_CORNERS)
 TYPICAL := typ_3p3V_25C
 # ngspice processes at a time
@@ -37,7 +38,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet vtc-3p6V
+.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet
 all: venv gds lef lib block vtc datasheet
 
 venv: $(STAMP)
@@ -101,21 +102,14 @@ $(VTC_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_C
                   $(VTC_DEPS) | $(STAMP)
 	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
-# the same sweeps at 3.6 V, ahead of a 3.6 V corner
-VTC_HIGH := 3.6
-VTC_HIGH_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc_3p6V/$(c)/$(k).json))
-$(VTC_HIGH_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
-                       $(VTC_DEPS) | $(STAMP)
-	@$(call timed,transfer curves at 3.6 V,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --vdd $(VTC_HIGH) --out build/vtc_3p6V)
-
 LOAD_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
 $(LOAD_RESULTS) &: $(CHAR_RESULTS) char/load_sweep.py char/benches/arc.sp.j2 | $(STAMP)
 	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
-vtc: $(VTC_RESULTS) $(VTC_HIGH_RESULTS) $(LOAD_RESULTS)
+vtc: $(VTC_RESULTS) $(LOAD_RESULTS)
 
 # the datasheet, from the Liberty files and the sweeps; make views copies it to doc/
-build/datasheet/datasheet.md: $(VTC_RESULTS) $(VTC_HIGH_RESULTS) $(LOAD_RESULTS) $(ALL_CORNERS:%=build/lib/anvek_%.lib) \
+build/datasheet/datasheet.md: $(VTC_RESULTS) $(LOAD_RESULTS) $(ALL_CORNERS:%=build/lib/anvek_%.lib) \
                               char/datasheet.py char/templates/datasheet.md.j2 char/compare.py char/cells.py \
                               char/corners.py char/vtc.py signoff/anvek.limits.toml \
                               $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).toml) | $(STAMP)
@@ -123,15 +117,7 @@ build/datasheet/datasheet.md: $(VTC_RESULTS) $(VTC_HIGH_RESULTS) $(LOAD_RESULTS)
 
 datasheet: build/datasheet/datasheet.md
 
-# the vtc_CELL benches themselves at 3.6 V, through signoff (developers)
-vtc-3p6V: $(LOGIC_CELLS:%=build/extracted/%.spice) | $(STAMP)
-	set -o pipefail; { echo "# Transfer-curve benches at $(VTC_HIGH) V"; echo; \
-	  echo "Written by \`make vtc-3p6V\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'):"; \
-	  echo "\`signoff sim signoff/anvek.toml vtc_CELL --at vdd=$(VTC_HIGH)\` at every locked corner, as printed."; echo; echo '```'; \
-	  for cell in $(LOGIC_CELLS); do signoff sim signoff/anvek.toml vtc_$$cell --at vdd=$(VTC_HIGH) | grep -v '^Not a sign-off' || exit 1; done; \
-	  echo '```'; } > reports/vtc_3p6V.md.new && mv reports/vtc_3p6V.md.new reports/vtc_3p6V.md
-
-# the comparison with the kit's cells, from the committed typical Liberty (developers)
+# the comparison with the kit's cells, from the committed Liberty files (developers)
 compare: | $(STAMP)
 	$(PY) -m char.compare --out reports/compare_kit.md
 

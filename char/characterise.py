@@ -24,8 +24,8 @@ DELAY_MID = 0.5
 # input slews (ns), the last being the maximum transition
 SLEWS_NS = (0.02, 0.06, 0.12, 0.25, 0.5, 1.1, 2.5)
 MAX_TRANSITION_NS = SLEWS_NS[-1]
-# loads as shares of the maximum capacitance
-LOAD_SHARES = (0.005, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0)
+# loads as shares of the maximum capacitance, closest at the small end, where the delay bends most
+LOAD_SHARES = (0.005, 0.012, 0.03, 0.07, 0.16, 0.4, 1.0)
 LEAST_LOAD_PF = 0.001
 LOAD_DIGITS = 4
 # pin capacitance grid point
@@ -328,6 +328,14 @@ def search_corners():
     return slow or found
 
 
+def least_load(found):
+    """The search with the least maximum capacitance of [((capacitance, tried, intrinsic), corner)];
+    the first on a tie."""
+    if not found:
+        raise ValueError("no corner searched for the maximum load")
+    return min(found, key=lambda item: item[0][0])
+
+
 def netlist_of(name, extracted):
     path = os.path.join(extracted, f"{name}.spice")
     if not os.path.isfile(path):
@@ -350,7 +358,7 @@ def characterise(names, corner_names, out, extracted, jobs, log=print):
         limits = {}
         for cell in cells:
             found = [(searches[(cell.name, corner.name)].result(), corner.name) for corner in search_corners()]
-            (capacitance, tried, intrinsic), where = min(found, key=lambda item: item[0][0])
+            (capacitance, tried, intrinsic), where = least_load(found)
             limits[cell.name] = {"max_capacitance": round(capacitance, LOAD_DIGITS), "corner": where,
                                  "tried": tried, "estimate": slew_estimate(tried, intrinsic)}
             log(f"char: {cell.name} maximum capacitance {limits[cell.name]['max_capacitance']} pF "

@@ -15,6 +15,7 @@ import numpy
 from char import cells as cellsource
 from char import compare
 from char import corners as cornerlist
+from char import load_sweep
 from char import vtc
 
 # pyplot picks its back end on import, and no display is open under make
@@ -26,12 +27,12 @@ TEMPLATES = os.path.join(ROOT, "char", "templates")
 TEMPLATE = "datasheet.md.j2"
 LIBRARIES = os.path.join(ROOT, "build", "lib")
 SWEEPS = os.path.join(ROOT, "build", "vtc")
-HIGH_SWEEPS = os.path.join(ROOT, "build", "vtc_3p6V")
-# share by which a swept delay may stand off the Liberty's interpolation at the same point
+# share by which a swept delay may stand off the Liberty's interpolation at the same load
 LIBERTY_TOLERANCE = 0.03
+# share by which a rebuilt swept load may stand off the middle of its grid loads
+LOAD_ROUNDING = 1e-6
 EDGES = (("rise", "tpLH"), ("fall", "tpHL"))
 MARGINS = ("nml", "nmh")
-SLOW_PROCESS = "ss"
 NANO = 1e-9
 PICO = 1e-12
 FEMTO = 1e-15
@@ -77,11 +78,11 @@ class LoadSweep:
     path: str
     slew_ns: float
     loads_pf: tuple
-    compared_load_pf: float
+    grid_loads_pf: tuple
     arcs: tuple
 
-    def greatest_delay(self):
-        return max(max(arc.rise_ns + arc.fall_ns) for arc in self.arcs)
+    def on_grid(self, load):
+        return load in self.grid_loads_pf
 
 
 # reading
@@ -189,15 +190,16 @@ def read_load(folder, cell, corner_name):
     data = read_json(path, "delay against load")
     check_names(data, cell, corner_name, path)
     slew = number(data, "slew_ns", path)
-    loads = field(data, "loads_pf", path)
-    if not isinstance(loads, list) or len(loads) < 2:
-        raise ValueError(f"{path}: loads_pf is not a list of loads")
-    loads = positive_numbers(data, "loads_pf", path, len(loads))
-    if any(second <= first for first, second in zip(loads, loads[1:])):
-        raise ValueError(f"{path}: loads_pf {list(loads)} does not rise")
-    compared = number(data, "compared_load_pf", path)
-    if compared not in loads:
-        raise ValueError(f"{path}: compared_load_pf {compared} is not one of the loads")
+    loads, grid = (rising_loads(data, key, path) for key in ("loads_pf", "grid_loads_pf"))
+    try:
+        expected = load_sweep.sweep_loads(list(grid))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if len(expected) != len(loads) or not all(math.isclose(found, wanted, rel_tol=LOAD_ROUNDING)
+                                              for found, wanted in zip(loads, expected)):
+        raise ValueError(f"{path}: loads_pf {list(loads)} are not the grid loads {list(grid)} "
+                         f"and the geometric middle of each neighbouring pair")
+    loads = tuple(grid_load if grid_load in grid else load for load, grid_load in zip(loads, expected))
     entries = field(data, "arcs", path)
     if not isinstance(entries, list) or not entries:
         raise ValueError(f"{path}: no arcs")
@@ -207,7 +209,17 @@ def read_load(folder, cell, corner_name):
                          fall_ns=positive_numbers(entry, "fall_ns", path, len(loads)))
                  for entry in entries)
     check_arcs(arcs, cell, path)
-    return LoadSweep(path, slew, loads, compared, arcs)
+    return LoadSweep(path, slew, loads, grid, arcs)
+
+
+def rising_loads(data, key, path):
+    loads = field(data, key, path)
+    if not isinstance(loads, list) or len(loads) < 2:
+        raise ValueError(f"{path}: {key} is not a list of loads")
+    loads = positive_numbers(data, key, path, len(loads))
+    if any(second <= first for first, second in zip(loads, loads[1:])):
+        raise ValueError(f"{path}: {key} {list(loads)} does not rise")
+    return loads
 
 
 def read_bound(path=cornerlist.LIMITS, names=()):
@@ -262,14 +274,6 @@ def margins_row(corner, transfer):
     return row
 
 
-def slowest(corners, loads):
-    """The slow corner with the greatest delay of the cell over its arcs, edges and loads."""
-    slow = [corner for corner in corners if corner.process == SLOW_PROCESS]
-    if not slow:
-        raise ValueError(f"no corner of process {SLOW_PROCESS}")
-    return max(slow, key=lambda corner: loads[corner.name].greatest_delay())
-
-
 def figures_row(corner, library, cell):
     output = next(iter(cell.outputs))
     found = compare.figures(library, compare.Row("own", cell.name, cell.inputs[0], output))
@@ -314,18 +318,14 @@ def timing_group(library, cell, arc):
 
 
 def check_liberty(library, cell, sweep, corner_name):
-    """Rows of each arc's swept delay beside the Liberty's, at the compared load and at the greatest;
-    a difference past LIBERTY_TOLERANCE raises."""
-    # the greatest load is the Liberty's last grid load, where rise and fall lie further apart than
-    # at the compared load, so that a swap of the edges shows there too
-    loads = [sweep.compared_load_pf] + [load for load in sweep.loads_pf[-1:] if load != sweep.compared_load_pf]
+    """Rows of each arc's swept delay beside the Liberty's at every swept load, the grid loads and
+    the geometric middles between them; a difference past LIBERTY_TOLERANCE raises."""
     rows = []
-    for load in loads:
-        index = sweep.loads_pf.index(load)
+    for index, load in enumerate(sweep.loads_pf):
         for arc in sweep.arcs:
             timing, when = timing_group(library, cell, arc)
-            row = {"corner": corner_name, "load": load * PICO / FEMTO, "pin": arc.pin, "side": side_text(arc.side),
-                   "when": when}
+            row = {"corner": corner_name, "load": load * PICO / FEMTO, "on_grid": sweep.on_grid(load),
+                   "pin": arc.pin, "side": side_text(arc.side), "when": when}
             for edge, name in EDGES:
                 try:
                     table = compare.Table(library, timing.get_group(f"cell_{edge}"), library.time)
@@ -334,20 +334,44 @@ def check_liberty(library, cell, sweep, corner_name):
                                      f"has no single cell_{edge}") from None
                 expected = table.at(sweep.slew_ns * NANO, load * PICO) / PICO
                 found = arc.delays(edge)[index] * NANO / PICO
-                difference = (found - expected) / expected
+                difference = (expected - found) / found
+                where = "grid load" if row["on_grid"] else "middle of grid loads"
                 if not abs(difference) <= LIBERTY_TOLERANCE:
                     raise ValueError(f"{cell.name} {arc_text(arc.pin, arc.output, arc.side)} {name} at {corner_name} "
-                                     f"and {load * PICO / FEMTO:.1f} fF: the sweep gives {found:.1f} ps and the "
-                                     f"Liberty {expected:.1f} ps, {difference * 100:+.1f} % apart, past "
+                                     f"and {load * PICO / FEMTO:.2f} fF ({where}): the sweep gives {found:.1f} ps and "
+                                     f"the Liberty {expected:.1f} ps, {difference * 100:+.1f} % apart, past "
                                      f"{LIBERTY_TOLERANCE * 100:g} % ({sweep.path} against {library.path})")
                 row[name] = {"sweep": found, "liberty": expected, "difference": difference * 100}
             rows.append(row)
     return rows
 
 
+def worst_difference(rows, on_grid):
+    """(row, edge name) of the greatest difference, either sign, at the grid loads or between them;
+    the first on a tie."""
+    found = [(row, name) for row in rows if row["on_grid"] == on_grid for _, name in EDGES]
+    if not found:
+        raise ValueError(f"no swept load {'on' if on_grid else 'between'} the grid loads to compare")
+    return max(found, key=lambda item: abs(item[0][item[1]]["difference"]))
+
+
+def check_row(corner_name, rows, grid_loads_pf):
+    """The worst differences of one corner: at the grid loads, and between them with the pair."""
+    out = {"corner": corner_name}
+    for key, on_grid in (("grid", True), ("middle", False)):
+        row, name = worst_difference(rows, on_grid)
+        out[key] = {"difference": row[name]["difference"], "load": row["load"], "pin": row["pin"],
+                    "side": row["side"], "edge": name}
+    load = out["middle"]["load"] * FEMTO / PICO
+    below = max(grid for grid in grid_loads_pf if grid < load)
+    above = min(grid for grid in grid_loads_pf if grid > load)
+    out["middle"]["pair"] = (below * PICO / FEMTO, above * PICO / FEMTO)
+    return out
+
+
 def delay_table(corner, sweep):
     arcs = [{"pin": arc.pin, "side": side_text(arc.side)} for arc in sweep.arcs]
-    rows = [{"load": load * PICO / FEMTO,
+    rows = [{"load": load * PICO / FEMTO, "on_grid": sweep.on_grid(load),
              "delays": [(arc.rise_ns[index] * NANO / PICO, arc.fall_ns[index] * NANO / PICO) for arc in sweep.arcs]}
             for index, load in enumerate(sweep.loads_pf)]
     return {"corner": corner, "arcs": arcs, "rows": rows}
@@ -450,7 +474,7 @@ def library_cells(library):
     return [compare.text(group.args[0]) for group in library.group.get_groups("cell")]
 
 
-def build(out, libraries=LIBRARIES, sweeps=SWEEPS, high_sweeps=HIGH_SWEEPS, names=None, limits=cornerlist.LIMITS):
+def build(out, libraries=LIBRARIES, sweeps=SWEEPS, names=None, limits=cornerlist.LIMITS):
     """Check the sweeps against the Liberty files, plot into `out` and return the datasheet's text."""
     corners = cornerlist.corners(limits)
     typical = cornerlist.typical(limits)
@@ -469,57 +493,36 @@ def build(out, libraries=LIBRARIES, sweeps=SWEEPS, high_sweeps=HIGH_SWEEPS, name
 
     sections = []
     plots = []
-    high_rows = []
-    high_vdd = set()
     below = []
-    high_below = []
     for cell in logic:
         transfers = {corner.name: read_transfer(sweeps, cell, corner.name) for corner in corners}
-        highs = {corner.name: read_transfer(high_sweeps, cell, corner.name) for corner in corners}
         loads = {corner.name: read_load(sweeps, cell, corner.name) for corner in corners}
         for corner in corners:
             if not math.isclose(transfers[corner.name].vdd, corner.vdd):
                 raise ValueError(f"{transfers[corner.name].path}: swept at {transfers[corner.name].vdd:g} V, "
                                  f"not at the corner's {corner.vdd:g} V")
             found, wanted = loads[corner.name], loads[typical.name]
-            points = [(sweep.slew_ns, sweep.loads_pf, sweep.compared_load_pf) for sweep in (found, wanted)]
-            if points[0] != points[1]:
-                raise ValueError(f"{found.path}: its input slew, loads or compared load are not those at "
-                                 f"{typical.name}")
-            high_vdd.add(highs[corner.name].vdd)
+            if (found.slew_ns, found.loads_pf) != (wanted.slew_ns, wanted.loads_pf):
+                raise ValueError(f"{found.path}: its input slew or loads are not those at {typical.name}")
 
-        checks = [row for corner in corners
-                  for row in check_liberty(library_of[corner.name], cell, loads[corner.name], corner.name)]
-        compared = loads[typical.name].compared_load_pf * PICO / FEMTO
-        greatest = [abs(row[name]["difference"]) for row in checks if row["load"] != compared for _, name in EDGES]
+        checks = [check_row(corner.name, check_liberty(library_of[corner.name], cell, loads[corner.name], corner.name),
+                            loads[corner.name].grid_loads_pf)
+                  for corner in corners]
         margins = [margins_row(corner.name, transfers[corner.name]) for corner in corners]
         for row in margins:
             below += [f"{cell.name} {kind.upper()} at {row['corner']} ({significant(row[kind]['share'])})"
                       for kind in MARGINS if row[kind]["share"] < bound]
-        for corner in corners:
-            row = margins_row(corner.name, highs[corner.name])
-            high_rows.append({"cell": cell.name, **row})
-            high_below += [f"{cell.name} {kind.upper()} at {corner.name} ({significant(row[kind]['share'])})"
-                           for kind in MARGINS if row[kind]["share"] < bound]
-        slow = slowest(corners, loads)
         sections.append({
             "cell": cell, "outputs": [(pin, function.liberty()) for pin, function in cell.outputs.items()],
             "figures": [figures_row(corner.name, library_of[corner.name], cell) for corner in corners],
-            "margins": margins,
-            "delays": [delay_table(typical.name, loads[typical.name]), delay_table(slow.name, loads[slow.name])],
-            "compared_load": compared, "slew": loads[typical.name].slew_ns,
-            "checks": [row for row in checks if row["load"] == compared],
-            "greatest_load": loads[typical.name].loads_pf[-1] * PICO / FEMTO,
-            "greatest_difference": max(greatest, default=None)})
+            "margins": margins, "delays": [delay_table(corner.name, loads[corner.name]) for corner in corners],
+            "slew": loads[typical.name].slew_ns, "checks": checks})
         plots.append((cell, transfers[typical.name], loads[typical.name]))
-    if len(high_vdd) != 1:
-        raise ValueError(f"the sweeps under {high_sweeps} are at {sorted(high_vdd)} V, not at one supply")
 
     physical = [{"cell": cell, "area": float(library_of[typical.name].cell(cell.name)["area"])}
                 for cell in cells if cell.physical]
     text = render({"run": run_line(), "corners": corners, "typical": typical.name, "sections": sections,
-                   "physical": physical, "bound": bound, "below": below, "high_vdd": high_vdd.pop(),
-                   "high_below": high_below, "high_rows": high_rows, "tolerance": LIBERTY_TOLERANCE * 100,
+                   "physical": physical, "bound": bound, "below": below, "tolerance": LIBERTY_TOLERANCE * 100,
                    "fanout": compare.FANOUT, "step": vtc.STEP_V * 1e3})
 
     for cell, transfer, sweep in plots:
@@ -533,12 +536,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder of datasheet.md and its plots")
     parser.add_argument("--lib", default=LIBRARIES, help="folder of the Liberty files anvek_CORNER.lib")
     parser.add_argument("--vtc", default=SWEEPS, help="folder of the transfer curves and load sweeps at each corner")
-    parser.add_argument("--vtc-high", default=HIGH_SWEEPS, help="folder of the transfer curves at the higher supply")
     parser.add_argument("--cells", nargs="+", help="the cells to describe (the typical Liberty's by default)")
     args = parser.parse_args(argv)
     try:
         os.makedirs(args.out, exist_ok=True)
-        text = build(args.out, args.lib, args.vtc, args.vtc_high, args.cells)
+        text = build(args.out, args.lib, args.vtc, args.cells)
         path = os.path.join(args.out, "datasheet.md")
         with open(path + ".new", "w") as stream:
             stream.write(text)

@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import sys
 import time
@@ -13,17 +14,17 @@ from char import corners as cornerlist
 from char import liberty
 from char import ngspice
 
-# loads as shares of the cell's maximum capacitance, most of them between the Liberty's grid loads
-LOAD_SHARES = (0.01, 0.025, 0.075, 0.15, 0.275, 0.475, 0.8, 1.0)
-LEAST_LOAD_PF = 0.002
-# the sweep point that is held to the Liberty's interpolation
-COMPARED_SHARE = 0.275
 SLEW_NS = characterise.SLEWS_NS[len(characterise.SLEWS_NS) // 2]
+MIDDLE_DIGITS = 7
 
 
-def sweep_loads(max_capacitance_pf):
-    loads = [round(max(share * max_capacitance_pf, LEAST_LOAD_PF), characterise.LOAD_DIGITS)
-             for share in LOAD_SHARES]
+def sweep_loads(grid_pf):
+    """The Liberty's grid loads (pF) with the geometric middle of each neighbouring pair between them."""
+    characterise.check_axis(grid_pf, "grid load")
+    middles = [round(math.sqrt(low * high), MIDDLE_DIGITS) for low, high in zip(grid_pf, grid_pf[1:])]
+    loads = [grid_pf[0]]
+    for middle, high in zip(middles, grid_pf[1:]):
+        loads += [middle, high]
     characterise.check_axis(loads, "swept load")
     return loads
 
@@ -76,16 +77,16 @@ def run(names, corner_names, out, extracted, characterised, jobs, log=print):
             for corner in chosen:
                 result = liberty.read_result(os.path.join(characterised, cell.name, f"{corner.name}.json"),
                                              cell, corner)
-                loads = sweep_loads(result["max_capacitance"])
+                loads = sweep_loads(result["loads"])
                 estimate = transition_estimate(result)
                 futures = [(arc, pool.submit(run_arc, cell, arc, corner, netlist, loads, estimate,
                                              os.path.join(out, cell.name, corner.name, f"load_{arc.name()}")))
                            for arc in cell.all_arcs()]
-                pending.append((cell, corner, loads, result["max_capacitance"], futures))
-        for cell, corner, loads, max_capacitance, futures in pending:
+                pending.append((cell, corner, loads, result, futures))
+        for cell, corner, loads, result, futures in pending:
             record = {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                      "slew_ns": SLEW_NS, "max_capacitance_pf": max_capacitance, "loads_pf": loads,
-                      "compared_load_pf": loads[LOAD_SHARES.index(COMPARED_SHARE)],
+                      "slew_ns": SLEW_NS, "max_capacitance_pf": result["max_capacitance"], "loads_pf": loads,
+                      "grid_loads_pf": result["loads"],
                       "arcs": [{"pin": arc.pin, "output": arc.output, "side": [list(pair) for pair in arc.side],
                                 "inverting": arc.inverting, **future.result()} for arc, future in futures]}
             path = os.path.join(out, cell.name, f"{corner.name}.load.json")

@@ -92,9 +92,8 @@ def record(arc, margins, folder):
             "nmh_of_vdd": margins.nmh_of_vdd, "unity_points": margins.unity_points}
 
 
-def run(names, corner_names, out, extracted, jobs, vdd=None, log=print):
-    """Transfer curves of `names` at `corner_names` (at the corners' own supply, or `vdd`), into
-    out/CELL/CORNER.json; returns their paths."""
+def run(names, corner_names, out, extracted, jobs, log=print):
+    """Transfer curves of `names` at `corner_names` into out/CELL/CORNER.json; returns their paths."""
     chosen = [cornerlist.corner(name) for name in corner_names]
     cells = [cell for cell in (cellsource.load(name) for name in names) if not cell.physical]
     netlists = {cell.name: characterise.netlist_of(cell.name, extracted) for cell in cells}
@@ -104,18 +103,17 @@ def run(names, corner_names, out, extracted, jobs, vdd=None, log=print):
         jobs_of = {}
         for cell in cells:
             for corner in chosen:
-                supply = corner.vdd if vdd is None else vdd
                 folder = os.path.join(out, cell.name, corner.name)
-                jobs_of[(cell.name, corner.name)] = (supply, folder, [
+                jobs_of[(cell.name, corner.name)] = (folder, [
                     (arc, pool.submit(sweep, cell, arc, corner.name, corner_header(corner), netlists[cell.name],
-                                      supply, os.path.join(folder, arc.name())))
+                                      corner.vdd, os.path.join(folder, arc.name())))
                     for arc in cell.all_arcs()])
         for cell in cells:
             for corner in chosen:
-                supply, folder, futures = jobs_of[(cell.name, corner.name)]
+                folder, futures = jobs_of[(cell.name, corner.name)]
                 found = [(arc, future.result()) for arc, future in futures]
                 worst = vtc.worst(found)
-                result = {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": supply,
+                result = {"cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
                           "temp": corner.temp, "netlist": netlists[cell.name], "step_v": vtc.STEP_V,
                           "sweeps": [record(arc, margins, folder) for arc, margins in found],
                           "worst": {kind: {"pin": arc.pin, "side": [list(pair) for pair in arc.side],
@@ -138,7 +136,6 @@ def main(argv=None):
     many.add_argument("--cells", nargs="+", required=True)
     many.add_argument("--corners", nargs="+", required=True)
     many.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    many.add_argument("--vdd", type=float)
     many.add_argument("--out", default="build/vtc")
     many.add_argument("--extracted", default="build/extracted")
     args = parser.parse_args(argv)
@@ -148,7 +145,7 @@ def main(argv=None):
         else:
             if args.jobs < 1:
                 raise ValueError("--jobs must be at least 1")
-            run(args.cells, args.corners, args.out, args.extracted, args.jobs, args.vdd)
+            run(args.cells, args.corners, args.out, args.extracted, args.jobs)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"char.transfer: {error}", file=sys.stderr)
         return 1

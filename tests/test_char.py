@@ -1,5 +1,4 @@
-"""char/: function sources, corners, the characteriser's parsing and limits, and the Liberty's
-choice of the slowest side state."""
+import itertools
 import json
 import os
 import subprocess
@@ -87,10 +86,31 @@ def test_bad_function_source_raises(tmp_path, text, message):
 
 def test_locked_corners():
     names = [corner.name for corner in corners.corners()]
-    assert names == ["typ_3p3V_25C", "typ_3p3V_m40C", "typ_3p3V_125C", "slow_3p3V_m40C", "slow_3p3V_125C"]
+    assert names == ["typ_3p3V_25C", "typ_3p3V_m40C", "typ_3p3V_125C", "slow_3p3V_m40C", "slow_3p3V_125C",
+                     "slow_3p0V_125C", "fast_3p6V_m40C"]
     assert corners.corner("slow_3p3V_m40C") == corners.Corner("slow_3p3V_m40C", "ss", 3.3, -40.0)
+    assert corners.corner("slow_3p0V_125C") == corners.Corner("slow_3p0V_125C", "ss", 3.0, 125.0)
+    assert corners.corner("fast_3p6V_m40C") == corners.Corner("fast_3p6V_m40C", "ff", 3.6, -40.0)
     assert corners.typical().name == "typ_3p3V_25C"
     assert corners.corner("slow_3p3V_125C").section() == "mos_ss"
+    assert corners.corner("fast_3p6V_m40C").section() == "mos_ff"
+
+
+def test_search_takes_every_slow_corner():
+    assert [corner.name for corner in characterise.search_corners()] == [
+        "slow_3p3V_m40C", "slow_3p3V_125C", "slow_3p0V_125C"]
+
+
+def test_least_maximum_load_in_every_order():
+    searches = [((0.2667, [], 0.1), "slow_3p3V_125C"), ((0.2495, [], 0.1), "slow_3p0V_125C"),
+                ((0.2810, [], 0.1), "slow_3p3V_m40C")]
+    for order in itertools.permutations(searches):
+        assert characterise.least_load(list(order))[1] == "slow_3p0V_125C"
+
+
+def test_least_maximum_load_of_no_search_fails():
+    with pytest.raises(ValueError, match="no corner searched"):
+        characterise.least_load([])
 
 
 def test_corner_not_in_the_locked_limits_raises():

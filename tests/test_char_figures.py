@@ -1,13 +1,10 @@
-"""Figures of the committed Liberty that signoff does not simulate again, each held against a
-second simulation written here apart from char/ (maximum capacitance, energy, leakage), and the
-table entry that each Verilog delay is."""
 import os
 import re
 
 import pytest
 from liberty.parser import parse_liberty
 
-from char import ngspice
+from char import corners, ngspice
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 EXTRACTED_INVERTER = os.path.join(ROOT, "build", "extracted", "an_inv_x1.spice")
@@ -51,20 +48,23 @@ def simulate(deck, folder):
 # maximum capacitance: at the slowest locked corner, the inverter's slower output transition at
 # the greatest input slew reaches the maximum transition; at no corner does it pass it
 
-def transitions_at(corner_section, temp, load_pf, folder):
+SLOW_CORNERS = {"slow_3p3V_m40C": (-40, 3.3), "slow_3p3V_125C": (125, 3.3), "slow_3p0V_125C": (125, 3.0)}
+
+
+def transitions_at(corner_section, temp, vdd, load_pf, folder):
     ramp = MAX_TRANSITION_NS / 0.6
     deck = f"""* an_inv_x1 output transitions into its maximum capacitance (second simulation)
 .lib cornerMOShv.lib {corner_section}
 .include {os.path.abspath(EXTRACTED_INVERTER)}
 .temp {temp}
-Vdd vdd 0 {VDD}
-Vin a 0 PWL(0 0 1n 0 {1 + ramp}n {VDD} 40n {VDD} {40 + ramp}n 0)
+Vdd vdd 0 {vdd}
+Vin a 0 PWL(0 0 1n 0 {1 + ramp}n {vdd} 40n {vdd} {40 + ramp}n 0)
 X1 a y vdd 0 an_inv_x1
 C1 y 0 {load_pf}p
 .control
 tran 5p 80n
-meas tran tfall trig v(y) val={0.8 * VDD} fall=1 targ v(y) val={0.2 * VDD} fall=1
-meas tran trise trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1
+meas tran tfall trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1
+meas tran trise trig v(y) val={0.2 * vdd} rise=1 targ v(y) val={0.8 * vdd} rise=1
 .endc
 .end
 """
@@ -72,16 +72,20 @@ meas tran trise trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=
     return max(measured(out, "tfall"), measured(out, "trise")) * 1e9
 
 
+def test_slow_corners_are_the_locked_ones():
+    locked = {corner.name: (corner.temp, corner.vdd) for corner in corners.corners() if corner.process == "ss"}
+    assert locked == SLOW_CORNERS
+
+
 def test_inverter_max_capacitance_reaches_the_maximum_transition(tmp_path):
-    pin = output_pin(cell_group(library("slow_3p3V_125C"), "an_inv_x1"), "Y")
-    load = float(pin["max_capacitance"])
-    for corner in ("typ_3p3V_25C", "slow_3p3V_m40C"):
-        other = output_pin(cell_group(library(corner), "an_inv_x1"), "Y")
-        assert float(other["max_capacitance"]) == load
-    hot = transitions_at("mos_ss", 125, load, tmp_path / "hot")
-    cold = transitions_at("mos_ss", -40, load, tmp_path / "cold")
-    assert max(hot, cold) == pytest.approx(MAX_TRANSITION_NS, rel=0.01)
-    assert max(hot, cold) <= MAX_TRANSITION_NS * 1.005
+    load = float(output_pin(cell_group(library("typ_3p3V_25C"), "an_inv_x1"), "Y")["max_capacitance"])
+    for corner in corners.corners():
+        other = output_pin(cell_group(library(corner.name), "an_inv_x1"), "Y")
+        assert float(other["max_capacitance"]) == load, corner.name
+    found = {name: transitions_at("mos_ss", temp, vdd, load, tmp_path / name)
+             for name, (temp, vdd) in SLOW_CORNERS.items()}
+    assert max(found.values()) == pytest.approx(MAX_TRANSITION_NS, rel=0.01)
+    assert max(found.values()) <= MAX_TRANSITION_NS * 1.005
 
 
 # energy and leakage of the inverter at the typical corner, at the Verilog's table entry
@@ -191,7 +195,7 @@ def test_when_arcs_have_a_default_path():
 # default arcs: no table entry faster than any side state's (signoff's arcs check, in the run of
 # 2026-12-19 with the default arc of B1 at the fastest state, passed it: this check stands in)
 
-CORNERS = ("typ_3p3V_25C", "typ_3p3V_m40C", "typ_3p3V_125C", "slow_3p3V_m40C", "slow_3p3V_125C")
+CORNERS = [corner.name for corner in corners.corners()]
 DEFAULT_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from char import cells, compare, corners, datasheet
-from char.datasheet import LoadSweep, Sweep, Transfer
+from char import cells, compare, datasheet, load_sweep
+from char.datasheet import Sweep, Transfer
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 COMMITTED = os.path.join(ROOT, "doc", "datasheet.md")
@@ -18,8 +18,9 @@ CORNER = "typ_3p3V_25C"
 NUMBER_TOLERANCE = 0.01
 # a number on its own: not part of a name such as sg13g2 or typ_3p3V_25C, nor a level as in A1=0
 NUMBER = re.compile(r"(?<![\w.=])[-+]?\d+(?:\.\d+)?(?!\w)(?!\.\d)")
-# the load sweep's own compared loads, at which every arc's rise and fall differ by more than 3 %
-COMPARED_PF = {"an_inv_x1": 0.0733, "an_nand2_x1": 0.067, "an_aoi21_x1": 0.0417, "an_buf_x4": 0.3056}
+# grid loads of the made records are half, once and twice these; the first arc's rise and fall differ
+# by more than 3 % at the least and at the greatest
+GRID_PF = {"an_inv_x1": 0.0733, "an_nand2_x1": 0.04, "an_aoi21_x1": 0.0417, "an_buf_x4": 0.3056}
 SLEW_NS = 0.25
 B1_WHENS = {(("A1", 0), ("A2", 0)): "!A1 & !A2", (("A1", 0), ("A2", 1)): "!A1 & A2",
             (("A1", 1), ("A2", 0)): "A1 & !A2"}
@@ -150,9 +151,11 @@ def liberty_delay(library, name, arc, edge, load_pf):
 
 
 def made_record(name, rise=1.0, fall=1.0, swap=False):
-    """A load sweep of `name` whose delays are the typical Liberty's own, times `rise` and `fall`."""
+    """A load sweep of `name` over three grid loads and their middles, whose delays are the typical
+    Liberty's own, times `rise` and `fall`."""
     library = compare.Library(TYPICAL_LIBRARY)
-    loads = [COMPARED_PF[name] / 2, COMPARED_PF[name], COMPARED_PF[name] * 2]
+    grid = [GRID_PF[name] / 2, GRID_PF[name], GRID_PF[name] * 2]
+    loads = load_sweep.sweep_loads(grid)
     arcs = []
     for arc in cells.load(name).all_arcs():
         delays = {edge: [liberty_delay(library, name, arc, edge, load) for load in loads]
@@ -163,7 +166,7 @@ def made_record(name, rise=1.0, fall=1.0, swap=False):
                      "inverting": arc.inverting, "rise_ns": [value * rise for value in delays["rise"]],
                      "fall_ns": [value * fall for value in delays["fall"]]})
     return {"cell": name, "corner": CORNER, "vdd": 3.3, "temp": 25.0, "slew_ns": SLEW_NS, "loads_pf": loads,
-            "compared_load_pf": loads[1], "arcs": arcs}
+            "grid_loads_pf": grid, "arcs": arcs}
 
 
 def write_record(folder, record, suffix=".load.json"):
@@ -186,9 +189,8 @@ CELLS = ["an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4"]
 @pytest.mark.parametrize("name", CELLS)
 def test_liberty_own_delays_pass(tmp_path, name):
     rows = checked(tmp_path, made_record(name))
-    # the compared load, then the greatest
-    assert sorted({row["load"] for row in rows}) == pytest.approx([COMPARED_PF[name] * 1000, COMPARED_PF[name] * 2000])
-    assert len(rows) == 2 * len(cells.load(name).all_arcs())
+    assert len(rows) == 5 * len(cells.load(name).all_arcs())
+    assert [row["on_grid"] for row in rows[::len(cells.load(name).all_arcs())]] == [True, False, True, False, True]
     for row in rows:
         assert abs(row["tpLH"]["difference"]) < 1e-6 and abs(row["tpHL"]["difference"]) < 1e-6
 
@@ -202,45 +204,75 @@ def test_liberty_picks_the_when_of_each_side_state(tmp_path):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_liberty_swapped_edges_fail(tmp_path, name):
-    load = f"{COMPARED_PF[name] * 1000:.1f}"
-    with pytest.raises(ValueError, match=rf"^{name} .* tpLH at {CORNER} and {load} fF: .* past 3 %"):
+    load = f"{GRID_PF[name] * 500:.2f}"
+    with pytest.raises(ValueError, match=rf"^{name} .* tpLH at {CORNER} and {load} fF \(grid load\): .* past 3 %"):
         checked(tmp_path, made_record(name, swap=True))
 
 
 def test_liberty_swapped_inverter_is_far_off(tmp_path):
-    # the inverter's rise and fall differ by more than a tenth at this load
+    # the inverter's rise and fall differ by more than a tenth at these loads
     with pytest.raises(ValueError, match=r"an_inv_x1 A -> Y, no side input tpLH .* [+-]1\d\.\d %"):
         checked(tmp_path, made_record("an_inv_x1", swap=True))
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_liberty_doubled_fails(tmp_path, name):
-    with pytest.raises(ValueError, match=r"\+100\.0 % apart"):
+    # a sweep twice as slow leaves the Liberty at half of it
+    with pytest.raises(ValueError, match=r"-50\.0 % apart"):
         checked(tmp_path, made_record(name, rise=2.0, fall=2.0))
 
 
-@pytest.mark.parametrize("factor", [1.02, 0.98, 1.029, 0.971])
-def test_liberty_within_three_percent_passes(tmp_path, factor):
+@pytest.mark.parametrize("difference", [0.02, -0.02, 0.029, -0.029])
+def test_liberty_within_three_percent_passes(tmp_path, difference):
+    factor = 1 / (1 + difference)
     rows = checked(tmp_path, made_record("an_aoi21_x1", rise=factor, fall=factor))
-    assert rows[0]["tpLH"]["difference"] == pytest.approx((factor - 1) * 100)
+    assert rows[0]["tpLH"]["difference"] == pytest.approx(difference * 100)
 
 
-@pytest.mark.parametrize("factor", [1.04, 0.96, 1.031, 0.969])
-def test_liberty_past_three_percent_fails(tmp_path, factor):
-    with pytest.raises(ValueError, match=rf"an_aoi21_x1 A1 -> Y, A2=1 B1=0 tpLH at {CORNER} and 41.7 fF"):
+@pytest.mark.parametrize("difference", [0.04, -0.04, 0.031, -0.031])
+def test_liberty_past_three_percent_fails(tmp_path, difference):
+    factor = 1 / (1 + difference)
+    load = f"{GRID_PF['an_aoi21_x1'] * 500:.2f}"
+    with pytest.raises(ValueError, match=rf"an_aoi21_x1 A1 -> Y, A2=1 B1=0 tpLH at {CORNER} and {load} fF"):
         checked(tmp_path, made_record("an_aoi21_x1", rise=factor, fall=factor))
 
 
 def test_liberty_names_the_falling_edge(tmp_path):
-    with pytest.raises(ValueError, match=rf"an_inv_x1 A -> Y, no side input tpHL at {CORNER} and 73.3 fF"):
+    load = f"{GRID_PF['an_inv_x1'] * 500:.2f}"
+    with pytest.raises(ValueError, match=rf"an_inv_x1 A -> Y, no side input tpHL at {CORNER} and {load} fF"):
         checked(tmp_path, made_record("an_inv_x1", fall=1.04))
+
+
+def with_middle(difference, edge="fall_ns"):
+    """The inverter's own record, but for its first middle, where the Liberty's interpolation
+    stands `difference` off the sweep."""
+    record = made_record("an_inv_x1")
+    values = record["arcs"][0][edge]
+    values[1] /= 1 + difference
+    return record
+
+
+@pytest.mark.parametrize("difference", [0.029, -0.029])
+def test_interpolation_within_three_percent_passes(tmp_path, difference):
+    rows = checked(tmp_path, with_middle(difference))
+    assert rows[1]["on_grid"] is False
+    assert rows[1]["tpHL"]["difference"] == pytest.approx(difference * 100)
+
+
+@pytest.mark.parametrize("difference", [0.031, -0.031])
+def test_interpolation_past_three_percent_fails(tmp_path, difference):
+    load = f"{(GRID_PF['an_inv_x1'] ** 2 / 2) ** 0.5 * 1000:.2f}"
+    with pytest.raises(ValueError, match=rf"an_inv_x1 A -> Y, no side input tpHL at {CORNER} and {load} fF "
+                                         r"\(middle of grid loads\): .* [+-]3\.1 % apart"):
+        checked(tmp_path, with_middle(difference))
 
 
 def test_liberty_swap_at_the_greatest_load_fails(tmp_path):
     record = made_record("an_nand2_x1")
     arc = record["arcs"][0]
     arc["rise_ns"][-1], arc["fall_ns"][-1] = arc["fall_ns"][-1], arc["rise_ns"][-1]
-    with pytest.raises(ValueError, match=rf"an_nand2_x1 A -> Y, B=1 tpLH at {CORNER} and 134.0 fF"):
+    load = f"{GRID_PF['an_nand2_x1'] * 2000:.2f}"
+    with pytest.raises(ValueError, match=rf"an_nand2_x1 A -> Y, B=1 tpLH at {CORNER} and {load} fF"):
         checked(tmp_path, record)
 
 
@@ -273,6 +305,45 @@ def test_record_of_an_arc_the_cell_lacks_fails(tmp_path):
         datasheet.read_load(str(tmp_path), cells.load("an_inv_x1"), CORNER)
 
 
+# the worst difference
+
+def check_rows(differences):
+    """Rows as check_liberty gives them: (load fF, on the grid, tpLH %, tpHL %) each."""
+    return [{"load": load, "on_grid": on_grid, "pin": "A", "side": "-", "tpLH": {"difference": rise},
+             "tpHL": {"difference": fall}} for load, on_grid, rise, fall in differences]
+
+
+def test_worst_difference_in_both_orders():
+    # the middle at 2 fF holds the greatest of either sign; the grid's own greater one is not a middle's
+    rows = check_rows([(1.0, True, 0.1, -4.0), (2.0, False, -2.5, 0.4), (4.0, True, 0.2, 0.3),
+                       (8.0, False, 1.1, 2.4)])
+    for order in (rows, rows[::-1]):
+        row, edge = datasheet.worst_difference(order, on_grid=False)
+        assert (row["load"], edge) == (2.0, "tpLH")
+        row, edge = datasheet.worst_difference(order, on_grid=True)
+        assert (row["load"], edge) == (1.0, "tpHL")
+
+
+def test_worst_difference_positive_beats_a_smaller_negative():
+    rows = check_rows([(2.0, False, -1.9, 0.0), (8.0, False, 0.0, 2.1)])
+    for order in (rows, rows[::-1]):
+        row, edge = datasheet.worst_difference(order, on_grid=False)
+        assert (row["load"], edge) == (8.0, "tpHL")
+
+
+def test_worst_difference_of_no_middle_fails():
+    with pytest.raises(ValueError, match="no swept load between the grid loads"):
+        datasheet.worst_difference(check_rows([(1.0, True, 0.1, 0.1)]), on_grid=False)
+
+
+def test_check_row_names_the_pair_of_grid_loads():
+    rows = check_rows([(1.0, True, 0.1, 0.1), (2.0, False, 0.2, 0.3), (4.0, True, 0.0, 0.0),
+                       (8.0, False, -1.5, 0.2), (16.0, True, 0.0, 0.0)])
+    row = datasheet.check_row(CORNER, rows, (0.001, 0.004, 0.016))
+    assert row["middle"]["pair"] == pytest.approx((4.0, 16.0))
+    assert (row["middle"]["load"], row["middle"]["edge"], row["middle"]["difference"]) == (8.0, "tpLH", -1.5)
+
+
 # missing and garbled inputs
 
 def test_missing_record_fails(tmp_path):
@@ -291,9 +362,11 @@ def test_garbled_json_fails(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda record: record["arcs"][0]["rise_ns"].__setitem__(1, math.nan), r"rise_ns holds nan"),
-    (lambda record: record["arcs"][0]["fall_ns"].pop(), r"fall_ns is not a list of 3 numbers"),
-    (lambda record: record.pop("compared_load_pf"), r"no compared_load_pf"),
-    (lambda record: record.__setitem__("compared_load_pf", 0.05), r"compared_load_pf 0.05 is not one of the loads"),
+    (lambda record: record["arcs"][0]["fall_ns"].pop(), r"fall_ns is not a list of 5 numbers"),
+    (lambda record: record.pop("grid_loads_pf"), r"no grid_loads_pf"),
+    (lambda record: record["loads_pf"].__setitem__(1, record["loads_pf"][1] * 1.01),
+     r"are not the grid loads .* and the geometric middle of each neighbouring pair"),
+    (lambda record: record.__setitem__("grid_loads_pf", record["grid_loads_pf"][:2]), r"are not the grid loads"),
     (lambda record: record.__setitem__("loads_pf", record["loads_pf"][::-1]), r"does not rise"),
     (lambda record: record.__setitem__("corner", "typ_3p3V_m40C"), r"holds 'an_inv_x1' at 'typ_3p3V_m40C'"),
     (lambda record: record["arcs"].clear(), r"no arcs"),
@@ -390,21 +463,6 @@ def test_transfer_record_whose_worst_disagrees_fails(tmp_path):
         datasheet.read_transfer(str(tmp_path), cells.load("an_nand2_x1"), CORNER)
 
 
-def load_sweep(greatest_ns):
-    arc = datasheet.LoadArc("A", "Y", (), (0.1, greatest_ns), (0.1, 0.2))
-    return LoadSweep("record.json", SLEW_NS, (0.01, 0.04), 0.04, (arc,))
-
-
-def test_slowest_corner_in_both_orders():
-    listed = [corners.Corner("typ", "tt", 3.3, 25), corners.Corner("cold", "ss", 3.3, -40),
-              corners.Corner("hot", "ss", 3.3, 125)]
-    # the typical corner is slower still, but is not a slow corner
-    loads = {"typ": load_sweep(0.9), "cold": load_sweep(0.5), "hot": load_sweep(0.6)}
-    assert datasheet.slowest(listed, loads).name == "hot"
-    loads = {"typ": load_sweep(0.9), "cold": load_sweep(0.6), "hot": load_sweep(0.5)}
-    assert datasheet.slowest(listed, loads).name == "cold"
-
-
 # the generator on this build
 
 def logic_cells():
@@ -442,19 +500,18 @@ def edited(path, change):
     path.write_text(json.dumps(record))
 
 
-@pytest.mark.parametrize("folder, record, change, message", [
-    ("vtc", "an_inv_x1/slow_3p3V_125C.load.json", lambda record: record["loads_pf"].__setitem__(0, 0.0028),
-     r"slow_3p3V_125C\.load\.json: its input slew, loads or compared load are not those at typ_3p3V_25C"),
-    ("vtc", "an_nand2_x1/typ_3p3V_m40C.json", lambda record: record.__setitem__("vdd", 3.6),
+@pytest.mark.parametrize("record, change, message", [
+    ("an_inv_x1/slow_3p3V_125C.load.json", lambda record: record.__setitem__("slew_ns", 0.5),
+     r"slow_3p3V_125C\.load\.json: its input slew or loads are not those at typ_3p3V_25C"),
+    ("an_nand2_x1/typ_3p3V_m40C.json", lambda record: record.__setitem__("vdd", 3.6),
      r"typ_3p3V_m40C\.json: swept at 3\.6 V, not at the corner's 3\.3 V"),
-    ("vtc_3p6V", "an_buf_x4/slow_3p3V_m40C.json", lambda record: record.__setitem__("vdd", 3.5),
-     r"are at \[3\.5, 3\.6\] V, not at one supply"),
+    ("an_buf_x4/fast_3p6V_m40C.json", lambda record: record.__setitem__("vdd", 3.3),
+     r"fast_3p6V_m40C\.json: swept at 3\.3 V, not at the corner's 3\.6 V"),
 ])
-def test_sweeps_that_disagree_between_corners_fail(tmp_path, capsys, folder, record, change, message):
+def test_sweeps_that_disagree_between_corners_fail(tmp_path, capsys, record, change, message):
     sweeps = copied_sweeps(tmp_path / "vtc", os.path.join(ROOT, "build", "vtc"))
-    high = copied_sweeps(tmp_path / "vtc_3p6V", os.path.join(ROOT, "build", "vtc_3p6V"))
-    edited(tmp_path / folder / record, change)
+    edited(sweeps / record, change)
     out = tmp_path / "out"
-    assert datasheet.main(["--out", str(out), "--vtc", str(sweeps), "--vtc-high", str(high)]) == 1
+    assert datasheet.main(["--out", str(out), "--vtc", str(sweeps)]) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not (out / "datasheet.md").exists()

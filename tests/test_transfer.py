@@ -160,9 +160,8 @@ def test_sweep_results_name_their_worst(tmp_path):
     assert all(os.path.isfile(sweep["curve"]) for sweep in result["sweeps"])
 
 
-def test_sweep_at_another_supply(tmp_path):
-    (path,) = transfer.run(["an_inv_x1"], ["typ_3p3V_25C"], str(tmp_path), EXTRACTED, 1, vdd=3.6,
-                           log=lambda _: None)
+def test_sweep_at_the_fast_corner_supply(tmp_path):
+    (path,) = transfer.run(["an_inv_x1"], ["fast_3p6V_m40C"], str(tmp_path), EXTRACTED, 1, log=lambda _: None)
     with open(path) as stream:
         result = json.load(stream)
     assert result["vdd"] == 3.6
@@ -176,17 +175,23 @@ def test_sweep_of_a_corner_not_locked_fails(tmp_path):
 
 # delay against load
 
-def test_swept_loads_rise_from_the_floor_to_the_maximum():
-    loads = load_sweep.sweep_loads(0.2667)
-    assert loads[0] == round(load_sweep.LOAD_SHARES[0] * 0.2667, characterise.LOAD_DIGITS)
-    assert loads[-1] == 0.2667
-    assert loads == sorted(loads)
-    assert load_sweep.sweep_loads(0.1)[0] == load_sweep.LEAST_LOAD_PF
+def test_swept_loads_are_the_grid_and_its_middles():
+    # middles of 1, 4 and 16 fF by hand
+    assert load_sweep.sweep_loads([0.001, 0.004, 0.016]) == [0.001, 0.002, 0.004, 0.008, 0.016]
 
 
-def test_swept_loads_of_a_tiny_cell_do_not_rise():
-    with pytest.raises(ValueError, match="does not rise"):
-        load_sweep.sweep_loads(0.05)
+def test_swept_loads_of_the_built_axis():
+    grid = characterise.load_axis(0.2495)
+    loads = load_sweep.sweep_loads(grid)
+    assert loads[::2] == grid and len(loads) == 2 * len(grid) - 1
+    for low, middle, high in zip(loads[0::2], loads[1::2], loads[2::2]):
+        assert middle == pytest.approx((low * high) ** 0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("grid", [[0.004, 0.001], [0.001, 0.001, 0.002], [0.001], [0.0, 0.001]])
+def test_swept_loads_of_a_grid_that_does_not_rise_fail(grid):
+    with pytest.raises(ValueError, match="grid load axis"):
+        load_sweep.sweep_loads(grid)
 
 
 def test_sweep_without_its_characterisation_fails(tmp_path):
