@@ -1,22 +1,21 @@
-"""Anvek's central cells beside the kit's cells of the same function, read from their Liberty files
-by the same code: area, input capacitance, delay at one common point, FO4 delay, leakage and
-energy per transition. Writes reports/compare_kit.md."""
 import argparse
 import datetime
 import hashlib
+import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
 
+from char import corners as cornerlist
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = "ihp-sg13g2"
-OWN_LIBRARY = os.path.join("lib", "anvek_typ_3p3V_25C.lib")
-STDCELL_LIBRARY = os.path.join("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-IO_LIBRARY = os.path.join("libs.ref", "sg13g2_io", "lib", "sg13g2_io_typ_1p2V_3p3V_25C.lib")
+OWN_FOLDER = os.path.join(ROOT, "lib")
+STDCELL_FOLDER = os.path.join("libs.ref", "sg13g2_stdcell", "lib")
+IO_FOLDER = os.path.join("libs.ref", "sg13g2_io", "lib")
 # the common point: input slew (ns) and load (pF)
 SLEW_NS = 0.25
 LOAD_PF = 0.05
@@ -26,6 +25,34 @@ FO4_TOLERANCE_NS = 1e-5
 FO4_STEPS = 50
 # share of an axis's span within which a point counts as on its end
 ROUNDING = 1e-9
+
+
+@dataclass(frozen=True)
+class Pair:
+    """An own corner and the kit's Liberty files of the same role, named without folder or suffix."""
+    role: str
+    corner: str
+    stdcell: str
+    io: str
+
+    def paths(self, folder, kit):
+        """{library: (path read, path shown)}."""
+        own = os.path.abspath(os.path.join(folder, f"anvek_{self.corner}.lib"))
+        inside = os.path.commonpath([own, ROOT]) == ROOT
+        stdcell = os.path.join(STDCELL_FOLDER, f"{self.stdcell}.lib")
+        io = os.path.join(IO_FOLDER, f"{self.io}.lib")
+        return {"own": (own, os.path.relpath(own, ROOT) if inside else own),
+                "stdcell": (os.path.join(kit, stdcell), f"$PDK_ROOT/{KIT}/{stdcell}"),
+                "io": (os.path.join(kit, io), f"$PDK_ROOT/{KIT}/{io}")}
+
+
+# pairs go by role and not by supply. The kit's core cells stay at 1.08 V and 1.32 V, and the
+# 3.0 V and 3.6 V of the own slow and fast corners are those of its pad library.
+PAIRS = [
+    Pair("typical", "typ_3p3V_25C", "sg13g2_stdcell_typ_1p20V_25C", "sg13g2_io_typ_1p2V_3p3V_25C"),
+    Pair("slow", "slow_3p0V_125C", "sg13g2_stdcell_slow_1p08V_125C", "sg13g2_io_slow_1p08V_3p0V_125C"),
+    Pair("fast", "fast_3p6V_m40C", "sg13g2_stdcell_fast_1p32V_m40C", "sg13g2_io_fast_1p32V_3p6V_m40C"),
+]
 
 
 @dataclass(frozen=True)
@@ -105,6 +132,22 @@ class Library:
 
     def digest(self):
         return hashlib.sha256(self.raw.encode()).hexdigest()[:12]
+
+    def conditions(self):
+        """(voltage V, temperature C, {supply: V}) as the library states them."""
+        found = []
+        for name in ("nom_voltage", "nom_temperature"):
+            try:
+                found.append(float(self.group[name]))
+            except (TypeError, ValueError):
+                raise ValueError(f"{self.path}: cannot read {name}") from None
+        supplies = {}
+        for words in self.group.get_attributes("voltage_map"):
+            try:
+                supplies[text(words[0])] = float(words[1]) * self.voltage
+            except (IndexError, TypeError, ValueError):
+                raise ValueError(f"{self.path}: cannot read voltage_map {words}") from None
+        return found[0] * self.voltage, found[1], supplies
 
 
 def pin(cell, name):
@@ -259,6 +302,59 @@ def source_line(name, path, library):
     return f"- {name}: `{path}` (`{library.group.args[0]}`, sha256 {library.digest()})"
 
 
+def ratio(mine, kit, keys):
+    """The ratio of the sums of `keys`, or a dash where either cell lacks one."""
+    values = [found[key] for found in (mine, kit) for key in keys]
+    if not all(isinstance(value, float) for value in values):
+        return "-"
+    return f"{sum(mine[key] for key in keys) / sum(kit[key] for key in keys):.2f}"
+
+
+def volts(value):
+    return f"{value:.1f} V" if round(value, 1) == value else f"{value:g} V"
+
+
+@dataclass(frozen=True)
+class Reading:
+    pair: Pair
+    corner: cornerlist.Corner
+    libraries: dict
+    paths: dict
+
+
+def read(pair, folder, kit):
+    """The pair's three Liberty files, read and held against its locked corner; a file that is
+    missing or states another corner raises."""
+    paths = pair.paths(folder, kit)
+    missing = [path for path, _ in paths.values() if not os.path.isfile(path)]
+    if missing:
+        raise ValueError(f"the {pair.role} pair ({pair.corner}) has no Liberty {' or '.join(missing)}")
+    corner = cornerlist.corner(pair.corner)
+    libraries = {name: Library(path) for name, (path, _) in paths.items()}
+    voltage, temperature, _ = libraries["own"].conditions()
+    if not (math.isclose(voltage, corner.vdd) and math.isclose(temperature, corner.temp)):
+        raise ValueError(f"{libraries['own'].path} states {voltage:g} V and {temperature:g} C, "
+                         f"not the {corner.vdd:g} V and {corner.temp:g} C of {corner.name}")
+
+    # kit files at the corner's temperature, pads at its supply
+    for name in ("stdcell", "io"):
+        temperature = libraries[name].conditions()[1]
+        if not math.isclose(temperature, corner.temp):
+            raise ValueError(f"the {pair.role} pair reads {libraries[name].path} at {temperature:g} C, "
+                             f"not at the {corner.temp:g} C of {corner.name}")
+    supplies = libraries["io"].conditions()[2]
+    if "iovdd" not in supplies:
+        raise ValueError(f"{libraries['io'].path}: no voltage_map of iovdd")
+    if not math.isclose(supplies["iovdd"], corner.vdd):
+        raise ValueError(f"the {pair.role} pair reads {libraries['io'].path} with iovdd "
+                         f"{supplies['iovdd']:g} V, not the {corner.vdd:g} V of {corner.name}")
+    return Reading(pair, corner, libraries, {name: shown for name, (_, shown) in paths.items()})
+
+
+def readings(folder, kit):
+    return [read(pair, folder, kit) for pair in PAIRS]
+
+
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -270,24 +366,19 @@ def commit():
     return f"commit {head}" + (" with lib/ changed since" if dirty else "")
 
 
-def report(libraries, paths, when, run):
-    lines = ["# Anvek against the kit's cells", "",
-             f"Generated by `char/compare.py` (`make compare`); do not edit. Run {when:%Y-%m-%d %H:%M %Z} "
-             f"at {run}, reading:", ""]
-    lines += [source_line(name, paths[name], libraries[name]) for name in ("own", "stdcell", "io")]
+def section(reading):
+    libraries, corner = reading.libraries, reading.corner
+    kit_voltage = libraries["stdcell"].conditions()[0]
+    core, _, supplies = libraries["io"].conditions()
+    lines = [f"## {reading.pair.role.capitalize()} corner", "",
+             f"Anvek at `{corner.name}` ({corner.process}, {volts(corner.vdd)}, {corner.temp:g} C) is set beside "
+             f"the kit's {reading.pair.role} `sg13g2_stdcell` at {volts(kit_voltage)} and the kit's IO cells at "
+             f"{volts(core)} core and {volts(supplies['iovdd'])} pad supply, all at {corner.temp:g} C. The load's "
+             f"C V^2 at {LOAD_PF * 1000:g} fF, which the energy leaves out, is "
+             f"{LOAD_PF * 1e-12 * corner.vdd ** 2 / 1e-15:.0f} fJ at {volts(corner.vdd)} and "
+             f"{LOAD_PF * 1e-12 * kit_voltage ** 2 / 1e-15:.0f} fJ at {volts(kit_voltage)}. The files read:", ""]
+    lines += [source_line(name, reading.paths[name], libraries[name]) for name in ("own", "stdcell", "io")]
     lines += ["",
-              f"Anvek at its typical corner, 3.3 V and 25 C; `sg13g2_stdcell` at its typical corner, 1.2 V "
-              f"and 25 C; the kit's IO cells at 1.2 V core and 3.3 V pad supply, 25 C. Each figure is read "
-              f"from the Liberty files by the same code. The arc is from the input named to the output "
-              f"(the arc with no `when`). Delay: 50 % to 50 %, at input slew {SLEW_NS:g} ns and load "
-              f"{LOAD_PF * 1000:g} fF, bilinear between table points. FO4: the mean of rise and fall delay "
-              f"into {FANOUT} times the input's own capacitance, the input slew iterated to the mean output "
-              f"transition of the same stage. Leakage: `cell_leakage_power`, or where a cell has none, the "
-              f"sum over its supplies of the default `leakage_power`. Energy: the mean of the internal "
-              f"rise and fall energy at the same point, summed over supplies; it leaves out the load's "
-              f"C V^2, which at 50 fF is {LOAD_PF * 1e-12 * 3.3 ** 2 / 1e-15:.0f} fJ at 3.3 V and "
-              f"{LOAD_PF * 1e-12 * 1.2 ** 2 / 1e-15:.0f} fJ at 1.2 V, and each library states its own "
-              f"internal energy.", "",
               "| cell | library | input | area (um2) | input C (fF) | rise (ps) | fall (ps) | FO4 (ps) "
               "| leakage (pW) | energy (fJ) |",
               "|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
@@ -304,14 +395,31 @@ def report(libraries, paths, when, run):
                          f"| {shown(values['energy_fj'], 2)} |")
             notes += [f"- {row.cell} {key}: {value}" for key, value in values.items() if isinstance(value, str)]
         mine, kit = found[rows[0]], found[rows[1]]
-        ratios.append(f"| {own} / {rows[1].cell} | {mine['area_um2'] / kit['area_um2']:.2f} "
-                      f"| {mine['input_ff'] / kit['input_ff']:.2f} "
-                      f"| {(mine['rise_ps'] + mine['fall_ps']) / (kit['rise_ps'] + kit['fall_ps']):.2f} "
-                      f"| {mine['fo4_ps'] / kit['fo4_ps']:.2f} |")
+        ratios.append(f"| {own} / {rows[1].cell} | {ratio(mine, kit, ['area_um2'])} "
+                      f"| {ratio(mine, kit, ['input_ff'])} | {ratio(mine, kit, ['rise_ps', 'fall_ps'])} "
+                      f"| {ratio(mine, kit, ['fo4_ps'])} |")
     lines += ["", "A dash is a figure that a cell's tables do not give:", ""] + notes if notes else []
     lines += ["", "Ratios, Anvek to `sg13g2_stdcell`:", "",
               "| cells | area | input C | delay at the common point (rise plus fall) | FO4 |",
               "|---|---:|---:|---:|---:|"] + ratios
+    return lines
+
+
+def report(found, when, run):
+    lines = ["# Anvek against the kit's cells", "",
+             f"Generated by `char/compare.py` (`make compare`); do not edit. Run {when:%Y-%m-%d %H:%M %Z} "
+             f"at {run}.", "",
+             "Each section sets one Anvek corner beside the kit's `sg13g2_stdcell` and IO Liberty files of the "
+             f"same role ({', '.join(reading.pair.role for reading in found)}), and every figure is read from the "
+             "Liberty files by the same code. The arc is from the input named to the output, the arc with no "
+             f"`when`. Delay is taken from 50 % to 50 %, at input slew {SLEW_NS:g} ns and load "
+             f"{LOAD_PF * 1000:g} fF, bilinear between table points. FO4 is the mean of rise and fall delay "
+             f"into {FANOUT} times the input's own capacitance, with the input slew iterated to the mean output "
+             "transition of the same stage. Leakage is `cell_leakage_power`, or where a cell has none, the sum "
+             "over its supplies of the default `leakage_power`. Energy is the mean of the internal rise and fall "
+             "energy at the same point, summed over supplies, and each library states its own internal energy."]
+    for reading in found:
+        lines += [""] + section(reading)
     return "\n".join(lines) + "\n"
 
 
@@ -324,16 +432,12 @@ def kit_root():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.compare")
-    parser.add_argument("--own", default=OWN_LIBRARY)
+    parser.add_argument("--own-folder", default=OWN_FOLDER, help="folder of the own anvek_CORNER.lib")
     parser.add_argument("--out", default=os.path.join("reports", "compare_kit.md"))
     args = parser.parse_args(argv)
     try:
-        kit = kit_root()
-        paths = {"own": args.own, "stdcell": os.path.join(kit, STDCELL_LIBRARY), "io": os.path.join(kit, IO_LIBRARY)}
-        libraries = {name: Library(path) for name, path in paths.items()}
-        shown_paths = {"own": args.own, "stdcell": f"$PDK_ROOT/{KIT}/{STDCELL_LIBRARY}",
-                       "io": f"$PDK_ROOT/{KIT}/{IO_LIBRARY}"}
-        text_out = report(libraries, shown_paths, datetime.datetime.now().astimezone(), commit())
+        found = readings(args.own_folder, kit_root())
+        text_out = report(found, datetime.datetime.now().astimezone(), commit())
     except (OSError, ValueError) as error:
         print(f"char.compare: {error}", file=sys.stderr)
         return 1

@@ -1,13 +1,10 @@
-"""char/compare.py: Liberty reading, units and interpolation against hand calculations, FO4's
-fixed point, the inverter's figures against a second simulation, and the committed report
-against the one the script writes now."""
 import datetime
 import os
 import re
 
 import pytest
 
-from char import compare, ngspice
+from char import compare, corners, ngspice
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -192,17 +189,110 @@ def test_inverter_fo4_against_a_chain(tmp_path):
     assert own_inverter()["fo4_ps"] == pytest.approx(chain, rel=0.05)
 
 
+# the role pairs
+
+KIT_FILES = [
+    ("typical", "typ_3p3V_25C", "tt", "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_io_typ_1p2V_3p3V_25C.lib"),
+    ("slow", "slow_3p0V_125C", "ss", "sg13g2_stdcell_slow_1p08V_125C.lib", "sg13g2_io_slow_1p08V_3p0V_125C.lib"),
+    ("fast", "fast_3p6V_m40C", "ff", "sg13g2_stdcell_fast_1p32V_m40C.lib", "sg13g2_io_fast_1p32V_3p6V_m40C.lib"),
+]
+
+
+def pair(role):
+    (found,) = [entry for entry in compare.PAIRS if entry.role == role]
+    return found
+
+
+def test_pairs_are_the_three_roles():
+    assert [entry.role for entry in compare.PAIRS] == [role for role, *_ in KIT_FILES]
+    assert pair("typical").corner == corners.typical().name
+
+
+@pytest.mark.parametrize("role, corner, process, stdcell, io", KIT_FILES)
+def test_pair_names_the_kit_files_of_its_role(role, corner, process, stdcell, io):
+    kit = compare.kit_root()
+    paths = pair(role).paths(os.path.join(ROOT, "lib"), kit)
+    assert pair(role).corner == corner
+    assert corners.corner(corner).process == process
+    assert paths["own"][1] == os.path.join("lib", f"anvek_{corner}.lib")
+    assert paths["stdcell"][0] == os.path.join(kit, compare.STDCELL_FOLDER, stdcell)
+    assert paths["io"][0] == os.path.join(kit, compare.IO_FOLDER, io)
+
+    # the kit's files at the corner's temperature, the pads at its supply
+    locked = corners.corner(corner)
+    for name in ("stdcell", "io"):
+        assert compare.Library(paths[name][0]).conditions()[1] == locked.temp
+    assert compare.Library(paths["io"][0]).conditions()[2]["iovdd"] == pytest.approx(locked.vdd)
+
+
+def restamped(folder):
+    # the committed typical Liberty under each pair's corner, its nominal voltage and temperature changed
+    text = open(os.path.join(ROOT, "lib", "anvek_typ_3p3V_25C.lib")).read()
+    for entry in compare.PAIRS:
+        locked = corners.corner(entry.corner)
+        stamped = text.replace("nom_temperature : 25;", f"nom_temperature : {locked.temp:g};", 1)
+        stamped = stamped.replace("nom_voltage : 3.3;", f"nom_voltage : {locked.vdd:g};", 1)
+        (folder / f"anvek_{entry.corner}.lib").write_text(stamped)
+    return str(folder)
+
+
+def test_each_section_reads_its_own_pair(tmp_path):
+    found = compare.readings(restamped(tmp_path), compare.kit_root())
+    text = compare.report(found, datetime.datetime(2026, 1, 1, tzinfo=datetime.timezone.utc), "a run")
+    sections = re.split(r"^## ", text, flags=re.M)[1:]
+    assert [section.split()[0] for section in sections] == ["Typical", "Slow", "Fast"]
+    for section, (_, corner, _, stdcell, io) in zip(sections, KIT_FILES):
+        read = set(re.findall(r"^- \w+: `[^`]*/([^/`]+)`", section, re.M))
+        assert read == {f"anvek_{corner}.lib", stdcell, io}
+        assert section.count("| an_inv_x1 / sg13g2_inv_1 |") == 1
+
+
+def test_swapped_pair_fails():
+    swapped = compare.Pair("typical", "typ_3p3V_25C", "sg13g2_stdcell_slow_1p08V_125C",
+                           "sg13g2_io_slow_1p08V_3p0V_125C")
+    with pytest.raises(ValueError, match="sg13g2_stdcell_slow_1p08V_125C.lib at 125 C, not at the 25 C"):
+        compare.read(swapped, os.path.join(ROOT, "lib"), compare.kit_root())
+
+
+def test_pad_supply_of_another_corner_fails():
+    mismatched = compare.Pair("slow", "slow_3p3V_125C", "sg13g2_stdcell_slow_1p08V_125C",
+                              "sg13g2_io_slow_1p08V_3p0V_125C")
+    with pytest.raises(ValueError, match="iovdd 3 V, not the 3.3 V of slow_3p3V_125C"):
+        compare.read(mismatched, os.path.join(ROOT, "lib"), compare.kit_root())
+
+
+def test_own_liberty_of_another_corner_fails(tmp_path):
+    text = open(os.path.join(ROOT, "lib", "anvek_typ_3p3V_25C.lib")).read()
+    (tmp_path / "anvek_slow_3p0V_125C.lib").write_text(text)
+    with pytest.raises(ValueError, match="states 3.3 V and 25 C, not the 3 V and 125 C of slow_3p0V_125C"):
+        compare.read(pair("slow"), str(tmp_path), compare.kit_root())
+
+
+def test_missing_own_file_of_a_pair_fails(tmp_path, capsys):
+    with pytest.raises(ValueError, match=r"fast pair \(fast_3p6V_m40C\) has no Liberty .*anvek_fast_3p6V_m40C.lib"):
+        compare.read(pair("fast"), str(tmp_path), compare.kit_root())
+    assert compare.main(["--own-folder", str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
+    assert "anvek_typ_3p3V_25C.lib" in capsys.readouterr().err
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_missing_kit_file_of_a_pair_fails(tmp_path):
+    kit = tmp_path / compare.KIT
+    real = compare.kit_root()
+    stdcell = os.path.join(compare.STDCELL_FOLDER, "sg13g2_stdcell_slow_1p08V_125C.lib")
+    (kit / compare.STDCELL_FOLDER).mkdir(parents=True)
+    (kit / stdcell).symlink_to(os.path.join(real, stdcell))
+    with pytest.raises(ValueError, match="has no Liberty") as error:
+        compare.read(pair("slow"), os.path.join(ROOT, "lib"), str(kit))
+    assert "sg13g2_io_slow_1p08V_3p0V_125C.lib" in str(error.value)
+    assert "sg13g2_stdcell_slow_1p08V_125C.lib" not in str(error.value)
+
+
 # the committed report
 
 def test_committed_report_is_what_the_script_writes():
-    paths = {"own": compare.OWN_LIBRARY,
-             "stdcell": f"$PDK_ROOT/{compare.KIT}/{compare.STDCELL_LIBRARY}",
-             "io": f"$PDK_ROOT/{compare.KIT}/{compare.IO_LIBRARY}"}
-    kit = compare.kit_root()
-    libraries = {"own": compare.Library(os.path.join(ROOT, compare.OWN_LIBRARY)),
-                 "stdcell": compare.Library(os.path.join(kit, compare.STDCELL_LIBRARY)),
-                 "io": compare.Library(os.path.join(kit, compare.IO_LIBRARY))}
-    now = compare.report(libraries, paths, datetime.datetime(2026, 1, 1, tzinfo=datetime.timezone.utc), "a run")
+    found = compare.readings(os.path.join(ROOT, "lib"), compare.kit_root())
+    now = compare.report(found, datetime.datetime(2026, 1, 1, tzinfo=datetime.timezone.utc), "a run")
     with open(REPORT) as stream:
         committed = stream.read()
     run = re.compile(r"^Generated by .* Run .*$", re.M)
@@ -212,8 +302,8 @@ def test_committed_report_is_what_the_script_writes():
 
 def test_kit_inverter_read_by_hand():
     kit = compare.kit_root()
-    found = compare.figures(compare.Library(os.path.join(kit, compare.STDCELL_LIBRARY)),
-                            compare.Row("stdcell", "sg13g2_inv_1", "A", "Y"))
+    path = pair("typical").paths(os.path.join(ROOT, "lib"), kit)["stdcell"][0]
+    found = compare.figures(compare.Library(path), compare.Row("stdcell", "sg13g2_inv_1", "A", "Y"))
     # read from the kit's typical Liberty: area 5.4432, A capacitance 0.00286745 pF,
     # cell_leakage_power 63.0032 pW
     assert found["area_um2"] == pytest.approx(5.4432)
