@@ -1,6 +1,3 @@
-"""block/: the antenna verdict, the block report's reading, and its figures against a hand
-calculation (cell area, utilisation) and a second computation (a stage's delay from the
-Liberty's tables)."""
 import json
 import os
 import re
@@ -10,15 +7,17 @@ import sys
 import pytest
 
 from char import compare
+from char import corners as cornerlist
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-BLOCK = os.path.join(ROOT, "build", "block")
-TYPICAL = os.path.join(ROOT, "build", "lib", "anvek_typ_3p3V_25C.lib")
 sys.path.insert(0, os.path.join(ROOT, "block"))
 
 import antennas  # noqa: E402
 import report  # noqa: E402
+
+BLOCK = os.path.join(ROOT, report.COMPARATOR.build)
+TYPICAL = os.path.join(ROOT, report.LIBERTY.format(cornerlist.typical().name))
 
 CLEAN = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
 
@@ -68,19 +67,50 @@ def test_elapsed_time_not_once_fails(text):
 
 PATH = """Startpoint: A[0] (input port clocked by virtual)
 Endpoint: LT (output port clocked by virtual)
+Path Group: virtual
+Path Type: max
+
+    Delay      Time   Description
+-------------------------------------------------------------
+   0.0000    0.0000   clock virtual (rise edge)
+   0.0000    0.0000 v input external delay
+   1.4677    1.4677 ^ LT (out)
              1.4677   data arrival time
+
+   5.0000    5.0000   clock virtual (rise edge)
+   0.0000    5.0000   output external delay
+             5.0000   data required time
+-------------------------------------------------------------
+             5.0000   data required time
             -1.4677   data arrival time
+-------------------------------------------------------------
+             3.5323   slack (MET)
 """
+VIOLATED = PATH.replace("5.0000", "1.2000").replace("3.5323   slack (MET)", "-0.2677   slack (VIOLATED)")
 
 
-def test_worst_path():
-    assert report.worst_path(PATH) == ("A[0]", "LT", 1.4677)
+@pytest.mark.parametrize("text, required, slack", [(PATH, 5.0, 3.5323), (VIOLATED, 1.2, -0.2677)])
+def test_worst_path(text, required, slack):
+    assert report.worst_path(text) == ("A[0]", "LT", 1.4677, required, slack)
 
 
-@pytest.mark.parametrize("text", ["", PATH + PATH, PATH.replace("Endpoint", "End")])
-def test_worst_path_not_once_fails(text):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("text, message", [
+    ("", "0 paths"),
+    (PATH + PATH, "2 paths"),
+    (PATH.replace("Endpoint", "End"), "0 paths"),
+    (PATH.replace("3.5323   slack (MET)\n", ""), "0 slack lines"),
+    (PATH.replace("data required time", "required"), "no 'data required time'"),
+    (PATH.replace("5.0000   data required time", "5.0O00   data required time"), "'5.0O00'"),
+    (PATH.replace("3.5323   slack", "3.53.23   slack"), "'3.53.23'"),
+])
+def test_worst_path_not_once_or_garbled_fails(text, message):
+    with pytest.raises(ValueError, match=message):
         report.worst_path(text)
+
+
+def test_missing_liberty_names_its_corner():
+    with pytest.raises(ValueError, match="no_corner"):
+        report.timing("no_corner", report.COMPARATOR)
 
 
 def test_missing_metric_fails(tmp_path):
@@ -98,7 +128,7 @@ def liberty_areas():
 
 
 def test_cell_area_and_utilisation_by_hand():
-    figures, _ = report.metrics(os.path.join(ROOT, report.LOGS, "6_report.json"))
+    figures, _ = report.metrics(os.path.join(ROOT, report.COMPARATOR.logs, "6_report.json"))
     with open(os.path.join(BLOCK, "6_final.v")) as stream:
         netlist = stream.read()
     areas = liberty_areas()
@@ -144,3 +174,25 @@ def test_stage_delays_against_the_liberty_tables():
         assert float(delay) == pytest.approx(expected, rel=0.03), line
         compared += 1
     assert compared >= 3
+
+
+def test_every_locked_corner_reported(tmp_path):
+    out = tmp_path / "block.md"
+    assert report.main(["--out", str(out)]) == 0
+    rows = re.findall(r"^\| (\S+) \| \S+ \| \S+ \| [\d.]+ \| [\d.]+ \| -?[\d.]+ \|$", out.read_text(), re.M)
+    assert rows == [corner.name for corner in cornerlist.corners()]
+
+
+CLOCK = re.compile(r"^create_clock\b.*\s-period\s+(\S+)", re.M)
+OUTPUT_DELAY = re.compile(r"^set_output_delay\s+(\S+)\s", re.M)
+
+
+def test_slack_is_the_period_less_the_arrival():
+    with open(os.path.join(BLOCK, "6_final.sdc")) as stream:
+        sdc = stream.read()
+    periods = CLOCK.findall(sdc)
+    delays = OUTPUT_DELAY.findall(sdc)
+    assert len(periods) == 1 and delays
+    assert all(float(delay) == 0 for delay in delays)
+    path = report.timing(cornerlist.typical().name, report.COMPARATOR)
+    assert path.slack == pytest.approx(float(periods[0]) - path.arrival, abs=1e-3)
