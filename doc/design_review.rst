@@ -2,7 +2,7 @@ Review table
 ============
 
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
-round, R13-R20 from its second, R21-R24 from its third. The last row is case 1 of the project's
+round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. The last row is case 1 of the project's
 second review, a case found by reading the plan and checked by the shortest simulation that
 shows it.
 
@@ -11,7 +11,7 @@ operation), L (limits, errors and mode changes) or B (budgets); serious or minor
 is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
 its time limit, a device would pass its limits, a cell would read a wrong level or every view
 would be redone; minor where none of that follows. The second round gives serious or minor
-itself, and the third medium or low. The project's second review gives none; its row carries this table's reading.
+itself, the third medium or low, and the fourth serious or low. The project's second review gives none; its row carries this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
 of commit 027077d, on 8 cores, ending 2026-12-20 04:25 UTC (``reports/ci_times.md``), with
@@ -275,21 +275,19 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        threshold, not VDD. B1 of ``an_aoi21_x1`` with A1 = 0, A2 = 1 (two PMOS of 1.84 in
        series against B1's NMOS of 1.00) falls under 0.30 at 3.6 V.
      - medium
-     - Every ``vtc_CELL`` bench is run at 3.6 V (``make vtc-3p6V``, ``signoff sim ... --at
-       vdd=3.6``) and the datasheet's notes table each cell's worst margins there. B1's NMOS
-       goes to the x1 floor of 0.65 (a stepped Activ in the Y region, ``doc/cells.md``): the
-       lowest NML at 3.6 V then meets 0.30 at every corner, at the cost of B1's fall delay.
-     - Before, B1 NMOS 1.00: ``signoff sim signoff/anvek.toml vtc_an_aoi21_x1 --at vdd=3.6``,
-       2026-12-20, on the bench code that commit dcff94e holds: least NML/VDD 0.297 at
-       typ_3p3V_m40C and 0.291 at slow_3p3V_m40C, both at B1 with A1 = 0, A2 = 1; at 3.3 V
-       0.307 at both. After, B1 NMOS 0.65 (``reports/vtc_3p6V.md``, commit 30091c4): least
-       NML/VDD 0.305 at slow_3p3V_m40C and 0.312 at typ_3p3V_m40C, now at A1 with A2 = 1,
-       B1 = 0; B1's own least is 0.358; at 3.3 V the cell's least is 0.322
-       (``doc/datasheet.md``). A sweep of the same cell with the kit's ``mos_ff`` models at
-       3.6 V and -40 C, not a locked corner, gave 0.316 (A1), a one-off run of
-       ``char.transfer.sweep`` on 2026-12-20. The cost: B1's fall into four ``an_inv_x1``
-       went from 117.1 ps (0.79 of the inverter's) to 158.8 ps (1.07), its rise from 243.0 to
-       239.4 ps (``doc/cells.md``, ``make drive`` on commits 3b4d1a5 and ceb6bb1).
+     - B1's NMOS goes to the x1 floor of 0.65 (a stepped Activ in the Y region,
+       ``doc/cells.md``), at the cost of B1's fall delay. The 3.6 V corner is now locked
+       (fast_3p6V_m40C, ``mos_ff`` at -40 C), so every ``vtc_CELL`` bench runs there in
+       signoff and the 3.6 V look-ahead (``make vtc-3p6V``) is gone.
+     - signoff's spec check, last signoff run: the eight margin rows of the four logic cells
+       pass at fast_3p6V_m40C; the least NML/VDD there is 0.316, at A1 of ``an_aoi21_x1`` with
+       A2 = 1, B1 = 0 (``doc/datasheet.md``). Before the resizing, B1 NMOS 1.00:
+       ``signoff sim signoff/anvek.toml vtc_an_aoi21_x1 --at vdd=3.6``, 2026-12-20, on the
+       bench code that commit dcff94e holds, gave 0.297 at typ_3p3V_m40C and 0.291 at
+       slow_3p3V_m40C, both at B1 with A1 = 0, A2 = 1. The cost: B1's fall into four
+       ``an_inv_x1`` went from 117.1 ps (0.79 of the inverter's) to 158.8 ps (1.07), its rise
+       from 243.0 to 239.4 ps (``doc/cells.md``, ``make drive`` on commits 3b4d1a5 and
+       ceb6bb1).
    * - R22
      - "Not monotonic is an error" refused healthy curves: gate-induced drain leakage makes
        real curves reverse by up to about 2e-12 V near the rails.
@@ -316,6 +314,45 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        back end before pyplot loads.
      - ``.ci/run`` on a clean clone, last signoff run's commit: ``make`` wrote the datasheet
        and eight plots, and ``tests/test_datasheet.py`` found a PNG for each logic cell.
+   * - R25
+     - The BiCMOS front end's PMOS was to sit in the row cells' NWell at VDD while its sources
+       are at VDDB: a 1.84/0.40 ``sg13_hv_pmos`` with its source at 1.08 V gives 11.5 uA at
+       ss -40 C with its well at VDDB and 0.29 pA with its well at 3.3 V.
+     - serious
+     - Every PMOS of a block sits in an NWell tied to VDDB, and a block has a VDD pin only where
+       a stage runs on VDD. The BiCMOS corners pair their input supply with the row cells'
+       corner of the same process (3.0 V slow, 3.6 V fast) and take the pad library's names.
+     - The corners: ``signoff lock``, last signoff run's commit: pass, with
+       ``signoff/bicmos.limits.toml`` holding ``slow_1p08V_3p0V_125C`` and the other pad-library
+       names. The NWell: not built yet, it comes with the BiCMOS blocks' layout
+       (``bicmos:*`` in ``signoff/pending``).
+   * - R26
+     - The delay row cannot see the upper HBT's base-discharge device removed: with its base
+       left at VDDB that HBT conducts only once the output falls below VDDB - VBE, past the
+       50 % point at every corner but ff 125 C.
+     - serious
+     - The planted fault removes the lower HBT's discharge device, whose HBT then sinks current
+       through the output's rise. The upper device removed is a second case, listed as a miss
+       unless a row catches it.
+     - Not built yet: the BiCMOS study and its fault (``fault:bicmos_discharge`` and
+       ``study:bicmos_circuits`` in ``signoff/pending``).
+   * - R27
+     - The build stage has no room for the BiCMOS benches: 13 cells at seven corners fill about
+       1130 of its 1200 s on 2 cores.
+     - low
+     - The BiCMOS benches get a measured 2-core line of their own, drawn from the whole run's
+       headroom rather than the build stage's.
+     - ``reports/ci_times.md``: the 2-core run of the last signoff run's commit, with the seven
+       corners, and its projection to 13 cells. The BiCMOS line is not built yet
+       (``study:bicmos_soa`` and ``study:bicmos_table`` in ``signoff/pending``).
+   * - R28
+     - signoff's spec check issues a ``ROW/schematic`` item only while a block has no layout, so
+       the study's schematic figures would lose their rows once the layout lands.
+     - low
+     - The schematic figures stay as columns of ``doc/bicmos.md``'s table from ``make bicmos``;
+       the rows judge the extracted netlist.
+     - Read in ``signoff help spec``. Not built yet: the BiCMOS study and layout
+       (``bicmos:*`` and ``study:bicmos_table`` in ``signoff/pending``).
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.

@@ -5,7 +5,7 @@ the 3.3 V domain next to `sg13g2_io`, from -40 to 125 C. Cells are drawn by the 
 KLayout PCells (library `Anvek`) from `sg13_hv_nmos` and `sg13_hv_pmos`, inside `ptap1` and
 `ntap1` rings that serve as the row's taps. Each row cell has a GDS (built), a CDL written apart
 from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract
-with antenna areas; the library has a Liberty file at each of the five locked corners, and a
+with antenna areas; the library has a Liberty file at each of the seven locked corners, and a
 4-bit comparator routed with every drawn cell (`block/`). Each logic cell's transfer curves give
 its levels and noise margins, which signoff holds at every corner, and `doc/datasheet.md` tables
 them with the delay against load. The rest of the row cells and BiCMOS driver blocks follow
@@ -14,7 +14,7 @@ them with the delay against load. The rest of the row cells and BiCMOS driver bl
 Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
 clone, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment,
 rebuilt, logic, liberty, arcs and routed pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
-`an_buf_x4`, `an_tap`, `an_fill4` and `an_fill1` at all five corners (logic, liberty's arcs and
+`an_buf_x4`, `an_tap`, `an_fill4` and `an_fill1` at all seven corners (logic, liberty's arcs and
 arcs judge the four cells with an output; the tap and fills are in the Liberty by their area),
 and the noise-margin rows of the four logic cells pass at every corner;
 original passes for the four cells with devices (signoff compares no cell without devices);
@@ -24,7 +24,7 @@ block reads 256 of 256 vectors equal to the RTL but fails, because Icarus 13 app
 COND; it is a listed miss. `doc/cells.md` gives the cells' sizes, devices and drive,
 `doc/characterisation.md` how the Liberty and the transfer curves are made, `doc/datasheet.md`
 each cell's figures and margins at every corner, `reports/compare_kit.md` the central cells
-beside the kit's, and `block/README.md` and `reports/block.md` the routed block.
+beside the kit's at the typical, slow and fast corners, and `block/README.md` and `reports/block.md` the routed block.
 
 ## Commands
 
@@ -38,7 +38,7 @@ cores by default), the Liberty files `build/lib/anvek_CORNER.lib` and the Verilo
 `build/cells/CELL/CELL.v` (`make lib`), the routed comparator `build/block/6_final.*`
 (`make block`: the platform under `build/platform`, then OpenROAD-flow-scripts from
 `$FLOW_HOME`, then OpenROAD's antenna check), the transfer curves and delay against load
-`build/vtc/` (`make vtc`, also at 3.6 V into `build/vtc_3p6V/`) and the datasheet
+`build/vtc/` (`make vtc`) and the datasheet
 `build/datasheet/` with its plots (`make datasheet`). `make icarus` runs the routed netlist against the
 RTL in Icarus, and `make block-report` writes `reports/block.md`. `.ci/run` installs what the project uses, runs both, and
 prints a stage table and `signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds
@@ -46,10 +46,10 @@ lef`, then `make signoff-drawn` (drc, lvs, lef, abutment, original, pex only); w
 characterising, `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`. `make views` copies the
 built LEF, Verilog, Liberty and datasheet to `cells/CELL/`, `lib/` and `doc/` for a commit; CI never runs it, so
 signoff's rebuilt check compares the committed with the built. `make compare` writes
-`reports/compare_kit.md` from the committed typical Liberty and the kit's. Benches: `make drive`
+`reports/compare_kit.md` from the committed Liberty files and the kit's, pairing the typical,
+slow and fast corners by role. Benches: `make drive`
 (each cell's arcs into four `an_inv_x1`, on the extracted netlists), `make inv-vp` and
-`make buf-size` (sizing), `make receiver-1p4V`; `make vtc-3p6V` runs the `vtc_CELL` benches at 3.6 V through `signoff sim`
-into `reports/vtc_3p6V.md`; `make study` checks the template study's folded
+`make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the template study's folded
 `an_nor2_x1`.
 
 ## What it needs

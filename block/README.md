@@ -39,8 +39,8 @@ has, and the flow would stop.
 After the flow, `make block` runs OpenROAD's `check_antennas` on the routed block
 (`antennas.tcl`) and fails unless it reports no net and no pin violation (`antennas.py`).
 Repair is not claimed: the library has no antenna diode cell. `make block-report` writes
-`reports/block.md` (`report.py`, with OpenSTA through `timing.tcl` at the typical and slow
-corners).
+`reports/block.md` (`report.py`, with OpenSTA through `timing.tcl` at every locked corner, each
+path with its slack against the constraints' clock).
 
 `make icarus` runs the routed netlist (`build/block/6_final.v`) against the RTL over all 256
 input vectors in Icarus (`tb_routed.v`, `icarus.py`), with the cells' Verilog models and the SDF

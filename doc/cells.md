@@ -46,8 +46,8 @@ which the window can't hold.
 
 The B1 NMOS of `an_aoi21_x1` is held at the inverter's 0.65. With A1 = 0 and A2 = 1, B1 works
 against two PMOS in series, and at 1.00 its low noise margin at 3.6 V fell to 0.291 of VDD
-(ss, -40 C), under the 0.30 that the specification sets at 3.3 V (`doc/design_review.rst`,
-R21). Its Activ is flush with the others at the gate contact row and steps down in the Y
+(ss, -40 C), under the 0.30 that the specification sets at every corner, 3.6 V at -40 C
+included (`doc/design_review.rst`, R21). Its Activ is flush with the others at the gate contact row and steps down in the Y
 region. The step lies Cnt.c past the Y contacts and Gat.d from the end cap of the B1 gate, so
 the Y region is 0.41 wide instead of 0.38.
 
@@ -96,7 +96,7 @@ the test.
 
 ## Checks
 
-The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (five corners) for
+The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (seven corners) for
 all seven cells (logic and arcs judge the four with an output), original for the four with
 devices (signoff does not compare cells without devices), rebuilt for their LEF, Verilog and
 Liberty, routed (the comparator uses every cell and passes DRC and LVS), the goals of the

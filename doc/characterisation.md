@@ -16,8 +16,8 @@ each with one simulation thread (`char/ngspice.py`). A process loops over its 49
 `.control` with `alterparam` and `reset`; only the measured figures are kept, in
 `build/char/CELL/CORNER.json`. Leakage is one more process a (cell, corner). The benches are
 jinja2 templates, `char/benches/arc.sp.j2`, `leakage.sp.j2` and `search.sp.j2`. Models: the
-kit's `cornerMOShv.lib`, section `mos_tt` or `mos_ss` by the corner's process, at the corner's
-temperature and 3.3 V.
+kit's `cornerMOShv.lib`, section `mos_tt`, `mos_ss` or `mos_ff` by the corner's process, at the
+corner's temperature and supply.
 
 ## Definitions
 
@@ -27,8 +27,8 @@ temperature and 3.3 V.
 | delay | input at 50 % of VDD to output at 50 % of VDD; it may be negative where a slow input ramp lets the output cross first |
 | transition | output 20 % to 80 % of VDD, either way |
 | input slews | 0.02, 0.06, 0.12, 0.25, 0.5, 1.1, 2.5 ns, the same for every cell; 2.5 ns is the library's maximum transition |
-| loads | 0.005, 0.05, 0.1, 0.2, 0.35, 0.6 and 1 times the cell's maximum capacitance, at least 1 fF, rounded to 0.1 fF |
-| maximum capacitance | the load at which the slowest output transition of the cell, over every arc and both edges at input slew 2.5 ns, reaches 2.5 ns at the slow corners (`ss`, -40 and 125 C): the smaller of the two. Secant steps from 0.1 and 0.4 pF until the transition is within 0.2 % of 2.5 ns, at most 8 more runs, else the run fails |
+| loads | 0.005, 0.012, 0.03, 0.07, 0.16, 0.4 and 1 times the cell's maximum capacitance, at least 1 fF, rounded to 0.1 fF |
+| maximum capacitance | the load at which the slowest output transition of the cell, over every arc and both edges at input slew 2.5 ns, reaches 2.5 ns, searched at every locked corner of the `ss` process and the least taken. Secant steps from 0.1 and 0.4 pF until the transition is within 0.2 % of 2.5 ns, at most 8 more runs, else the run fails |
 | a grid point | two transients from the DC state, the input rising in one and falling in the other; each lasts 1.2 ramps plus six expected output transitions plus 0.3 ns, and the output must end within 0.1 % of VDD of its rail, else the run fails |
 | internal energy | the supply's energy over the transient, less the load's C VDD^2 where the output rises, less the leakage of the state the edge leaves over the transient's length; Liberty's `rise_power` and `fall_power` by output edge |
 | pin capacitance | the charge that the input source gives over its edge, divided by VDD, at input slew 0.25 ns and the least load; the greatest over the pin's side states; `capacitance` is the mean of rise and fall |
@@ -46,11 +46,11 @@ limits each stop the run with an error (`tests/test_char.py`).
 An arc whose side inputs have more than one state that lets the input switch the output is
 simulated in each. Of the central cells only `B1` of `an_aoi21_x1` has more than one: A1 A2 =
 00, 01 and 10. Each gets a Liberty `timing` and `internal_power` group with its `when`, and the
-`timing` group its `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1` for `!A1 & A2`); a default group with
-no `when` keeps the greatest value of every table entry over the states, as signoff's arcs
+`timing` group its `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1` for `!A1 & A2`). A default group with
+no `when` keeps the greatest value of every table entry over the states, because signoff's arcs
 check takes the slowest state that a `when` allows. At the typical corner, at 0.25 ns and
-30.1 fF, B1's output rise takes 272 ps with 00 (two parallel PMOS in series with B1's), 348 ps
-with 01 and 329 ps with 10 (`make lib` at commit ceb6bb1).
+22.5 fF, B1's output rise takes 230 ps with 00 (two parallel PMOS in series with B1's), 293 ps
+with 01 and 274 ps with 10 (RUN_LIB).
 
 ## Verilog
 
@@ -58,37 +58,55 @@ with 01 and 329 ps with 10 (`make lib` at commit ceb6bb1).
 from the typical Liberty (`anvek_typ_3p3V_25C`): one path an arc, `if (sdf_cond)` paths for the
 `when` arcs and an `ifnone` path for their default, all plain paths (`(B1 => Y)`), never
 edge-sensitive. Each delay is its arc's `cell_rise` and `cell_fall` at the grid point (4, 4),
-counted from 1: input slew 0.25 ns and the fourth load, 0.2 times the maximum capacitance
+counted from 1: input slew 0.25 ns and the fourth load, 0.07 times the maximum capacitance
 (`VERILOG_POINT` in `char/verilog.py`, held by `tests/test_char_figures.py`). The study cell
 `an_nor2_x1` is outside the Liberty, so its Verilog has the function alone.
 
 ## Figures
 
-From `make lib` at commit ceb6bb1, 2026-12-20. Maximum capacitance, set at `slow_3p3V_125C` for
-every cell:
+From RUN_LIB. The maximum capacitance is set at `slow_3p0V_125C` for every cell. Before that
+corner was locked it was set at `slow_3p3V_125C` (`make lib` at commit ceb6bb1), so the 3.0 V
+supply lowers every cell's maximum capacitance, and with it every grid load, by 6 to 8 %:
 
-| cell | maximum capacitance (pF) | loads (pF) |
-|---|---:|---|
-| an_inv_x1 | 0.2667 | 0.0013 to 0.2667 |
-| an_nand2_x1 | 0.2435 | 0.0012 to 0.2435 |
-| an_aoi21_x1 | 0.1504 | 0.001 to 0.1504 |
-| an_buf_x4 | 1.1112 | 0.0056 to 1.1112 |
+| cell | maximum capacitance (pF) | at slow_3p3V_125C before (pF) | change | loads (pF) |
+|---|---:|---:|---:|---|
+| an_inv_x1 | 0.2495 | 0.2667 | -6.4 % | 0.0012 to 0.2495 |
+| an_nand2_x1 | 0.2249 | 0.2435 | -7.6 % | 0.0011 to 0.2249 |
+| an_aoi21_x1 | 0.1405 | 0.1504 | -6.6 % | 0.001 to 0.1405 |
+| an_buf_x4 | 1.0371 | 1.1112 | -6.7 % | 0.0052 to 1.0371 |
 
 The Verilog's delay point (0.25 ns, fourth load) at each corner, rise / fall in ps, default arcs:
 
-| cell | arc | typ_3p3V_25C | typ_3p3V_m40C | typ_3p3V_125C | slow_3p3V_m40C | slow_3p3V_125C |
-|---|---|---|---|---|---|---|
-| an_inv_x1 | A -> Y | 304 / 354 | 283 / 324 | 339 / 408 | 330 / 367 | 396 / 456 |
-| an_nand2_x1 | A -> Y | 301 / 314 | 280 / 274 | 335 / 389 | 326 / 310 | 390 / 432 |
-| an_nand2_x1 | B -> Y | 294 / 330 | 274 / 290 | 327 / 404 | 318 / 323 | 381 / 446 |
-| an_aoi21_x1 | A1 -> Y | 337 / 237 | 309 / 207 | 384 / 292 | 370 / 233 | 459 / 323 |
-| an_aoi21_x1 | A2 -> Y | 322 / 253 | 294 / 223 | 367 / 307 | 353 / 247 | 438 / 336 |
-| an_aoi21_x1 | B1 -> Y | 348 / 250 | 322 / 230 | 392 / 286 | 385 / 257 | 468 / 316 |
-| an_buf_x4 | A -> X | 438 / 486 | 395 / 447 | 511 / 560 | 459 / 512 | 585 / 635 |
+| cell | arc | typ_3p3V_25C | typ_3p3V_m40C | typ_3p3V_125C | slow_3p3V_m40C | slow_3p3V_125C | slow_3p0V_125C | fast_3p6V_m40C |
+|---|---|---|---|---|---|---|---|---|
+| an_inv_x1 | A -> Y | 163 / 178 | 154 / 163 | 177 / 203 | 173 / 181 | 198 / 222 | 212 / 235 | 130 / 143 |
+| an_nand2_x1 | A -> Y | 173 / 149 | 164 / 130 | 187 / 184 | 183 / 147 | 209 / 203 | 222 / 221 | 141 / 111 |
+| an_nand2_x1 | B -> Y | 163 / 167 | 154 / 146 | 177 / 202 | 173 / 162 | 198 / 218 | 211 / 234 | 131 / 128 |
+| an_aoi21_x1 | A1 -> Y | 188 / 132 | 176 / 114 | 210 / 163 | 202 / 129 | 242 / 180 | 263 / 197 | 147 / 96 |
+| an_aoi21_x1 | A2 -> Y | 170 / 148 | 158 / 129 | 190 / 180 | 182 / 142 | 219 / 194 | 238 / 209 | 132 / 112 |
+| an_aoi21_x1 | B1 -> Y | 200 / 141 | 189 / 127 | 218 / 164 | 218 / 142 | 250 / 179 | 267 / 190 | 159 / 110 |
+| an_buf_x4 | A -> X | 292 / 301 | 265 / 279 | 338 / 342 | 297 / 316 | 374 / 385 | 401 / 413 | 231 / 238 |
 
 The loads differ between cells, so the columns compare corners, not cells. `an_inv_x1` leaks
 0.54 pW at typ 25 C, 0.036 pW at typ -40 C and 221 pW at typ 125 C.
 `reports/compare_kit.md` sets the central cells beside the kit's (`make compare`).
+
+## Load axis
+
+Between two grid loads the Liberty is read by linear interpolation, while the delay bends most at
+small loads, where the input slew still dominates. The axis is therefore closest at its small end,
+each load 2.3 to 2.5 times the one before, so that the interpolated delay stays within 3 % of the
+simulated one. The earlier axis (0.005, 0.05, 0.1, 0.2, 0.35, 0.6 and 1 times the maximum
+capacitance) put a factor of ten between its first two loads, where most nets of a block lie. A
+sweep of 41 loads with the same bench, run while the axis was chosen and not part of the build,
+found the Liberty optimistic there by up to 5.9 % (the inverter's rise).
+
+`make vtc` measures the error at every corner (below). Over the seven corners the greatest is
+-1.6 % (`an_aoi21_x1`, B1 falling with A1 = 1 and A2 = 0, between 9.8 and 22.5 fF at
+slow_3p3V_m40C), and at typ_3p3V_25C and slow_3p0V_125C no cell is past -1.6 % (RUN_DATASHEET);
+`doc/datasheet.md` tables the worst of each cell at each corner. Only the input slew of the sweep,
+0.25 ns, is measured. The axis is one for every cell, so a cell is added without a new axis unless
+its own error passes 3 %, which stops `make datasheet`.
 
 ## Transfer curves
 
@@ -114,32 +132,32 @@ is the `command` of the bench `vtc_CELL` (`signoff/anvek.toml`), which signoff r
 locked corner on its own extraction and judges against the specification's rows `CELL_nml` and
 `CELL_nmh`. For each input and side state it prints `nml_v`, `nmh_v`, `vp_v`, `nml_of_vdd` and
 `nmh_of_vdd`, with a label line that names the input and state. `make vtc` runs the same sweeps
-at every corner into `build/vtc/CELL/CORNER.json`, and again at 3.6 V into `build/vtc_3p6V/`.
-`make vtc-3p6V` runs the benches themselves through `signoff sim --at vdd=3.6` and writes
-`reports/vtc_3p6V.md`.
+at every corner into `build/vtc/CELL/CORNER.json`.
 
 ## Delay against load
 
 `make vtc` also runs `char/load_sweep.py`: each arc at each corner, input slew 0.25 ns (the
-middle of the table's slews), into eight loads from 0.01 to 1 times the cell's maximum
-capacitance, no less than 2 fF. Most of these loads lie between the Liberty's grid loads. The
-bench is the characteriser's (`char/benches/arc.sp.j2`), so the definitions above hold. Results
-go to `build/vtc/CELL/CORNER.load.json`.
+middle of the table's slews), into the cell's seven grid loads and the geometric middle of each
+pair of neighbouring grid loads, 13 loads in all. The bench is the characteriser's
+(`char/benches/arc.sp.j2`), so the definitions above hold. Results go to
+`build/vtc/CELL/CORNER.load.json`.
 
 ## Datasheet
 
 `make datasheet` writes `build/datasheet/datasheet.md` and its plots from the Liberty files and
 the sweeps above (`char/datasheet.py`); `make views` copies the text to `doc/datasheet.md`. At
-the fifth swept load each arc's delays are held to the same corner's Liberty table interpolated
-there, and a difference past 3 % stops the build.
+every swept load, at every corner, each arc's delays are held to the same corner's Liberty table
+interpolated there. At a grid load this holds the Liberty to a second simulation of its own point,
+and at a middle it gives the interpolation error of the load axis. A difference past 3 % stops the
+build.
 
 ## What holds the figures
 
-signoff's liberty and arcs checks read the five Liberty files and simulate delays, slews, pin
+signoff's liberty and arcs checks read the seven Liberty files and simulate delays, slews, pin
 capacitance, leakage and energy again. What they do not simulate is tested here:
 
 - `tests/test_char_figures.py`: the inverter's maximum capacitance against a second simulation at
-  both slow corners (its slower transition at 2.5 ns input slew is 2.5 ns within 1 %, and no
+  the slow corners (its slower transition at 2.5 ns input slew is 2.5 ns within 1 %, and no
   more than 0.5 % over); its energy and leakage at the Verilog's table entry against a second
   simulation (leakage within 1 %, rise plus fall energy within 3 %, each edge within 3 fJ); each
   Verilog delay against its table entry, in every cell.
@@ -147,7 +165,9 @@ capacitance, leakage and energy again. What they do not simulate is tested here:
   calculations on a small Liberty (`tests/cases/compare_small.lib`) and on the kit's
   `sg13g2_inv_1`; the inverter's delay and energy at 0.25 ns and 50 fF against a second
   simulation (2 % and 5 %); its FO4 delay against a chain of inverters, each with a fan-out of
-  four (5 %); the committed report against the one the script writes now.
+  four (5 %); the pairing of the own typical, slow and fast corners with the kit's files of the
+  same role, where a swapped pair, a file of another corner or a missing file fails; the
+  committed report against the one the script writes now.
 - `tests/test_char.py`: function sources, corners, parsing and every limit of the run, the
   slowest side state with unequal tables in both orders.
 - `tests/test_vtc.py`: the extractor against the reference's figures (the BiCMOS inverter of
@@ -162,8 +182,10 @@ capacitance, leakage and energy again. What they do not simulate is tested here:
   VIL and below it at VIH, and at VP gives Vout within 5 mV of VP (`an_inv_x1` at typ 25 C, B1 of
   `an_aoi21_x1` with A1 = 0, A2 = 1 at typ -40 C); the load sweep's inputs and limits.
 - `tests/test_datasheet.py`: the committed `doc/datasheet.md` against the built one (every
-  number within 1 %, the run line aside), and the Liberty check of the delay against load with
-  swapped edges, doubled delays and 3.1 % off, each of which fails.
+  number within 1 %, the run line aside); the Liberty check of the delay against load with
+  swapped edges, doubled delays and 3.1 % off at a grid load, and 3.1 % off at a middle, each of
+  which fails, and 2.9 % off at each, which passes; the worst difference of unequal values
+  picked in both orders.
 - Default arcs: in a signoff run of 2026-12-19 (the fault `aoi21_fastest_state`, which makes
   the default arc of B1 keep the fastest state), signoff's arcs check passed that arc: at
   typ_3p3V_25C it gave the table's 333.4 ps rise beside ngspice's "334.4 to 461.1 ps" over the
