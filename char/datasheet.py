@@ -199,7 +199,8 @@ def read_load(folder, cell, corner_name):
                                               for found, wanted in zip(loads, expected)):
         raise ValueError(f"{path}: loads_pf {list(loads)} are not the grid loads {list(grid)} "
                          f"and the geometric middle of each neighbouring pair")
-    loads = tuple(grid_load if grid_load in grid else load for load, grid_load in zip(loads, expected))
+    # the grid loads as the grid holds them, so that LoadSweep.on_grid can find them
+    loads = tuple(wanted if wanted in grid else found for found, wanted in zip(loads, expected))
     entries = field(data, "arcs", path)
     if not isinstance(entries, list) or not entries:
         raise ValueError(f"{path}: no arcs")
