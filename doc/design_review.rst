@@ -14,9 +14,9 @@ would be redone; minor where none of that follows. The second round gives seriou
 itself, the third medium or low, and the fourth serious or low. The project's second review gives none; its row carries this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
-of commit 027077d, on 8 cores, ending 2026-12-20 04:25 UTC (``reports/ci_times.md``), with
+of commit 7dcefc2, on 8 cores, ending 2026-12-20 11:10 UTC (``reports/ci_times.md``), with
 library cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4``, ``an_tap``,
-``an_fill4`` and ``an_fill1``, a Liberty file at each of the five locked corners, the routed
+``an_fill4`` and ``an_fill1``, a Liberty file at each of the seven locked corners, the routed
 comparator and the ``vtc_CELL`` benches of the four logic cells; its verdict is SIGNOFF OPEN,
 with the goals and margin rows of the cells not drawn yet open. The 2-core run of the same
 commit ended alike. A stage is one of the
@@ -43,8 +43,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``build/lib/*.lef``; two more compare ``lib/*.lib`` with ``build/lib/*.lib`` and
        ``cells/*/*.v`` with ``build/cells/*/*.v``. The Verilog is generated from each cell's
        function source and the built typical Liberty, never from the committed Verilog.
-     - signoff's rebuilt check, last signoff run: pass, 21 of 21 items (the seven cells'
-       LEF, ``anvek_site.lef``, the five Liberty files and eight Verilog files, the study cell's
+     - signoff's rebuilt check, last signoff run: pass, 23 of 23 items (the seven cells'
+       LEF, ``anvek_site.lef``, the seven Liberty files and eight Verilog files, the study cell's
        included).
    * - R2
      - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
@@ -113,7 +113,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The
        transfer curves sweep every side state too, and each bench ``vtc_CELL`` prints the
        margins of every state (R21).
-     - signoff's arcs check, last signoff run: pass at all five corners, with B1 of
+     - signoff's arcs check, last signoff run: pass at all seven corners, with B1 of
        ``an_aoi21_x1`` in each of its three states and its default.
        ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
        ``test_when_arcs_and_their_default``, and ``tests/test_char_figures.py``'s default-arc
@@ -153,19 +153,18 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``ring_contacts`` by ``lvs:an_inv_x1``, ``aoi21_swap_layout`` (build
        ``make build/gds/an_aoi21_x1.gds``) by ``lvs:an_aoi21_x1``, ``aoi21_swap_verilog`` (no
        build) by logic, ``aoi21_fastest_state`` (no build) by ``tests/test_char_figures.py``.
-       Each fault's time, 6 to 26 s, is in ``reports/ci_times.md``.
+       Each fault's time is in ``reports/ci_times.md``.
    * - R11
      - About 3,500 ngspice processes of about 1 s: 8 minutes on 8 cores, 30-40 on 2, past the
        60-minute CI limit; never measured on 2 cores.
      - B; serious
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
-     - ``reports/ci_times.md``: ``.ci/run`` of commit 027077d on 8 cores and under ``taskset
-       -c 0,1``: 607 s and 865 s whole. Characterisation runs one ngspice process a (cell, arc,
-       corner), 45 for the four cells with logic at five corners, plus the maximum-load search
-       and leakage: 614 process seconds (commit fdf02a7), 133 s on 8 cores and 376 s on 2 in
-       those runs; the transfer curves and the delay against load add 45 processes each at each
-       supply, 136 s on 2 cores.
+     - ``reports/ci_times.md``: ``.ci/run`` of commit 7dcefc2 on 8 cores and under ``taskset
+       -c 0,1``: 348 s and 713 s whole. Characterisation runs one ngspice process a (cell, arc,
+       corner), 63 for the four cells with logic at seven corners, plus the maximum-load search
+       and leakage: 634 process seconds, 84 s on 8 cores and 329 s on 2 in those runs; the
+       transfer curves and the delay against load add 63 processes each, 116 s on 2 cores.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -195,10 +194,10 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (commit 027077d): 865 s whole under ``taskset -c 0,1``, against
-       3000 s, with a build stage of 489 s of its 1200 (characterisation 376 s, the block flow
-       95 s); a 2-core budget for each stage beside it, and the projection to 13 cells at 7
-       corners: a build stage of about 1130 s, close to its budget, and about 1800 s whole.
+     - ``reports/ci_times.md`` (commit 7dcefc2, seven corners): 713 s whole under ``taskset -c
+       0,1``, against 3000 s, with a build stage of 432 s of its 1200 (characterisation 329 s,
+       the block flow 84 s); a 2-core budget for each stage beside it, and the projection to 13
+       cells at 7 corners: a build stage of about 790 s and about 1200 s whole.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
@@ -226,7 +225,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - None needed for logic: stage 2 kept logic and both swap entries. The ``specify`` delays
        came with stage 3 (R15, R17).
      - signoff's logic check, last signoff run: pass for the four cells with an output
-       at all five corners (``an_tap`` has no output, so no logic): 41 of 41 items. AOI21 swap faults,
+       at all seven corners (the tap and fills have no output, so no logic): 57 of 57 items. AOI21 swap faults,
        A1 and B1 exchanged in the layout and in the Verilog: caught by lvs and by logic in the
        same run.
    * - R17

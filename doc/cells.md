@@ -10,7 +10,7 @@ made.
 ## Size
 
 Areas are signoff's figures (`CELL.area_um2`) from the `signoff run signoff/anvek.toml` of
-`.ci/run` on a clean clone of commit 027077d, 2026-12-20 04:25 UTC (`reports/ci_times.md`); the
+`.ci/run` on a clean clone of commit 7dcefc2, 2026-12-20 11:10 UTC (`reports/ci_times.md`); the
 bounds are the specification's locked `[[goal]]` rows; the peer
 column is the open thick-oxide library proposed for SG13G2, as the plan's cell table gives it;
 the kit column is the SIZE of the kit's 1.2 V cell in its standard-cell LEF.

@@ -50,7 +50,7 @@ simulated in each. Of the central cells only `B1` of `an_aoi21_x1` has more than
 no `when` keeps the greatest value of every table entry over the states, because signoff's arcs
 check takes the slowest state that a `when` allows. At the typical corner, at 0.25 ns and
 22.5 fF, B1's output rise takes 230 ps with 00 (two parallel PMOS in series with B1's), 293 ps
-with 01 and 274 ps with 10 (RUN_LIB).
+with 01 and 274 ps with 10 (`lib/anvek_typ_3p3V_25C.lib` of commit 7dcefc2).
 
 ## Verilog
 
@@ -64,7 +64,8 @@ counted from 1: input slew 0.25 ns and the fourth load, 0.07 times the maximum c
 
 ## Figures
 
-From RUN_LIB. The maximum capacitance is set at `slow_3p0V_125C` for every cell. Before that
+From the Liberty files of commit 7dcefc2, which the `.ci/run` of that commit rebuilt equal
+(2026-12-20 11:10 UTC, signoff's rebuilt check). The maximum capacitance is set at `slow_3p0V_125C` for every cell. Before that
 corner was locked it was set at `slow_3p3V_125C` (`make lib` at commit ceb6bb1), so the 3.0 V
 supply lowers every cell's maximum capacitance, and with it every grid load, by 6 to 8 %:
 
@@ -101,12 +102,14 @@ capacitance) put a factor of ten between its first two loads, where most nets of
 sweep of 41 loads with the same bench, run while the axis was chosen and not part of the build,
 found the Liberty optimistic there by up to 5.9 % (the inverter's rise).
 
-`make vtc` measures the error at every corner (below). Over the seven corners the greatest is
--1.6 % (`an_aoi21_x1`, B1 falling with A1 = 1 and A2 = 0, between 9.8 and 22.5 fF at
-slow_3p3V_m40C), and at typ_3p3V_25C and slow_3p0V_125C no cell is past -1.6 % (RUN_DATASHEET);
-`doc/datasheet.md` tables the worst of each cell at each corner. Only the input slew of the sweep,
-0.25 ns, is measured. The axis is one for every cell, so a cell is added without a new axis unless
-its own error passes 3 %, which stops `make datasheet`.
+`make datasheet` measures the error at every corner, from the sweeps of `make vtc` (below), and
+`doc/datasheet.md` tables the worst of each cell at each corner. In `doc/datasheet.md` of commit
+7dcefc2 the greatest is -1.6 % (`an_aoi21_x1`, B1 falling with A1 = 1 and A2 = 0, between 9.8
+and 22.5 fF at slow_3p3V_m40C), and the greatest at typ_3p3V_25C and slow_3p0V_125C is -1.58 %
+(`an_inv_x1` rising at slow_3p0V_125C, between 7.5 and 17.5 fF). Every one is negative, so the
+Liberty stays slightly optimistic between grid loads. Only the input slew of the sweep, 0.25 ns,
+is measured. The axis is one for every cell, and a cell whose own error passes 3 % stops
+`make datasheet`.
 
 ## Transfer curves
 
