@@ -29,8 +29,6 @@ LIBRARIES = os.path.join(ROOT, "build", "lib")
 SWEEPS = os.path.join(ROOT, "build", "vtc")
 # share by which a swept delay may stand off the Liberty's interpolation at the same load
 LIBERTY_TOLERANCE = 0.03
-# share by which a rebuilt swept load may stand off the middle of its grid loads
-LOAD_ROUNDING = 1e-6
 EDGES = (("rise", "tpLH"), ("fall", "tpHL"))
 MARGINS = ("nml", "nmh")
 NANO = 1e-9
@@ -195,12 +193,9 @@ def read_load(folder, cell, corner_name):
         expected = load_sweep.sweep_loads(list(grid))
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if len(expected) != len(loads) or not all(math.isclose(found, wanted, rel_tol=LOAD_ROUNDING)
-                                              for found, wanted in zip(loads, expected)):
+    if list(loads) != expected:
         raise ValueError(f"{path}: loads_pf {list(loads)} are not the grid loads {list(grid)} "
                          f"and the geometric middle of each neighbouring pair")
-    # the grid loads as the grid holds them, so that LoadSweep.on_grid can find them
-    loads = tuple(wanted if wanted in grid else found for found, wanted in zip(loads, expected))
     entries = field(data, "arcs", path)
     if not isinstance(entries, list) or not entries:
         raise ValueError(f"{path}: no arcs")
