@@ -2,13 +2,11 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap an_fill4 an_fill1
+ALL_CELLS := an_inv_x1 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4 an_tap an_fill4 an_fill1
 CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
 PHYSICAL_CELLS := an_tap an_fill4 an_fill1
 LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
-# drawn only in the template study, outside the library
-STUDY_CELLS := an_nor2_x1
 # the locked corners; the Verilog's delays come from the typical one
 ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C slow_3p0V_125C \
                fast_3p6V_m40C
@@ -88,11 +86,7 @@ VERILOG_DEPS := char/verilog.py char/cells.py char/liberty.py char/templates/ver
 build/cells/%.v: build/lib/anvek_$(TYPICAL).lib cells/$$*.toml $(VERILOG_DEPS) | $(STAMP)
 	$(PY) -m char.verilog $(notdir $*) --lib build/lib/anvek_$(TYPICAL).lib --out $@
 
-# a study cell's Verilog: the function alone
-build/cells/an_nor2_x1/an_nor2_x1.v: cells/an_nor2_x1/an_nor2_x1.toml $(VERILOG_DEPS) | $(STAMP)
-	$(PY) -m char.verilog an_nor2_x1 --function-only --out $@
-
-lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),build/cells/$(c)/$(c).v)
+lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS),build/cells/$(c)/$(c).v)
 
 # transfer curves (the code of the vtc_CELL benches) and delay against load, every logic cell and corner
 VTC_DEPS := char/transfer.py char/vtc.py char/characterise.py char/cells.py char/corners.py char/ngspice.py \
@@ -124,7 +118,6 @@ compare: | $(STAMP)
 # copy built views (developers)
 views: lef lib datasheet
 	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/cells/$$c/$$c.v cells/$$c/; done
-	for c in $(STUDY_CELLS); do cp build/cells/$$c/$$c.v cells/$$c/; done
 	mkdir -p lib && cp build/lib/anvek_site.lef $(ALL_CORNERS:%=build/lib/anvek_%.lib) lib/
 	cp build/datasheet/datasheet.md doc/datasheet.md
 
@@ -154,28 +147,12 @@ receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
 
 # drive table
-DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4
+DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4
 drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.drive $(DRIVE_CELLS) --out build/drive/table.md
 
 clean:
 	rm -rf build
-
-# template study, outside the library
-STUDY_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_study.py klayout/build_gds.py
-
-build/study/gds/%.gds: $(STUDY_DEPS) | $(STAMP)
-	$(PY) klayout/build_study.py $* $@
-
-build/study/cells/%.lef: build/study/gds/$$(notdir $$*).gds cells/$$*.cdl klayout/write_lef.py | $(STAMP)
-	$(PY) klayout/write_lef.py $(notdir $*) build/study/gds/$(notdir $*).gds cells/$*.cdl $@
-
-.PHONY: study study-views
-study-views: $(STUDY_CELLS:%=build/study/gds/%.gds) $(foreach c,$(STUDY_CELLS),build/study/cells/$(c)/$(c).lef) \
-             build/gds/an_tap.gds build/cells/an_tap/an_tap.lef build/lib/anvek_site.lef
-
-study: study-views
-	signoff run signoff/template_study.toml --only drc,lvs,lef,abutment
 
 # routed block: the platform from the built views, then OpenROAD-flow-scripts ($(FLOW_HOME))
 PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef build/gds/$(c).gds) build/lib/anvek_site.lef \

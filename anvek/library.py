@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .generators import aoi21, buf, fill, inv, nand2, tap
+from .generators import aoi21, buf, fill, inv, nand2, nor2, tap
 from .primitives import hv_mos, rings
 
 LIBRARY_NAME = "Anvek"
@@ -9,6 +9,7 @@ LIBRARY_NAME = "Anvek"
 CELLS = {
     "an_inv_x1": inv.draw_x1,
     "an_nand2_x1": nand2.draw_x1,
+    "an_nor2_x1": nor2.draw_x1,
     "an_aoi21_x1": aoi21.draw_x1,
     "an_buf_x4": buf.draw_x4,
     "an_tap": tap.draw,

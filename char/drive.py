@@ -1,4 +1,3 @@
-"""Drive table: arc delays of each cell into a fan-out of an_inv_x1, and their ratios to its own."""
 import argparse
 import datetime
 import hashlib
@@ -49,7 +48,7 @@ def described(name):
     return Cell(name, source.inputs, output, lambda *levels: function(dict(zip(source.inputs, levels))))
 
 
-CELLS = {name: described(name) for name in ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")}
+CELLS = {name: described(name) for name in ("an_inv_x1", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4")}
 
 
 @dataclass(frozen=True)

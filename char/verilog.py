@@ -1,5 +1,3 @@
-"""Verilog of a row cell: its function from the cell's function source, and `specify` delays read
-from the typical Liberty. Each delay is one table entry, at VERILOG_POINT."""
 import argparse
 import os
 import sys
@@ -75,16 +73,15 @@ def point_axes(cell, library_text, point=VERILOG_POINT):
 
 
 def render(cell, library_text, library_name):
-    """The Verilog text of `cell`; with no Liberty text (a cell outside the library), the function alone."""
+    """The Verilog text of `cell` with its specify delays from the Liberty text."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(liberty.TEMPLATES),
                                      undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
                                      keep_trailing_newline=True)
-    found = [] if cell.physical or library_text is None else paths(cell, library_text)
+    found = [] if cell.physical else paths(cell, library_text)
     slew, load = point_axes(cell, library_text) if found else (None, None)
     ports = list(cell.inputs) + list(cell.outputs)
     return environment.get_template("verilog.v.j2").render(
         cell=cell, ports=ports, paths=found, library=library_name, point=VERILOG_POINT,
-        outside=library_text is None,
         slew=f"{slew:g}" if found else "", load=f"{load:g}" if found else "")
 
 
@@ -92,18 +89,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.verilog")
     parser.add_argument("cell")
     parser.add_argument("--lib", default=None, help="the typical Liberty (default build/lib/anvek_TYPICAL.lib)")
-    parser.add_argument("--function-only", action="store_true",
-                        help="a cell outside the library: its function, no specify delays")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         cell = cellsource.load(args.cell)
         name = liberty.library_name(cornerlist.typical().name)
-        library_text = None
-        if not args.function_only:
-            path = args.lib or os.path.join("build", "lib", f"{name}.lib")
-            with open(path) as stream:
-                library_text = stream.read()
+        path = args.lib or os.path.join("build", "lib", f"{name}.lib")
+        with open(path) as stream:
+            library_text = stream.read()
         text_out = render(cell, library_text, name)
     except FileNotFoundError as error:
         print(f"char.verilog: no file {error.filename}", file=sys.stderr)

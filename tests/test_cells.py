@@ -1,4 +1,3 @@
-"""The row cells' CDL against the sizing rules, and their drawn area against the locked bounds."""
 import dataclasses
 import re
 import tomllib
@@ -17,7 +16,7 @@ from lay import ROOT, load_script, open_cell, read_gds, region, um
 CASES = ROOT / "tests" / "cases"
 SIZING_CASES = CASES / "sizing"
 LIMITS = ROOT / "signoff" / "anvek.limits.toml"
-SIZED = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
+SIZED = ("an_inv_x1", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4")
 # fill cells and their width in sites
 FILLS = {"an_fill4": 4, "an_fill1": 1}
 PHYSICAL = ("an_tap", *FILLS)
@@ -76,9 +75,12 @@ def test_buffer_output_stage_is_checked():
 
 def test_series_devices_found():
     nand2 = cdl.read_cell(cell_cdl("an_nand2_x1"), "an_nand2_x1")
+    nor2 = cdl.read_cell(cell_cdl("an_nor2_x1"), "an_nor2_x1")
     aoi21 = cdl.read_cell(cell_cdl("an_aoi21_x1"), "an_aoi21_x1")
     buffer = cdl.read_cell(cell_cdl("an_buf_x4"), "an_buf_x4")
     assert [mos.name for mos in cdl.series_devices(nand2)] == ["MN0", "MN1"]
+    # the parallel NMOS meet on Y, a port
+    assert [mos.name for mos in cdl.series_devices(nor2)] == ["MP0", "MP1"]
     assert sorted(mos.name for mos in cdl.series_devices(aoi21)) == ["MN0", "MN1", "MP0", "MP1", "MP2"]
     # Xb joins an NMOS and a PMOS drain: no stack
     assert cdl.series_devices(buffer) == []

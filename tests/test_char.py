@@ -10,13 +10,13 @@ from char import cells, characterise, corners, liberty
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-LIBRARY_CELLS = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4", "an_tap")
+LIBRARY_CELLS = ("an_inv_x1", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4", "an_tap")
 
 
 # function sources
 
 def test_every_function_source_loads():
-    for name in LIBRARY_CELLS + ("an_nor2_x1",):
+    for name in LIBRARY_CELLS:
         cell = cells.load(name)
         assert cell.name == name
 

@@ -49,8 +49,7 @@ signoff's rebuilt check compares the committed with the built. `make compare` wr
 `reports/compare_kit.md` from the committed Liberty files and the kit's, pairing the typical,
 slow and fast corners by role. Benches: `make drive`
 (each cell's arcs into four `an_inv_x1`, on the extracted netlists), `make inv-vp` and
-`make buf-size` (sizing), `make receiver-1p4V`; `make study` checks the template study's folded
-`an_nor2_x1`.
+`make buf-size` (sizing) and `make receiver-1p4V`.
 
 ## What it needs
 

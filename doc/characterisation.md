@@ -59,8 +59,7 @@ from the typical Liberty (`anvek_typ_3p3V_25C`): one path an arc, `if (sdf_cond)
 `when` arcs and an `ifnone` path for their default, all plain paths (`(B1 => Y)`), never
 edge-sensitive. Each delay is its arc's `cell_rise` and `cell_fall` at the grid point (4, 4),
 counted from 1: input slew 0.25 ns and the fourth load, 0.07 times the maximum capacitance
-(`VERILOG_POINT` in `char/verilog.py`, held by `tests/test_char_figures.py`). The study cell
-`an_nor2_x1` is outside the Liberty, so its Verilog has the function alone.
+(`VERILOG_POINT` in `char/verilog.py`, held by `tests/test_char_figures.py`).
 
 ## Figures
 

@@ -99,7 +99,8 @@ a Metal1 strip that joins the outer fingers of a fold around the device limits P
 under such a strip to 1.80 (not the window's 1.84) and NMOS fingers to about 0.9 (not 1.00).
 The folded 12-site `an_aoi21_x1` was then replaced in library Anvek by an unfolded cell of
 8 sites in the same template (`doc/cells.md`), which joins its nodes inside the Activ and keeps
-the full windows; `an_nor2_x1` stays folded in the study until its unfolded cell is drawn.
+the full windows, and the folded `an_nor2_x1` by an unfolded cell of 6 sites with both PMOS at
+the full 1.84.
 
 ## LEF
 

@@ -2,7 +2,8 @@
 
 A report of the run below, at commit d2d3573; its paths are that commit's. The drawing code is
 now under `anvek/generators/`, and library Anvek's `an_aoi21_x1` is an unfolded 8-site cell
-(`doc/cells.md`) that replaced the folded one reported here.
+(`doc/cells.md`) that replaced the folded one reported here. The folded `an_nor2_x1` was likewise
+replaced by the unfolded 6-site cell of library Anvek.
 
 The row height N = 16 (6.72 um) was to be frozen only after the device rows of the two widest
 cells, `an_nor2_x1` and `an_aoi21_x1`, were drawn in the template with their folded series
