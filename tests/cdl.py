@@ -1,10 +1,10 @@
-"""A small reader of the cells' CDL netlists, and the sizing rules their MOS devices keep to."""
 import re
 from dataclasses import dataclass
-from decimal import Decimal
+from decimal import ROUND_CEILING, Decimal
 
 from anvek import template
 from anvek.primitives import hv_mos
+from anvek.rules import GRID
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -196,16 +196,28 @@ def sizing_problems(subcircuit):
 
 
 def output_stage_problems(subcircuit, output):
-    """What breaks an xN output stage: on `output`, each kind totals N fingers and N times the x1
-    width."""
+    """What breaks an xN output stage on `output`: the PMOS in N fingers of the x1 width; the NMOS
+    in N or fewer equal fingers no wider than the window, each N x1 widths shared out and rounded
+    up to the grid (R13)."""
     stages = drive_strength(subcircuit.name)
+    grid = Decimal(str(GRID))
     problems = []
     for kind in (NMOS, PMOS):
         stage = [mos for mos in subcircuit.devices if mos.model == kind and output in (mos.drain, mos.source)]
         fingers = sum(mos.ng for mos in stage)
         width = sum((mos.w for mos in stage), Decimal(0))
-        if fingers != stages:
+        if kind == PMOS and fingers != stages:
             problems.append(f"{kind} on {output}: {fingers} fingers, not {stages}")
-        if width != stages * X1_LEAST_UM[kind]:
-            problems.append(f"{kind} on {output}: w totals {width:f}u, not {stages * X1_LEAST_UM[kind]:f}u")
+            continue
+        if kind == NMOS and not 1 <= fingers <= stages:
+            problems.append(f"{kind} on {output}: {fingers} fingers, not 1 to {stages}")
+            continue
+        widest = max(mos.w / mos.ng for mos in stage)
+        if widest > WIDEST_FINGER_UM[kind]:
+            problems.append(f"{kind} on {output}: a finger of {widest:f}u, wider than the window's "
+                            f"{WIDEST_FINGER_UM[kind]:f}u")
+            continue
+        finger = (stages * X1_LEAST_UM[kind] / fingers / grid).to_integral_value(rounding=ROUND_CEILING) * grid
+        if width != fingers * finger or any(mos.w != mos.ng * finger for mos in stage):
+            problems.append(f"{kind} on {output}: w totals {width.normalize():f}u, not {(fingers * finger).normalize():f}u")
     return problems

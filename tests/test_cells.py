@@ -1,4 +1,3 @@
-"""The row cells' CDL against the sizing rules, and their drawn area against the locked bounds."""
 import dataclasses
 import re
 import tomllib
@@ -99,11 +98,14 @@ SIZING_REFUSED = [
     ("pmos_length_below", "an_buf_x4", r"MP1: l=0\.395u, not 0\.4u"),
     ("multiplier", "an_inv_x1", r"MN0: m=2, not 1"),
     ("thin_oxide", "an_inv_x1", r"MN0: sg13_lv_nmos is not sg13_hv_nmos or sg13_hv_pmos"),
-    ("buf_nmos_above_total", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.605u, not 2\.60u"),
-    ("buf_nmos_below_total", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.595u, not 2\.60u"),
-    ("buf_pmos_above_total", "an_buf_x4", r"sg13_hv_pmos on X: w totals 7\.365u, not 7\.36u"),
+    ("buf_nmos_above_total", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.605u, not 2\.6u"),
+    ("buf_nmos_below_total", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.595u, not 2\.6u"),
+    ("buf_pmos_above_total", "an_buf_x4", r"sg13_hv_pmos on X: a finger of 1\.84125u, wider than the window's 1\.84u"),
     ("buf_pmos_below_total", "an_buf_x4", r"sg13_hv_pmos on X: w totals 7\.355u, not 7\.36u"),
-    ("buf_nmos_three_fingers", "an_buf_x4", r"sg13_hv_nmos on X: 3 fingers, not 4"),
+    ("buf_nmos_three_fingers", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.6u, not 2\.61u"),
+    ("buf_nmos_three_fingers_above", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.625u, not 2\.61u"),
+    ("buf_nmos_five_fingers", "an_buf_x4", r"sg13_hv_nmos on X: 5 fingers, not 1 to 4"),
+    ("buf_x16_nmos_past_window", "an_buf_x16", r"sg13_hv_nmos on X: a finger of 1\.005u, wider than the window's 1\.0u"),
     ("buf_pmos_five_fingers", "an_buf_x4", r"sg13_hv_pmos on X: 5 fingers, not 4"),
 ]
 

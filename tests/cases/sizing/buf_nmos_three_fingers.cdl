@@ -1,4 +1,4 @@
-* an_buf_x4: output NMOS in three fingers
+* an_buf_x4: output NMOS in three fingers of 2.6u, not rounded up to 0.87u each
 .SUBCKT an_buf_x4 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 Xb A VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1
