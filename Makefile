@@ -154,7 +154,7 @@ receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
 
 # drive table
-DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4
+DRIVE_CELLS ?= $(LOGIC_CELLS)
 drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.drive $(DRIVE_CELLS) --out build/drive/table.md
 

@@ -1,4 +1,3 @@
-"""Drive table: arc delays of each cell into a fan-out of an_inv_x1, and their ratios to its own."""
 import argparse
 import datetime
 import hashlib
@@ -30,6 +29,12 @@ TRIGGER_TOLERANCE_S = 1e-12
 PICO = 1e12
 NANO = 1e9
 EDGES = ("rise", "fall")
+# loads: four an_inv_x1, or four of the cell itself on the switching pin
+LOADS = ("inverters", "own")
+# output held here for the drive current
+HOLD_FRACTION = 0.5
+# an xN cell drives N times an_inv_x1's current within this share
+DRIVE_SHARE = 0.15
 
 
 @dataclass(frozen=True)
@@ -49,7 +54,22 @@ def described(name):
     return Cell(name, source.inputs, output, lambda *levels: function(dict(zip(source.inputs, levels))))
 
 
-CELLS = {name: described(name) for name in ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")}
+def logic_sources(root=cells.ROOT):
+    """{name: cells.Cell} of every cell folder whose function source has an output."""
+    out = {}
+    folder = os.path.join(root, "cells")
+    for name in sorted(os.listdir(folder)):
+        if os.path.isfile(cells.source_path(name, root)):
+            source = cells.load(name, root)
+            if source.outputs:
+                out[name] = source
+    return out
+
+
+SOURCES = logic_sources()
+# cells with inputs and one output have delays; every cell with an output has a drive current
+CELLS = {name: described(name) for name, source in SOURCES.items()
+         if source.inputs and len(source.outputs) == 1}
 
 
 @dataclass(frozen=True)
@@ -113,30 +133,44 @@ def level(logic):
     return f"{VDD_V * logic:g}"
 
 
-def deck(cell, netlist, inverter_netlist, runs):
-    """The ngspice deck of `cell` running `runs` in turn, the Nth measured as delayN."""
+def load_lines(load_cell, load_netlist, output_node):
+    """Instance lines of FANOUT copies of `load_cell` on `output_node`, each switched on its first
+    input with its other inputs at their first non-controlling state, outputs open."""
+    ports = subcircuit_ports(load_netlist, load_cell.name)
+    pin = load_cell.inputs[0]
+    side = dict(side_states(load_cell, pin)[0])
+    lines = []
+    for number in range(1, FANOUT + 1):
+        nodes = {pin: output_node, load_cell.output: f"load{number}", SUPPLY: "vdd", GROUND: "0"}
+        nodes.update({other: "vdd" if logic else "0" for other, logic in side.items()})
+        wiring = connection(ports, nodes, load_cell.name, load_netlist)
+        lines.append(f"Xload{number} {wiring} {load_cell.name}")
+    return lines
+
+
+def header(title, netlists):
+    lines = [f"* {title}", f".lib {MODEL_LIBRARY} {CORNER}"]
+    for path in dict.fromkeys(os.path.abspath(path) for path in netlists):
+        lines.append(f".include {path}")
+    return lines + [f".temp {TEMP_C}", f"Vsupply vdd 0 {VDD_V:g}"]
+
+
+def deck(cell, netlist, load_netlist, runs, load_cell=None):
+    """The ngspice deck of `cell` running `runs` in turn, the Nth measured as delayN, into FANOUT
+    copies of `load_cell` (an_inv_x1 unless given)."""
+    load_cell = load_cell or CELLS[INVERTER]
     cell_ports = subcircuit_ports(netlist, cell.name)
-    load_ports = subcircuit_ports(inverter_netlist, INVERTER)
     nodes = {pin: node(pin) for pin in cell.inputs}
     nodes.update({cell.output: node(cell.output), SUPPLY: "vdd", GROUND: "0"})
-    lines = [f"* drive of {cell.name} into {FANOUT} {INVERTER}, {CORNER}, {TEMP_C} C",
-             f".lib {MODEL_LIBRARY} {CORNER}",
-             f".include {os.path.abspath(netlist)}"]
-    if os.path.abspath(inverter_netlist) != os.path.abspath(netlist):
-        lines.append(f".include {os.path.abspath(inverter_netlist)}")
-    lines += [f".temp {TEMP_C}",
-              ".param " + " ".join(f"{parameter(pin, end)}=0"
-                                   for pin in cell.inputs for end in ("from", "to")),
-              f"Vsupply vdd 0 {VDD_V:g}"]
+    lines = header(f"drive of {cell.name} into {FANOUT} {load_cell.name}, {CORNER}, {TEMP_C} C",
+                   (netlist, load_netlist))
+    lines.append(".param " + " ".join(f"{parameter(pin, end)}=0"
+                                      for pin in cell.inputs for end in ("from", "to")))
     for pin in cell.inputs:
         lines.append(f"V{pin.lower()} {node(pin)} 0 PWL(0 {{{parameter(pin, 'from')}}} {START_S:g} "
                      f"{{{parameter(pin, 'from')}}} {START_S + SLEW_S:g} {{{parameter(pin, 'to')}}})")
     lines.append(f"Xcell {connection(cell_ports, nodes, cell.name, netlist)} {cell.name}")
-    for number in range(1, FANOUT + 1):
-        load = {CELLS[INVERTER].inputs[0]: node(cell.output), CELLS[INVERTER].output: f"load{number}",
-                SUPPLY: "vdd", GROUND: "0"}
-        wiring = connection(load_ports, load, INVERTER, inverter_netlist)
-        lines.append(f"Xload{number} {wiring} {INVERTER}")
+    lines += load_lines(load_cell, load_netlist, node(cell.output))
     lines.append(".control")
     threshold = VDD_V * THRESHOLD
     for number, run in enumerate(runs, 1):
@@ -154,6 +188,139 @@ def deck(cell, netlist, inverter_netlist, runs):
                   f"targ v({node(cell.output)}) val={threshold:g} {run.output_edge}=1"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# drive current
+
+@dataclass(frozen=True)
+class Hold:
+    output: str
+    state: tuple
+    high: bool
+
+    def describe(self):
+        return " ".join(f"{pin}={logic}" for pin, logic in self.state) or "none"
+
+
+def holds(source):
+    """Every (output, input state) of a cells.Cell, the output held at HOLD_FRACTION of VDD."""
+    out = []
+    for output, function in source.outputs.items():
+        for levels in source.levels():
+            out.append(Hold(output, tuple(levels.items()), bool(function(levels))))
+    return out
+
+
+def current_deck(source, netlist, output, runs):
+    """The ngspice deck of one operating point a run, `output` held and its current printed as
+    currentN; other outputs are open."""
+    ports = subcircuit_ports(netlist, source.name)
+    nodes = {pin: node(pin) for pin in source.inputs + tuple(source.outputs)}
+    nodes.update({SUPPLY: "vdd", GROUND: "0"})
+    lines = header(f"drive current of {source.name} {output} at {HOLD_FRACTION:.0%} of VDD, {CORNER}, "
+                   f"{TEMP_C} C", (netlist,))
+    if source.inputs:
+        lines.append(".param " + " ".join(f"{pin.lower()}_level=0" for pin in source.inputs))
+    for pin in source.inputs:
+        lines.append(f"V{pin.lower()} {node(pin)} 0 {{{pin.lower()}_level}}")
+    lines.append(f"Vhold {node(output)} 0 {VDD_V * HOLD_FRACTION:g}")
+    lines.append(f"Xcell {connection(ports, nodes, source.name, netlist)} {source.name}")
+    lines.append(".control")
+    for number, run in enumerate(runs, 1):
+        for pin, logic in run.state:
+            lines.append(f"alterparam {pin.lower()}_level={level(logic)}")
+        lines += ["reset", "op", f"let current{number} = i(vhold)", f"print current{number}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+CURRENT = re.compile(r"^\s*(current\d+)\s*=\s*(\S+)\s*$", re.I)
+
+
+def parse_currents(out, count):
+    """[current1 .. currentN] in A; a missing, repeated or garbled one raises."""
+    found = {}
+    for line in out.splitlines():
+        if re.search(r"\bcurrent\d+\b", line, re.I):
+            match = CURRENT.match(line)
+            if not match:
+                raise ValueError(f"cannot read ngspice line {line!r}")
+            name = match.group(1).lower()
+            if name in found:
+                raise ValueError(f"{name} printed twice")
+            found[name] = number(match.group(2), line)
+    missing = [f"current{index}" for index in range(1, count + 1) if f"current{index}" not in found]
+    if missing:
+        raise ValueError(f"no line of {' '.join(missing)} in ngspice's output")
+    return [found[f"current{index}"] for index in range(1, count + 1)]
+
+
+def currents(runs, values):
+    """[(Hold, current in A, sourced into the output when positive)]; a current of the wrong sense
+    raises, because the output would be driven away from its level."""
+    out = []
+    for run, value in zip(runs, values):
+        # ngspice's i(V) is positive into the source's + node, which is the output
+        if (value > 0) != run.high or value == 0:
+            raise ValueError(f"{run.output} held at {HOLD_FRACTION:.0%} of VDD with {run.describe()}: "
+                             f"{value:g} A, not {'sourced' if run.high else 'sunk'}")
+        out.append((run, abs(value)))
+    return out
+
+
+def simulate_current(source, netlist, folder):
+    out = []
+    for output in source.outputs:
+        runs = [run for run in holds(source) if run.output == output]
+        text = ngspice.run(current_deck(source, netlist, output, runs), folder,
+                           f"{source.name}_{output}_current.sp")
+        with open(os.path.join(folder, f"{output}_current.out"), "w") as stream:
+            stream.write(text)
+        out += currents(runs, parse_currents(text, len(runs)))
+    return out
+
+
+def weakest(results):
+    """{(output, 'up' or 'down'): (Hold, current)}, the least current of each."""
+    best = {}
+    for run, value in results:
+        key = (run.output, "up" if run.high else "down")
+        if key not in best or value < best[key][1]:
+            best[key] = (run, value)
+    return best
+
+
+def expected_drive(name):
+    """N of an xN cell name, or None for a cell with no drive in its name."""
+    match = re.fullmatch(r"an_\w+_x([0-9]+)", name)
+    return int(match.group(1)) if match else None
+
+
+def drive_verdict(ratio, drive):
+    """'' for x1 and unnamed drives; else whether ratio is drive within DRIVE_SHARE."""
+    if drive is None or drive == 1:
+        return ""
+    miss = ratio / drive - 1
+    if abs(miss) <= DRIVE_SHARE:
+        return f"{drive} within {DRIVE_SHARE:.0%}"
+    return f"misses {drive} by {miss:+.1%}"
+
+
+def current_rows(name, results, reference):
+    best = weakest(results)
+    out = []
+    for (output, sense), (run, value) in best.items():
+        ratio = value / reference[sense]
+        out.append({"cell": name, "output": output, "sense": sense, "state": run.describe(),
+                    "current": value, "ratio": ratio,
+                    "verdict": drive_verdict(ratio, expected_drive(name))})
+    return sorted(out, key=lambda row: (row["output"], row["sense"] != "up"))
+
+
+def reference_currents(results):
+    best = weakest(results)
+    output = CELLS[INVERTER].output
+    return {sense: best[(output, sense)][1] for sense in ("up", "down")}
 
 
 @dataclass(frozen=True)
@@ -215,10 +382,12 @@ def delays(runs, measurements):
     return out
 
 
-def simulate(cell, netlist, inverter_netlist, folder):
+def simulate(cell, netlist, load_netlist, folder, load_cell=None):
     runs = transitions(cell)
-    out = ngspice.run(deck(cell, netlist, inverter_netlist, runs), folder, f"{cell.name}.sp")
-    with open(os.path.join(folder, "run.out"), "w") as stream:
+    load_name = (load_cell or CELLS[INVERTER]).name
+    out = ngspice.run(deck(cell, netlist, load_netlist, runs, load_cell), folder,
+                      f"{cell.name}_into_{load_name}.sp")
+    with open(os.path.join(folder, f"into_{load_name}.out"), "w") as stream:
         stream.write(out)
     return delays(runs, parse(out, [f"delay{i}" for i in range(1, len(runs) + 1)]))
 
@@ -269,32 +438,56 @@ def picoseconds(seconds):
     return f"{seconds * PICO:.1f}"
 
 
-def table(all_rows, runs, netlists, when):
-    """The markdown drive table."""
-    lines = ["# Drive table", "",
-             f"Run {when:%Y-%m-%d %H:%M %Z} by `python -m char.drive`: ngspice, "
-             f"`.lib {MODEL_LIBRARY} {CORNER}`, {TEMP_C} C, VDD {VDD_V:g} V. "
-             f"Input: a straight ramp of {SLEW_S * NANO:g} ns 0-100 % from {START_S * NANO:g} ns; "
-             f"side inputs held at non-controlling levels, each legal side state run and the "
-             f"slowest kept. Load: {FANOUT} extracted {INVERTER} on the output, their outputs "
-             f"open. Delay: input at {THRESHOLD:.0%} of VDD to output at {THRESHOLD:.0%} of VDD. "
-             f"Ratio: to {INVERTER}'s delay of the same output edge in the same bench.",
-             "", "Netlists:", ""]
-    lines += [f"- {name}: {source(path)}" for name, path in netlists.items()]
-    lines += ["", "| cell | arc | rise (ps) | rise side state | fall (ps) | fall side state "
-                  f"| rise / {INVERTER} | fall / {INVERTER} |",
-              "|---|---|---:|---|---:|---|---:|---:|"]
+def delay_lines(all_rows):
+    lines = ["| cell | arc | rise (ps) | rise side state | fall (ps) | fall side state "
+             f"| rise / {INVERTER} | fall / {INVERTER} |",
+             "|---|---|---:|---|---:|---|---:|---:|"]
     for row in all_rows:
         lines.append(f"| {row['cell']} | {row['arc']} | {picoseconds(row['rise'])} | {row['rise state']} "
                      f"| {picoseconds(row['fall'])} | {row['fall state']} "
                      f"| {row['rise ratio']:.2f} | {row['fall ratio']:.2f} |")
-    lines += ["", "Every run:", "",
-              "| cell | input | side state | input edge | output edge | delay (ps) |",
-              "|---|---|---|---|---|---:|"]
-    for name, results in runs.items():
-        for run, delay in results:
-            lines.append(f"| {name} | {run.pin} | {run.state()} | {run.input_edge} | {run.output_edge} "
-                         f"| {picoseconds(delay)} |")
+    return lines
+
+
+def table(delay_rows, runs, drive_rows, netlists, when):
+    """The markdown drive table: delays into four an_inv_x1 and into four of the cell itself, and
+    the drive currents."""
+    lines = ["# Drive table", "",
+             f"Run {when:%Y-%m-%d %H:%M %Z} by `python -m char.drive`: ngspice, "
+             f"`.lib {MODEL_LIBRARY} {CORNER}`, {TEMP_C} C, VDD {VDD_V:g} V.",
+             "", "Netlists:", ""]
+    lines += [f"- {name}: {source(path)}" for name, path in netlists.items()]
+    lines += ["", "## Into four an_inv_x1", "",
+              f"Input: a straight ramp of {SLEW_S * NANO:g} ns 0-100 % from {START_S * NANO:g} ns; "
+              f"side inputs held at non-controlling levels, each legal side state run and the "
+              f"slowest kept. Load: {FANOUT} extracted {INVERTER} on the output, their outputs "
+              f"open. Delay: input at {THRESHOLD:.0%} of VDD to output at {THRESHOLD:.0%} of VDD. "
+              f"Ratio: to {INVERTER}'s delay of the same output edge in the same bench.", ""]
+    lines += delay_lines(delay_rows["inverters"])
+    lines += ["", "## Into four of itself (FO4)", "",
+              f"The same runs into {FANOUT} copies of the cell, each switched on its first input "
+              f"with its other inputs at their first non-controlling state, outputs open. Ratio: "
+              f"to {INVERTER}'s FO4 delay.", ""]
+    lines += delay_lines(delay_rows["own"])
+    lines += ["", "## Drive current", "",
+              f"Each output held at {HOLD_FRACTION:.0%} of VDD by a voltage source, the inputs at "
+              f"every state, one operating point each; up is the current sourced into the output "
+              f"where the function gives 1, down the current sunk where it gives 0, the least of "
+              f"each kept with its input state. Ratio: to {INVERTER}'s. An xN cell must reach N "
+              f"within {DRIVE_SHARE:.0%}.", "",
+              "| cell | output | sense | input state | current (uA) | ratio | drive |",
+              "|---|---|---|---|---:|---:|---|"]
+    for row in drive_rows:
+        lines.append(f"| {row['cell']} | {row['output']} | {row['sense']} | {row['state']} "
+                     f"| {row['current'] * 1e6:.1f} | {row['ratio']:.2f} | {row['verdict']} |")
+    lines += ["", "Every delay run:", "",
+              "| cell | load | input | side state | input edge | output edge | delay (ps) |",
+              "|---|---|---|---|---|---|---:|"]
+    for load in LOADS:
+        for name, results in runs[load].items():
+            for run, delay in results:
+                lines.append(f"| {name} | {load} | {run.pin} | {run.state()} | {run.input_edge} "
+                             f"| {run.output_edge} | {picoseconds(delay)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -304,7 +497,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/drive/table.md")
     parser.add_argument("--extracted", default="build/extracted")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
+    unknown = [name for name in args.cells if name not in SOURCES]
     if unknown:
         print(f"char.drive: no description of {' '.join(unknown)}", file=sys.stderr)
         return 2
@@ -316,16 +509,28 @@ def main(argv=None):
               f"CELL writes it)", file=sys.stderr)
         return 1
     folder = os.path.dirname(os.path.abspath(args.out))
-    runs = {}
+    runs = {load: {} for load in LOADS}
+    delay_rows = {load: [] for load in LOADS}
+    drive_rows = []
     try:
         for name in names:
-            runs[name] = simulate(CELLS[name], netlists[name], netlists[INVERTER], os.path.join(folder, name))
-        reference = reference_delays(runs[INVERTER])
-        all_rows = [row for name in names for row in rows(CELLS[name], runs[name], reference)]
+            if name in CELLS:
+                runs["inverters"][name] = simulate(CELLS[name], netlists[name], netlists[INVERTER],
+                                                   os.path.join(folder, name))
+                runs["own"][name] = simulate(CELLS[name], netlists[name], netlists[name],
+                                             os.path.join(folder, name), CELLS[name])
+        for load in LOADS:
+            reference = reference_delays(runs[load][INVERTER])
+            delay_rows[load] = [row for name in runs[load] for row in rows(CELLS[name], runs[load][name],
+                                                                           reference)]
+        measured = {name: simulate_current(SOURCES[name], netlists[name], os.path.join(folder, name))
+                    for name in names}
+        reference = reference_currents(measured[INVERTER])
+        drive_rows = [row for name in names for row in current_rows(name, measured[name], reference)]
     except (OSError, RuntimeError, ValueError) as error:
         print(f"char.drive: {error}", file=sys.stderr)
         return 1
-    text = table(all_rows, runs, netlists, datetime.datetime.now().astimezone())
+    text = table(delay_rows, runs, drive_rows, netlists, datetime.datetime.now().astimezone())
     os.makedirs(folder, exist_ok=True)
     with open(args.out, "w") as stream:
         stream.write(text)

@@ -1,4 +1,3 @@
-"""char/drive.py: arcs, decks and parsing, and its table against a second simulation."""
 import os
 import shutil
 import subprocess
@@ -208,18 +207,30 @@ def inverter_netlist():
 
 
 def read_table(text):
-    """{(cell, arc): row} and {(cell, input, side state, output edge): delay} of a drive table."""
-    arcs, runs = {}, {}
+    """{(cell, arc): row} of each delay section, {(cell, load, input, side state, output edge):
+    delay} and {(cell, output, sense): row} of the drive currents."""
+    sections = {"## Into four an_inv_x1": "inverters", "## Into four of itself (FO4)": "own",
+                "## Drive current": "current"}
+    arcs = {"inverters": {}, "own": {}}
+    runs, currents = {}, {}
+    section = None
     for line in text.splitlines():
+        if line.startswith("## ") or line.startswith("Every delay run"):
+            section = sections.get(line.strip())
+            continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8 and cells[1].endswith("-> Y"):
-            arcs[(cells[0], cells[1])] = {
+        if section in arcs and len(cells) == 8 and "->" in cells[1]:
+            arcs[section][(cells[0], cells[1])] = {
                 "rise": float(cells[2]) * 1e-12, "rise state": cells[3],
                 "fall": float(cells[4]) * 1e-12, "fall state": cells[5],
                 "rise ratio": float(cells[6]), "fall ratio": float(cells[7])}
-        elif len(cells) == 6 and cells[0].startswith("an_"):
-            runs[(cells[0], cells[1], cells[2], cells[4])] = float(cells[5]) * 1e-12
-    return arcs, runs
+        elif section == "current" and len(cells) == 7 and cells[0].startswith("an_"):
+            currents[(cells[0], cells[1], cells[2])] = {
+                "state": cells[3], "current": float(cells[4]) * 1e-6, "ratio": float(cells[5]),
+                "drive": cells[6]}
+        elif section is None and len(cells) == 7 and cells[0].startswith("an_"):
+            runs[(cells[0], cells[1], cells[2], cells[3], cells[5])] = float(cells[6]) * 1e-12
+    return arcs, runs, currents
 
 
 @pytest.fixture(scope="module")
@@ -235,8 +246,8 @@ def table(inverter_netlist, tmp_path_factory):
 
 
 def test_extracted_inverter_run(table):
-    text, (arcs, runs) = table
-    row = arcs[("an_inv_x1", "A -> Y")]
+    text, (arcs, runs, currents) = table
+    row = arcs["inverters"][("an_inv_x1", "A -> Y")]
     assert row["rise state"] == row["fall state"] == "none"
     assert row["rise ratio"] == row["fall ratio"] == 1.0
     assert 0 < row["rise"] < drive.STOP_S and 0 < row["fall"] < drive.STOP_S
@@ -245,11 +256,11 @@ def test_extracted_inverter_run(table):
 
 
 def test_hand_aoi21_run_keeps_the_slowest_of_three_states(table):
-    text, (arcs, runs) = table
-    rise = {state: delay for (cell, pin, state, edge), delay in runs.items()
-            if cell == "an_aoi21_x1" and pin == "B1" and edge == "rise"}
+    text, (arcs, runs, currents) = table
+    rise = {state: delay for (cell, load, pin, state, edge), delay in runs.items()
+            if cell == "an_aoi21_x1" and load == "inverters" and pin == "B1" and edge == "rise"}
     assert set(rise) == {"A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0"}
-    row = arcs[("an_aoi21_x1", "B1 -> Y")]
+    row = arcs["inverters"][("an_aoi21_x1", "B1 -> Y")]
     assert row["rise"] == max(rise.values())
     assert row["rise state"] == max(rise, key=rise.get)
 
@@ -351,7 +362,7 @@ def test_second_simulation_edge_senses(second):
 
 
 def test_inverter_rise_and_fall_match_the_second_simulation(table, second):
-    row = table[1][0][("an_inv_x1", "A -> Y")]
+    row = table[1][0]["inverters"][("an_inv_x1", "A -> Y")]
     rise, fall = second[("inverter", "rise")][0], second[("inverter", "fall")][0]
     assert abs(rise - fall) > 3 * TOLERANCE * max(rise, fall)
     assert row["rise"] == pytest.approx(rise, rel=TOLERANCE)
@@ -359,7 +370,7 @@ def test_inverter_rise_and_fall_match_the_second_simulation(table, second):
 
 
 def test_aoi21_a1_rise_and_fall_match_the_second_simulation(table, second):
-    row = table[1][0][("an_aoi21_x1", "A1 -> Y")]
+    row = table[1][0]["inverters"][("an_aoi21_x1", "A1 -> Y")]
     rise, fall = second[("a1", "rise")][0], second[("a1", "fall")][0]
     assert rise > 1.5 * fall
     assert row["rise"] == pytest.approx(rise, rel=TOLERANCE)
@@ -370,10 +381,128 @@ def test_aoi21_a1_rise_and_fall_match_the_second_simulation(table, second):
 
 
 def test_aoi21_b1_slowest_state_matches_the_second_simulation(table, second):
-    row = table[1][0][("an_aoi21_x1", "B1 -> Y")]
+    row = table[1][0]["inverters"][("an_aoi21_x1", "B1 -> Y")]
     states = {"A1=0 A2=0": second[("b1 00", "rise")][0], "A1=0 A2=1": second[("b1 01", "rise")][0],
               "A1=1 A2=0": second[("b1 10", "rise")][0]}
     ranked = sorted(states.values())
     assert ranked[-1] > (1 + 3 * TOLERANCE) * ranked[-2]
     assert row["rise state"] == max(states, key=states.get)
     assert row["rise"] == pytest.approx(max(states.values()), rel=TOLERANCE)
+
+
+# own load
+
+def test_own_load_switches_each_copy_on_its_first_input(tmp_path):
+    cell = drive.CELLS["an_aoi21_x1"]
+    run = transition("A1", (("A2", 1), ("B1", 0)), "rise", "fall")
+    lines = drive.deck(cell, HAND_AOI21, HAND_AOI21, [run], cell).splitlines()
+    assert "Xload1 y vdd 0 load1 vdd 0 an_aoi21_x1" in lines
+    assert "Xload4 y vdd 0 load4 vdd 0 an_aoi21_x1" in lines
+    assert sum(line.startswith(".include") for line in lines) == 1
+
+
+def test_inverter_fo4_is_its_load_of_four_inverters(table):
+    text, (arcs, runs, currents) = table
+    assert arcs["own"][("an_inv_x1", "A -> Y")] == arcs["inverters"][("an_inv_x1", "A -> Y")]
+
+
+# drive current
+
+def hold(output, state, high):
+    return drive.Hold(output, tuple(state), high)
+
+
+def test_holds_cover_every_state_of_every_output():
+    runs = drive.holds(drive.SOURCES["an_nand2_x1"])
+    assert [(run.describe(), run.high) for run in runs] == [
+        ("A=0 B=0", True), ("A=0 B=1", True), ("A=1 B=0", True), ("A=1 B=1", False)]
+
+
+@pytest.mark.parametrize("value, high", [(-1e-4, True), (1e-4, False), (0.0, True), (0.0, False)],
+                         ids=["sunk where 1", "sourced where 0", "none where 1", "none where 0"])
+def test_current_of_the_wrong_sense_raises(value, high):
+    with pytest.raises(ValueError, match="not (sourced|sunk)"):
+        drive.currents([hold("Y", (("A", 0),), high)], [value])
+
+
+UP_WEAK = hold("Y", (("A", 0), ("B", 1)), True)
+UP_STRONG = hold("Y", (("A", 0), ("B", 0)), True)
+DOWN = hold("Y", (("A", 1), ("B", 1)), False)
+
+
+@pytest.mark.parametrize("results", [
+    [(UP_STRONG, 3e-4), (UP_WEAK, 2e-4), (DOWN, 1e-4)],
+    [(DOWN, 1e-4), (UP_WEAK, 2e-4), (UP_STRONG, 3e-4)]], ids=["weaker second", "weaker first"])
+def test_weakest_state_either_order(results):
+    assert drive.weakest(results) == {("Y", "up"): (UP_WEAK, 2e-4), ("Y", "down"): (DOWN, 1e-4)}
+
+
+@pytest.mark.parametrize("ratio, verdict", [
+    (4 * 1.149, "4 within 15%"), (4 * 0.851, "4 within 15%"),
+    (4 * 1.151, "misses 4 by +15.1%"), (4 * 0.849, "misses 4 by -15.1%")])
+def test_drive_verdict_either_side_of_the_share(ratio, verdict):
+    assert drive.drive_verdict(ratio, 4) == verdict
+
+
+@pytest.mark.parametrize("name, expected", [("an_inv_x4", 4), ("an_buf_x16", 16), ("an_tie", None)])
+def test_expected_drive_from_the_name(name, expected):
+    assert drive.expected_drive(name) == expected
+    verdict = drive.drive_verdict(1.0, expected)
+    assert verdict == "" if expected is None else verdict.startswith("misses")
+
+
+CURRENTS = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+current1 = 3.903118e-04
+Reset re-loads circuit * drive current
+current2 = -3.174011e-04
+"""
+
+
+def test_parse_currents_reads_each():
+    assert drive.parse_currents(CURRENTS, 2) == [3.903118e-04, -3.174011e-04]
+
+
+@pytest.mark.parametrize("out, match", [
+    (CURRENTS.replace("3.903118e-04", "3.9O3118e-04"), "cannot read a number"),
+    (CURRENTS.replace("current2 = ", "current2 : "), "cannot read ngspice line"),
+    (CURRENTS.replace("3.903118e-04", "nan"), "holds nan"),
+    (CURRENTS.replace("current2 = -3.174011e-04\n", ""), "no line of current2"),
+    (CURRENTS + "current1 = 3.9e-04\n", "printed twice"),
+    ("", "no line of current1 current2"),
+], ids=["garbled number", "garbled equals", "nan", "missing", "twice", "empty"])
+def test_parse_currents_refuses(out, match):
+    with pytest.raises(ValueError, match=match):
+        drive.parse_currents(out, 2)
+
+
+def device_current(folder, model, width, length, gate, drain):
+    """Drain current of one schematic device, source and bulk at their rail, in A (second
+    simulation of the inverter's drive current)."""
+    rail = VDD if model == "sg13_hv_pmos" else 0
+    deck = "\n".join(["* one device at the drive-current bias", ".lib cornerMOShv.lib mos_tt",
+                      f".temp {TEMPERATURE}", f"Vd d 0 {drain}", f"Vg g 0 {gate}", f"Vs s 0 {rail}",
+                      f"X0 d g s s {model} w={width}u l={length}u ng=1",
+                      ".control", "op", "let drain_current = -i(vd)", "print drain_current",
+                      ".endc", ".end", ""])
+    out = ngspice.run(deck, folder, "device.sp")
+    line = next(line for line in out.splitlines() if line.strip().startswith("drain_current"))
+    return float(line.split("=")[1])
+
+
+def test_inverter_currents_match_single_devices(table, tmp_path):
+    text, (arcs, runs, currents) = table
+    # pull-down: NMOS 0.65/0.45 on at VDD with VDS at half VDD, current into its drain
+    down = device_current(str(tmp_path / "nmos"), "sg13_hv_nmos", 0.65, 0.45, VDD, VDD / 2)
+    # pull-up: PMOS 1.84/0.4 on at 0 V with its drain at half VDD, current out of its drain
+    up = -device_current(str(tmp_path / "pmos"), "sg13_hv_pmos", 1.84, 0.4, 0, VDD / 2)
+    assert down > 0 and up > 0 and abs(up - down) > 0.1 * down
+    assert currents[("an_inv_x1", "Y", "down")]["current"] == pytest.approx(down, rel=0.02)
+    assert currents[("an_inv_x1", "Y", "up")]["current"] == pytest.approx(up, rel=0.02)
+
+
+def test_hand_aoi21_currents_keep_the_weakest_state(table):
+    text, (arcs, runs, currents) = table
+    up = currents[("an_aoi21_x1", "Y", "up")]
+    # two PMOS in series against one on each of the other paths
+    assert up["state"] in {"A1=0 A2=1 B1=0", "A1=1 A2=0 B1=0"}
+    assert up["drive"] == ""
