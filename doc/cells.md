@@ -94,6 +94,49 @@ their directions) on `an_inv_x1` and on a netlist of an AOI21 in `tests/cases/`,
 that netlist's A1 arc rises in twice the time it falls, so a swapped edge or a factor of 2 fails
 the test.
 
+## an_nor2_x1
+
+`an_nor2_x1` (Y = !(A | B), `anvek/generators/nor2.py`) is the mirror image of `an_nand2_x1`.
+Its NMOS A and B, 0.65 each, are in parallel on one Activ (VSS, A, Y, B, VSS), and its PMOS A
+and B, 1.84 each, are in series on one Activ (VDD, A, n, B, Y), one finger a device. The cell is
+6 sites wide, 2.88 x 6.72 um (19.35 um2, against the bound of 19.36 um2, the peer library's
+nor2_1 at 23.99 um2 and the kit's sg13g2_nor2_1 at 7.26 um2). Pins A, Y and B have their Via1
+landings on tracks 2, 3 and 4.
+
+The NMOS drain Y rises on track 3 over the uncontacted PMOS node n and crosses the B gate on
+Metal1, M1.b above the Metal1 of the PMOS gate contacts, to reach the PMOS drain column. The B gate contact
+therefore sits right of the Y riser, 10 nm short of the Cnt.d limit at the end of its gate, and
+the A gate contact sits at the left edge of its gate. The crossing lies inside the Activ and
+shortens no finger, so both PMOS keep the full 1.84.
+
+The series PMOS is the weaker half, so the low noise margin is the one to watch. The transfer
+curves below are from the `vtc_an_nor2_x1` bench on the extracted cell, NML and NMH as
+fractions of VDD and VP in volts. The least NML is 0.365 of VDD (B with A = 0 at
+slow_3p3V_m40C) and the least NMH 0.409 (A with B = 0 at typ_3p3V_125C), against the 0.30
+that the specification sets at every corner.
+
+| corner | A (B = 0) NML | NMH | VP (V) | B (A = 0) NML | NMH | VP (V) |
+|---|---:|---:|---:|---:|---:|---:|
+| typ_3p3V_25C | 0.392 | 0.435 | 1.635 | 0.376 | 0.477 | 1.515 |
+| typ_3p3V_m40C | 0.384 | 0.452 | 1.606 | 0.367 | 0.493 | 1.484 |
+| typ_3p3V_125C | 0.405 | 0.409 | 1.681 | 0.387 | 0.453 | 1.560 |
+| slow_3p3V_m40C | 0.385 | 0.458 | 1.606 | 0.365 | 0.502 | 1.474 |
+| slow_3p3V_125C | 0.405 | 0.415 | 1.680 | 0.386 | 0.463 | 1.547 |
+| slow_3p0V_125C | 0.414 | 0.419 | 1.527 | 0.396 | 0.460 | 1.420 |
+| fast_3p6V_m40C | 0.388 | 0.438 | 1.775 | 0.367 | 0.483 | 1.634 |
+
+At the typical corner the input capacitance is 5.26 fF on A and 5.44 fF on B. Into four
+`an_inv_x1` (the bench of the section above) A -> Y rises in 216.8 ps and falls in 166.3 ps
+with B = 0, 1.57 and 1.12 times the inverter's, and B -> Y rises in 222.7 ps and falls in
+154.1 ps with A = 0, 1.61 and 1.03 times. The slowest arc, B -> Y rising, goes through the two
+PMOS in series, and the pull-up current at half VDD is 207.9 uA, 0.53 of the inverter's.
+
+These figures come from commit c8f8fb6 on 2026-12-20 (12:00 UTC):
+`env -u MAKEFLAGS signoff run signoff/anvek.toml --only drc,lvs,pex,lef,abutment,original,spec,goals`
+(drc, lvs, pex, lef, abutment, original, the margin rows and the area goal pass for the cell),
+`make char CELLS=an_nor2_x1 CORNERS=typ_3p3V_25C JOBS=2` and
+`.venv/bin/python -m char.drive an_nor2_x1`.
+
 ## Checks
 
 The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (seven corners) for
