@@ -104,10 +104,10 @@ nor2_1 at 23.99 um2 and the kit's sg13g2_nor2_1 at 7.26 um2). Pins A, Y and B ha
 landings on tracks 2, 3 and 4.
 
 The NMOS drain Y rises on track 3 over the uncontacted PMOS node n and crosses the B gate on
-Metal1, M1.b above the Metal1 of the PMOS gate contacts, to reach the PMOS drain column. The B gate contact
-therefore sits right of the Y riser, 10 nm short of the Cnt.d limit at the end of its gate, and
-the A gate contact sits at the left edge of its gate. The crossing lies inside the Activ and
-shortens no finger, so both PMOS keep the full 1.84.
+Metal1, M1.b above the Metal1 of the PMOS gate contacts, to reach the PMOS drain column. The B
+gate contact therefore sits right of the Y riser, 10 nm short of the Cnt.d limit at the end of
+its gate, and the A gate contact sits at the left edge of its gate. The crossing lies inside the
+Activ and shortens no finger, so both PMOS keep the full 1.84.
 
 The series PMOS is the weaker half, so the low noise margin is the one to watch. The transfer
 curves below are from the `vtc_an_nor2_x1` bench on the extracted cell, NML and NMH as
