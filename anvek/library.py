@@ -8,6 +8,8 @@ LIBRARY_NAME = "Anvek"
 # row cells and their drawing functions
 CELLS = {
     "an_inv_x1": inv.draw_x1,
+    "an_inv_x2": inv.draw_x2,
+    "an_inv_x4": inv.draw_x4,
     "an_nand2_x1": nand2.draw_x1,
     "an_aoi21_x1": aoi21.draw_x1,
     "an_buf_x4": buf.draw_x4,

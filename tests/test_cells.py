@@ -16,7 +16,7 @@ from lay import ROOT, load_script, open_cell, read_gds, region, um
 CASES = ROOT / "tests" / "cases"
 SIZING_CASES = CASES / "sizing"
 LIMITS = ROOT / "signoff" / "anvek.limits.toml"
-SIZED = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
+SIZED = ("an_inv_x1", "an_inv_x2", "an_inv_x4", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
 # fill cells and their width in sites
 FILLS = {"an_fill4": 4, "an_fill1": 1}
 PHYSICAL = ("an_tap", *FILLS)
@@ -73,6 +73,14 @@ def test_buffer_output_stage_is_checked():
     assert output_pin(cell_cdl("an_buf_x4"), "an_buf_x4") == "X"
 
 
+@pytest.mark.parametrize("name, drive", [("an_inv_x2", 2), ("an_inv_x4", 4)])
+def test_inverter_output_stage_is_checked(name, drive):
+    subcircuit = cdl.read_cell(cell_cdl(name), name)
+    assert cdl.drive_strength(name) == drive
+    assert [mos.name for mos in subcircuit.devices if "Y" in (mos.drain, mos.source)] == ["MN0", "MP0"]
+    assert output_pin(cell_cdl(name), name) == "Y"
+
+
 def test_series_devices_found():
     nand2 = cdl.read_cell(cell_cdl("an_nand2_x1"), "an_nand2_x1")
     aoi21 = cdl.read_cell(cell_cdl("an_aoi21_x1"), "an_aoi21_x1")
@@ -107,6 +115,9 @@ SIZING_REFUSED = [
     ("buf_nmos_five_fingers", "an_buf_x4", r"sg13_hv_nmos on X: 5 fingers, not 1 to 4"),
     ("buf_x16_nmos_past_window", "an_buf_x16", r"sg13_hv_nmos on X: a finger of 1\.005u, wider than the window's 1\.0u"),
     ("buf_pmos_five_fingers", "an_buf_x4", r"sg13_hv_pmos on X: 5 fingers, not 4"),
+    ("inv_x4_nmos_below_total", "an_inv_x4", r"sg13_hv_nmos on Y: w totals 2\.595u, not 2\.61u"),
+    ("inv_x2_nmos_three_fingers", "an_inv_x2", r"sg13_hv_nmos on Y: 3 fingers, not 1 to 2"),
+    ("inv_x4_pmos_three_fingers", "an_inv_x4", r"sg13_hv_pmos on Y: 3 fingers, not 4"),
 ]
 
 

@@ -4,23 +4,45 @@ from ..primitives import hv_mos
 from ..rules import RULES
 from . import frame
 
-# widths that put VP near VDD/2 (char/benches/inv_vp.sp)
-X1 = {"sites": 4, "nmos_width": "0.65u", "nmos_length": "0.45u", "pmos_width": "1.84u",
-      "pmos_length": "0.4u"}
+# widths that put VP near VDD/2 (char/benches/inv_vp.sp); widths are per finger
+X1 = {"sites": 4, "nmos_fingers": 1, "nmos_width": "0.65u", "nmos_length": "0.45u",
+      "pmos_fingers": 1, "pmos_width": "1.84u", "pmos_length": "0.4u"}
+X2 = {"sites": 6, "nmos_fingers": 2, "nmos_width": "0.65u", "nmos_length": "0.45u",
+      "pmos_fingers": 2, "pmos_width": "1.84u", "pmos_length": "0.4u"}
+# three NMOS fingers of 0.87, because four of 0.65 at L 0.45 need 4.34 um of the 4.32 in 9 sites
+X4 = {"sites": 9, "nmos_fingers": 3, "nmos_width": "0.87u", "nmos_length": "0.45u",
+      "pmos_fingers": 4, "pmos_width": "1.84u", "pmos_length": "0.4u"}
 
 
 def draw_x1(layout, cell):
     return draw(layout, cell, **X1)
 
 
-def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
+def draw_x2(layout, cell):
+    return draw(layout, cell, **X2)
+
+
+def draw_x4(layout, cell):
+    return draw(layout, cell, **X4)
+
+
+def device_params(kind, fingers, width, length, gate_contact):
+    # one poly pad over every finger, contacted on the first only, so that the drain columns
+    # can cross the pad row on Metal1
+    total = snap(fingers * float(width.removesuffix("u")))
+    return hv_mos.parse(kind, f"{total}u", length, ng=str(fingers), pads=f"0-{fingers - 1}:0",
+                        gate_contact=gate_contact)
+
+
+def draw(layout, cell, sites, nmos_fingers, nmos_width, nmos_length, pmos_fingers, pmos_width,
+         pmos_length):
     canvas = frame.draw(layout, cell, sites)
     width = frame.width_of(sites)
     height = template.HEIGHT
-    nmos_params = hv_mos.parse("sg13_hv_nmos", nmos_width, nmos_length, gate_contact="top")
-    pmos_params = hv_mos.parse("sg13_hv_pmos", pmos_width, pmos_length, gate_contact="bottom")
+    nmos_params = device_params("sg13_hv_nmos", nmos_fingers, nmos_width, nmos_length, "top")
+    pmos_params = device_params("sg13_hv_pmos", pmos_fingers, pmos_width, pmos_length, "bottom")
 
-    # drain columns in line, NMOS source clear of the left ring bar
+    # first drain columns in line, NMOS source clear of the left ring bar
     nmos_x0 = template.NMOS_ACTIV_X0
     nmos_gate_x0 = nmos_x0 + hv_mos.region_widths(nmos_params)[0]
     if nmos_gate_x0 < template.GATE_X0:
@@ -49,11 +71,30 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
     canvas.pin("Y", y_x0, nmos["activ"][1] + RULES["Cnt.c"] - RULES["M1.c1"], y_x1,
                pmos["activ"][3] - RULES["Cnt.c"] + RULES["M1.c1"])
 
+    # further drains up or down to a bar on the Metal1 track mid-way between the pad rows
+    nmos_drains = [nmos["column_metal1"][region] for region in range(3, nmos_fingers + 1, 2)]
+    pmos_drains = [pmos["column_metal1"][region] for region in range(3, pmos_fingers + 1, 2)]
+    if nmos_drains or pmos_drains:
+        middle = (nmos["pad_metal1"][3] + pmos["pad_metal1"][1]) / 2
+        bar_y = template.track_y(round(middle / template.TRACK_Y))
+        bar = (y_x0, snap(bar_y - land), max(column[2] for column in nmos_drains + pmos_drains),
+               snap(bar_y + land))
+        if bar[1] - nmos["pad_metal1"][3] < RULES["M1.b"] - TOLERANCE or \
+                pmos["pad_metal1"][1] - bar[3] < RULES["M1.b"] - TOLERANCE:
+            raise ValueError("the Y bar runs into a gate contact")
+        canvas.box("Metal1.drawing", *bar)
+        for column in nmos_drains:
+            canvas.box("Metal1.drawing", column[0], column[1], column[2], bar[3])
+        for column in pmos_drains:
+            canvas.box("Metal1.drawing", column[0], bar[1], column[2], column[3])
+
     # sources to the rails
     nmos_metal1_top = nmos["activ"][3] - RULES["Cnt.c"] + RULES["M1.c1"]
     pmos_metal1_bottom = pmos["activ"][1] + RULES["Cnt.c"] - RULES["M1.c1"]
-    source_x0, source_x1 = nmos["columns"][0]
-    canvas.box("Metal1.drawing", source_x0, 0, source_x1, nmos_metal1_top)
-    source_x0, source_x1 = pmos["columns"][0]
-    canvas.box("Metal1.drawing", source_x0, pmos_metal1_bottom, source_x1, height)
+    for region in range(0, nmos_fingers + 1, 2):
+        source_x0, source_x1 = nmos["columns"][region]
+        canvas.box("Metal1.drawing", source_x0, 0, source_x1, nmos_metal1_top)
+    for region in range(0, pmos_fingers + 1, 2):
+        source_x0, source_x1 = pmos["columns"][region]
+        canvas.box("Metal1.drawing", source_x0, pmos_metal1_bottom, source_x1, height)
     return canvas

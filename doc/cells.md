@@ -63,6 +63,39 @@ The first stage of `an_buf_x4` is one finger of the output stage's width in each
 either Activ); the schematic sweep in `doc/buf_x4_sizing.md` found it the fastest of the first
 stages that fit.
 
+## Inverters of drive 2 and 4
+
+`an_inv_x2` and `an_inv_x4` are drawn by the same generator as `an_inv_x1`
+(`anvek/generators/inv.py`), with more fingers in each device. L is 0.45 for the NMOS and 0.40
+for the PMOS, as in every cell.
+
+| cell | sites | area (um2) | bound (um2) | NMOS fingers | PMOS fingers |
+|---|---|---|---|---|---|
+| an_inv_x2 | 6 | 19.35 | 19.36 | 2 x 0.65 | 2 x 1.84 |
+| an_inv_x4 | 9 | 29.03 | 29.04 | 3 x 0.87 | 4 x 1.84 |
+
+Four NMOS fingers of 0.65 at L 0.45 need 4.34 um of the 4.32 um that nine sites leave inside the
+rings (R13), so the NMOS of `an_inv_x4` takes three fingers instead. Each is the four x1 widths
+(2.60) shared out over three and rounded up to the grid, 0.87, for a total of 2.61.
+
+The fingers of a device share their diffusions. Sources lie on the even regions, both ends
+included, and run straight to their rails. Drains lie on the odd regions. All fingers of a device
+hang on one poly pad that is contacted over the first finger only, so the drain columns can
+cross the pad row on Metal1 without meeting a gate contact. Pin A joins the NMOS and PMOS
+first-finger contacts across the channel between the rows and lands on the track at x = 0.96.
+The first NMOS and PMOS drain columns are placed in line, and pin Y is that column, drawn from
+the NMOS Activ to the PMOS Activ and widened to a Via1 landing on the track at x = 1.44.
+
+In `an_inv_x2` each device has a single drain, so Y is the whole output. In `an_inv_x4` the
+third region of each device is a drain too (the NMOS end region and the PMOS middle one). Both
+columns run into the channel and join Y through a Metal1 bar 0.21 um high on the Metal1 track at
+y = 2.94, midway between the gate-contact rows. The bar is one landing high, not two tracks as
+in `an_buf_x4`, because it ends only M1.b (0.18) from pin A.
+
+Because the extracted netlist of `an_inv_x2` holds two copies of the inverter's devices and the
+transfer curve is a DC sweep, its margins equal `an_inv_x1`'s at every corner. `an_inv_x4`
+differs from them only by its NMOS total of 2.61 against 2.60.
+
 ## Drive into four an_inv_x1
 
 Each arc's delay into four extracted `an_inv_x1` at the typical corner (tt), 25 C, VDD 3.3 V,
