@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_inv_x2 an_inv_x4 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4 an_tap an_fill4 an_fill1
+ALL_CELLS := an_inv_x1 an_inv_x2 an_inv_x4 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4 an_buf_x16 an_tap an_fill4 an_fill1
 CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
 PHYSICAL_CELLS := an_tap an_fill4 an_fill1
@@ -36,7 +36,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet
+.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet
 all: venv gds lef lib block vtc datasheet
 
 venv: $(STAMP)
@@ -141,6 +141,9 @@ inv-vp: | $(STAMP)
 # buffer first-stage width
 buf-size: | $(STAMP)
 	$(PY) -m char.ngspice build/char/buf_x4_size char/benches/buf_x4_size.sp 'size'
+
+buf-x16-size: | $(STAMP)
+	$(PY) -m char.ngspice build/char/buf_x16_size char/benches/buf_x16_size.sp 'size'
 
 # inverter as BiCMOS receiver
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)

@@ -14,6 +14,7 @@ CELLS = {
     "an_nor2_x1": nor2.draw_x1,
     "an_aoi21_x1": aoi21.draw_x1,
     "an_buf_x4": buf.draw_x4,
+    "an_buf_x16": buf.draw_x16,
     "an_tap": tap.draw,
     "an_fill4": fill.draw_fill4,
     "an_fill1": fill.draw_fill1,

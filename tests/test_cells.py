@@ -16,7 +16,8 @@ from lay import ROOT, load_script, open_cell, read_gds, region, um
 CASES = ROOT / "tests" / "cases"
 SIZING_CASES = CASES / "sizing"
 LIMITS = ROOT / "signoff" / "anvek.limits.toml"
-SIZED = ("an_inv_x1", "an_inv_x2", "an_inv_x4", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4")
+SIZED = ("an_inv_x1", "an_inv_x2", "an_inv_x4", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4",
+         "an_buf_x16")
 # fill cells and their width in sites
 FILLS = {"an_fill4": 4, "an_fill1": 1}
 PHYSICAL = ("an_tap", *FILLS)
@@ -66,11 +67,12 @@ def test_sizing(name):
     assert problems(cell_cdl(name), name) == []
 
 
-def test_buffer_output_stage_is_checked():
-    subcircuit = cdl.read_cell(cell_cdl("an_buf_x4"), "an_buf_x4")
-    assert cdl.drive_strength("an_buf_x4") == 4
+@pytest.mark.parametrize("name, drive", [("an_buf_x4", 4), ("an_buf_x16", 16)])
+def test_buffer_output_stage_is_checked(name, drive):
+    subcircuit = cdl.read_cell(cell_cdl(name), name)
+    assert cdl.drive_strength(name) == drive
     assert [mos.name for mos in subcircuit.devices if "X" in (mos.drain, mos.source)] == ["MN1", "MP1"]
-    assert output_pin(cell_cdl("an_buf_x4"), "an_buf_x4") == "X"
+    assert output_pin(cell_cdl(name), name) == "X"
 
 
 @pytest.mark.parametrize("name, drive", [("an_inv_x2", 2), ("an_inv_x4", 4)])
@@ -86,12 +88,14 @@ def test_series_devices_found():
     nor2 = cdl.read_cell(cell_cdl("an_nor2_x1"), "an_nor2_x1")
     aoi21 = cdl.read_cell(cell_cdl("an_aoi21_x1"), "an_aoi21_x1")
     buffer = cdl.read_cell(cell_cdl("an_buf_x4"), "an_buf_x4")
+    wide_buffer = cdl.read_cell(cell_cdl("an_buf_x16"), "an_buf_x16")
     assert [mos.name for mos in cdl.series_devices(nand2)] == ["MN0", "MN1"]
     # the parallel NMOS meet on Y, a port
     assert [mos.name for mos in cdl.series_devices(nor2)] == ["MP0", "MP1"]
     assert sorted(mos.name for mos in cdl.series_devices(aoi21)) == ["MN0", "MN1", "MP0", "MP1", "MP2"]
     # Xb joins an NMOS and a PMOS drain: no stack
     assert cdl.series_devices(buffer) == []
+    assert cdl.series_devices(wide_buffer) == []
 
 
 # cases just past a limit
@@ -117,6 +121,12 @@ SIZING_REFUSED = [
     ("buf_nmos_three_fingers_above", "an_buf_x4", r"sg13_hv_nmos on X: w totals 2\.625u, not 2\.61u"),
     ("buf_nmos_five_fingers", "an_buf_x4", r"sg13_hv_nmos on X: 5 fingers, not 1 to 4"),
     ("buf_x16_nmos_past_window", "an_buf_x16", r"sg13_hv_nmos on X: a finger of 1\.005u, wider than the window's 1\.0u"),
+    ("buf_x16_nmos_below_total", "an_buf_x16", r"sg13_hv_nmos on X: w totals 10\.44u, not 10\.45u"),
+    ("buf_x16_nmos_above_total", "an_buf_x16", r"sg13_hv_nmos on X: w totals 10\.46u, not 10\.45u"),
+    ("buf_x16_nmos_seventeen_fingers", "an_buf_x16", r"sg13_hv_nmos on X: 17 fingers, not 1 to 16"),
+    ("buf_x16_pmos_fifteen_fingers", "an_buf_x16", r"sg13_hv_pmos on X: 15 fingers, not 16"),
+    ("buf_x16_nmos_unequal_wide_first", "an_buf_x16", r"sg13_hv_nmos on X: w totals 10\.45u, not 10\.45u"),
+    ("buf_x16_nmos_unequal_wide_last", "an_buf_x16", r"sg13_hv_nmos on X: w totals 10\.45u, not 10\.45u"),
     ("buf_pmos_five_fingers", "an_buf_x4", r"sg13_hv_pmos on X: 5 fingers, not 4"),
     ("inv_x4_nmos_below_total", "an_inv_x4", r"sg13_hv_nmos on Y: w totals 2\.595u, not 2\.61u"),
     ("inv_x2_nmos_three_fingers", "an_inv_x2", r"sg13_hv_nmos on Y: 3 fingers, not 1 to 2"),

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from anvek import library, template
-from anvek.generators import frame, nor2
+from anvek.generators import buf, frame, nor2
 from anvek.library import CELLS
 from anvek.primitives import hv_mos, rings
 from anvek.rules import GRID, RULES
@@ -327,6 +327,31 @@ def test_nor2_b_contact_beside_the_riser(monkeypatch, land, fits):
     else:
         with pytest.raises(ValueError, match="PMOS gate contacts do not fit beside the Y riser"):
             nor2.draw_x1(layout, cell)
+
+
+
+def test_buf_x16_rows():
+    layout, cell = make("an_buf_x16", {})
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    boxes = [gate.bbox() for gate in gates.each()]
+    nmos = [(box.width(), box.height()) for box in boxes if box.top < um(template.NWELL_Y0)]
+    pmos = [(box.width(), box.height()) for box in boxes if box.bottom > um(template.NWELL_Y0)]
+    assert nmos == [(um(0.45), um(0.95))] * 14
+    assert pmos == [(um(0.4), um(1.84))] * 20
+
+
+@pytest.mark.parametrize("width, fits", [("0.68u", True), ("0.675u", False)])
+def test_buf_x16_drain_strap_needs_room(width, fits):
+    # narrower NMOS fingers bring the source contacts up against the drain strap
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("an_buf_x16")
+    sizes = dict(buf.X16, nmos_width=width)
+    if fits:
+        buf.draw_wide(layout, cell, **sizes)
+    else:
+        with pytest.raises(ValueError, match="NMOS: no room for the drain strap"):
+            buf.draw_wide(layout, cell, **sizes)
 
 
 # pads and short

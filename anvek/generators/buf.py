@@ -1,7 +1,7 @@
 from .. import template
 from ..geom import TOLERANCE, snap
 from ..primitives import hv_mos
-from ..rules import RULES
+from ..rules import M1E_WIDTH, RULES
 from . import frame
 
 X4 = {"sites": 11, "nmos_width": "0.65u", "nmos_length": "0.45u", "pmos_width": "1.84u",
@@ -95,4 +95,122 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length, 
         canvas.box("Metal1.drawing", source[0], 0, source[2], source[3])
         source = pmos["column_metal1"][region]
         canvas.box("Metal1.drawing", source[0], source[1], source[2], template.HEIGHT)
+    return canvas
+
+
+
+X16 = {"sites": 36, "nmos_width": "0.95u", "nmos_length": "0.45u", "pmos_width": "1.84u",
+       "pmos_length": "0.4u", "first_nmos": 3, "first_pmos": 4, "output_nmos": 11,
+       "output_pmos": 16}
+WIDE_X0 = 0.36
+WIDE_TRACK_A = 1
+WIDE_BAR_TRACKS = (6, 7)
+
+
+def draw_x16(layout, cell):
+    return draw_wide(layout, cell, **X16)
+
+
+def draw_wide(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length, first_nmos,
+              first_pmos, output_nmos, output_pmos):
+    """first_*, output_*: fingers of each stage in each row; *_width: the finger width."""
+    if min(first_nmos, first_pmos) < 1 or min(output_nmos, output_pmos) < 2:
+        raise ValueError("each row needs a first stage and two or more output fingers")
+    canvas = frame.draw(layout, cell, sites)
+    land = template.VIA1_LAND
+    space, wide_space, least = RULES["M1.b"], RULES["M1.e"], RULES["M1.a"]
+
+    # Xb|A|S|A|Xb|A|S|B|X|B|S ..., sources on either side of the first output gate. the output
+    # pad is contacted on every other gate and its Metal1 carries Xb along the row; a drain
+    # column crossing the pad row would cut that strap, so the drains meet on a strap inside
+    # the Activ (sources trimmed away from it) and leave by the last drain column only
+    params = {}
+    for kind, first, output, finger, length, side in (
+            ("sg13_hv_nmos", first_nmos, output_nmos, nmos_width, nmos_length, "top"),
+            ("sg13_hv_pmos", first_pmos, output_pmos, pmos_width, pmos_length, "bottom")):
+        gates = first + output
+        contacted = "+".join(str(first + 2 * step) for step in range((output - 1) // 2 + 1))
+        sources = ",".join(str(region) for region in range(first % 2, gates + 1, 2))
+        total = snap(gates * float(finger[:-1]))
+        params[kind] = hv_mos.parse(kind, f"{total}u", length, ng=str(gates),
+                                    pads=f"0-{first - 1}:0 {first}-{gates - 1}:{contacted}",
+                                    trim=sources, gate_contact=side)
+    nmos, pmos = frame.place_devices(layout, cell, sites, params["sg13_hv_nmos"],
+                                     params["sg13_hv_pmos"], WIDE_X0, WIDE_X0)
+
+    rows = {}
+    for device, first, top in ((nmos, first_nmos, True), (pmos, first_pmos, False)):
+        kind = "NMOS" if top else "PMOS"
+        columns = device["column_metal1"]
+        gates = len(device["gates"])
+        drains = list(range(first + 1, gates + 1, 2))
+        a_pad, b_pad = device["pads"][0]["metal1"], device["pads"][1]["metal1"]
+        xb = list(range(1 - first % 2, first, 2))
+        feeds = xb[-1:] if first % 2 else xb
+
+        # Xb strap from the first Xb column over the output pad
+        xb_strap = (columns[feeds[0]][0], b_pad[1], b_pad[2], b_pad[3])
+        canvas.box("Metal1.drawing", *xb_strap)
+        for region in feeds:
+            column = columns[region]
+            if top:
+                canvas.box("Metal1.drawing", column[0], column[3], column[2], xb_strap[3])
+            else:
+                canvas.box("Metal1.drawing", column[0], xb_strap[1], column[2], column[1])
+
+        # drain strap between the source columns and the Xb strap; an odd first stage joins its
+        # Xb regions the same way, so that A can leave its contact to the left
+        source = columns[first % 2]
+        if top:
+            strap_y0 = snap(source[3] + space)
+            strap_y1 = min(snap(xb_strap[1] - space), snap(strap_y0 + M1E_WIDTH))
+        else:
+            strap_y1 = snap(source[1] - space)
+            strap_y0 = max(snap(xb_strap[3] + space), snap(strap_y1 - M1E_WIDTH))
+        if strap_y1 - strap_y0 < least - TOLERANCE:
+            raise ValueError(f"{kind}: no room for the drain strap")
+        strap = (columns[drains[0]][0], strap_y0, columns[drains[-1]][2], strap_y1)
+        canvas.box("Metal1.drawing", *strap)
+        if len(xb) > len(feeds):
+            canvas.box("Metal1.drawing", columns[xb[0]][0], strap_y0, columns[xb[-1]][2], strap_y1)
+        rows[top] = {"a_pad": a_pad, "xb_strap": xb_strap, "drain": columns[drains[-1]],
+                     "feed": columns[feeds[0]], "strap": strap}
+
+        # sources to the rails
+        for region in range(first % 2, gates + 1, 2):
+            column = columns[region]
+            if top:
+                canvas.box("Metal1.drawing", column[0], 0, column[2], column[3])
+            else:
+                canvas.box("Metal1.drawing", column[0], column[1], column[2], template.HEIGHT)
+
+    lower, upper = rows[True], rows[False]
+
+    # A down the left of the channel, landing on its track
+    a_x0 = min(snap(template.track_x(WIDE_TRACK_A) - land), lower["a_pad"][0], upper["a_pad"][0])
+    a_x1 = min(lower["a_pad"][2], upper["a_pad"][2])
+    canvas.pin("A", a_x0, lower["a_pad"][3], a_x1, upper["a_pad"][1])
+    canvas.box("Metal1.drawing", a_x0, lower["a_pad"][1], a_x1, lower["a_pad"][3])
+    canvas.box("Metal1.drawing", a_x0, upper["a_pad"][1], a_x1, upper["a_pad"][3])
+
+    # Xb riser across the channel, from the NMOS feed up to the PMOS Xb strap
+    riser = (lower["feed"][0], lower["feed"][2])
+    if riser[0] - a_x1 < space - TOLERANCE or \
+            min(riser[0], upper["feed"][0]) - upper["a_pad"][2] < space - TOLERANCE:
+        raise ValueError("the Xb riser runs into A")
+    canvas.box("Metal1.drawing", riser[0], lower["xb_strap"][1], riser[1], upper["xb_strap"][3])
+
+    # X bar across the channel, fed by the last drain column of each row
+    bar_y0 = snap(template.track_y(WIDE_BAR_TRACKS[0]) - land)
+    bar_y1 = snap(template.track_y(WIDE_BAR_TRACKS[1]) + land)
+    bar_x0 = snap(riser[1] + wide_space)
+    bar_x1 = max(lower["drain"][2], upper["drain"][2])
+    if bar_y0 - max(lower["a_pad"][3], lower["xb_strap"][3]) < wide_space - TOLERANCE or \
+            min(upper["a_pad"][1], upper["xb_strap"][1]) - bar_y1 < wide_space - TOLERANCE:
+        raise ValueError("the X bar runs into a pad row")
+    canvas.pin("X", bar_x0, bar_y0, bar_x1, bar_y1)
+    drain = lower["drain"]
+    canvas.box("Metal1.drawing", drain[0], drain[3], drain[2], bar_y0)
+    drain = upper["drain"]
+    canvas.box("Metal1.drawing", drain[0], bar_y1, drain[2], drain[1])
     return canvas

@@ -1,0 +1,9 @@
+* an_buf_x16: output NMOS of 10.45u in unequal fingers, the wider last
+.SUBCKT an_buf_x16 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 Xb A VSS VSS sg13_hv_nmos w=2.85u l=0.45u ng=3 m=1
+MP0 Xb A VDD VDD sg13_hv_pmos w=7.36u l=0.4u ng=4 m=1
+MN2 X Xb VSS VSS sg13_hv_nmos w=4.69u l=0.45u ng=5 m=1
+MN1 X Xb VSS VSS sg13_hv_nmos w=5.76u l=0.45u ng=6 m=1
+MP1 X Xb VDD VDD sg13_hv_pmos w=29.44u l=0.4u ng=16 m=1
+.ENDS

@@ -39,6 +39,7 @@ W/L in um; L is 0.45 for every sg13_hv_nmos and 0.40 for every sg13_hv_pmos.
 | an_nand2_x1 | A, B 1.00 each, in series | A, B 1.84 each, in parallel | VSS, A, n, B, Y on one Activ; VDD, A, Y, B, VDD on one Activ |
 | an_aoi21_x1 | A1, A2 1.00 each, in series; B1 0.65 | A1, A2 1.84 each, in parallel, in series with B1 1.84 | VSS, A1, n, A2, Y, B1, VSS; m, A1, VDD, A2, m, B1, Y |
 | an_buf_x4 | first stage 0.65; output 4 x 0.65 | first stage 1.84; output 4 x 1.84 | first stage and output stage share one Activ in each row |
+| an_buf_x16 | first stage 3 x 0.95; output 11 x 0.95 | first stage 4 x 1.84; output 16 x 1.84 | as `an_buf_x4` (see its section) |
 
 Series stacks are unfolded and every device is at least as wide as the inverter's of its kind.
 A series NMOS pair takes the widest finger of the window (1.00), not twice the inverter's 0.65,
@@ -169,6 +170,65 @@ These figures come from commit c8f8fb6 on 2026-12-20 (12:00 UTC):
 (drc, lvs, pex, lef, abutment, original, the margin rows and the area goal pass for the cell),
 `make char CELLS=an_nor2_x1 CORNERS=typ_3p3V_25C JOBS=2` and
 `.venv/bin/python -m char.drive an_nor2_x1`.
+
+## an_buf_x16
+
+`an_buf_x16` (X = A) is drawn by `draw_x16` in `anvek/generators/buf.py`, 36 sites wide,
+17.28 x 6.72 um (116.12 um2, against the bound of 116.13 um2, the peer library's buf_16 at
+137.09 um2). The first stage and the output stage share one Activ in each row.
+
+| row | first stage (A to Xb) | output stage (Xb to X) | fingers in the row |
+|---|---|---|---|
+| NMOS, L 0.45 | 3 x 0.95 (2.85) | 11 x 0.95 (10.45) | 14 |
+| PMOS, L 0.40 | 4 x 1.84 (7.36) | 16 x 1.84 (29.44) | 20 |
+
+The output NMOS is the sixteen x1 widths (10.40) shared out over eleven fingers and rounded up
+to the grid. The first-stage NMOS is set by the schematic sweep of `doc/buf_x16_sizing.md`,
+which keeps every NMOS finger at 0.95 so the NMOS Activ has no step.
+
+Each row runs Xb, A, S, A, Xb, A, S in the NMOS row, or S, A, Xb, A, S, A, Xb, A, S in the PMOS
+row, from the left, then the output fingers with sources on every other region. Because the
+rows have different pitches, no drain column lines up with its partner in the other row, and
+the nets cross in two ways:
+
+- The output gates' poly pad is contacted on every other gate, and the Metal1 over those
+  contacts is a strap that carries Xb along the whole pad row. No gate is farther than one
+  finger from a contact.
+- The output drains meet on a Metal1 strap inside their Activ, between the gate-contact row and
+  the source columns, which leave out their contact nearest the gates. Only the last drain
+  column of each row crosses the pad row, at the right end, to the X bar.
+
+The X bar lies on Metal1 tracks 6 and 7 (y = 2.415 to 3.045) from x = 2.47 to 15.41, so X offers
+a Via1 landing on each of the 26 Metal2 tracks from x = 2.88 to 14.88. Pin A runs down the left
+of the channel and lands on the track at x = 0.48. Xb rises across the channel between them,
+from the NMOS first stage's right drain column. In the NMOS row the two first-stage drains meet
+inside the Activ, so that A leaves its gate contact to the left.
+
+The `vtc_an_buf_x16` bench on the extracted cell gives these margins as fractions of VDD, both
+at least 0.469 against the 0.30 that the specification sets at every corner.
+
+| corner | NML | NMH |
+|---|---:|---:|
+| typ_3p3V_25C | 0.476 | 0.495 |
+| typ_3p3V_m40C | 0.469 | 0.506 |
+| typ_3p3V_125C | 0.487 | 0.477 |
+| slow_3p3V_m40C | 0.471 | 0.509 |
+| slow_3p3V_125C | 0.489 | 0.480 |
+| slow_3p0V_125C | 0.491 | 0.483 |
+| fast_3p6V_m40C | 0.472 | 0.495 |
+
+At the typical corner the input capacitance of A is 17.9 fF. The maximum capacitance, searched
+at the ss corners, is 4.19 pF (set at slow_3p0V_125C, five runs a corner), 4.04 times
+`an_buf_x4`'s 1.04 pF. Into four `an_inv_x1` A -> X rises in 167.9 ps and falls in 171.2 ps,
+and into four of itself in 186.6 and 191.2 ps. The output currents at half VDD are 16.00 (up)
+and 16.16 (down) times the inverter's. The Xb-to-X coupling capacitance of the extracted cell
+is 6.8 fF, mostly along the two parallel straps in each row.
+
+These figures come from the working tree of branch wt-buf on 2026-12-20, 11:58 to 12:09 UTC:
+`env -u MAKEFLAGS signoff run signoff/anvek.toml --only drc,lvs,pex,lef,abutment,original`,
+`--only spec` and `--only lvs,goals` (drc, lvs, pex, lef, abutment, original, the margin rows
+and the area goal pass for the cell), `make char CELLS=an_buf_x16 CORNERS=typ_3p3V_25C JOBS=2`
+and `.venv/bin/python -m char.drive an_buf_x16 an_buf_x4`.
 
 ## Checks
 
