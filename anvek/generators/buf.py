@@ -105,6 +105,8 @@ X16 = {"sites": 36, "nmos_width": "0.95u", "nmos_length": "0.45u", "pmos_width":
 WIDE_X0 = 0.36
 WIDE_TRACK_A = 1
 WIDE_BAR_TRACKS = (6, 7)
+# drain columns to the X bar: every other one, counted from the last
+WIDE_RISER_STEP = 2
 
 
 def draw_x16(layout, cell):
@@ -121,35 +123,55 @@ def draw_wide(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_len
     space, wide_space, least = RULES["M1.b"], RULES["M1.e"], RULES["M1.a"]
 
     # Xb|A|S|A|Xb|A|S|B|X|B|S ..., sources on either side of the first output gate. the output
-    # pad is contacted on every other gate and its Metal1 carries Xb along the row; a drain
-    # column crossing the pad row would cut that strap, so the drains meet on a strap inside
-    # the Activ (sources trimmed away from it) and leave by the last drain column only
-    params = {}
+    # pads are contacted on every other gate and their Metal1 carries Xb along the row. the
+    # drains meet on a strap inside the Activ (sources trimmed away from it) and leave through
+    # every other drain column from the last; each of these risers cuts the Xb Metal1, and
+    # the poly pad carries Xb past it
+    params, risers = {}, {}
     for kind, first, output, finger, length, side in (
             ("sg13_hv_nmos", first_nmos, output_nmos, nmos_width, nmos_length, "top"),
             ("sg13_hv_pmos", first_pmos, output_pmos, pmos_width, pmos_length, "bottom")):
         gates = first + output
-        contacted = "+".join(str(first + 2 * step) for step in range((output - 1) // 2 + 1))
+        drains = list(range(first + 1, gates + 1, 2))
+        risers[kind] = sorted(drains[::-WIDE_RISER_STEP])
+        last_contact = drains[-1] - 1
+        groups, start = [], first
+        for region in risers[kind]:
+            if region < gates:
+                groups.append((start, region - 1))
+                start = region
+        if start < gates:
+            groups.append((start, gates - 1))
+        pads = [f"0-{first - 1}:0"]
+        for low, high in groups:
+            contacted = [gate for gate in range(low, high + 1)
+                         if (gate - first) % 2 == 0 and gate <= last_contact]
+            pads.append(f"{low}-{high}:" + ("+".join(map(str, contacted)) or "-"))
         sources = ",".join(str(region) for region in range(first % 2, gates + 1, 2))
         total = snap(gates * float(finger[:-1]))
-        params[kind] = hv_mos.parse(kind, f"{total}u", length, ng=str(gates),
-                                    pads=f"0-{first - 1}:0 {first}-{gates - 1}:{contacted}",
+        params[kind] = hv_mos.parse(kind, f"{total}u", length, ng=str(gates), pads=" ".join(pads),
                                     trim=sources, gate_contact=side)
     nmos, pmos = frame.place_devices(layout, cell, sites, params["sg13_hv_nmos"],
                                      params["sg13_hv_pmos"], WIDE_X0, WIDE_X0)
 
     rows = {}
-    for device, first, top in ((nmos, first_nmos, True), (pmos, first_pmos, False)):
-        kind = "NMOS" if top else "PMOS"
+    for device, first, top, kind in ((nmos, first_nmos, True, "sg13_hv_nmos"),
+                                     (pmos, first_pmos, False, "sg13_hv_pmos")):
+        name = "NMOS" if top else "PMOS"
         columns = device["column_metal1"]
         gates = len(device["gates"])
         drains = list(range(first + 1, gates + 1, 2))
-        a_pad, b_pad = device["pads"][0]["metal1"], device["pads"][1]["metal1"]
+        a_pad = device["pads"][0]["metal1"]
+        outputs = device["pads"][1:]
+        strips = [pad["metal1"] for pad in outputs if pad["metal1"]]
         xb = list(range(1 - first % 2, first, 2))
         feeds = xb[-1:] if first % 2 else xb
 
-        # Xb strap from the first Xb column over the output pad
-        xb_strap = (columns[feeds[0]][0], b_pad[1], b_pad[2], b_pad[3])
+        # poly across the riser gaps, Xb strap from the first Xb column
+        poly_y0, poly_y1 = device["pad"]
+        for left, right in zip(outputs, outputs[1:]):
+            canvas.box("GatPoly.drawing", left["poly"][2], poly_y0, right["poly"][0], poly_y1)
+        xb_strap = (columns[feeds[0]][0], strips[0][1], strips[0][2], strips[0][3])
         canvas.box("Metal1.drawing", *xb_strap)
         for region in feeds:
             column = columns[region]
@@ -168,13 +190,14 @@ def draw_wide(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_len
             strap_y1 = snap(source[1] - space)
             strap_y0 = max(snap(xb_strap[3] + space), snap(strap_y1 - M1E_WIDTH))
         if strap_y1 - strap_y0 < least - TOLERANCE:
-            raise ValueError(f"{kind}: no room for the drain strap")
-        strap = (columns[drains[0]][0], strap_y0, columns[drains[-1]][2], strap_y1)
-        canvas.box("Metal1.drawing", *strap)
+            raise ValueError(f"{name}: no room for the drain strap")
+        canvas.box("Metal1.drawing", columns[drains[0]][0], strap_y0, columns[drains[-1]][2],
+                   strap_y1)
         if len(xb) > len(feeds):
             canvas.box("Metal1.drawing", columns[xb[0]][0], strap_y0, columns[xb[-1]][2], strap_y1)
-        rows[top] = {"a_pad": a_pad, "xb_strap": xb_strap, "drain": columns[drains[-1]],
-                     "feed": columns[feeds[0]], "strap": strap}
+        rows[top] = {"a_pad": a_pad, "strips": [xb_strap] + strips[1:],
+                     "risers": [columns[region] for region in risers[kind]],
+                     "feed": columns[feeds[0]]}
 
         # sources to the rails
         for region in range(first % 2, gates + 1, 2):
@@ -198,19 +221,23 @@ def draw_wide(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_len
     if riser[0] - a_x1 < space - TOLERANCE or \
             min(riser[0], upper["feed"][0]) - upper["a_pad"][2] < space - TOLERANCE:
         raise ValueError("the Xb riser runs into A")
-    canvas.box("Metal1.drawing", riser[0], lower["xb_strap"][1], riser[1], upper["xb_strap"][3])
+    canvas.box("Metal1.drawing", riser[0], lower["strips"][0][1], riser[1],
+               upper["strips"][0][3])
 
-    # X bar across the channel, fed by the last drain column of each row
+    # X bar across the channel, fed by the drain risers of both rows
     bar_y0 = snap(template.track_y(WIDE_BAR_TRACKS[0]) - land)
     bar_y1 = snap(template.track_y(WIDE_BAR_TRACKS[1]) + land)
     bar_x0 = snap(riser[1] + wide_space)
-    bar_x1 = max(lower["drain"][2], upper["drain"][2])
-    if bar_y0 - max(lower["a_pad"][3], lower["xb_strap"][3]) < wide_space - TOLERANCE or \
-            min(upper["a_pad"][1], upper["xb_strap"][1]) - bar_y1 < wide_space - TOLERANCE:
+    bar_x1 = max(lower["risers"][-1][2], upper["risers"][-1][2])
+    lower_top = max(box[3] for box in [lower["a_pad"]] + lower["strips"])
+    upper_bottom = min(box[1] for box in [upper["a_pad"]] + upper["strips"])
+    if bar_y0 - lower_top < wide_space - TOLERANCE or upper_bottom - bar_y1 < wide_space - TOLERANCE:
         raise ValueError("the X bar runs into a pad row")
+    if min(lower["risers"][0][0], upper["risers"][0][0]) < bar_x0 - TOLERANCE:
+        raise ValueError("a drain riser lies left of the X bar")
     canvas.pin("X", bar_x0, bar_y0, bar_x1, bar_y1)
-    drain = lower["drain"]
-    canvas.box("Metal1.drawing", drain[0], drain[3], drain[2], bar_y0)
-    drain = upper["drain"]
-    canvas.box("Metal1.drawing", drain[0], bar_y1, drain[2], drain[1])
+    for drain in lower["risers"]:
+        canvas.box("Metal1.drawing", drain[0], drain[3], drain[2], bar_y0)
+    for drain in upper["risers"]:
+        canvas.box("Metal1.drawing", drain[0], bar_y1, drain[2], drain[1])
     return canvas

@@ -186,49 +186,50 @@ The output NMOS is the sixteen x1 widths (10.40) shared out over eleven fingers 
 to the grid. The first-stage NMOS is set by the schematic sweep of `doc/buf_x16_sizing.md`,
 which keeps every NMOS finger at 0.95 so the NMOS Activ has no step.
 
-Each row runs Xb, A, S, A, Xb, A, S in the NMOS row, or S, A, Xb, A, S, A, Xb, A, S in the PMOS
-row, from the left, then the output fingers with sources on every other region. Because the
-rows have different pitches, no drain column lines up with its partner in the other row, and
-the nets cross in two ways:
+From the left, the NMOS row runs Xb, A, S, A, Xb, A, S and the PMOS row S, A, Xb, A, S, A, Xb,
+A, S, then the output fingers follow with a source on every other region. The rows have
+different pitches, so no drain column lines up with its partner in the other row, and the
+output nets are wired along the rows instead:
 
 - The output gates' poly pad is contacted on every other gate, and the Metal1 over those
-  contacts is a strap that carries Xb along the whole pad row. No gate is farther than one
-  finger from a contact.
+  contacts carries Xb along the pad row. No gate is more than one finger from a contact.
 - The output drains meet on a Metal1 strap inside their Activ, between the gate-contact row and
-  the source columns, which leave out their contact nearest the gates. Only the last drain
-  column of each row crosses the pad row, at the right end, to the X bar.
+  the source columns, which leave out their contact nearest the gates. Every other drain
+  column, counted from the last, crosses the pad row to the X bar (three in the NMOS row, four
+  in the PMOS row). Each crossing cuts the Xb Metal1, and the poly pad, which runs unbroken
+  along the row, carries Xb past it over two fingers.
 
-The X bar lies on Metal1 tracks 6 and 7 (y = 2.415 to 3.045) from x = 2.47 to 15.41, so X offers
-a Via1 landing on each of the 26 Metal2 tracks from x = 2.88 to 14.88. Pin A runs down the left
-of the channel and lands on the track at x = 0.48. Xb rises across the channel between them,
-from the NMOS first stage's right drain column. In the NMOS row the two first-stage drains meet
-inside the Activ, so that A leaves its gate contact to the left.
+The X bar lies on Metal1 tracks 6 and 7 (y = 2.415 to 3.045) from x = 2.47 to 15.41, so X
+offers a Via1 landing on each of the 26 Metal2 tracks from x = 2.88 to 14.88. Pin A runs down
+the left of the channel and lands on the track at x = 0.48. Xb rises across the channel between
+them, from the right drain column of the NMOS first stage. In the NMOS row the two first-stage
+drains meet inside the Activ, so that A leaves its gate contact to the left.
 
 The `vtc_an_buf_x16` bench on the extracted cell gives these margins as fractions of VDD, both
 at least 0.469 against the 0.30 that the specification sets at every corner.
 
-| corner | NML | NMH |
-|---|---:|---:|
-| typ_3p3V_25C | 0.476 | 0.495 |
-| typ_3p3V_m40C | 0.469 | 0.506 |
-| typ_3p3V_125C | 0.487 | 0.477 |
-| slow_3p3V_m40C | 0.471 | 0.509 |
-| slow_3p3V_125C | 0.489 | 0.480 |
-| slow_3p0V_125C | 0.491 | 0.483 |
-| fast_3p6V_m40C | 0.472 | 0.495 |
+| corner | NML | NMH | VP (V) |
+|---|---:|---:|---:|
+| typ_3p3V_25C | 0.476 | 0.495 | 1.618 |
+| typ_3p3V_m40C | 0.469 | 0.506 | 1.588 |
+| typ_3p3V_125C | 0.487 | 0.477 | 1.665 |
+| slow_3p3V_m40C | 0.471 | 0.509 | 1.587 |
+| slow_3p3V_125C | 0.489 | 0.480 | 1.663 |
+| slow_3p0V_125C | 0.491 | 0.483 | 1.511 |
+| fast_3p6V_m40C | 0.472 | 0.495 | 1.757 |
 
 At the typical corner the input capacitance of A is 17.9 fF. The maximum capacitance, searched
 at the ss corners, is 4.19 pF (set at slow_3p0V_125C, five runs a corner), 4.04 times
-`an_buf_x4`'s 1.04 pF. Into four `an_inv_x1` A -> X rises in 167.9 ps and falls in 171.2 ps,
-and into four of itself in 186.6 and 191.2 ps. The output currents at half VDD are 16.00 (up)
-and 16.16 (down) times the inverter's. The Xb-to-X coupling capacitance of the extracted cell
-is 6.8 fF, mostly along the two parallel straps in each row.
+`an_buf_x4`'s 1.04 pF. Into four `an_inv_x1` A -> X rises in 164.6 ps and falls in 168.3 ps,
+and into four of itself in 183.4 and 188.3 ps. The output currents at half VDD are 16.00 (up)
+and 16.16 (down) times the inverter's. The extracted cell has 17.97 fF of wiring capacitance,
+5.5 fF of it between Xb and X.
 
-These figures come from the working tree of branch wt-buf on 2026-12-20, 11:58 to 12:09 UTC:
-`env -u MAKEFLAGS signoff run signoff/anvek.toml --only drc,lvs,pex,lef,abutment,original`,
-`--only spec` and `--only lvs,goals` (drc, lvs, pex, lef, abutment, original, the margin rows
-and the area goal pass for the cell), `make char CELLS=an_buf_x16 CORNERS=typ_3p3V_25C JOBS=2`
-and `.venv/bin/python -m char.drive an_buf_x16 an_buf_x4`.
+These figures come from the working tree of branch wt-buf on 2026-12-20, 12:13 to 12:19 UTC:
+`env -u MAKEFLAGS signoff run signoff/anvek.toml --only drc,lvs,pex,lef,abutment,original` and
+`--only lvs,spec,goals` (drc, lvs, pex, lef, abutment, original, the margin rows and the area
+goal pass for the cell), `make char CELLS=an_buf_x16 CORNERS=typ_3p3V_25C JOBS=2` and
+`.venv/bin/python -m char.drive an_buf_x16`.
 
 ## Checks
 
