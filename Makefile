@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tap an_fill4 an_fill1
+ALL_CELLS := an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4 an_tie an_tap an_fill4 an_fill1
 CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
 PHYSICAL_CELLS := an_tap an_fill4 an_fill1

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .generators import aoi21, buf, fill, inv, nand2, tap
+from .generators import aoi21, buf, fill, inv, nand2, tap, tie
 from .primitives import hv_mos, rings
 
 LIBRARY_NAME = "Anvek"
@@ -11,6 +11,7 @@ CELLS = {
     "an_nand2_x1": nand2.draw_x1,
     "an_aoi21_x1": aoi21.draw_x1,
     "an_buf_x4": buf.draw_x4,
+    "an_tie": tie.draw_tie,
     "an_tap": tap.draw,
     "an_fill4": fill.draw_fill4,
     "an_fill1": fill.draw_fill1,

@@ -159,7 +159,13 @@ def series_devices(subcircuit):
     return out
 
 
+# cells sized as x1 that carry no _xN in their name
+UNSUFFIXED_DRIVE = {"an_tie": 1}
+
+
 def drive_strength(name):
+    if name in UNSUFFIXED_DRIVE:
+        return UNSUFFIXED_DRIVE[name]
     match = re.fullmatch(r"an_\w+_x([0-9]+)", name)
     if not match:
         raise ValueError(f"{name}: no drive _xN in the name")

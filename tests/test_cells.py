@@ -17,7 +17,7 @@ from lay import ROOT, load_script, open_cell, read_gds, region, um
 CASES = ROOT / "tests" / "cases"
 SIZING_CASES = CASES / "sizing"
 LIMITS = ROOT / "signoff" / "anvek.limits.toml"
-SIZED = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
+SIZED = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4", "an_tie")
 # fill cells and their width in sites
 FILLS = {"an_fill4": 4, "an_fill1": 1}
 PHYSICAL = ("an_tap", *FILLS)
@@ -142,6 +142,17 @@ def test_drive_strength_needs_a_drive():
     assert cdl.drive_strength("an_aoi21_x1") == 1
     with pytest.raises(ValueError, match="no drive"):
         cdl.drive_strength("an_tap")
+
+
+def test_tie_is_sized_as_x1():
+    assert cdl.drive_strength("an_tie") == 1
+    tie = cdl.read_cell(cell_cdl("an_tie"), "an_tie")
+    nmos, pmos = tie.devices
+    narrow = dataclasses.replace(nmos, w=cdl.X1_LEAST_UM[cdl.NMOS] - Decimal(str(GRID)))
+    found = cdl.sizing_problems(dataclasses.replace(tie, devices=(narrow, pmos)))
+    assert len(found) == 1 and found[0].startswith("MN0: w=0.645"), found
+    with pytest.raises(ValueError, match="no drive"):
+        cdl.drive_strength("an_tie_x")
 
 
 # the CDL reader
