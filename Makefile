@@ -7,6 +7,9 @@ CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
 PHYSICAL_CELLS := an_tap an_fill4 an_fill1
 LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
+# cells with outputs and no inputs: leakage alone, no transfer curve or delay
+TIE_CELLS := an_tie
+SWITCHING_CELLS := $(filter-out $(TIE_CELLS),$(LOGIC_CELLS))
 # drawn only in the template study, outside the library
 STUDY_CELLS := an_nor2_x1
 # the locked corners; the Verilog's delays come from the typical one
@@ -97,14 +100,14 @@ lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS) $(STUDY_CELLS),
 # transfer curves (the code of the vtc_CELL benches) and delay against load, every logic cell and corner
 VTC_DEPS := char/transfer.py char/vtc.py char/characterise.py char/cells.py char/corners.py char/ngspice.py \
             char/benches/vtc.sp.j2 signoff/anvek.limits.toml
-VTC_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).json))
-$(VTC_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
+VTC_RESULTS := $(foreach c,$(SWITCHING_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).json))
+$(VTC_RESULTS) &: $(SWITCHING_CELLS:%=build/extracted/%.spice) $(foreach c,$(SWITCHING_CELLS),cells/$(c)/$(c).toml) \
                   $(VTC_DEPS) | $(STAMP)
-	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(SWITCHING_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
-LOAD_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
+LOAD_RESULTS := $(foreach c,$(SWITCHING_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
 $(LOAD_RESULTS) &: $(CHAR_RESULTS) char/load_sweep.py char/benches/arc.sp.j2 | $(STAMP)
-	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(SWITCHING_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
 vtc: $(VTC_RESULTS) $(LOAD_RESULTS)
 

@@ -45,6 +45,9 @@ STEPS_PER_EDGE = 40
 LEAST_STEP_NS = 0.0005
 # settled output, share of the supply
 SETTLE_SHARE = 0.001
+# A tie cell's devices are both on with no drain bias, so ngspice gives its supply current as
+# rounding residue of a few 1e-18 A, of either sign. Under this it is taken as none.
+LEAST_CURRENT_A = 1e-15
 NANO = 1e-9
 PICO = 1e-12
 
@@ -255,13 +258,14 @@ def leakage_deck(cell, corner, netlist):
 
 
 def leakage(cell, corner, values):
-    """[(state, watts)] for every input state; a negative supply current raises."""
+    """[(state, watts)] for every input state; a supply current below -LEAST_CURRENT_A raises and one
+    of smaller size counts as none."""
     out = []
     for number, state in enumerate(cell.levels()):
         current = -values[f"leak_{number}"]
-        if current < 0:
+        if current < -LEAST_CURRENT_A:
             raise ValueError(f"{cell.name} {corner.name}: the supply takes {current:g} A in state {state}")
-        out.append((state, current * corner.vdd))
+        out.append((state, max(current, 0.0) * corner.vdd if abs(current) >= LEAST_CURRENT_A else 0.0))
     return out
 
 
@@ -349,14 +353,16 @@ def characterise(names, corner_names, out, extracted, jobs, log=print):
     chosen = [cornerlist.corner(name) for name in corner_names]
     cells = [cellsource.load(name) for name in names]
     cells = [cell for cell in cells if not cell.physical]
+    # a cell with no inputs (a tie) has no arc to search or tabulate: leakage alone
+    timed = [cell for cell in cells if cell.inputs]
     netlists = {cell.name: netlist_of(cell.name, extracted) for cell in cells}
     started = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         searches = {(cell.name, corner.name): pool.submit(
             search, cell, corner, netlists[cell.name], os.path.join(out, cell.name, "search", corner.name))
-            for cell in cells for corner in search_corners()}
+            for cell in timed for corner in search_corners()}
         limits = {}
-        for cell in cells:
+        for cell in timed:
             found = [(searches[(cell.name, corner.name)].result(), corner.name) for corner in search_corners()]
             (capacitance, tried, intrinsic), where = least_load(found)
             limits[cell.name] = {"max_capacitance": round(capacitance, LOAD_DIGITS), "corner": where,
@@ -365,19 +371,19 @@ def characterise(names, corner_names, out, extracted, jobs, log=print):
                 f"({where}, {len(tried)} runs)")
         futures = {}
         for cell in cells:
-            loads = load_axis(limits[cell.name]["max_capacitance"])
-            estimate = limits[cell.name]["estimate"]
             for corner in chosen:
-                for arc in cell.all_arcs():
-                    folder = os.path.join(out, cell.name, corner.name, arc.name())
-                    futures[(cell.name, corner.name, arc)] = pool.submit(
-                        run_arc, cell, arc, corner, netlists[cell.name], loads, estimate, folder)
+                if cell in timed:
+                    loads = load_axis(limits[cell.name]["max_capacitance"])
+                    estimate = limits[cell.name]["estimate"]
+                    for arc in cell.all_arcs():
+                        folder = os.path.join(out, cell.name, corner.name, arc.name())
+                        futures[(cell.name, corner.name, arc)] = pool.submit(
+                            run_arc, cell, arc, corner, netlists[cell.name], loads, estimate, folder)
                 folder = os.path.join(out, cell.name, corner.name, "leakage")
                 futures[(cell.name, corner.name, "leakage")] = pool.submit(
                     run_leakage, cell, corner, netlists[cell.name], folder)
         written = []
         for cell in cells:
-            loads = load_axis(limits[cell.name]["max_capacitance"])
             for corner in chosen:
                 states = futures[(cell.name, corner.name, "leakage")].result()
                 arcs = [{"pin": arc.pin, "output": arc.output, "side": [list(pair) for pair in arc.side],
@@ -385,13 +391,16 @@ def characterise(names, corner_names, out, extracted, jobs, log=print):
                          "tables": internal_energy(cell, arc, futures[(cell.name, corner.name, arc)].result(), states)}
                         for arc in cell.all_arcs()]
                 result = {"cell": cell.name, "corner": corner.name, "process": corner.process,
-                          "vdd": corner.vdd, "temp": corner.temp, "netlist": netlists[cell.name],
-                          "slews": list(SLEWS_NS), "loads": loads,
-                          "max_capacitance": limits[cell.name]["max_capacitance"],
-                          "max_capacitance_corner": limits[cell.name]["corner"],
-                          "max_transition": MAX_TRANSITION_NS, "capacitance_point": list(CAPACITANCE_POINT),
-                          "arcs": arcs,
-                          "leakage": [{"state": state, "power": power} for state, power in states]}
+                          "vdd": corner.vdd, "temp": corner.temp, "netlist": netlists[cell.name]}
+                if cell in timed:
+                    result.update({"slews": list(SLEWS_NS),
+                                   "loads": load_axis(limits[cell.name]["max_capacitance"]),
+                                   "max_capacitance": limits[cell.name]["max_capacitance"],
+                                   "max_capacitance_corner": limits[cell.name]["corner"],
+                                   "max_transition": MAX_TRANSITION_NS,
+                                   "capacitance_point": list(CAPACITANCE_POINT)})
+                result.update({"arcs": arcs,
+                               "leakage": [{"state": state, "power": power} for state, power in states]})
                 path = os.path.join(out, cell.name, f"{corner.name}.json")
                 with open(path, "w") as stream:
                     json.dump(result, stream, indent=1)

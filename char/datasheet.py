@@ -482,7 +482,8 @@ def build(out, libraries=LIBRARIES, sweeps=SWEEPS, names=None, limits=cornerlist
             raise ValueError(f"{library_of[corner.name].path} holds cells {library_cells(library_of[corner.name])}, "
                              f"not the typical Liberty's {in_library}")
     cells = [cellsource.load(name) for name in (names or in_library)]
-    logic = [cell for cell in cells if not cell.physical]
+    # a tie cell has no transfer curve or delay to describe
+    logic = [cell for cell in cells if not cell.physical and cell.inputs]
     if not logic:
         raise ValueError("no cell with logic to describe")
     bound = read_bound(limits, [cell.name for cell in logic])

@@ -90,6 +90,11 @@ def read_result(path, cell, corner):
             raise ValueError(f"{path} holds {result['cell']} at {result['corner']}")
         if (result["vdd"], result["temp"], result["process"]) != (corner.vdd, corner.temp, corner.process):
             raise ValueError(f"{path}: its corner differs from the locked {corner.name}")
+        if not cell.inputs:
+            if result["arcs"] != [] or "loads" in result:
+                raise ValueError(f"{path}: {cell.name} has no inputs, yet the result holds arcs or a load axis")
+            check_leakage(path, cell, result)
+            return result
         slews, loads = result["slews"], result["loads"]
         characterise.check_axis(slews, f"{path}: slew")
         characterise.check_axis(loads, f"{path}: load")
@@ -110,15 +115,19 @@ def read_result(path, cell, corner):
         for arc in result["arcs"]:
             for key in TABLES + CAPACITANCES:
                 check_table(arc["tables"][key], len(slews), len(loads), f"{path}: {arc['pin']} {key}")
-        states = [entry["state"] for entry in result["leakage"]]
-        if sorted(map(lambda s: sorted(s.items()), states)) != sorted(map(lambda s: sorted(s.items()), cell.levels())):
-            raise ValueError(f"{path}: the leakage does not cover every input state once")
-        for entry in result["leakage"]:
-            if not (math.isfinite(entry["power"]) and entry["power"] >= 0):
-                raise ValueError(f"{path}: leakage {entry['power']!r} in state {entry['state']}")
+        check_leakage(path, cell, result)
     except (KeyError, TypeError) as error:
         raise ValueError(f"{path}: cannot read {error}") from None
     return result
+
+
+def check_leakage(path, cell, result):
+    states = [entry["state"] for entry in result["leakage"]]
+    if sorted(map(lambda s: sorted(s.items()), states)) != sorted(map(lambda s: sorted(s.items()), cell.levels())):
+        raise ValueError(f"{path}: the leakage does not cover every input state once")
+    for entry in result["leakage"]:
+        if not (isinstance(entry["power"], (int, float)) and math.isfinite(entry["power"]) and entry["power"] >= 0):
+            raise ValueError(f"{path}: leakage {entry['power']!r} in state {entry['state']}")
 
 
 def slowest(tables):
@@ -184,10 +193,13 @@ def cell_view(cell, result, area):
             own = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output"] == output]
             if own:
                 arcs += arc_views(own)
-        outputs.append({"name": output, "function": function.liberty(), "arcs": arcs,
-                        "max_capacitance": number(result["max_capacitance"]), "loads": axis(result["loads"])})
+        view = {"name": output, "function": function.liberty(), "arcs": arcs}
+        if cell.inputs:
+            view.update(max_capacitance=number(result["max_capacitance"]), loads=axis(result["loads"]))
+        outputs.append(view)
+    # a cell with no inputs has one state, which cell_leakage_power alone gives
     states = [{"when": state_when(cell, entry["state"]), "value": number(entry["power"] * 1e12)}
-              for entry in result["leakage"]]
+              for entry in result["leakage"]] if cell.inputs else []
     leakage = sum(entry["power"] for entry in result["leakage"]) / len(result["leakage"]) * 1e12
     return {"name": cell.name, "area": number(area), "physical": "", "inputs": inputs, "outputs": outputs,
             "states": states, "leakage": number(leakage)}
@@ -214,10 +226,10 @@ def build(names, corner_name, char_dir, lef_dir):
         result = None
         if not cell.physical:
             result = read_result(os.path.join(char_dir, name, f"{corner.name}.json"), cell, corner)
-            template_loads = template_loads or result["loads"]
+            template_loads = template_loads or result.get("loads")
         views.append(cell_view(cell, result, area))
     if template_loads is None:
-        raise ValueError("no cell with logic: a Liberty needs at least one")
+        raise ValueError("no cell with timing arcs: a Liberty needs at least one")
     return render(corner, views, template_loads)
 
 
