@@ -41,7 +41,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet
+.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet hold
 all: venv gds lef lib block vtc datasheet
 
 venv: $(STAMP)
@@ -155,6 +155,10 @@ buf-size: | $(STAMP)
 # inverter as BiCMOS receiver
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
+
+# the tie cell's outputs under load at every corner, as the hold_an_tie bench runs them (developers)
+hold: build/extracted/an_tie.spice | $(STAMP)
+	$(PY) -m char.hold sweep --corners $(ALL_CORNERS) --out build/hold
 
 # drive table
 DRIVE_CELLS ?= an_inv_x1 an_nand2_x1 an_aoi21_x1 an_buf_x4

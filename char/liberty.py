@@ -1,5 +1,3 @@
-"""Liberty of the row cells, one file a corner, from char/characterise.py's results; areas from
-the cells' LEF and functions from their function sources."""
 import argparse
 import json
 import math

@@ -108,3 +108,53 @@ caught.
 `an_fill4` and `an_fill1` are the frame alone (`anvek/generators/fill.py`): rails, rings, wells,
 implants and ThickGateOx with no device. `an_fill1` is one site, narrower than two half ring
 bars plus Act.b, so its ring areas are filled solid with their tie Activ, as `an_tap`'s are.
+
+## Tie cell
+
+`an_tie` drives HI to VDD and LO to VSS, each through a device, so no gate oxide lies across
+the supply. The PMOS (1.84/0.40) runs from VDD to HI with its gate on LO, and the NMOS
+(0.65/0.45) runs from VSS to LO with its gate on HI. It is four sites wide (12.90 um2 against the
+bound of 12.91), sized as an x1 cell. The NMOS is drawn with its drain on the left and the PMOS
+with its drain on the right, so LO rises on the left to the PMOS gate contact and HI falls on
+the right to the NMOS gate contact without a crossing. LO lands on track 1 and HI on track 3.
+
+| pin | direction | function |
+|---|---|---|
+| HI | output | 1 |
+| LO | output | 0 |
+
+Its Liberty entry has the two output pins with their constant functions, its area and its
+leakage, and no timing arc. Both devices are on with no drain bias, so ngspice gives a supply
+current of a few 1e-18 A of either sign, and `char/characterise.py` takes a current under 1 fA
+as none. Its Verilog model is `assign HI = 1'b1; assign LO = 1'b0;`. It has no transfer curve or
+delay against load, and the datasheet does not describe it yet.
+
+### Hold
+
+The bench `hold_an_tie` (`char/hold.py`, deck `char/benches/hold.sp.j2`) loads HI with 1 uA to
+VSS and LO with 1 uA from VSS on the extracted netlist. The DC point sweeps the load up from
+none at the full supply, because an operating point with ideal current loads already on can
+settle with both devices off and the outputs driven far past the rails. Two transient runs ramp
+the supply from 0 V in 0.1 us and in 10 us with no initial condition or nodeset, read both
+outputs unloaded after three ramp times, then switch the load on and read them again. Every
+figure is the distance from the output's rail, and the `[[spec]]` rows of `signoff/anvek.toml`
+hold each at 10 mV or less. `signoff sim signoff/anvek.toml hold_an_tie`, 2026-12-20 11:55 UTC:
+
+| corner | HI drop, loaded (mV) | LO rise, loaded (mV) | HI and LO off their rails after start-up, unloaded |
+|---|---:|---:|---|
+| typ_3p3V_25C | 2.386 | 2.305 | 0 and under 20 nV |
+| typ_3p3V_m40C | 2.112 | 1.823 | 0 and under 15 nV |
+| typ_3p3V_125C | 2.839 | 3.166 | 0 and under 16 nV |
+| slow_3p3V_m40C | 2.923 | 1.933 | 0 and under 3 nV |
+| slow_3p3V_125C | 3.808 | 3.379 | 0 and under 6 nV |
+| slow_3p0V_125C | 3.957 | 3.608 | 0 and under 19 nV |
+| fast_3p6V_m40C | 1.563 | 1.646 | 0 and under 11 nV |
+
+The DC point and both ramps give the same loaded figures. A 3.3 MOhm resistor from HI to VSS
+present from power-up (typical corner, 10 us ramp) does not hold HI low either, because the
+PMOS starts with its gate at VSS.
+
+`tests/test_tie.py` checks the loaded figures at the typical corner against Ohm's law within 5 %.
+A source holding HI 50 mV below VDD takes 20.8 uA from the PMOS, which gives 2.41 kOhm and a
+drop of 2.41 mV at 1 uA (bench: 2.386 mV). A source holding LO at 50 mV gives 2.32 kOhm for the
+NMOS (bench: 2.305 mV).
