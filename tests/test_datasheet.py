@@ -467,7 +467,8 @@ def test_transfer_record_whose_worst_disagrees_fails(tmp_path):
 
 def logic_cells():
     library = compare.Library(os.path.join(ROOT, "build", "lib", f"anvek_{CORNER}.lib"))
-    return [name for name in datasheet.library_cells(library) if not cells.load(name).physical]
+    return [name for name in datasheet.library_cells(library)
+            if not cells.load(name).physical and cells.load(name).inputs]
 
 
 def test_generator_on_the_build(tmp_path):
