@@ -63,6 +63,39 @@ The first stage of `an_buf_x4` is one finger of the output stage's width in each
 either Activ); the schematic sweep in `doc/buf_x4_sizing.md` found it the fastest of the first
 stages that fit.
 
+## Inverters of drive 2 and 4
+
+`an_inv_x2` and `an_inv_x4` are drawn by the same generator as `an_inv_x1`
+(`anvek/generators/inv.py`), with more fingers in each device. L is 0.45 for the NMOS and 0.40
+for the PMOS, as in every cell.
+
+| cell | sites | area (um2) | bound (um2) | NMOS fingers | PMOS fingers |
+|---|---|---|---|---|---|
+| an_inv_x2 | 6 | 19.35 | 19.36 | 2 x 0.65 | 2 x 1.84 |
+| an_inv_x4 | 9 | 29.03 | 29.04 | 3 x 0.87 | 4 x 1.84 |
+
+Four NMOS fingers of 0.65 at L 0.45 need 4.34 um of the 4.32 um that nine sites leave inside the
+rings (R13), so the NMOS of `an_inv_x4` takes three fingers instead. Each is the four x1 widths
+(2.60) shared out over three and rounded up to the grid, 0.87, for a total of 2.61.
+
+The fingers of a device share their diffusions. Sources lie on the even regions, both ends
+included, and run straight to their rails. Drains lie on the odd regions. All fingers of a device
+hang on one poly pad that is contacted over the first finger only, so the drain columns can
+cross the pad row on Metal1 without meeting a gate contact. Pin A joins the NMOS and PMOS
+first-finger contacts across the channel between the rows and lands on the track at x = 0.96.
+The first NMOS and PMOS drain columns are placed in line, and pin Y is that column, drawn from
+the NMOS Activ to the PMOS Activ and widened to a Via1 landing on the track at x = 1.44.
+
+In `an_inv_x2` each device has a single drain, so Y is the whole output. In `an_inv_x4` the
+third region of each device is a drain too (the NMOS end region and the PMOS middle one). Both
+columns run into the channel and join Y through a Metal1 bar 0.21 um high on the Metal1 track at
+y = 2.94, midway between the gate-contact rows. The bar is one landing high, not two tracks as
+in `an_buf_x4`, because it ends only M1.b (0.18) from pin A.
+
+Because the extracted netlist of `an_inv_x2` holds two copies of the inverter's devices and the
+transfer curve is a DC sweep, its margins equal `an_inv_x1`'s at every corner. `an_inv_x4`
+differs from them only by its NMOS total of 2.61 against 2.60.
+
 ## Drive into four an_inv_x1
 
 Each arc's delay into four extracted `an_inv_x1` at the typical corner (tt), 25 C, VDD 3.3 V,
@@ -94,20 +127,48 @@ their directions) on `an_inv_x1` and on a netlist of an AOI21 in `tests/cases/`,
 that netlist's A1 arc rises in twice the time it falls, so a swapped edge or a factor of 2 fails
 the test.
 
-## Checks
+## an_nor2_x1
 
-The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (seven corners) for
-all seven cells (logic and arcs judge the four with an output), original for the four with
-devices (signoff does not compare cells without devices), rebuilt for their LEF, Verilog and
-Liberty, routed (the comparator uses every cell and passes DRC and LVS), the goals of the
-seven bounds, and the noise-margin rows of the four cells with logic, whose `vtc_CELL` benches
-ran at every corner (`doc/datasheet.md` gives their margins). The faults `thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs),
-`aoi21_swap_verilog` (logic) and `aoi21_fastest_state` (`tests/test_char_figures.py`) were each
-caught.
+`an_nor2_x1` (Y = !(A | B), `anvek/generators/nor2.py`) is the mirror image of `an_nand2_x1`.
+Its NMOS A and B, 0.65 each, are in parallel on one Activ (VSS, A, Y, B, VSS), and its PMOS A
+and B, 1.84 each, are in series on one Activ (VDD, A, n, B, Y), one finger a device. The cell is
+6 sites wide, 2.88 x 6.72 um (19.35 um2, against the bound of 19.36 um2, the peer library's
+nor2_1 at 23.99 um2 and the kit's sg13g2_nor2_1 at 7.26 um2). Pins A, Y and B have their Via1
+landings on tracks 2, 3 and 4.
 
-`an_fill4` and `an_fill1` are the frame alone (`anvek/generators/fill.py`): rails, rings, wells,
-implants and ThickGateOx with no device. `an_fill1` is one site, narrower than two half ring
-bars plus Act.b, so its ring areas are filled solid with their tie Activ, as `an_tap`'s are.
+The NMOS drain Y rises on track 3 over the uncontacted PMOS node n and crosses the B gate on
+Metal1, M1.b above the Metal1 of the PMOS gate contacts, to reach the PMOS drain column. The B
+gate contact therefore sits right of the Y riser, 10 nm short of the Cnt.d limit at the end of
+its gate, and the A gate contact sits at the left edge of its gate. The crossing lies inside the
+Activ and shortens no finger, so both PMOS keep the full 1.84.
+
+The series PMOS is the weaker half, so the low noise margin is the one to watch. The transfer
+curves below are from the `vtc_an_nor2_x1` bench on the extracted cell, NML and NMH as
+fractions of VDD and VP in volts. The least NML is 0.365 of VDD (B with A = 0 at
+slow_3p3V_m40C) and the least NMH 0.409 (A with B = 0 at typ_3p3V_125C), against the 0.30
+that the specification sets at every corner.
+
+| corner | A (B = 0) NML | NMH | VP (V) | B (A = 0) NML | NMH | VP (V) |
+|---|---:|---:|---:|---:|---:|---:|
+| typ_3p3V_25C | 0.392 | 0.435 | 1.635 | 0.376 | 0.477 | 1.515 |
+| typ_3p3V_m40C | 0.384 | 0.452 | 1.606 | 0.367 | 0.493 | 1.484 |
+| typ_3p3V_125C | 0.405 | 0.409 | 1.681 | 0.387 | 0.453 | 1.560 |
+| slow_3p3V_m40C | 0.385 | 0.458 | 1.606 | 0.365 | 0.502 | 1.474 |
+| slow_3p3V_125C | 0.405 | 0.415 | 1.680 | 0.386 | 0.463 | 1.547 |
+| slow_3p0V_125C | 0.414 | 0.419 | 1.527 | 0.396 | 0.460 | 1.420 |
+| fast_3p6V_m40C | 0.388 | 0.438 | 1.775 | 0.367 | 0.483 | 1.634 |
+
+At the typical corner the input capacitance is 5.26 fF on A and 5.44 fF on B. Into four
+`an_inv_x1` (the bench of the section above) A -> Y rises in 216.8 ps and falls in 166.3 ps
+with B = 0, 1.57 and 1.12 times the inverter's, and B -> Y rises in 222.7 ps and falls in
+154.1 ps with A = 0, 1.61 and 1.03 times. The slowest arc, B -> Y rising, goes through the two
+PMOS in series, and the pull-up current at half VDD is 207.9 uA, 0.53 of the inverter's.
+
+These figures come from commit c8f8fb6 on 2026-12-20 (12:00 UTC):
+`env -u MAKEFLAGS signoff run signoff/anvek.toml --only drc,lvs,pex,lef,abutment,original,spec,goals`
+(drc, lvs, pex, lef, abutment, original, the margin rows and the area goal pass for the cell),
+`make char CELLS=an_nor2_x1 CORNERS=typ_3p3V_25C JOBS=2` and
+`.venv/bin/python -m char.drive an_nor2_x1`.
 
 ## Tie cell
 
@@ -158,3 +219,18 @@ PMOS starts with its gate at VSS.
 A source holding HI 50 mV below VDD takes 20.8 uA from the PMOS, which gives 2.41 kOhm and a
 drop of 2.41 mV at 1 uA (bench: 2.386 mV). A source holding LO at 50 mV gives 2.32 kOhm for the
 NMOS (bench: 2.305 mV).
+
+## Checks
+
+The same run passed drc, lvs, pex, lef, abutment, logic, liberty and arcs (seven corners) for
+all seven cells (logic and arcs judge the four with an output), original for the four with
+devices (signoff does not compare cells without devices), rebuilt for their LEF, Verilog and
+Liberty, routed (the comparator uses every cell and passes DRC and LVS), the goals of the
+seven bounds, and the noise-margin rows of the four cells with logic, whose `vtc_CELL` benches
+ran at every corner (`doc/datasheet.md` gives their margins). The faults `thin_gate`, `ring_contacts`, `aoi21_swap_layout` (lvs),
+`aoi21_swap_verilog` (logic) and `aoi21_fastest_state` (`tests/test_char_figures.py`) were each
+caught.
+
+`an_fill4` and `an_fill1` are the frame alone (`anvek/generators/fill.py`): rails, rings, wells,
+implants and ThickGateOx with no device. `an_fill1` is one site, narrower than two half ring
+bars plus Act.b, so its ring areas are filled solid with their tie Activ, as `an_tap`'s are.
