@@ -199,7 +199,7 @@ settle with both devices off and the outputs driven far past the rails. Two tran
 the supply from 0 V in 0.1 us and in 10 us with no initial condition or nodeset, read both
 outputs unloaded after three ramp times, then switch the load on and read them again. Every
 figure is the distance from the output's rail, and the `[[spec]]` rows of `signoff/anvek.toml`
-hold each at 10 mV or less. `signoff sim signoff/anvek.toml hold_an_tie`, 2026-12-20 11:55 UTC:
+hold each at 10 mV or less. `signoff sim signoff/anvek.toml hold_an_tie`, 2026-12-20 12:25 UTC, on commit f2a57d4:
 
 | corner | HI drop, loaded (mV) | LO rise, loaded (mV) | HI and LO off their rails after start-up, unloaded |
 |---|---:|---:|---|
