@@ -38,8 +38,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet
-all: venv gds lef lib block vtc datasheet
+.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size clean drive vtc datasheet
+all: venv gds lef lib blocks vtc datasheet
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -177,9 +177,16 @@ study-views: $(STUDY_CELLS:%=build/study/gds/%.gds) $(foreach c,$(STUDY_CELLS),b
 study: study-views
 	signoff run signoff/template_study.toml --only drc,lvs,lef,abutment
 
-# routed block: the platform from the built views, then OpenROAD-flow-scripts ($(FLOW_HOME))
-PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef build/gds/$(c).gds) build/lib/anvek_site.lef \
-                  $(ALL_CORNERS:%=build/lib/anvek_%.lib)
+# routed blocks: block/NAME/ holds a design (RTL, config.mk, constraint), DESIGN the one that
+# `make block`, `make icarus` take; `all` routes every design
+DESIGN ?= comparator
+BLOCK_DESIGNS := $(DESIGN) $(filter-out $(DESIGN) platform,$(patsubst block/%/config.mk,%,$(wildcard block/*/config.mk)))
+design_setting = $(or $(shell sed -n 's/^export $(2) *= *//p' block/$(1)/config.mk 2>/dev/null),$(error block/$(1)/config.mk gives no $(2)))
+block_final = $(foreach x,odb gds v spef sdc,build/block/$(1)/6_final.$(x))
+
+# the platform from the committed views and the cells' GDS, so the flow waits for no characterisation
+PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).lef build/gds/$(c).gds) lib/anvek_site.lef \
+                  $(ALL_CORNERS:%=lib/anvek_%.lib)
 build/platform/config.mk: block/platform/config.mk $(wildcard block/platform/*.tcl) $(PLATFORM_VIEWS)
 	@test -n "$(FLOW_HOME)" -a -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	rm -rf build/platform && mkdir -p build/platform/lef build/platform/lib build/platform/gds
@@ -190,33 +197,35 @@ build/platform/config.mk: block/platform/config.mk $(wildcard block/platform/*.t
 	cp $(filter %.gds,$(PLATFORM_VIEWS)) build/platform/gds/
 	cp block/platform/config.mk $@
 
-BLOCK_WORK := build/block/work
-BLOCK_RESULTS := $(BLOCK_WORK)/results/anvek/comparator/base
-ORFS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $(FLOW_HOME) \
-        DESIGN_CONFIG=$(abspath block/config.mk) BLOCK_DIR=$(abspath block) \
-        PLATFORM_DIR=$(abspath build/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS)
-BLOCK_SOURCES := block/config.mk block/constraint.sdc block/dont_touch.tcl $(wildcard block/*.sv)
-BLOCK_FINAL := $(foreach x,odb gds v spef sdc,build/block/6_final.$(x))
-$(BLOCK_FINAL) &: build/platform/config.mk $(BLOCK_SOURCES) block/antennas.tcl block/antennas.py | $(STAMP)
-	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
-	@$(call timed,block flow,$(ORFS) > $(BLOCK_WORK)/flow.log 2>&1 || { tail -30 $(BLOCK_WORK)/flow.log; exit 1; })
-	ODB=$(BLOCK_RESULTS)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
-	  > build/block/antennas.log 2>&1 \
-	  < /dev/null || { cat build/block/antennas.log; exit 1; }
-	$(PY) block/antennas.py build/block/antennas.log
-	for x in odb gds v spef sdc; do cp $(BLOCK_RESULTS)/6_final.$$x build/block/; done
+# OpenROAD-flow-scripts ($(FLOW_HOME)) on one design, its work under build/block/NAME/work
+orfs = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+       DESIGN_CONFIG=$(abspath block/$(1)/config.mk) PLATFORM_DIR=$(abspath build/platform) \
+       PRE_FLOORPLAN_TCL=$(abspath block/dont_touch.tcl) WORK_HOME=$(abspath build/block/$(1)/work) NUM_CORES=$(JOBS)
+block_results = build/block/$(1)/work/results/anvek/$(call design_setting,$(1),DESIGN_NICKNAME)/base
+build/block/%/6_final.odb build/block/%/6_final.gds build/block/%/6_final.v build/block/%/6_final.spef \
+build/block/%/6_final.sdc: block/%/config.mk $$(wildcard block/$$*/*) build/platform/config.mk block/dont_touch.tcl \
+                           block/antennas.tcl block/antennas.py | $(STAMP)
+	rm -rf build/block/$*/work && mkdir -p build/block/$*/work
+	@$(call timed,block flow $*,$(call orfs,$*) > build/block/$*/work/flow.log 2>&1 || { tail -30 build/block/$*/work/flow.log; exit 1; })
+	ODB=$(call block_results,$*)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
+	  > build/block/$*/antennas.log 2>&1 \
+	  < /dev/null || { cat build/block/$*/antennas.log; exit 1; }
+	$(PY) block/antennas.py build/block/$*/antennas.log
+	for x in odb gds v spef sdc; do cp $(call block_results,$*)/6_final.$$x build/block/$*/; done
 
 platform: build/platform/config.mk
-block: $(BLOCK_FINAL)
+block: $(call block_final,$(DESIGN))
+blocks: $(foreach d,$(BLOCK_DESIGNS),$(call block_final,$(d)))
 
-# the block's figures (developers)
-block-report: $(BLOCK_FINAL) | $(STAMP)
+# every design's figures (developers)
+block-report: $(foreach d,$(BLOCK_DESIGNS),$(call block_final,$(d))) | $(STAMP)
 	$(PY) block/report.py --out reports/block.md
 
-# the routed block against the RTL in Icarus, all 256 vectors, with the SDF that OpenSTA writes from
-# the typical Liberty and the routed parasitics (developers; tests/test_icarus.py runs it in CI)
-build/block/6_final.sdf: $(BLOCK_FINAL) block/sdf.tcl lib/anvek_$(TYPICAL).lib
-	LIBERTY=lib/anvek_$(TYPICAL).lib SDF=$@ sta -no_init -no_splash -exit block/sdf.tcl
+# a routed block against its RTL in Icarus over every input vector, with the SDF that OpenSTA writes
+# from the typical Liberty and the routed parasitics (developers; tests/test_icarus.py runs it in CI)
+build/block/%/6_final.sdf: build/block/%/6_final.v block/sdf.tcl lib/anvek_$(TYPICAL).lib
+	BLOCK=build/block/$* TOP=$(call design_setting,$*,DESIGN_NAME) LIBERTY=lib/anvek_$(TYPICAL).lib SDF=$@ \
+	  sta -no_init -no_splash -exit block/sdf.tcl
 
-icarus: build/block/6_final.sdf | $(STAMP)
-	$(PY) block/icarus.py
+icarus: build/block/$(DESIGN)/6_final.sdf | $(STAMP)
+	$(PY) block/icarus.py --design $(DESIGN)

@@ -1,5 +1,3 @@
-"""Fails unless Icarus, with the delays of the routed block's SDF, finds the routed comparator_top equal
-to the RTL comparator on all 256 input vectors, with every IOPATH of the SDF applied."""
 import argparse
 import glob
 import os
@@ -11,17 +9,20 @@ import tempfile
 from dataclasses import dataclass
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-NETLIST = os.path.join(ROOT, "build", "block", "6_final.v")
-SDF = os.path.join(ROOT, "build", "block", "6_final.sdf")
-RTL = os.path.join(ROOT, "block", "comparator.sv")
+sys.path.insert(0, ROOT)
+
+from block import designs  # noqa: E402
+
 TESTBENCH = os.path.join(ROOT, "block", "tb_routed.v")
+HEADER = "tb_design.vh"
 MODELS = os.path.join(ROOT, "cells", "*", "*.v")
-VECTORS = 256
+# every vector is simulated, so the inputs are bounded
+MAX_INPUT_BITS = 16
 # the SDF holds (min::max) with the typical empty; its INTERCONNECTs need -ginterconnect
 COMPILE = ["-g2012", "-gspecify", "-ginterconnect", "-Tmax", "-s", "tb_routed"]
 TIMEOUT = 300
 
-SUMMARY = re.compile(r"tb_routed: (\d+) of 256 vectors equal, (\d+) unequal, (\d+) unknown")
+SUMMARY = re.compile(r"tb_routed: (\d+) of (\d+) vectors equal, (\d+) unequal, (\d+) unknown")
 SETTLE = re.compile(r"tb_routed: latest output change (\d+\.\d+) ns after its input change, vector (-?\d+); "
                     r"each vector held (\d+\.\d+) ns")
 VECTOR = re.compile(r"(unequal|unknown): vector (\d+) ")
@@ -36,6 +37,7 @@ NOT_FOUND = re.compile(r"SDF ERROR: (.+):(\d+): Unable to find (.+) in scope (\S
 SPECIFY_PATH = re.compile(r"^\s*(?:if\s*\((?P<condition>.*)\)\s*|(?P<ifnone>ifnone)\s*)?"
                           r"\(\s*(?P<source>\w+)\s*=>\s*(?P<sink>\w+)\s*\)\s*=")
 MODULE = re.compile(r"^\s*module\s+(\w+)")
+PORT = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;")
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\(")
 
 
@@ -180,6 +182,75 @@ def read_instances(text):
     return instances
 
 
+@dataclass
+class Port:
+    direction: str
+    name: str
+    msb: int
+    lsb: int
+
+    @property
+    def width(self):
+        return abs(self.msb - self.lsb) + 1
+
+
+def read_ports(text, top):
+    """The ports of module `top` in a flat netlist, in the order declared; none, or no input or
+    output, raises."""
+    match = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)^\s*endmodule", text, re.M | re.S)
+    if match is None:
+        raise Failure(f"the netlist has no module {top}")
+    ports = []
+    for line in match.group(1).splitlines():
+        if port := PORT.match(line):
+            direction, msb, lsb, name = port.groups()
+            ports.append(Port(direction, name, int(msb or 0), int(lsb or 0)))
+    for direction in ("input", "output"):
+        if not any(port.direction == direction for port in ports):
+            raise Failure(f"module {top} of the netlist has no {direction}")
+    return ports
+
+
+def header(ports, top, reference):
+    """tb_design.vh for tb_routed.v: the inputs as one stimulus, the first input most significant,
+    the outputs of the device and the reference as two buses, and the SHOW_ macros."""
+    bits = {}
+    for direction in ("input", "output"):
+        position = sum(port.width for port in ports if port.direction == direction)
+        for port in ports:
+            if port.direction == direction:
+                position -= port.width
+                bits[port.name] = (position + port.width - 1, position)
+    inputs = sum(port.width for port in ports if port.direction == "input")
+    if inputs > MAX_INPUT_BITS:
+        raise Failure(f"{top} has {inputs} input bits; every vector is simulated, so at most {MAX_INPUT_BITS}")
+    outputs = sum(port.width for port in ports if port.direction == "output")
+
+    def bus(port, name):
+        high, low = bits[port.name]
+        return f"{name}[{high}:{low}]" if port.width > 1 else f"{name}[{high}]"
+
+    def connections(outputs_bus):
+        return ", ".join(f".{port.name}({bus(port, 'stimulus' if port.direction == 'input' else outputs_bus)})"
+                         for port in ports)
+
+    def show(direction, name, form):
+        chosen = [port for port in ports if port.direction == direction]
+        text = " ".join(f"{port.name}={form}" for port in chosen)
+        return f'"{text}", ' + ", ".join(bus(port, name) for port in chosen)
+
+    return "\n".join([
+        f"  localparam integer VECTORS = {2 ** inputs};",
+        f"  reg [{inputs - 1}:0] stimulus;",
+        f"  wire [{outputs - 1}:0] device_outputs, reference_outputs;",
+        f"  {top} device ({connections('device_outputs')});",
+        f"  {reference} reference ({connections('reference_outputs')});",
+        f"`define SHOW_INPUTS {show('input', 'stimulus', '%0d')}",
+        f"`define SHOW_DEVICE {show('output', 'device_outputs', '%b')}",
+        f"`define SHOW_REFERENCE {show('output', 'reference_outputs', '%b')}",
+        ""])
+
+
 def coverage(cells, models, instances):
     """Reasons the SDF leaves a specify path of the netlist unannotated or slower in the model than
     Icarus runs it. Icarus 13 drops every COND (judge fails on each), and an IOPATH without one reaches
@@ -230,9 +301,9 @@ def coverage(cells, models, instances):
     return reasons
 
 
-def judge(output, dropped_lines=frozenset()):
-    """Reasons the simulator's output fails: none only when it reads 256 of 256 vectors equal and
-    every IOPATH is applied. dropped_lines are the SDF's COND lines: one that Icarus reports
+def judge(output, vectors, dropped_lines=frozenset()):
+    """Reasons the simulator's output fails: none only when it reads every one of `vectors` equal
+    and every IOPATH is applied. dropped_lines are the SDF's COND lines: one that Icarus reports
     dropped is not applied, one that it does not report cannot be shown applied, and a drop at any
     other line is unexpected; each fails."""
     reasons = []
@@ -240,7 +311,7 @@ def judge(output, dropped_lines=frozenset()):
         reasons.append("Icarus says sorry: a construct is not simulated")
     if "SDF ERROR" in output:
         reasons.append("Icarus reports an SDF ERROR: an IOPATH, INTERCONNECT or instance it did not apply")
-    summaries, settles, dropped, vectors, other = [], [], [], {"unequal": [], "unknown": []}, []
+    summaries, settles, dropped, vectors_printed, other = [], [], [], {"unequal": [], "unknown": []}, []
     for line in output.splitlines():
         line = line.rstrip()
         if not line or TRACE.match(line) or FINISH.fullmatch(line):
@@ -258,7 +329,7 @@ def judge(output, dropped_lines=frozenset()):
             reasons.append(f"Icarus did not apply the CELL at SDF line {match.group(2)}: no instance "
                            f"{match.group(3)} in {match.group(4)}")
         elif match := VECTOR.match(line):
-            vectors[match.group(1)].append(line)
+            vectors_printed[match.group(1)].append(line)
         else:
             other.append(line)
     for line in other:
@@ -273,21 +344,23 @@ def judge(output, dropped_lines=frozenset()):
     unknown = sorted(set(dropped) - set(dropped_lines))
     if unknown or len(dropped) != len(set(dropped)):
         reasons.append(f"Icarus reports a COND dropped at SDF lines {sorted(dropped)}, not those expected")
-    for line in vectors["unknown"]:
+    for line in vectors_printed["unknown"]:
         reasons.append(f"an output reads X or Z: {line}")
-    for line in vectors["unequal"]:
+    for line in vectors_printed["unequal"]:
         reasons.append(f"the routed block differs from the RTL: {line}")
     if len(summaries) != 1:
         reasons.append(f"the testbench's summary line appears {len(summaries)} times, not once")
     else:
-        equal, unequal, unknown_count = summaries[0]
-        if equal + unequal + unknown_count != VECTORS:
-            reasons.append(f"the summary counts {equal + unequal + unknown_count} vectors, not {VECTORS}")
-        if unequal != len(vectors["unequal"]) or unknown_count != len(vectors["unknown"]):
+        equal, total, unequal, unknown_count = summaries[0]
+        if total != vectors:
+            reasons.append(f"the testbench ran {total} vectors, not the design's {vectors}")
+        if equal + unequal + unknown_count != total:
+            reasons.append(f"the summary counts {equal + unequal + unknown_count} vectors, not {total}")
+        if unequal != len(vectors_printed["unequal"]) or unknown_count != len(vectors_printed["unknown"]):
             reasons.append(f"the summary's {unequal} unequal and {unknown_count} unknown do not match the "
-                           f"{len(vectors['unequal'])} and {len(vectors['unknown'])} vectors printed")
-        if equal != VECTORS:
-            reasons.append(f"{equal} of {VECTORS} vectors equal")
+                           f"{len(vectors_printed['unequal'])} and {len(vectors_printed['unknown'])} vectors printed")
+        if equal != vectors:
+            reasons.append(f"{equal} of {vectors} vectors equal")
     if len(settles) != 1:
         reasons.append(f"the testbench's settling line appears {len(settles)} times, not once")
     elif not settles[0][0] < settles[0][1]:
@@ -317,14 +390,16 @@ def run(name, arguments):
     return output
 
 
-def simulate(netlist, rtl, sdf, trace=None):
+def simulate(netlist, rtl, sdf, design_header, trace=None):
     """The simulator's output, the compiler's then the run's; a compiler or simulator that fails raises."""
     models = sorted(glob.glob(MODELS))
     if not models:
         raise Failure(f"no cell models match {MODELS}")
     with tempfile.TemporaryDirectory(prefix="icarus") as work:
+        with open(os.path.join(work, HEADER), "w") as stream:
+            stream.write(design_header)
         image = os.path.join(work, "tb_routed.vvp")
-        messages = run("iverilog", [*COMPILE, "-o", image, *models, netlist, rtl, TESTBENCH])
+        messages = run("iverilog", [*COMPILE, "-I", work, "-o", image, *models, netlist, *rtl, TESTBENCH])
         if "sorry" in messages.lower():
             raise Failure(f"iverilog says sorry:\n{messages.strip()}")
         arguments = ["-n", image, "-sdf-warn", f"+sdf={sdf}"]
@@ -333,36 +408,50 @@ def simulate(netlist, rtl, sdf, trace=None):
         return messages + run("vvp", arguments)
 
 
-def check(netlist=NETLIST, rtl=RTL, sdf=SDF, trace=None):
-    """(simulator output, reasons): the reasons empty only on a pass. Missing inputs raise."""
-    for name, path in (("netlist", netlist), ("RTL", rtl), ("SDF", sdf)):
+def check(design, netlist=None, rtl=None, sdf=None, trace=None):
+    """(simulator output, reasons) for a design of block/: the reasons empty only on a pass. The
+    netlist, RTL and SDF are the build's unless given; missing inputs raise."""
+    netlist = netlist or os.path.join(ROOT, design.build, "6_final.v")
+    sdf = sdf or os.path.join(ROOT, design.build, "6_final.sdf")
+    if rtl is None:
+        rtl = [os.path.join(ROOT, source) for source in design.rtl()]
+    elif isinstance(rtl, str):
+        rtl = [rtl]
+    for name, path in (("netlist", netlist), ("SDF", sdf), *(("RTL", path) for path in rtl)):
         if not os.path.isfile(path):
             raise Failure(f"no {name} at {path}")
+    if not rtl:
+        raise Failure(f"{design.folder} has no RTL beside its top {design.top}")
     with open(sdf) as stream:
         cells = read_sdf(stream.read())
     with open(netlist) as stream:
-        instances = read_instances(stream.read())
-    reasons = coverage(cells, read_models(sorted(glob.glob(MODELS))), instances)
+        text = stream.read()
+    ports = read_ports(text, design.top)
+    design_header = header(ports, design.top, design.reference)
+    vectors = 2 ** sum(port.width for port in ports if port.direction == "input")
+    reasons = coverage(cells, read_models(sorted(glob.glob(MODELS))), read_instances(text))
     dropped = {path.line for cell in cells for path in cell.paths if path.condition is not None}
-    output = simulate(netlist, rtl, sdf, trace)
-    return output, reasons + judge(output, dropped)
+    output = simulate(netlist, rtl, sdf, design_header, trace)
+    return output, reasons + judge(output, vectors, dropped)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python block/icarus.py",
-                                     usage="python block/icarus.py [--netlist V] [--rtl SV] [--sdf SDF] "
-                                           "[--trace VECTOR]")
-    parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--rtl", default=RTL)
-    parser.add_argument("--sdf", default=SDF)
+                                     usage="python block/icarus.py [--design NAME] [--netlist V] [--rtl SV] "
+                                           "[--sdf SDF] [--trace VECTOR]")
+    parser.add_argument("--design", default=designs.DEFAULT)
+    parser.add_argument("--netlist")
+    parser.add_argument("--rtl", action="append")
+    parser.add_argument("--sdf")
     parser.add_argument("--trace", type=int)
     arguments = parser.parse_args(argv)
     try:
-        output, reasons = check(arguments.netlist, arguments.rtl, arguments.sdf, arguments.trace)
+        design = designs.read(arguments.design)
+        output, reasons = check(design, arguments.netlist, arguments.rtl, arguments.sdf, arguments.trace)
     except OSError as error:
         print(f"icarus: cannot read {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
-    except Failure as error:
+    except (Failure, ValueError) as error:
         print(f"icarus: {error}", file=sys.stderr)
         return 1
     for line in output.splitlines():
@@ -372,7 +461,7 @@ def main(argv):
         for reason in reasons:
             print(f"icarus: {reason}", file=sys.stderr)
         return 1
-    print("icarus: the routed block equals the RTL on every vector, every IOPATH applied")
+    print(f"icarus: the routed {design.name} equals its RTL on every vector, every IOPATH applied")
     return 0
 
 

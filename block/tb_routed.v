@@ -1,16 +1,12 @@
-// the routed comparator_top, with the delays of its SDF, against the RTL comparator over every
-// input vector
+// a routed block, with the delays of its SDF, against its RTL over every input vector;
+// tb_design.vh (written by block/icarus.py) declares the stimulus and outputs, instantiates the
+// device and the reference, and defines the SHOW_ macros that print them
 `timescale 1ns/1ps
 module tb_routed;
   // each vector held this long before its outputs are read
   localparam real HOLD = 20.0;
 
-  reg [3:0] a, b;
-  wire gt, eq, lt;
-  wire gt_reference, eq_reference, lt_reference;
-
-  comparator_top device (.A(a), .B(b), .GT(gt), .EQ(eq), .LT(lt));
-  comparator reference (.A(a), .B(b), .GT(gt_reference), .EQ(eq_reference), .LT(lt_reference));
+`include "tb_design.vh"
 
   reg [8*1024-1:0] sdf;
   integer vector, equal, unequal, unknown, traced, latest_vector;
@@ -18,15 +14,14 @@ module tb_routed;
 
   // the latest change of the device's outputs after its input change; with +trace=N, each
   // change while vector N is held
-  always @(gt or eq or lt)
+  always @(device_outputs)
     if (vector >= 0) begin
       if ($realtime - applied > latest) begin
         latest = $realtime - applied;
         latest_vector = vector;
       end
       if (vector == traced)
-        $display("trace: vector %0d A=%0d B=%0d GT=%b EQ=%b LT=%b at %.4f ns", vector, a, b, gt, eq, lt,
-                 $realtime - applied);
+        $display("trace: vector %0d ", vector, `SHOW_INPUTS, " ", `SHOW_DEVICE, " at %.4f ns", $realtime - applied);
     end
 
   initial begin
@@ -40,23 +35,23 @@ module tb_routed;
     unknown = 0;
     latest = 0.0;
     latest_vector = -1;
-    for (vector = 0; vector < 256; vector = vector + 1) begin
+    for (vector = 0; vector < VECTORS; vector = vector + 1) begin
       applied = $realtime;
-      {a, b} = vector;
+      stimulus = vector;
       #(HOLD);
-      if ((^{gt, eq, lt}) === 1'bx) begin
+      if ((^device_outputs) === 1'bx) begin
         unknown = unknown + 1;
-        $display("unknown: vector %0d A=%0d B=%0d device GT=%b EQ=%b LT=%b", vector, a, b, gt, eq, lt);
-      end else if ({gt, eq, lt} !== {gt_reference, eq_reference, lt_reference}) begin
+        $display("unknown: vector %0d ", vector, `SHOW_INPUTS, " device ", `SHOW_DEVICE);
+      end else if (device_outputs !== reference_outputs) begin
         unequal = unequal + 1;
-        $display("unequal: vector %0d A=%0d B=%0d device GT=%b EQ=%b LT=%b reference GT=%b EQ=%b LT=%b",
-                 vector, a, b, gt, eq, lt, gt_reference, eq_reference, lt_reference);
+        $display("unequal: vector %0d ", vector, `SHOW_INPUTS, " device ", `SHOW_DEVICE, " reference ",
+                 `SHOW_REFERENCE);
       end else
         equal = equal + 1;
     end
     $display("tb_routed: latest output change %.4f ns after its input change, vector %0d; each vector held %.4f ns",
              latest, latest_vector, HOLD);
-    $display("tb_routed: %0d of 256 vectors equal, %0d unequal, %0d unknown", equal, unequal, unknown);
+    $display("tb_routed: %0d of %0d vectors equal, %0d unequal, %0d unknown", equal, VECTORS, unequal, unknown);
     $finish;
   end
 endmodule

@@ -15,9 +15,10 @@ sys.path.insert(0, os.path.join(ROOT, "block"))
 
 import antennas  # noqa: E402
 import report  # noqa: E402
+from block import designs  # noqa: E402
 
-BLOCK = os.path.join(ROOT, report.COMPARATOR.build)
 TYPICAL = os.path.join(ROOT, report.LIBERTY.format(cornerlist.typical().name))
+DESIGNS = designs.names()
 
 CLEAN = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
 
@@ -50,6 +51,70 @@ def test_missing_or_garbled_count_fails(tmp_path, text):
 
 def test_missing_log_fails(tmp_path):
     assert antennas.main([str(tmp_path / "none.log")]) == 1
+
+
+# the designs under block/
+
+CONFIG = """export DESIGN_NAME = small_top
+export DESIGN_NICKNAME = small
+export VERILOG_FILES = $(DESIGN_DIR)/small.sv $(DESIGN_DIR)/small_top.sv
+export REFERENCE = small
+"""
+
+
+def design_folder(root, name, config=CONFIG):
+    folder = root / "block" / name
+    folder.mkdir(parents=True)
+    (folder / "config.mk").write_text(config)
+    return folder
+
+
+def test_design_read_from_its_config(tmp_path, monkeypatch):
+    monkeypatch.setattr(designs, "ROOT", str(tmp_path))
+    folder = design_folder(tmp_path, "small")
+    (folder / "small.sv").write_text("module small (input logic A, output logic Y);\nendmodule\n")
+    (folder / "small_top.sv").write_text("module small_top (input logic A, output logic Y);\nendmodule\n")
+    design = designs.read("small")
+    assert (design.top, design.nickname, design.reference) == ("small_top", "small", "small")
+    assert design.sources == ("block/small/small.sv", "block/small/small_top.sv")
+    assert design.build == os.path.join("build", "block", "small")
+    assert design.logs == os.path.join("build", "block", "small", "work", "logs", "anvek", "small", "base")
+    assert design.rtl() == ["block/small/small.sv"]
+
+
+@pytest.mark.parametrize("config, message", [
+    (CONFIG.replace("export REFERENCE = small\n", ""), "gives no REFERENCE"),
+    (CONFIG.replace("small_top\n", "\n", 1), "gives no DESIGN_NAME"),
+    (CONFIG.replace("$(DESIGN_DIR)/small.sv", "$(SOURCES)/small.sv"), r"names \$\(SOURCES\)/small.sv"),
+])
+def test_design_config_missing_or_garbled_fails(tmp_path, monkeypatch, config, message):
+    monkeypatch.setattr(designs, "ROOT", str(tmp_path))
+    design_folder(tmp_path, "small", config)
+    with pytest.raises(ValueError, match=message):
+        designs.read("small")
+
+
+def test_design_without_config_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(designs, "ROOT", str(tmp_path))
+    (tmp_path / "block" / "small").mkdir(parents=True)
+    with pytest.raises(ValueError, match="no block/small/config.mk"):
+        designs.read("small")
+
+
+def test_default_design_first_then_by_name(tmp_path, monkeypatch):
+    # names either side of the default's
+    monkeypatch.setattr(designs, "ROOT", str(tmp_path))
+    for name in ("zeta", "platform", "comparator", "alu4"):
+        design_folder(tmp_path, name)
+    (tmp_path / "block" / "notes").mkdir()
+    assert designs.names() == ["comparator", "alu4", "zeta"]
+
+
+def test_every_design_routed_by_make_all():
+    # the Makefile's list and this one agree on the designs of block/
+    run = subprocess.run(["make", "-s", "-n", "-p", "venv"], capture_output=True, text=True, cwd=ROOT)
+    found = re.search(r"^BLOCK_DESIGNS := (.*)$", run.stdout, re.M)
+    assert found and found.group(1).split() == DESIGNS
 
 
 # the report's reading
@@ -110,7 +175,7 @@ def test_worst_path_not_once_or_garbled_fails(text, message):
 
 def test_missing_liberty_names_its_corner():
     with pytest.raises(ValueError, match="no_corner"):
-        report.timing("no_corner", report.COMPARATOR)
+        report.timing("no_corner", designs.read("comparator"))
 
 
 def test_missing_metric_fails(tmp_path):
@@ -127,16 +192,26 @@ def liberty_areas():
     return {compare.text(cell.args[0]): float(cell["area"]) for cell in library.group.get_groups("cell")}
 
 
-def test_cell_area_and_utilisation_by_hand():
-    figures, _ = report.metrics(os.path.join(ROOT, report.COMPARATOR.logs, "6_report.json"))
-    with open(os.path.join(BLOCK, "6_final.v")) as stream:
+def hand_placed_taps(design):
+    count = 0
+    for source in design.sources:
+        with open(os.path.join(ROOT, source)) as stream:
+            count += len(re.findall(r"^\s*(?:\(\*\s*keep\s*\*\)\s*)?an_tap\s+\w+\s*\(", stream.read(), re.M))
+    return count
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_cell_area_and_utilisation_by_hand(name):
+    design = designs.read(name)
+    figures, _ = report.metrics(os.path.join(ROOT, design.logs, "6_report.json"))
+    with open(os.path.join(ROOT, design.build, "6_final.v")) as stream:
         netlist = stream.read()
     areas = liberty_areas()
     instances = re.findall(r"^\s*(an_\w+)\s+\S+\s*\(", netlist, re.M)
     assert "an_tap" not in instances and not any(cell.startswith("an_fill") for cell in instances)
-    # 6_final.v leaves out the cells with no signal pin; the flow's area counts the wrapper's one
-    # tap and no fill
-    by_hand = sum(areas[cell] for cell in instances) + areas["an_tap"]
+    # 6_final.v leaves out the cells with no signal pin; the flow's area counts the taps of the
+    # wrapper and no fill
+    by_hand = sum(areas[cell] for cell in instances) + hand_placed_taps(design) * areas["an_tap"]
     assert figures["finish__design__instance__area"] == pytest.approx(by_hand, abs=0.01)
     assert figures["finish__design__instance__utilization"] == pytest.approx(
         by_hand / figures["finish__design__core__area"], rel=1e-3)
@@ -146,9 +221,11 @@ STAGE = re.compile(r"^\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[\d.]+\s+([v^])\s+(\S+
 INPUT = re.compile(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s+([v^])\s+(\S+)/(\w+)\s+\((an_\w+)\)\s*$")
 
 
-def test_stage_delays_against_the_liberty_tables():
+@pytest.mark.parametrize("name", DESIGNS)
+def test_stage_delays_against_the_liberty_tables(name):
+    design = designs.read(name)
     script = os.path.join(CASES, "path_fields.tcl")
-    env = dict(os.environ, LIB=TYPICAL, BLOCK=BLOCK)
+    env = dict(os.environ, LIB=TYPICAL, BLOCK=design.build, TOP=design.top)
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], capture_output=True, text=True,
                          env=env, cwd=ROOT)
     assert run.returncode == 0, run.stderr
@@ -176,23 +253,26 @@ def test_stage_delays_against_the_liberty_tables():
     assert compared >= 3
 
 
-def test_every_locked_corner_reported(tmp_path):
+def test_every_locked_corner_reported_for_every_design(tmp_path):
     out = tmp_path / "block.md"
     assert report.main(["--out", str(out)]) == 0
-    rows = re.findall(r"^\| (\S+) \| \S+ \| \S+ \| [\d.]+ \| [\d.]+ \| -?[\d.]+ \|$", out.read_text(), re.M)
-    assert rows == [corner.name for corner in cornerlist.corners()]
+    rows = re.findall(r"^\| (\S+) \| (\S+) \| \S+ \| \S+ \| [\d.]+ \| [\d.]+ \| -?[\d.]+ \|$", out.read_text(), re.M)
+    assert rows == [(corner.name, name) for corner in cornerlist.corners() for name in DESIGNS]
+    header = re.search(r"^\| figure \| (.*) \|$", out.read_text(), re.M)
+    assert header and header.group(1).split(" | ") == DESIGNS
 
 
 CLOCK = re.compile(r"^create_clock\b.*\s-period\s+(\S+)", re.M)
 OUTPUT_DELAY = re.compile(r"^set_output_delay\s+(\S+)\s", re.M)
 
 
-def test_slack_is_the_period_less_the_arrival():
-    with open(os.path.join(BLOCK, "6_final.sdc")) as stream:
+@pytest.mark.parametrize("name", DESIGNS)
+def test_slack_is_the_period_less_the_output_delay_and_the_arrival(name):
+    design = designs.read(name)
+    with open(os.path.join(ROOT, design.build, "6_final.sdc")) as stream:
         sdc = stream.read()
     periods = CLOCK.findall(sdc)
-    delays = OUTPUT_DELAY.findall(sdc)
-    assert len(periods) == 1 and delays
-    assert all(float(delay) == 0 for delay in delays)
-    path = report.timing(cornerlist.typical().name, report.COMPARATOR)
-    assert path.slack == pytest.approx(float(periods[0]) - path.arrival, abs=1e-3)
+    delays = {float(delay) for delay in OUTPUT_DELAY.findall(sdc)}
+    assert len(periods) == 1 and len(delays) == 1
+    path = report.timing(cornerlist.typical().name, design)
+    assert path.slack == pytest.approx(float(periods[0]) - delays.pop() - path.arrival, abs=1e-3)

@@ -1,4 +1,3 @@
-"""block/icarus.py: the routed block against the RTL in Icarus, and the faults it must catch."""
 import os
 import re
 import shutil
@@ -7,30 +6,47 @@ import sys
 
 import pytest
 
-from block import icarus
+from block import designs, icarus
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 FAULTS = os.path.join(os.path.dirname(__file__), "faults")
-BLOCK = os.path.join(ROOT, "build", "block")
+COMPARATOR = designs.read("comparator")
+ALU4 = designs.read("alu4")
+BLOCK = os.path.join(ROOT, COMPARATOR.build)
 # a vector whose EQ rises from the one before: A=1 B=0, then A=1 B=1
 EQ_RISES = 17
 PLANTED = 7.0
 
 
-@pytest.fixture(scope="module")
-def sdf(tmp_path_factory):
-    """The routed block's SDF, written afresh by block/sdf.tcl."""
+def fresh_sdf(design, folder):
+    """A routed design's SDF, written afresh by block/sdf.tcl."""
+    build = os.path.join(ROOT, design.build)
     for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
-        if not os.path.isfile(os.path.join(BLOCK, name)):
-            pytest.fail(f"no build/block/{name}: run `make block` first")
+        if not os.path.isfile(os.path.join(build, name)):
+            pytest.fail(f"no {design.build}/{name}: run `make block DESIGN={design.name}` first")
     if shutil.which("sta") is None:
         pytest.fail("no sta on PATH to write the SDF")
-    path = tmp_path_factory.mktemp("sdf") / "6_final.sdf"
+    path = folder / "6_final.sdf"
     process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "block/sdf.tcl"], cwd=ROOT,
-                             env={**os.environ, "SDF": str(path)}, capture_output=True, text=True)
+                             env={**os.environ, "BLOCK": design.build, "TOP": design.top, "SDF": str(path)},
+                             capture_output=True, text=True)
     if process.returncode != 0 or not path.is_file():
         pytest.fail("block/sdf.tcl failed: " + (process.stdout + process.stderr)[-2000:])
     return str(path)
+
+
+@pytest.fixture(scope="module")
+def sdf(tmp_path_factory):
+    return fresh_sdf(COMPARATOR, tmp_path_factory.mktemp("sdf"))
+
+
+@pytest.fixture(scope="module")
+def alu4_sdf(tmp_path_factory):
+    return fresh_sdf(ALU4, tmp_path_factory.mktemp("sdf"))
+
+
+ROUTED = [(COMPARATOR, "sdf", 256), (ALU4, "alu4_sdf", 512)]
+ROUTED_IDS = [design.name for design, _, _ in ROUTED]
 
 
 def netlist_text():
@@ -88,34 +104,56 @@ def besides_conds(reasons):
     return [reason for reason in reasons if not reason.startswith("Icarus did not apply the COND IOPATH")]
 
 
-# the real block
+# the real blocks
 
 def test_routed_block_equals_rtl(sdf):
-    output, reasons = icarus.check(sdf=sdf)
+    output, reasons = icarus.check(COMPARATOR, sdf=sdf)
     assert reasons == []
     assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in output.splitlines()
 
 
-def test_sdf_has_min_and_max_only(sdf):
-    delays = re.findall(r"\(IOPATH \S+ \S+ (\([^)]*\))", read(sdf))
+def test_routed_alu4_equals_rtl(alu4_sdf):
+    output, reasons = icarus.check(ALU4, sdf=alu4_sdf)
+    assert reasons == []
+    assert "tb_routed: 512 of 512 vectors equal, 0 unequal, 0 unknown" in output.splitlines()
+
+
+@pytest.mark.parametrize("design, fixture, vectors", ROUTED, ids=ROUTED_IDS)
+def test_sdf_has_min_and_max_only(design, fixture, vectors, request):
+    delays = re.findall(r"\(IOPATH \S+ \S+ (\([^)]*\))", read(request.getfixturevalue(fixture)))
     assert delays and all(re.fullmatch(r"\(\d+\.\d+::\d+\.\d+\)", delay) for delay in delays)
 
 
-def test_routed_block_vectors_equal_and_conds_covered(sdf):
+@pytest.mark.parametrize("design, fixture, vectors", ROUTED, ids=ROUTED_IDS)
+def test_routed_block_vectors_equal_and_conds_covered(design, fixture, vectors, request):
     # what holds while Icarus 13 applies no COND: every vector equal, and each COND IOPATH that it
     # drops has an IOPATH of the same pins without COND, no faster, in its place
-    output, reasons = icarus.check(sdf=sdf)
-    conds = len(re.findall(r"\(COND ", read(sdf)))
-    assert conds > 0 and len(reasons) - len(besides_conds(reasons)) == conds
+    path = request.getfixturevalue(fixture)
+    output, reasons = icarus.check(design, sdf=path)
+    conds = len(re.findall(r"\(COND ", read(path)))
+    assert len(reasons) - len(besides_conds(reasons)) == conds
     assert besides_conds(reasons) == []
-    assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in output.splitlines()
+    assert f"tb_routed: {vectors} of {vectors} vectors equal, 0 unequal, 0 unknown" in output.splitlines()
 
 
-def test_script_reports_the_vectors(sdf):
-    process = subprocess.run([sys.executable, "block/icarus.py", "--sdf", sdf], cwd=ROOT,
-                             capture_output=True, text=True)
-    assert "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown" in process.stdout
+@pytest.mark.parametrize("design, fixture, vectors", ROUTED, ids=ROUTED_IDS)
+def test_script_reports_the_vectors(design, fixture, vectors, request):
+    process = subprocess.run([sys.executable, "block/icarus.py", "--design", design.name,
+                              "--sdf", request.getfixturevalue(fixture)], cwd=ROOT, capture_output=True, text=True)
+    assert f"tb_routed: {vectors} of {vectors} vectors equal, 0 unequal, 0 unknown" in process.stdout
     assert process.returncode == (1 if "did not apply the COND IOPATH" in process.stderr else 0)
+
+
+def test_alu4_constant_comes_from_the_tie_cell():
+    netlist = read(os.path.join(ROOT, ALU4.build, "6_final.v"))
+    ties = re.findall(r"^\s*an_tie\s+(\S+)\s*\(([^;]*)\);", netlist, re.M)
+    assert ties, "no an_tie in the routed alu4"
+    high = [name for name, pins in ties if re.search(r"\.HI\((\w+)\)", pins)]
+    assert high
+    # VALID from the tie's HI, directly or through the buffer that the flow puts on the port
+    valid = re.search(r"^\s*(an_\w+)\s+(\S+)\s*\([^;]*\.\w+\(VALID\)[^;]*\);", netlist, re.M)
+    assert valid, "nothing drives VALID"
+    assert valid.group(1) in ("an_tie", "an_buf_x4")
 
 
 # planted faults
@@ -125,35 +163,35 @@ def test_fault_patch_says_it_is_a_test_bug():
 
 
 def test_rtl_that_inverts_eq_fails(sdf, tmp_path):
-    copy = tmp_path / "block" / "comparator.sv"
-    copy.parent.mkdir()
-    shutil.copy(os.path.join(ROOT, "block", "comparator.sv"), copy)
+    copy = tmp_path / "block" / "comparator" / "comparator.sv"
+    copy.parent.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "block", "comparator", "comparator.sv"), copy)
     subprocess.run(["git", "apply", os.path.abspath(os.path.join(FAULTS, "rtl_inverts_eq.patch"))],
                    cwd=tmp_path, check=True)
     assert "DELIBERATE TEST BUG" in copy.read_text()
-    output, reasons = icarus.check(rtl=str(copy), sdf=sdf)
+    output, reasons = icarus.check(COMPARATOR, rtl=str(copy), sdf=sdf)
     unequal = [reason for reason in reasons if reason.startswith("the routed block differs from the RTL")]
     assert len(unequal) == 256
     assert "0 of 256 vectors equal" in reasons
 
 
 def test_planted_delay_is_applied(sdf, tmp_path):
-    real = eq_rise(icarus.check(sdf=sdf, trace=EQ_RISES)[0])
+    real = eq_rise(icarus.check(COMPARATOR, sdf=sdf, trace=EQ_RISES)[0])
     rise = f"(IOPATH A X ({PLANTED:.4f}::{PLANTED:.4f})"
     slow = write(tmp_path / "slow.sdf", planted(read(sdf), eq_driver(), r"\(IOPATH A X \([^)]*\)", rise))
-    output, reasons = icarus.check(sdf=slow, trace=EQ_RISES)
+    output, reasons = icarus.check(COMPARATOR, sdf=slow, trace=EQ_RISES)
     assert besides_conds(reasons) == []
     assert real < PLANTED <= eq_rise(output)
 
 
 def test_missing_sdf_fails(tmp_path):
     with pytest.raises(icarus.Failure, match="no SDF"):
-        icarus.check(sdf=str(tmp_path / "absent.sdf"))
+        icarus.check(COMPARATOR, sdf=str(tmp_path / "absent.sdf"))
 
 
 def test_missing_netlist_fails(sdf, tmp_path):
     with pytest.raises(icarus.Failure, match="no netlist"):
-        icarus.check(netlist=str(tmp_path / "absent.v"), sdf=sdf)
+        icarus.check(COMPARATOR, netlist=str(tmp_path / "absent.v"), sdf=sdf)
 
 
 def test_script_fails_without_sdf(tmp_path):
@@ -166,7 +204,7 @@ def test_script_fails_without_sdf(tmp_path):
 def test_iopath_on_a_missing_pin_fails(sdf, tmp_path):
     inverter = first_instance("an_inv_x1")
     wrong = write(tmp_path / "pin.sdf", planted(read(sdf), inverter, r"\(IOPATH A Y ", "(IOPATH A Z "))
-    output, reasons = icarus.check(sdf=wrong)
+    output, reasons = icarus.check(COMPARATOR, sdf=wrong)
     assert f"Unable to match ModPath A -> Z in tb_routed.device.{inverter}" in output
     assert any(reason.startswith("Icarus did not apply the IOPATH A Z") for reason in reasons)
 
@@ -174,7 +212,7 @@ def test_iopath_on_a_missing_pin_fails(sdf, tmp_path):
 def test_cell_on_a_missing_instance_fails(sdf, tmp_path):
     inverter = first_instance("an_inv_x1")
     wrong = write(tmp_path / "instance.sdf", read(sdf).replace(f"(INSTANCE {inverter})", "(INSTANCE absent)"))
-    output, reasons = icarus.check(sdf=wrong)
+    output, reasons = icarus.check(COMPARATOR, sdf=wrong)
     assert any(reason.startswith("Icarus did not apply the CELL") for reason in reasons)
     assert f"the SDF has no CELL for {inverter} (an_inv_x1)" in reasons
 
@@ -183,7 +221,7 @@ def test_cond_of_no_specify_path_fails(sdf, tmp_path):
     # Icarus drops every COND without a word of the condition, so the check reads it against the model
     wrong = write(tmp_path / "cond.sdf", planted(read(sdf), first_instance("an_aoi21_x1"), r"\(COND A1 == 1'b1 && A2 == 1'b0",
                                                  "(COND A1 == 1'b1 && A2 == 1'b1"))
-    output, reasons = icarus.check(sdf=wrong)
+    output, reasons = icarus.check(COMPARATOR, sdf=wrong)
     assert [reason for reason in reasons if "matches no `if` path of an_aoi21_x1" in reason]
 
 
@@ -191,7 +229,7 @@ def test_cond_slower_than_its_plain_iopath_fails(sdf, tmp_path):
     wrong = write(tmp_path / "slow_cond.sdf", planted(read(sdf), first_instance("an_aoi21_x1"), r"\(COND A1 == 1'b1 && A2 == 1'b0\n"
                                                       r"\s*\(IOPATH B1 Y \([^)]*\)",
                                                       "(COND A1 == 1'b1 && A2 == 1'b0\n     (IOPATH B1 Y (5.0::5.0)"))
-    output, reasons = icarus.check(sdf=wrong)
+    output, reasons = icarus.check(COMPARATOR, sdf=wrong)
     assert [reason for reason in reasons if "the rise delay 5.0 ns that Icarus drops is slower" in reason]
 
 
@@ -207,7 +245,7 @@ def test_undriven_net_reads_x(sdf, tmp_path):
     text = read(sdf)
     wire = re.search(rf"\n\s*\(INTERCONNECT \S+ {re.escape(driver)}/A [^\n]*", text)
     assert wire
-    output, reasons = icarus.check(netlist=write(tmp_path / "undriven.v", netlist),
+    output, reasons = icarus.check(COMPARATOR, netlist=write(tmp_path / "undriven.v", netlist),
                                    sdf=write(tmp_path / "undriven.sdf", text.replace(wire.group(), "")))
     unknown = [reason for reason in reasons if reason.startswith("an output reads X or Z")]
     assert len(unknown) == 256 and all(re.search(r"EQ=[xz] ", reason) for reason in unknown)
@@ -217,7 +255,7 @@ def test_undriven_net_reads_x(sdf, tmp_path):
 def test_simulator_missing_fails(sdf, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(icarus.Failure, match="no iverilog on PATH"):
-        icarus.check(sdf=sdf)
+        icarus.check(COMPARATOR, sdf=sdf)
 
 
 def test_simulator_exiting_nonzero_fails(sdf, monkeypatch, tmp_path):
@@ -227,7 +265,7 @@ def test_simulator_exiting_nonzero_fails(sdf, monkeypatch, tmp_path):
     vvp.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(icarus.Failure, match="vvp exits 3"):
-        icarus.check(sdf=sdf)
+        icarus.check(COMPARATOR, sdf=sdf)
 
 
 # what the check takes of Icarus 13: a COND dropped, with a warning under -sdf-warn, and an IOPATH
@@ -295,22 +333,23 @@ block/tb_routed.v:60: $finish called at 5120000 (1ps)
 
 
 def test_good_output_passes():
-    assert icarus.judge(GOOD) == []
+    assert icarus.judge(GOOD, 256) == []
 
 
 def test_sorry_fails():
-    reasons = icarus.judge("sorry: constant selects in always_* processes are not currently supported\n" + GOOD)
+    reasons = icarus.judge("sorry: constant selects in always_* processes are not currently supported\n" + GOOD,
+                           256)
     assert "Icarus says sorry: a construct is not simulated" in reasons
 
 
 def test_sdf_error_fails():
-    reasons = icarus.judge("SDF ERROR: x.sdf:40: Could not find intermodpath!\n" + GOOD)
+    reasons = icarus.judge("SDF ERROR: x.sdf:40: Could not find intermodpath!\n" + GOOD, 256)
     assert "Icarus reports an SDF ERROR: an IOPATH, INTERCONNECT or instance it did not apply" in reasons
 
 
 def test_unmatched_iopath_text_fails():
     reasons = icarus.judge("SDF ERROR: x.sdf:114: Unable to match ModPath A -> Z in tb_routed.device._38_\n"
-                           + GOOD)
+                           + GOOD, 256)
     assert ("Icarus did not apply the IOPATH A Z at SDF line 114: no specify path of tb_routed.device._38_ "
             "matches it") in reasons
 
@@ -318,53 +357,112 @@ def test_unmatched_iopath_text_fails():
 def test_vector_with_x_fails():
     text = GOOD.replace("256 of 256 vectors equal, 0 unequal, 0 unknown",
                         "255 of 256 vectors equal, 0 unequal, 1 unknown")
-    reasons = icarus.judge("unknown: vector 5 A=0 B=5 device GT=0 EQ=x LT=1\n" + text)
+    reasons = icarus.judge("unknown: vector 5 A=0 B=5 device GT=0 EQ=x LT=1\n" + text, 256)
     assert "an output reads X or Z: unknown: vector 5 A=0 B=5 device GT=0 EQ=x LT=1" in reasons
 
 
 def test_count_just_short_fails():
     text = GOOD.replace("256 of 256 vectors equal, 0 unequal", "255 of 256 vectors equal, 1 unequal")
-    reasons = icarus.judge("unequal: vector 3 A=0 B=3 device GT=0 EQ=1 LT=1 reference GT=0 EQ=0 LT=1\n" + text)
+    reasons = icarus.judge("unequal: vector 3 A=0 B=3 device GT=0 EQ=1 LT=1 reference GT=0 EQ=0 LT=1\n" + text,
+                           256)
     assert "255 of 256 vectors equal" in reasons
 
 
 def test_counts_that_do_not_add_up_fail():
-    reasons = icarus.judge(GOOD.replace("0 unequal, 0 unknown", "0 unequal, 1 unknown"))
+    reasons = icarus.judge(GOOD.replace("0 unequal, 0 unknown", "0 unequal, 1 unknown"), 256)
     assert "the summary counts 257 vectors, not 256" in reasons
 
 
 def test_garbled_summary_fails():
-    reasons = icarus.judge(GOOD.replace("256 of 256 vectors equal", "256 of 256 vectors eqaul"))
+    reasons = icarus.judge(GOOD.replace("256 of 256 vectors equal", "256 of 256 vectors eqaul"), 256)
     assert "the testbench's summary line appears 0 times, not once" in reasons
 
 
 def test_missing_summary_fails():
-    reasons = icarus.judge("\n".join(line for line in GOOD.splitlines() if "vectors equal" not in line))
+    reasons = icarus.judge("\n".join(line for line in GOOD.splitlines() if "vectors equal" not in line), 256)
     assert "the testbench's summary line appears 0 times, not once" in reasons
 
 
 def test_summary_twice_fails():
-    reasons = icarus.judge(GOOD + "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown\n")
+    reasons = icarus.judge(GOOD + "tb_routed: 256 of 256 vectors equal, 0 unequal, 0 unknown\n", 256)
     assert "the testbench's summary line appears 2 times, not once" in reasons
 
 
 def test_output_changing_after_the_read_fails():
-    reasons = icarus.judge(GOOD.replace("change 1.0350 ns", "change 21.0000 ns"))
+    reasons = icarus.judge(GOOD.replace("change 1.0350 ns", "change 21.0000 ns"), 256)
     assert [reason for reason in reasons if "not within the 20.0 ns each vector is held" in reason]
 
 
 def test_unknown_line_fails():
     reasons = icarus.judge('SDF WARNING: tb.v:37: Unable to open SDF file "x.sdf". Skipping this annotation.\n'
-                           + GOOD)
+                           + GOOD, 256)
     assert [reason for reason in reasons if reason.startswith("unexpected output: SDF WARNING")]
 
 
 def test_cond_not_reported_dropped_fails():
-    reasons = icarus.judge(GOOD, dropped_lines={203})
+    reasons = icarus.judge(GOOD, 256, dropped_lines={203})
     assert [reason for reason in reasons if "did not report the COND of SDF lines [203] dropped" in reason]
 
 
 def test_cond_reported_dropped_fails():
-    reasons = icarus.judge("SDF WARNING: x.sdf:203: COND not supported.\n" + GOOD, dropped_lines={203})
+    reasons = icarus.judge("SDF WARNING: x.sdf:203: COND not supported.\n" + GOOD, 256, dropped_lines={203})
     assert reasons == ["Icarus did not apply the COND IOPATH at SDF line 203: it applies no COND, and the "
                        "IOPATH of the same pins without COND runs in its place"]
+
+
+# the design's own vectors and outputs
+
+NETLIST = """module small_top (Z,
+    Y,
+    A,
+    OP);
+ output Z;
+ output [3:0] Y;
+ input [3:0] A;
+ input OP;
+
+ an_inv_x1 _1_ (.A(OP), .Y(Z));
+endmodule
+"""
+
+
+def test_vector_count_other_than_the_designs_fails():
+    assert icarus.judge(GOOD, 512) == ["the testbench ran 256 vectors, not the design's 512", "256 of 512 vectors equal"]
+    assert icarus.judge(GOOD.replace("256 of 256", "512 of 512"), 256) == [
+        "the testbench ran 512 vectors, not the design's 256", "512 of 256 vectors equal"]
+
+
+def test_ports_in_the_netlists_order():
+    ports = icarus.read_ports(NETLIST, "small_top")
+    assert [(port.direction, port.name, port.width) for port in ports] == [
+        ("output", "Z", 1), ("output", "Y", 4), ("input", "A", 4), ("input", "OP", 1)]
+
+
+def test_header_takes_the_first_input_as_most_significant():
+    text = icarus.header(icarus.read_ports(NETLIST, "small_top"), "small_top", "small")
+    assert "localparam integer VECTORS = 32;" in text
+    assert ("small_top device (.Z(device_outputs[4]), .Y(device_outputs[3:0]), .A(stimulus[4:1]), "
+            ".OP(stimulus[0]));") in text
+    assert '`define SHOW_DEVICE "Z=%b Y=%b", device_outputs[4], device_outputs[3:0]' in text
+
+
+@pytest.mark.parametrize("width, fails", [(14, False), (15, True)])
+def test_input_bits_past_the_limit_fail(width, fails):
+    # OP and A[width:0]: 16 input bits pass, 17 fail
+    netlist = NETLIST.replace("input [3:0] A;", f"input [{width}:0] A;")
+    ports = icarus.read_ports(netlist, "small_top")
+    if fails:
+        with pytest.raises(icarus.Failure, match="17 input bits"):
+            icarus.header(ports, "small_top", "small")
+    else:
+        assert "VECTORS = 65536;" in icarus.header(ports, "small_top", "small")
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (NETLIST.replace("module small_top", "module other_top"), "no module small_top"),
+    (NETLIST.replace(" input [3:0] A;\n input OP;\n", ""), "no input"),
+    (NETLIST.replace(" output Z;\n output [3:0] Y;\n", ""), "no output"),
+])
+def test_netlist_without_the_top_or_its_ports_fails(netlist, message):
+    with pytest.raises(icarus.Failure, match=message):
+        icarus.read_ports(netlist, "small_top")

@@ -1,5 +1,6 @@
 # Anvek platform for OpenROAD-flow-scripts, generated under build/platform by `make platform`:
-# the kit's technology LEF, the project's cell LEF, Liberty and GDS, and these scripts.
+# the kit's technology LEF, the project's committed cell LEF and Liberty, the cells' GDS, and these
+# scripts
 export PROCESS = ihp-sg13g2
 export KIT_ROOT := $(PDK_ROOT)/ihp-sg13g2
 export ORFS_KIT := $(FLOW_HOME)/platforms/ihp-sg13g2
@@ -7,16 +8,16 @@ export ORFS_KIT := $(FLOW_HOME)/platforms/ihp-sg13g2
 export TECH_LEF = $(KIT_ROOT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/anvek_site.lef
 export ADDITIONAL_LEFS = $(filter-out $(SC_LEF),$(wildcard $(PLATFORM_DIR)/lef/*.lef))
+# synthesis and repair at the locked corner where setup is worst
 export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/anvek_typ_3p3V_25C.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/anvek_slow_3p3V_125C.lib
-export LIB_FILES = $(TYP_LIB_FILES)
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/anvek_slow_3p0V_125C.lib
+export LIB_FILES = $(SLOW_LIB_FILES)
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds)
 
-# physical cells; no tie cell is drawn yet, so a constant names a cell that no LEF has and the
-# flow stops at the floorplan
+# physical cells; one tie cell gives both constants
 export FILL_CELLS = an_fill4 an_fill1
-export TIEHI_CELL_AND_PORT = an_tie_hi Y
-export TIELO_CELL_AND_PORT = an_tie_lo Y
+export TIEHI_CELL_AND_PORT = an_tie HI
+export TIELO_CELL_AND_PORT = an_tie LO
 export SKIP_REPAIR_TIE_FANOUT = 1
 export MIN_BUF_CELL_AND_PORTS = an_buf_x4 A X
 export ABC_DRIVER_CELL = an_buf_x4
