@@ -97,7 +97,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
        "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
      - O; serious
-     - The wrapper ``block/comparator_top.sv`` places ``an_buf_x4`` on the GT output, one
+     - The wrapper ``block/comparator/comparator_top.sv`` places ``an_buf_x4`` on the GT output, one
        ``an_tap`` and one ``an_fill1``, each ``(* keep *)``; ``block/dont_touch.tcl``, the
        flow's ``PRE_FLOORPLAN_TCL``, ties their supplies (the flow's later global connections
        skip an instance it may not touch) and sets ``set_dont_touch``; ``block/README.md`` lists
