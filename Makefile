@@ -184,6 +184,8 @@ build/block/%/6_final.sdc: block/%/config.mk $$(wildcard block/$$*/*) build/plat
                            block/antennas.tcl block/antennas.py | $(STAMP)
 	rm -rf build/block/$*/work && mkdir -p build/block/$*/work
 	@$(call timed,block flow $*,$(call orfs,$*) > build/block/$*/work/flow.log 2>&1 || { tail -30 build/block/$*/work/flow.log; exit 1; })
+	@drc=build/block/$*/work/reports/anvek/$(call design_setting,$*,DESIGN_NICKNAME)/base/5_route_drc.rpt; \
+	  test -f $$drc -a ! -s $$drc || { echo "block: no $$drc, or OpenROAD's detailed route leaves violations in it"; exit 1; }
 	ODB=$(call block_results,$*)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
 	  > build/block/$*/antennas.log 2>&1 \
 	  < /dev/null || { cat build/block/$*/antennas.log; exit 1; }

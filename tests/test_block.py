@@ -262,6 +262,16 @@ def test_every_locked_corner_reported_for_every_design(tmp_path):
     assert header and header.group(1).split(" | ") == DESIGNS
 
 
+@pytest.mark.parametrize("name", DESIGNS)
+def test_route_leaves_no_drc_violation(name):
+    design = designs.read(name)
+    with open(os.path.join(ROOT, design.logs, "5_2_route.json")) as stream:
+        route = json.load(stream)
+    assert route["detailedroute__route__drc_errors"] == 0
+    reports = design.logs.replace(os.path.join("work", "logs"), os.path.join("work", "reports"))
+    assert os.path.getsize(os.path.join(ROOT, reports, "5_route_drc.rpt")) == 0
+
+
 CLOCK = re.compile(r"^create_clock\b.*\s-period\s+(\S+)", re.M)
 OUTPUT_DELAY = re.compile(r"^set_output_delay\s+(\S+)\s", re.M)
 

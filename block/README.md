@@ -88,7 +88,9 @@ timing repair buffers), and the filler step `an_fill4` and `an_fill1` in the gap
 
 ## Checks
 
-After the flow, `make block` runs OpenROAD's `check_antennas` on the routed block
+After the flow, `make block` fails unless the detailed router's DRC report
+(`build/block/NAME/work/reports/anvek/NAME/base/5_route_drc.rpt`) is there and empty. It then runs
+OpenROAD's `check_antennas` on the routed block
 (`antennas.tcl`, log `build/block/NAME/antennas.log`) and fails unless it reports no net and no
 pin violation (`antennas.py`). Repair is not claimed: the library has no antenna diode cell.
 `make block-report` writes `reports/block.md` (`report.py`) for every design side by side, with
