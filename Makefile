@@ -2,11 +2,14 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-ALL_CELLS := an_inv_x1 an_inv_x2 an_inv_x4 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4 an_buf_x16 an_tap an_fill4 an_fill1
+ALL_CELLS := an_inv_x1 an_inv_x2 an_inv_x4 an_nand2_x1 an_nor2_x1 an_aoi21_x1 an_buf_x4 an_buf_x16 an_tie an_tap an_fill4 an_fill1
 CELLS ?= $(ALL_CELLS)
 # cells with no logic: in the Liberty by area alone
 PHYSICAL_CELLS := an_tap an_fill4 an_fill1
 LOGIC_CELLS := $(filter-out $(PHYSICAL_CELLS),$(ALL_CELLS))
+# cells with outputs and no inputs: leakage alone, no transfer curve or delay
+TIE_CELLS := an_tie
+SWITCHING_CELLS := $(filter-out $(TIE_CELLS),$(LOGIC_CELLS))
 # the locked corners; the Verilog's delays come from the typical one
 ALL_CORNERS := typ_3p3V_25C typ_3p3V_m40C typ_3p3V_125C slow_3p3V_m40C slow_3p3V_125C slow_3p0V_125C \
                fast_3p6V_m40C
@@ -36,8 +39,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet
-all: venv gds lef lib block vtc datasheet
+.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold
+all: venv gds lef lib blocks vtc datasheet
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -91,14 +94,14 @@ lib: $(ALL_CORNERS:%=build/lib/anvek_%.lib) $(foreach c,$(CELLS),build/cells/$(c
 # transfer curves (the code of the vtc_CELL benches) and delay against load, every logic cell and corner
 VTC_DEPS := char/transfer.py char/vtc.py char/characterise.py char/cells.py char/corners.py char/ngspice.py \
             char/benches/vtc.sp.j2 signoff/anvek.limits.toml
-VTC_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).json))
-$(VTC_RESULTS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(foreach c,$(LOGIC_CELLS),cells/$(c)/$(c).toml) \
+VTC_RESULTS := $(foreach c,$(SWITCHING_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).json))
+$(VTC_RESULTS) &: $(SWITCHING_CELLS:%=build/extracted/%.spice) $(foreach c,$(SWITCHING_CELLS),cells/$(c)/$(c).toml) \
                   $(VTC_DEPS) | $(STAMP)
-	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+	@$(call timed,transfer curves,$(PY) -m char.transfer sweep --jobs $(JOBS) --cells $(SWITCHING_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
-LOAD_RESULTS := $(foreach c,$(LOGIC_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
+LOAD_RESULTS := $(foreach c,$(SWITCHING_CELLS),$(foreach k,$(ALL_CORNERS),build/vtc/$(c)/$(k).load.json))
 $(LOAD_RESULTS) &: $(CHAR_RESULTS) char/load_sweep.py char/benches/arc.sp.j2 | $(STAMP)
-	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(LOGIC_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
+	@$(call timed,delay against load,$(PY) -m char.load_sweep --jobs $(JOBS) --cells $(SWITCHING_CELLS) --corners $(ALL_CORNERS) --out build/vtc)
 
 vtc: $(VTC_RESULTS) $(LOAD_RESULTS)
 
@@ -149,6 +152,10 @@ buf-x16-size: | $(STAMP)
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
 
+# the tie cell's outputs under load at every corner, as the hold_an_tie bench runs them (developers)
+hold: build/extracted/an_tie.spice | $(STAMP)
+	$(PY) -m char.hold sweep --corners $(ALL_CORNERS) --out build/hold
+
 # drive table
 DRIVE_CELLS ?= $(LOGIC_CELLS)
 drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an_inv_x1.spice | $(STAMP)
@@ -157,9 +164,16 @@ drive: $(foreach c,$(DRIVE_CELLS),build/extracted/$(c).spice) build/extracted/an
 clean:
 	rm -rf build
 
-# routed block: the platform from the built views, then OpenROAD-flow-scripts ($(FLOW_HOME))
-PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),build/cells/$(c)/$(c).lef build/gds/$(c).gds) build/lib/anvek_site.lef \
-                  $(ALL_CORNERS:%=build/lib/anvek_%.lib)
+# routed blocks: block/NAME/ holds a design (RTL, config.mk, constraint), DESIGN the one that
+# `make block`, `make icarus` take; `all` routes every design
+DESIGN ?= comparator
+BLOCK_DESIGNS := $(DESIGN) $(filter-out $(DESIGN) platform,$(patsubst block/%/config.mk,%,$(wildcard block/*/config.mk)))
+design_setting = $(or $(shell sed -n 's/^export $(2) *= *//p' block/$(1)/config.mk 2>/dev/null),$(error block/$(1)/config.mk gives no $(2)))
+block_final = $(foreach x,odb gds v spef sdc,build/block/$(1)/6_final.$(x))
+
+# the platform from the committed views and the cells' GDS, so the flow waits for no characterisation
+PLATFORM_VIEWS := $(foreach c,$(ALL_CELLS),cells/$(c)/$(c).lef build/gds/$(c).gds) lib/anvek_site.lef \
+                  $(ALL_CORNERS:%=lib/anvek_%.lib)
 build/platform/config.mk: block/platform/config.mk $(wildcard block/platform/*.tcl) $(PLATFORM_VIEWS)
 	@test -n "$(FLOW_HOME)" -a -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	rm -rf build/platform && mkdir -p build/platform/lef build/platform/lib build/platform/gds
@@ -170,33 +184,37 @@ build/platform/config.mk: block/platform/config.mk $(wildcard block/platform/*.t
 	cp $(filter %.gds,$(PLATFORM_VIEWS)) build/platform/gds/
 	cp block/platform/config.mk $@
 
-BLOCK_WORK := build/block/work
-BLOCK_RESULTS := $(BLOCK_WORK)/results/anvek/comparator/base
-ORFS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $(FLOW_HOME) \
-        DESIGN_CONFIG=$(abspath block/config.mk) BLOCK_DIR=$(abspath block) \
-        PLATFORM_DIR=$(abspath build/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS)
-BLOCK_SOURCES := block/config.mk block/constraint.sdc block/dont_touch.tcl $(wildcard block/*.sv)
-BLOCK_FINAL := $(foreach x,odb gds v spef sdc,build/block/6_final.$(x))
-$(BLOCK_FINAL) &: build/platform/config.mk $(BLOCK_SOURCES) block/antennas.tcl block/antennas.py | $(STAMP)
-	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
-	@$(call timed,block flow,$(ORFS) > $(BLOCK_WORK)/flow.log 2>&1 || { tail -30 $(BLOCK_WORK)/flow.log; exit 1; })
-	ODB=$(BLOCK_RESULTS)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
-	  > build/block/antennas.log 2>&1 \
-	  < /dev/null || { cat build/block/antennas.log; exit 1; }
-	$(PY) block/antennas.py build/block/antennas.log
-	for x in odb gds v spef sdc; do cp $(BLOCK_RESULTS)/6_final.$$x build/block/; done
+# OpenROAD-flow-scripts ($(FLOW_HOME)) on one design, its work under build/block/NAME/work
+orfs = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+       DESIGN_CONFIG=$(abspath block/$(1)/config.mk) PLATFORM_DIR=$(abspath build/platform) \
+       PRE_FLOORPLAN_TCL=$(abspath block/dont_touch.tcl) WORK_HOME=$(abspath build/block/$(1)/work) NUM_CORES=$(JOBS)
+block_results = build/block/$(1)/work/results/anvek/$(call design_setting,$(1),DESIGN_NICKNAME)/base
+build/block/%/6_final.odb build/block/%/6_final.gds build/block/%/6_final.v build/block/%/6_final.spef \
+build/block/%/6_final.sdc: block/%/config.mk $$(wildcard block/$$*/*) build/platform/config.mk block/dont_touch.tcl \
+                           block/antennas.tcl block/antennas.py | $(STAMP)
+	rm -rf build/block/$*/work && mkdir -p build/block/$*/work
+	@$(call timed,block flow $*,$(call orfs,$*) > build/block/$*/work/flow.log 2>&1 || { tail -30 build/block/$*/work/flow.log; exit 1; })
+	@drc=build/block/$*/work/reports/anvek/$(call design_setting,$*,DESIGN_NICKNAME)/base/5_route_drc.rpt; \
+	  test -f $$drc -a ! -s $$drc || { echo "block: no $$drc, or OpenROAD's detailed route leaves violations in it"; exit 1; }
+	ODB=$(call block_results,$*)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
+	  > build/block/$*/antennas.log 2>&1 \
+	  < /dev/null || { cat build/block/$*/antennas.log; exit 1; }
+	$(PY) block/antennas.py build/block/$*/antennas.log
+	for x in odb gds v spef sdc; do cp $(call block_results,$*)/6_final.$$x build/block/$*/; done
 
 platform: build/platform/config.mk
-block: $(BLOCK_FINAL)
+block: $(call block_final,$(DESIGN))
+blocks: $(foreach d,$(BLOCK_DESIGNS),$(call block_final,$(d)))
 
-# the block's figures (developers)
-block-report: $(BLOCK_FINAL) | $(STAMP)
+# every design's figures (developers)
+block-report: $(foreach d,$(BLOCK_DESIGNS),$(call block_final,$(d))) | $(STAMP)
 	$(PY) block/report.py --out reports/block.md
 
-# the routed block against the RTL in Icarus, all 256 vectors, with the SDF that OpenSTA writes from
-# the typical Liberty and the routed parasitics (developers; tests/test_icarus.py runs it in CI)
-build/block/6_final.sdf: $(BLOCK_FINAL) block/sdf.tcl lib/anvek_$(TYPICAL).lib
-	LIBERTY=lib/anvek_$(TYPICAL).lib SDF=$@ sta -no_init -no_splash -exit block/sdf.tcl
+# a routed block against its RTL in Icarus over every input vector, with the SDF that OpenSTA writes
+# from the typical Liberty and the routed parasitics (developers; tests/test_icarus.py runs it in CI)
+build/block/%/6_final.sdf: build/block/%/6_final.v block/sdf.tcl lib/anvek_$(TYPICAL).lib
+	BLOCK=build/block/$* TOP=$(call design_setting,$*,DESIGN_NAME) LIBERTY=lib/anvek_$(TYPICAL).lib SDF=$@ \
+	  sta -no_init -no_splash -exit block/sdf.tcl
 
-icarus: build/block/6_final.sdf | $(STAMP)
-	$(PY) block/icarus.py
+icarus: build/block/$(DESIGN)/6_final.sdf | $(STAMP)
+	$(PY) block/icarus.py --design $(DESIGN)
