@@ -224,6 +224,9 @@ def output_stage_problems(subcircuit, output):
                             f"{WIDEST_FINGER_UM[kind]:f}u")
             continue
         finger = (stages * X1_LEAST_UM[kind] / fingers / grid).to_integral_value(rounding=ROUND_CEILING) * grid
-        if width != fingers * finger or any(mos.w != mos.ng * finger for mos in stage):
+        if width != fingers * finger:
             problems.append(f"{kind} on {output}: w totals {width.normalize():f}u, not {(fingers * finger).normalize():f}u")
+        elif any(mos.w != mos.ng * finger for mos in stage):
+            shown = " ".join(f"{(mos.w / mos.ng).normalize():f}u" for mos in stage)
+            problems.append(f"{kind} on {output}: fingers of {shown}, not all {finger.normalize():f}u")
     return problems
