@@ -516,10 +516,16 @@ def build(out, libraries=LIBRARIES, sweeps=SWEEPS, names=None, limits=cornerlist
             "slew": loads[typical.name].slew_ns, "checks": checks})
         plots.append((cell, transfers[typical.name], loads[typical.name]))
 
+    ties = [{"cell": cell, "outputs": [(pin, function.liberty()) for pin, function in cell.outputs.items()],
+             "area": float(library_of[typical.name].cell(cell.name)["area"]),
+             "leakage": [(corner.name, compare.leakage(library_of[corner.name],
+                                                       library_of[corner.name].cell(cell.name)) / PICO)
+                         for corner in corners]}
+            for cell in cells if not cell.physical and not cell.inputs]
     physical = [{"cell": cell, "area": float(library_of[typical.name].cell(cell.name)["area"])}
                 for cell in cells if cell.physical]
     text = render({"run": run_line(), "corners": corners, "typical": typical.name, "sections": sections,
-                   "physical": physical, "bound": bound, "below": below, "tolerance": LIBERTY_TOLERANCE * 100,
+                   "ties": ties, "physical": physical, "bound": bound, "below": below, "tolerance": LIBERTY_TOLERANCE * 100,
                    "fanout": compare.FANOUT, "step": vtc.STEP_V * 1e3})
 
     for cell, transfer, sweep in plots:
