@@ -57,7 +57,8 @@ PAIRS = [
 
 @dataclass(frozen=True)
 class Row:
-    """A cell to table: the arc from `pin` to `output`; `pad` cells have no FO4."""
+    """A cell to table: the arc from `pin` to `output`; `pad` cells have no FO4, and a cell with
+    no `pin` (a tie) has area and leakage alone."""
     library: str
     cell: str
     pin: str
@@ -72,7 +73,15 @@ ROWS = [
     ("an_buf_x4", [Row("own", "an_buf_x4", "A", "X"), Row("stdcell", "sg13g2_buf_4", "A", "X"),
                    Row("io", "sg13g2_IOPadIn", "pad", "p2c", pad=True),
                    Row("io", "sg13g2_IOPadOut4mA", "c2p", "pad", pad=True)]),
+    ("an_inv_x2", [Row("own", "an_inv_x2", "A", "Y"), Row("stdcell", "sg13g2_inv_2", "A", "Y")]),
+    ("an_inv_x4", [Row("own", "an_inv_x4", "A", "Y"), Row("stdcell", "sg13g2_inv_4", "A", "Y")]),
+    ("an_buf_x16", [Row("own", "an_buf_x16", "A", "X"), Row("stdcell", "sg13g2_buf_16", "A", "X")]),
+    ("an_nor2_x1", [Row("own", "an_nor2_x1", "A", "Y"), Row("stdcell", "sg13g2_nor2_1", "A", "Y")]),
+    # one an_tie gives both levels, so it is set beside each of the kit's two
+    ("an_tie", [Row("own", "an_tie", None, "HI"), Row("stdcell", "sg13g2_tiehi", None, "L_HI"),
+                Row("stdcell", "sg13g2_tielo", None, "L_LO")]),
 ]
+TIE_REASON = "not tabled: a tie cell has no input"
 
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11}
 CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
@@ -269,6 +278,11 @@ def fo4(delays, transitions, load, start=FO4_START_NS * 1e-9):
 def figures(library, row):
     """{name: value or a reason} of one cell."""
     cell = library.cell(row.cell)
+    if row.pin is None:
+        pin(cell, row.output)
+        out = {"area_um2": float(cell["area"]), "leakage_pw": leakage(library, cell) / 1e-12}
+        out.update({key: TIE_REASON for key in ("input_ff", "rise_ps", "fall_ps", "fo4_ps", "energy_fj")})
+        return out
     timing = default_timing(library, cell, row)
     delays = tuple(Table(library, timing.get_group(f"cell_{edge}"), library.time) for edge in ("rise", "fall"))
     transitions = tuple(Table(library, timing.get_group(f"{edge}_transition"), library.time)
@@ -389,11 +403,14 @@ def section(reading):
         for row in rows:
             values = figures(libraries[row.library], row)
             found[row] = values
-            lines.append(f"| {row.cell} | {row.library} | {row.pin} | {shown(values['area_um2'], 2)} "
+            lines.append(f"| {row.cell} | {row.library} | {row.pin or '-'} | {shown(values['area_um2'], 2)} "
                          f"| {shown(values['input_ff'], 2)} | {shown(values['rise_ps'])} | {shown(values['fall_ps'])} "
                          f"| {shown(values['fo4_ps'])} | {shown(values['leakage_pw'], 3)} "
                          f"| {shown(values['energy_fj'], 2)} |")
-            notes += [f"- {row.cell} {key}: {value}" for key, value in values.items() if isinstance(value, str)]
+            if row.pin is None:
+                notes.append(f"- {row.cell}: area and leakage alone, {TIE_REASON[len('not tabled: '):]}")
+            else:
+                notes += [f"- {row.cell} {key}: {value}" for key, value in values.items() if isinstance(value, str)]
         mine, kit = found[rows[0]], found[rows[1]]
         ratios.append(f"| {own} / {rows[1].cell} | {ratio(mine, kit, ['area_um2'])} "
                       f"| {ratio(mine, kit, ['input_ff'])} | {ratio(mine, kit, ['rise_ps', 'fall_ps'])} "

@@ -309,3 +309,20 @@ def test_kit_inverter_read_by_hand():
     assert found["area_um2"] == pytest.approx(5.4432)
     assert found["input_ff"] == pytest.approx(2.86745)
     assert found["leakage_pw"] == pytest.approx(63.0032)
+
+
+def test_kit_tie_read_by_hand():
+    kit = compare.kit_root()
+    path = pair("typical").paths(os.path.join(ROOT, "lib"), kit)["stdcell"][0]
+    found = compare.figures(compare.Library(path), compare.Row("stdcell", "sg13g2_tiehi", None, "L_HI"))
+    # read from the kit's typical Liberty: area 7.2576, cell_leakage_power 58.0661 pW, no input
+    assert found["area_um2"] == pytest.approx(7.2576)
+    assert found["leakage_pw"] == pytest.approx(58.0661)
+    assert all(found[key] == compare.TIE_REASON for key in ("input_ff", "rise_ps", "fall_ps", "fo4_ps", "energy_fj"))
+
+
+def test_tie_output_that_is_not_there_fails():
+    kit = compare.kit_root()
+    path = pair("typical").paths(os.path.join(ROOT, "lib"), kit)["stdcell"][0]
+    with pytest.raises(ValueError, match="0 pins L_LO"):
+        compare.figures(compare.Library(path), compare.Row("stdcell", "sg13g2_tiehi", None, "L_LO"))
