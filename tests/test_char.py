@@ -6,11 +6,11 @@ import sys
 
 import pytest
 
+from anvek.library import CELLS as LIBRARY_CELLS
 from char import cells, characterise, corners, liberty
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-LIBRARY_CELLS = ("an_inv_x1", "an_nand2_x1", "an_nor2_x1", "an_aoi21_x1", "an_buf_x4", "an_buf_x16", "an_tie", "an_tap")
 
 
 # function sources

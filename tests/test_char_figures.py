@@ -4,12 +4,14 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from char import corners, ngspice
+from anvek.library import CELLS as LIBRARY_CELLS
+from char import cells, corners, ngspice
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 EXTRACTED_INVERTER = os.path.join(ROOT, "build", "extracted", "an_inv_x1.spice")
 LIB = os.path.join(ROOT, "lib")
-CELLS = ("an_inv_x1", "an_nand2_x1", "an_aoi21_x1", "an_buf_x4")
+# the cells with timing arcs
+CELLS = tuple(name for name in LIBRARY_CELLS if cells.load(name).inputs)
 VDD = 3.3
 MAX_TRANSITION_NS = 2.5
 # the table entry of every specify delay: 4th input slew, 4th load (counted from 1)
