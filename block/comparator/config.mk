@@ -7,7 +7,7 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
 # the RTL that Icarus checks the routed block against, and the cells placed by hand
 export REFERENCE = comparator
-export DONT_TOUCH = gt_buffer tap fill
+export DONT_TOUCH = gt_buffer gt_driver eq_inverter eq_driver tie lt_gate tap fill
 
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 4.8

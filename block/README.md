@@ -75,7 +75,12 @@ The comparator's wrapper places the row cells that synthesis does not choose.
 
 | instance | cell | why |
 |---|---|---|
-| `gt_buffer` | `an_buf_x4` | on the GT output: ABC maps the comparator to `an_inv_x1`, `an_nand2_x1` and `an_aoi21_x1` and chooses no buffer |
+| `gt_buffer` | `an_buf_x4` | on the GT output: ABC maps the comparator to the x1 gates and chooses no buffer |
+| `gt_driver` | `an_buf_x16` | after `gt_buffer` on GT: the resizer takes `an_buf_x4` for its repair buffers |
+| `eq_inverter` | `an_inv_x2` | on EQ, with `eq_driver`: two inversions leave the function as it is |
+| `eq_driver` | `an_inv_x4` | on EQ after `eq_inverter` |
+| `tie` | `an_tie` | its LO holds the second input of `lt_gate`; the comparator has no constant for synthesis to tie |
+| `lt_gate` | `an_nor2_x1` | on LT, inverting the inverted LT from the core with its other input held low |
 | `tap` | `an_tap` | every row cell ties its own wells through its rings, so the flow inserts no tap; one tap column shows the cell in a routed row |
 | `fill` | `an_fill1` | the filler step takes `an_fill4` first; a row whose gaps are all multiples of four sites would have no `an_fill1` |
 
