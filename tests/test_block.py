@@ -231,7 +231,7 @@ def test_stage_delays_against_the_liberty_tables(name):
     assert run.returncode == 0, run.stderr
     library = compare.Library(TYPICAL)
     slews = {}
-    compared = 0
+    compared = outside = 0
     for line in run.stdout.splitlines():
         given = INPUT.match(line)
         if given:
@@ -247,10 +247,16 @@ def test_stage_delays_against_the_liberty_tables(name):
             continue
         timing = compare.default_timing(library, group, compare.Row("own", cell, inputs[0], pin))
         table = compare.Table(library, timing.get_group("cell_rise" if edge == "^" else "cell_fall"), library.time)
-        expected = table.at(slews[instance] * 1e-9, float(cap) * 1e-12) / 1e-9
+        try:
+            expected = table.at(slews[instance] * 1e-9, float(cap) * 1e-12) / 1e-9
+        except compare.OutsideTable:
+            # OpenSTA extrapolates there: in the comparator, an_buf_x16 into the GT port, below
+            # its least grid load
+            outside += 1
+            continue
         assert float(delay) == pytest.approx(expected, rel=0.03), line
         compared += 1
-    assert compared >= 3
+    assert compared >= 3 and outside <= 1
 
 
 def test_every_locked_corner_reported_for_every_design(tmp_path):

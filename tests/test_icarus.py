@@ -177,8 +177,9 @@ def test_rtl_that_inverts_eq_fails(sdf, tmp_path):
 
 def test_planted_delay_is_applied(sdf, tmp_path):
     real = eq_rise(icarus.check(COMPARATOR, sdf=sdf, trace=EQ_RISES)[0])
-    rise = f"(IOPATH A X ({PLANTED:.4f}::{PLANTED:.4f})"
-    slow = write(tmp_path / "slow.sdf", planted(read(sdf), eq_driver(), r"\(IOPATH A X \([^)]*\)", rise))
+    # the first triple of the driver's IOPATH is its output's rise, whichever pin that is
+    rise = rf"(IOPATH A \1 ({PLANTED:.4f}::{PLANTED:.4f})"
+    slow = write(tmp_path / "slow.sdf", planted(read(sdf), eq_driver(), r"\(IOPATH A ([XY]) \([^)]*\)", rise))
     output, reasons = icarus.check(COMPARATOR, sdf=slow, trace=EQ_RISES)
     assert besides_conds(reasons) == []
     assert real < PLANTED <= eq_rise(output)
