@@ -61,13 +61,7 @@ def printed(found):
 
 def bench(environ):
     """Under signoff: the hold of an_tie at the corner that the environment names."""
-    missing = [key for key in transfer.SIGNOFF_KEYS if not environ.get(key)]
-    if missing:
-        raise ValueError(f"not run by signoff: {' '.join(missing)} unset")
-    try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
+    vdd = transfer.signoff_vdd(environ)
     header = f".include {environ['SIGNOFF_HEADER']}"
     return simulate(environ["SIGNOFF_CORNER"], header, environ["SIGNOFF_NETLIST"], vdd,
                     os.path.join(environ["SIGNOFF_DIR"], "hold"))

@@ -65,16 +65,21 @@ def printed(arc, margins):
     return "\n".join(lines)
 
 
-def bench(name, environ):
-    """Under signoff: sweep every input of cell `name` at the corner that the environment names
-    and print its figures."""
+def signoff_vdd(environ):
+    """The corner's VDD that signoff passes a bench; a bench not run by signoff raises."""
     missing = [key for key in SIGNOFF_KEYS if not environ.get(key)]
     if missing:
         raise ValueError(f"not run by signoff: {' '.join(missing)} unset")
     try:
-        vdd = float(environ["SIGNOFF_VDD"])
+        return float(environ["SIGNOFF_VDD"])
     except ValueError:
         raise ValueError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
+
+
+def bench(name, environ):
+    """Under signoff: sweep every input of cell `name` at the corner that the environment names
+    and print its figures."""
+    vdd = signoff_vdd(environ)
     cell = cellsource.load(name)
     if cell.physical:
         raise ValueError(f"{name} has no logic, so no transfer curve")
