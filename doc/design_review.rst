@@ -2,26 +2,28 @@ Review table
 ============
 
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
-round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. The last row is case 1 of the project's
-second review, a case found by reading the plan and checked by the shortest simulation that
-shows it.
+round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. R29-R34 were
+found while the rest of the first release's row cells were drawn and characterised. The last row
+is case 1 of the project's second review, a case found by reading the plan and checked by the
+shortest simulation that shows it.
 
 Severity: the first round marks each finding by the kind of failure it hunted, O (ordinary
 operation), L (limits, errors and mode changes) or B (budgets); serious or minor beside the kind
 is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
 its time limit, a device would pass its limits, a cell would read a wrong level or every view
 would be redone; minor where none of that follows. The second round gives serious or minor
-itself, the third medium or low, and the fourth serious or low. The project's second review gives none; its row carries this table's reading.
+itself, the third medium or low, and the fourth serious or low. R29-R34 and the project's second
+review give none, so their rows carry this table's reading.
 
-"The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone
-of commit 7dcefc2, on 8 cores, ending 2026-12-20 11:10 UTC (``reports/ci_times.md``), with
-library cells ``an_inv_x1``, ``an_nand2_x1``, ``an_aoi21_x1``, ``an_buf_x4``, ``an_tap``,
-``an_fill4`` and ``an_fill1``, a Liberty file at each of the seven locked corners, the routed
-comparator and the ``vtc_CELL`` benches of the four logic cells; its verdict is SIGNOFF OPEN,
-with the goals and margin rows of the cells not drawn yet open. The 2-core run of the same
-commit ended alike. A stage is one of the
-plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells, the AOI21
-swap faults, one folder a cell and this table; stage 3 their characterisation and Liberty.
+"The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone of
+commit 42e0253, on 8 cores with an empty HOME and ``PDK=sky130A``, ending 2026-12-20 13:18 UTC
+after 9 min 41 s with exit 0. Its library holds all twelve row cells of the first release, with a
+Liberty file at each of the seven locked corners, the routed comparator, the ``vtc_CELL`` benches
+of the eight logic cells and the ``hold_an_tie`` bench. Its verdict is ``SIGNOFF PASS anvek: 15
+passed``, and its pytest passed 980 tests and xfailed the two listed misses (R15, R34). A stage is
+one of the plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells,
+the AOI21 swap faults, one folder a cell and this table; stage 3 their characterisation and
+Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +45,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``build/lib/*.lef``; two more compare ``lib/*.lib`` with ``build/lib/*.lib`` and
        ``cells/*/*.v`` with ``build/cells/*/*.v``. The Verilog is generated from each cell's
        function source and the built typical Liberty, never from the committed Verilog.
-     - signoff's rebuilt check, last signoff run: pass, 23 of 23 items (the seven cells'
-       LEF, ``anvek_site.lef``, the seven Liberty files and eight Verilog files, the study cell's
-       included).
+     - signoff's rebuilt check, last signoff run: pass, 32 of 32 items (the twelve cells'
+       LEF, ``anvek_site.lef``, the seven Liberty files and the twelve Verilog files).
    * - R2
      - ngspice could not load the MOS models in CI: the kit's ``.spiceinit`` reads ``$PDK``,
        which is ``sky130A`` there, and an empty HOME reads no ``~/.spiceinit``.
@@ -65,9 +66,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ``anvek/generators/frame.py`` draws the ring bars as bare Activ, with contacts only under
        the rails at the middle of each site; only Activ, pSD, NWell and ThickGateOx cross a side;
        other Cont and Metal1 stay 0.09 inside.
-     - ``tests/test_template.py::test_sides`` on every cell of library Anvek, and on the study's
-       ``an_nor2_x1`` through ``tests/test_study.py::test_template_rules``; signoff's lef check,
-       last signoff run: pass, 21 of 21 items, for all seven cells.
+     - ``tests/test_template.py::test_sides`` on every cell of library Anvek; signoff's lef
+       check, last signoff run: pass, 36 of 36 items, for all twelve cells.
        Every tie within LU.d1 of a Cont: ``doc/template.md`` gives 3.2 um at most from the drawn
        figures; signoff's drc runs the kit's maximal rule deck, whose report of that run lists
        LU.a, LU.c, LU.c1, LU.d and LU.d1 (LU.b in its first deck) with no violation.
@@ -78,9 +78,9 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - Pins cover x = 0.48 k with Metal1 at least 0.21 wide there, at two tracks y = 0.42 j or
        more. The project's own ``block/platform/make_tracks.tcl`` makes Metal1 tracks at 0.42 and
        Metal2 at 0.48, offset 0; the core starts at (4.80, 6.72), on the 0.48 and 0.42 grids.
-     - ``tests/test_template.py::test_pins_reach_a_via`` on every cell of library Anvek and on
-       the study's ``an_nor2_x1``. ``make block`` routed every pin of the comparator, and
-       signoff's routed check passed its DRC and LVS in the last signoff run.
+     - ``tests/test_template.py::test_pins_reach_a_via`` on every cell of library Anvek.
+       ``make block`` routed every pin of the comparator and of ``alu4``, and signoff's routed
+       check passed the comparator's DRC and LVS in the last signoff run.
    * - R5
      - The height was sized on the inverter alone; a wider stack needing N = 17 later redoes
        every view.
@@ -88,22 +88,26 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - N = 16 was frozen only after the template study drew ``an_nor2_x1`` (9 sites) and
        ``an_aoi21_x1`` (12 sites), folded, with poly contacts and Metal1 wiring, with no change
        of the template. The folded 12-site ``an_aoi21_x1`` is replaced by the unfolded 8-site
-       cell of library Anvek drawn at stage 2; the study now builds ``an_nor2_x1`` alone.
+       cell of library Anvek drawn at stage 2, and the folded ``an_nor2_x1`` by an unfolded
+       6-site cell (R33); the study's build is retired.
      - ``make study``, 2026-12-19, commit d2d3573 (``reports/template_study.md``): drc, lvs, lef
        and abutment pass for both study cells and ``an_tap``. The unfolded 8-site
-       ``an_aoi21_x1``: drc, lvs, lef, abutment and its area goal (25.81 um2 against 25.81) pass
-       in the last signoff run, with N = 16 unchanged.
+       ``an_aoi21_x1`` and 6-site ``an_nor2_x1``: drc, lvs, lef, abutment and their area goals
+       (25.80 um2 against 25.81, 19.35 against 19.36) pass in the last signoff run, with N = 16
+       unchanged.
    * - R6
      - ORFS ``remove_buffers``, ``repair_design`` and ``repair_timing`` remove or resize the
        "every cell" wrapper's cells, Yosys drops an unloaded tie, and routed fails.
      - O; serious
-     - The wrapper ``block/comparator/comparator_top.sv`` places ``an_buf_x4`` on the GT output, one
-       ``an_tap`` and one ``an_fill1``, each ``(* keep *)``; ``block/dont_touch.tcl``, the
-       flow's ``PRE_FLOORPLAN_TCL``, ties their supplies (the flow's later global connections
-       skip an instance it may not touch) and sets ``set_dont_touch``; ``block/README.md`` lists
-       them. No tie cell exists yet, so none is placed (stage 6).
-     - signoff's routed check, last signoff run: the block uses every listed row cell
-       as now drawn (``uses/CELL``, 7 items) and passes DRC and LVS.
+     - The wrapper ``block/comparator/comparator_top.sv`` places what synthesis and repair do not
+       choose: ``an_buf_x4`` and ``an_buf_x16`` on GT, ``an_inv_x2`` and ``an_inv_x4`` on EQ,
+       ``an_nor2_x1`` on LT with its other input held by the LO of an ``an_tie``, one
+       ``an_tap`` and one ``an_fill1``, each ``(* keep *)`` and named in the design's
+       ``DONT_TOUCH``. ``block/dont_touch.tcl``, the flow's ``PRE_FLOORPLAN_TCL``, ties their
+       supplies (the flow's later global connections skip an instance it may not touch) and
+       sets ``set_dont_touch``; ``block/README.md`` lists them.
+     - signoff's routed check, last signoff run: the block uses every row cell as now drawn
+       (``uses/CELL``, 12 items), and its LVS (182 devices) and DRC pass.
    * - R7
      - An AOI21 arc was characterised at its fastest side state; signoff's arcs check takes the
        slowest state the ``when`` allows.
@@ -113,8 +117,9 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        table entry over the states (``char/liberty.py``, ``doc/characterisation.md``). The
        transfer curves sweep every side state too, and each bench ``vtc_CELL`` prints the
        margins of every state (R21).
-     - signoff's arcs check, last signoff run: pass at all seven corners, with B1 of
-       ``an_aoi21_x1`` in each of its three states and its default.
+     - signoff's arcs check, last signoff run: pass at all seven corners (740 items for the
+       eight logic cells), with B1 of ``an_aoi21_x1`` in each of its three states and its
+       default.
        ``tests/test_char.py``: ``test_slowest_side_state_in_both_orders``,
        ``test_when_arcs_and_their_default``, and ``tests/test_char_figures.py``'s default-arc
        tests, which catch the fault ``aoi21_fastest_state`` (the default arc at the fastest
@@ -129,7 +134,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - Planned (section 12): VDDB <= 1.4 V on a higher metal; the upper base discharges to the
        output; the totem pole's swing row is measured and listed unmet; the full-swing variant
        and a full-swing NAND2 carry the table; supply-ramp and DC-load benches at every corner.
-     - not built yet: BiCMOS study, stage 7 (``study:hbt_limits``, ``study:bicmos_soa``).
+     - not built yet: BiCMOS study, stage 8 (``study:hbt_limits``, ``study:bicmos_soa``).
    * - R9
      - A failing test kept in the suite stops ``make test`` before ``signoff run``. The review's
        second point, that the lock refuses new ``miss:`` rows, does not hold (a run of
@@ -160,11 +165,11 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - B; serious
      - One ngspice process per (cell, arc, corner) looping its grid in ``.control``; a 2-core run
        (``taskset -c 0,1``) measured at each stage that adds cells or corners.
-     - ``reports/ci_times.md``: ``.ci/run`` of commit 7dcefc2 on 8 cores and under ``taskset
-       -c 0,1``: 348 s and 713 s whole. Characterisation runs one ngspice process a (cell, arc,
-       corner), 63 for the four cells with logic at seven corners, plus the maximum-load search
-       and leakage: 634 process seconds, 84 s on 8 cores and 329 s on 2 in those runs; the
-       transfer curves and the delay against load add 63 processes each, 116 s on 2 cores.
+     - ``reports/ci_times.md``: ``.ci/run`` of commit 42e0253 on 8 cores and under ``taskset
+       -c 0,1``: 581 s and 1268 s whole. Characterisation runs one ngspice process a (cell, arc,
+       corner), 98 for the eight cells with inputs at seven corners, plus the maximum-load search
+       and leakage: 1327 process seconds, 257 s on 8 cores and 686 s on 2 in those runs; the
+       transfer curves (91 processes) and the delay against load (98) add 149 s on 2 cores.
    * - R12
      - A change to one cell's layout waited for five-corner characterisation and the block.
      - B; minor
@@ -178,15 +183,14 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        4.34 um of its 9 sites' 4.32, ``an_buf_x16`` 17.62 of 36 sites' 17.28.
      - serious
      - NMOS rows use fewer, wider fingers (up to 1.00): ``an_inv_x4`` NMOS 3 x 0.87,
-       ``an_buf_x16`` about 13-14 NMOS fingers; the bounds stand.
-     - not built yet: ``an_inv_x4`` and ``an_buf_x16``, stage 6; signoff's goals check, open
-       (``anvek:goals:an_inv_x4.area_um2``, ``anvek:goals:an_buf_x16.area_um2``). Last signoff
-       run: ``an_inv_x1`` 12.90 um2 against 12.91 and ``an_tap`` 6.45 against 6.46 pass.
+       ``an_buf_x16`` output NMOS 11 x 0.95 and first stage 3 x 0.95, 14 fingers in the row; the
+       bounds stand. The sizing check follows (R29).
+     - signoff's goals check, last signoff run: ``an_inv_x4`` 29.03 um2 against 29.04 and
+       ``an_buf_x16`` 116.12 against 116.13 pass, as do the other ten cells' bounds, among them
        ``an_buf_x4`` (11 sites; output stage four ``an_inv_x1`` fingers, NMOS 4 x 0.65 on one
-       Activ with the first stage) 35.48 um2 against 35.49, pass; ``an_nand2_x1`` 19.35 against
-       19.36 and ``an_aoi21_x1`` 25.805 against 25.81 (8 sites with B1's NMOS stepped to 0.65,
-       R21), pass.
-       ``tests/test_cells.py`` holds the widths and every built cell's area under its bound.
+       Activ with the first stage) 35.48 against 35.49 and ``an_aoi21_x1`` 25.805 against 25.81
+       (8 sites with B1's NMOS stepped to 0.65, R21). ``tests/test_cells.py`` holds the widths
+       and every built cell's area under its bound.
    * - R14
      - The CI budget held only on 8 cores: on 2, characterisation takes about 32 minutes and
        the whole run at least 69, past 60.
@@ -194,10 +198,12 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - The 2-core run is the gate: at most 50 minutes, a budget for each stage in
        ``reports/ci_times.md``; a cell, corner or grid point is added only where the 2-core
        figure leaves room.
-     - ``reports/ci_times.md`` (commit 7dcefc2, seven corners): 713 s whole under ``taskset -c
-       0,1``, against 3000 s, with a build stage of 432 s of its 1200 (characterisation 329 s,
-       the block flow 84 s); a 2-core budget for each stage beside it, and the projection to 13
-       cells at 7 corners: a build stage of about 790 s and about 1200 s whole.
+     - ``reports/ci_times.md`` (commit 42e0253, twelve cells, seven corners): 1268 s whole under
+       ``taskset -c 0,1``, against 3000 s, with a build stage of 890 s of its 1200
+       (characterisation 686 s, the two block flows 67 and 64 s beside it) and a 2-core budget
+       for each stage beside it. The projection made before the last five cells were drawn, a
+       build stage of about 790 s, was 100 s short: the x2 and x4 inverters' arcs cost twice what
+       it assumed.
    * - R15
      - The Icarus run of the routed netlist would not apply the Liberty delays (empty typical
        SDF value, ``when`` arcs without ``sdf_cond``, dropped edge-sensitive ``ifnone``), and
@@ -224,8 +230,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - minor
      - None needed for logic: stage 2 kept logic and both swap entries. The ``specify`` delays
        came with stage 3 (R15, R17).
-     - signoff's logic check, last signoff run: pass for the four cells with an output
-       at all seven corners (the tap and fills have no output, so no logic): 57 of 57 items. AOI21 swap faults,
+     - signoff's logic check, last signoff run: pass for the nine cells with an output at all
+       seven corners (the tap and fills have no output, so no logic): 141 of 141 items. AOI21 swap faults,
        A1 and B1 exchanged in the layout and in the Verilog: caught by lvs and by logic in the
        same run.
    * - R17
@@ -260,7 +266,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        (``block/antennas.py``); an antenna diode cell is a later cell.
      - ``tests/test_write_lef.py`` (each kind against a hand calculation from the drawn gates
        and drains), ``tests/test_block.py`` (one violation fails, a missing count fails);
-       ``make block``, 2026-12-19: no net and no pin violation.
+       ``make block`` in the ``.ci/run`` of the last signoff run: no net and no pin violation in
+       the comparator or ``alu4``.
    * - R20
      - ``an_fill1`` could go unused in the block when every gap is a multiple of four sites, and
        "every row cell" fails in routed.
@@ -278,9 +285,9 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        ``doc/cells.md``), at the cost of B1's fall delay. The 3.6 V corner is now locked
        (fast_3p6V_m40C, ``mos_ff`` at -40 C), so every ``vtc_CELL`` bench runs there in
        signoff and the 3.6 V look-ahead (``make vtc-3p6V``) is gone.
-     - signoff's spec check, last signoff run: the eight margin rows of the four logic cells
-       pass at fast_3p6V_m40C; the least NML/VDD there is 0.316, at A1 of ``an_aoi21_x1`` with
-       A2 = 1, B1 = 0 (``doc/datasheet.md``). Before the resizing, B1 NMOS 1.00:
+     - signoff's spec check, last signoff run: the sixteen margin rows of the eight logic cells
+       pass at every corner, fast_3p6V_m40C included; the least NML/VDD of the library is 0.316,
+       there, at A1 of ``an_aoi21_x1`` with A2 = 1, B1 = 0 (``doc/datasheet.md``). Before the resizing, B1 NMOS 1.00:
        ``signoff sim signoff/anvek.toml vtc_an_aoi21_x1 --at vdd=3.6``, 2026-12-20, on the
        bench code that commit dcff94e holds, gave 0.297 at typ_3p3V_m40C and 0.291 at
        slow_3p3V_m40C, both at B1 with A1 = 0, A2 = 1. The cost: B1's fall into four
@@ -312,7 +319,7 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - ``matplotlib==3.11.2`` in ``requirements.txt``; ``char/datasheet.py`` selects the Agg
        back end before pyplot loads.
      - ``.ci/run`` on a clean clone, last signoff run's commit: ``make`` wrote the datasheet
-       and eight plots, and ``tests/test_datasheet.py`` found a PNG for each logic cell.
+       and sixteen plots, and ``tests/test_datasheet.py`` found a PNG for each logic cell.
    * - R25
      - The BiCMOS front end's PMOS was to sit in the row cells' NWell at VDD while its sources
        are at VDDB: a 1.84/0.40 ``sg13_hv_pmos`` with its source at 1.08 V gives 11.5 uA at
@@ -341,8 +348,8 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
      - low
      - The BiCMOS benches get a measured 2-core line of their own, drawn from the whole run's
        headroom rather than the build stage's.
-     - ``reports/ci_times.md``: the 2-core run of the last signoff run's commit, with the seven
-       corners, and its projection to 13 cells. The BiCMOS line is not built yet
+     - ``reports/ci_times.md``: the last measured 2-core run, with the seven corners, and its
+       projection to 13 cells. The BiCMOS line is not built yet
        (``study:bicmos_soa`` and ``study:bicmos_table`` in ``signoff/pending``).
    * - R28
      - signoff's spec check issues a ``ROW/schematic`` item only while a block has no layout, so
@@ -352,6 +359,84 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        the rows judge the extracted netlist.
      - Read in ``signoff help spec``. Not built yet: the BiCMOS study and layout
        (``bicmos:*`` and ``study:bicmos_table`` in ``signoff/pending``).
+   * - R29
+     - The sizing rule held an xN output stage to exactly N fingers of N times the x1 width, so
+       it refused R13's NMOS rows: ``an_inv_x4``'s 3 x 0.87 (2.61) and ``an_buf_x16``'s
+       11 x 0.95 (10.45).
+     - serious
+     - ``tests/cdl.py`` takes an xN output stage as N PMOS fingers of 1.84 and N or fewer equal
+       NMOS fingers, each the N x1 widths (0.65) shared out and rounded up to the 5 nm grid,
+       none wider than the window's 1.00. ``an_tie``, whose name carries no drive, is sized as
+       x1.
+     - ``tests/test_cells.py::test_sizing`` on every cell's CDL, and
+       ``test_sizing_case_refused`` on each case in ``tests/cases/sizing``: one NMOS finger too
+       many (``an_inv_x2`` 3, ``an_buf_x4`` 5, ``an_buf_x16`` 17), a PMOS count other than N
+       (``an_buf_x4`` 5, ``an_inv_x4`` 3, ``an_buf_x16`` 15), an NMOS total 5 or 10 nm either
+       side of the rule (``an_buf_x4`` in three fingers, 2.60 and 2.625 against 2.61;
+       ``an_buf_x16`` 10.44 and 10.46 against 10.45; ``an_inv_x4`` 2.595), an NMOS finger of
+       1.005 past the window, and unequal fingers with the wide one first and last. All passed
+       in the last signoff run.
+   * - R30
+     - The least grid load of ``an_buf_x16`` is 21 fF (0.005 of its 4.19 pF maximum
+       capacitance). In the routed comparator it drives the GT port, 20.8 fF with the route, so
+       OpenSTA extrapolates that stage's delay below the table.
+     - minor
+     - None: the load axis is one share of the maximum capacitance for every cell, and 20.8 fF
+       lies 1 % under the first load. ``doc/characterisation.md`` states it.
+     - ``tests/test_block.py::test_stage_delays_against_the_liberty_tables``, for each design:
+       every routed stage of a cell with one input, inside the table, is within 3 % of the
+       typical Liberty, at least three are compared, and a stage outside the table is counted
+       apart, at most one. Passed in the last signoff run's pytest.
+   * - R31
+     - The tie cell's two devices are on with no drain bias, so ngspice gives its supply current
+       as a few 1e-18 A of either sign: a negative leakage stops the run, and a positive one is
+       rounding noise.
+     - serious
+     - ``char/characterise.py`` takes a supply current under 1 fA either way as none
+       (``LEAST_CURRENT_A``), and more than 1 fA back into the supply still stops the run.
+       ``an_tie``'s ``cell_leakage_power`` is 0 at every corner.
+     - ``tests/test_tie.py``: ``test_leakage_under_the_least_current_is_none`` (0.99 fA either
+       way is none, 2 fA out of the supply is kept) and
+       ``test_leakage_just_past_the_least_current_into_the_supply_fails`` (1.01 fA). signoff's
+       arcs check simulates no tie (it has no arc), and its liberty check read all seven files
+       in the last signoff run.
+   * - R32
+     - An operating point of the hold bench with the ideal 1 uA loads already on settled on a
+       false state, both devices off and the outputs driven past the rails (HI -18.8 V, LO
+       14.5 V at ``mos_tt``).
+     - serious
+     - ``char/hold.py``'s deck (``char/benches/hold.sp.j2``) sweeps the load up from none at the
+       full supply, where the state is unique, and reads the last point. Two supply ramps with no
+       initial condition give the start-up figures and the loaded ones again.
+     - ``hold_an_tie``, last signoff run: the DC point and both ramps gave the same loaded
+       figures at all seven corners, at most 3.957 mV (HI, slow_3p0V_125C) against 10 mV.
+       ``tests/test_tie.py`` holds the loaded figures at the typical corner to the devices' on
+       resistance (5 %), and fails each figure 10 uV past 10 mV.
+   * - R33
+     - Two drawings of ``an_nor2_x1`` would stand side by side: the template study's folded
+       9-site cell, over the 6-site bound, with a build, a sign-off configuration and tests of
+       its own, and the unfolded cell of library Anvek.
+     - minor
+     - The unfolded 6-site ``an_nor2_x1`` (NMOS 2 x 0.65 in parallel, PMOS 2 x 1.84 in series)
+       is in library Anvek. ``klayout/build_study.py``, ``signoff/template_study.toml`` and
+       ``tests/test_study.py`` are removed; ``reports/template_study.md`` stays as the record of
+       the frozen height (R5).
+     - Last signoff run: ``an_nor2_x1`` passes drc, lvs, pex, lef, original, abutment, logic,
+       arcs, its area goal (19.35 um2 against 19.36) and its margin rows (least NML 0.365 of
+       VDD, at slow_3p3V_m40C). ``tests/test_primitives.py``: ``test_nor2_stack_is_unfolded``,
+       ``test_nor2_b_contact_beside_the_riser``.
+   * - R34
+     - Icarus 13 drops the SDF's COND IOPATHs in ``alu4`` as well (R15): 51 of them, B1 of its
+       17 ``an_aoi21_x1`` in three side states each.
+     - serious
+     - None in the project, as for the comparator: the IOPATH without COND carries the default
+       arc's slowest values and runs in every state. The check of ``alu4`` is a listed miss
+       beside the comparator's (``block:icarus`` in ``signoff/pending``).
+     - ``tests/test_icarus.py``: ``test_routed_alu4_equals_rtl`` fails on the 51 unapplied
+       CONDs (``miss:tests/test_icarus.py::test_routed_alu4_equals_rtl``, xfailed in the last
+       signoff run's pytest); ``test_routed_block_vectors_equal_and_conds_covered`` reads 512 of
+       512 vectors equal and holds each dropped COND to an IOPATH without COND that is no
+       faster.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.
@@ -360,5 +445,5 @@ swap faults, one folder a cell and this table; stage 3 their characterisation an
        corner; the table is taken at the restored output (``doc/bicmos.md``).
      - ``make receiver-1p4V``, 2026-12-19: ``an_inv_x1``, extracted, typical corner, 25 C,
        VDD 3.3 V, input 1.4 V: output 3.01 V and 64 uA from VDD; the bench puts VIL at 1.40 V
-       and VIH at 1.88 V. The case holds. The rule: not built yet: BiCMOS study, stage 7
+       and VIH at 1.88 V. The case holds. The rule: not built yet: BiCMOS study, stage 8
        (``study:bicmos_table``).

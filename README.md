@@ -6,25 +6,29 @@ KLayout PCells (library `Anvek`) from `sg13_hv_nmos` and `sg13_hv_pmos`, inside 
 `ntap1` rings that serve as the row's taps. Each row cell has a GDS (built), a CDL written apart
 from the layout, a function source, a Verilog model with `specify` delays and a LEF abstract
 with antenna areas; the library has a Liberty file at each of the seven locked corners, and a
-4-bit comparator routed with every drawn cell, beside a 4-bit ALU on the same platform (`block/`). Each logic cell's transfer curves give
-its levels and noise margins, which signoff holds at every corner, and `doc/datasheet.md` tables
-them with the delay against load. The rest of the row cells and BiCMOS driver blocks follow
-(`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
+4-bit comparator routed with every row cell, beside a 4-bit ALU on the same platform (`block/`).
+Each logic cell's transfer curves give its levels and noise margins, which signoff holds at every
+corner, and `doc/datasheet.md` tables them with the delay against load. All twelve row cells of
+the first release are drawn. The BiCMOS driver blocks follow, and the next release adds level
+shifters to the 1.2 V core, sequential cells and more drives (`doc/design_review.rst` and
+`signoff/pending` say what is built and what is not).
 
-Nothing is signed off yet: the last `signoff run signoff/anvek.toml` (`.ci/run` on a clean
-clone, `reports/ci_times.md`) ends SIGNOFF OPEN. In that run drc, lvs, pex, lef, abutment,
-rebuilt, logic, liberty, arcs and routed pass for `an_inv_x1`, `an_nand2_x1`, `an_aoi21_x1`,
-`an_buf_x4`, `an_tap`, `an_fill4` and `an_fill1` at all seven corners (logic, liberty's arcs and
-arcs judge the four cells with an output; the tap and fills are in the Liberty by their area),
-and the noise-margin rows of the four logic cells pass at every corner;
-original passes for the four cells with devices (signoff compares no cell without devices);
-each cell's area is inside its bound (goals); the five faults are caught. Open, each on a row
-of `signoff/pending`: the area goals and margin rows of the cells not drawn yet. The Icarus check of each routed
-block reads every vector equal to the RTL (256 of 256 for the comparator, 512 of 512 for the
-ALU) but fails, because Icarus 13 applies no SDF COND; both are listed misses. `doc/cells.md` gives the cells' sizes, devices and drive,
-`doc/characterisation.md` how the Liberty and the transfer curves are made, `doc/datasheet.md`
-each cell's figures and margins at every corner, `reports/compare_kit.md` the central cells
-beside the kit's at the typical, slow and fast corners, and `block/README.md` and `reports/block.md` the routed blocks.
+The row-cell library is signed off. The last `signoff run signoff/anvek.toml`, run by `.ci/run` on
+a clean clone of commit 42e0253 (8 cores, empty HOME, ended 2026-12-20 13:18 UTC, exit 0), passes
+all 15 checks of signoff's anvek configuration and ends **SIGNOFF PASS**. In that run drc, lvs,
+pex, lef, abutment, rebuilt and the area goals pass for all twelve row cells, and original for the
+nine with devices (signoff compares no cell without devices). The logic, liberty and arcs checks
+pass at all seven corners (logic judges the nine cells with an output, arcs the eight with an arc;
+the tap and fills are in the Liberty by their area). The noise-margin rows of the eight logic cells
+and the four hold rows of `an_tie` pass at every corner, routed passes with every row cell in the
+comparator, and the five faults are caught. The run's pytest passed 980 tests, with the two listed
+misses. What stays open is on `signoff/pending`: the BiCMOS drivers, the next release's rows and
+the two Icarus misses. The Icarus check of each routed block reads every vector equal to the RTL
+(256 of 256 for the comparator, 512 of 512 for the ALU) but fails, because Icarus 13 applies no SDF
+COND. `doc/cells.md` gives the cells' sizes, devices and drive, `doc/characterisation.md` how the
+Liberty and the transfer curves are made, `doc/datasheet.md` each cell's figures and margins at
+every corner, `reports/compare_kit.md` every cell beside the kit's at the typical, slow and fast
+corners, and `block/README.md` and `reports/block.md` the routed blocks.
 
 ## Commands
 
@@ -36,9 +40,10 @@ the extracted netlists `build/extracted/CELL.spice` (`signoff extract`), the cha
 `build/char/` (`make char`: ngspice, one process a cell, arc and corner, `JOBS` at a time, all
 cores by default), the Liberty files `build/lib/anvek_CORNER.lib` and the Verilog
 `build/cells/CELL/CELL.v` (`make lib`), each routed design `build/block/NAME/6_final.*`
-(`make block DESIGN=NAME` for one, the comparator by default: the platform under
-`build/platform`, then OpenROAD-flow-scripts from `$FLOW_HOME`, then OpenROAD's antenna check), the transfer curves and delay against load
-`build/vtc/` (`make vtc`) and the datasheet
+(`make block DESIGN=NAME` for the design under `block/NAME/`, the comparator by default: the
+platform under `build/platform` from the committed views, then OpenROAD-flow-scripts from
+`$FLOW_HOME` with synthesis and repair at slow_3p0V_125C, then OpenROAD's antenna check), the
+transfer curves and delay against load `build/vtc/` (`make vtc`) and the datasheet
 `build/datasheet/` with its plots (`make datasheet`). `make icarus DESIGN=NAME` runs a routed netlist against its
 RTL in Icarus, and `make block-report` writes `reports/block.md`. `.ci/run` installs what the project uses, runs both, and
 prints a stage table and `signoff/pending`. Inner loop while drawing: `make CELLS=an_inv_x1 gds
@@ -47,9 +52,12 @@ characterising, `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`. `make views`
 built LEF, Verilog, Liberty and datasheet to `cells/CELL/`, `lib/` and `doc/` for a commit; CI never runs it, so
 signoff's rebuilt check compares the committed with the built. `make compare` writes
 `reports/compare_kit.md` from the committed Liberty files and the kit's, pairing the typical,
-slow and fast corners by role. Benches: `make drive`
-(each cell's arcs into four `an_inv_x1`, on the extracted netlists), `make inv-vp` and
-`make buf-size` (sizing) and `make receiver-1p4V`.
+slow and fast corners by role. Benches: `make drive` writes `build/drive/table.md` from the
+extracted netlists, with each switching cell's arcs into four `an_inv_x1` and into four of
+itself, and each output's weakest drive current at half VDD against `an_inv_x1`'s (an xN cell
+must reach N within 15 %). `make hold` runs the outputs of `an_tie` under 1 uA at every corner,
+as the `hold_an_tie` bench does. `make inv-vp`, `make buf-size` and `make buf-x16-size` are the
+sizing sweeps on schematics, and `make receiver-1p4V` runs `an_inv_x1` as a BiCMOS receiver.
 
 ## What it needs
 

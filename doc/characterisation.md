@@ -1,12 +1,12 @@
 # Characterisation and Liberty
 
-`make char` characterises every cell with logic on the netlist that `signoff extract
-signoff/anvek.toml CELL` writes (`build/extracted/CELL.spice`, the very netlist that signoff's
-arcs check simulates), at each locked corner of `signoff/anvek.limits.toml`. `make lib` writes
-one Liberty a corner (`build/lib/anvek_CORNER.lib`) and each cell's Verilog
-(`build/cells/CELL/CELL.v`); `make views` copies both to `lib/` and `cells/CELL/` for a commit,
-and signoff's rebuilt check holds the committed files to the rebuilt ones. Inner loop:
-`make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`.
+`make char` characterises the eight logic cells, and the tie cell `an_tie` by its leakage alone, on
+the netlist that `signoff extract signoff/anvek.toml CELL` writes (`build/extracted/CELL.spice`,
+the very netlist that signoff's arcs check simulates), at each locked corner of
+`signoff/anvek.limits.toml`. `make lib` writes one Liberty a corner (`build/lib/anvek_CORNER.lib`)
+and each cell's Verilog (`build/cells/CELL/CELL.v`); `make views` copies both to `lib/` and
+`cells/CELL/` for a commit, and signoff's rebuilt check holds the committed files to the rebuilt
+ones. Inner loop: `make char CELLS=an_nand2_x1 CORNERS=typ_3p3V_25C`.
 
 ## Runs
 
@@ -18,6 +18,14 @@ each with one simulation thread (`char/ngspice.py`). A process loops over its 49
 jinja2 templates, `char/benches/arc.sp.j2`, `leakage.sp.j2` and `search.sp.j2`. Models: the
 kit's `cornerMOShv.lib`, section `mos_tt`, `mos_ss` or `mos_ff` by the corner's process, at the
 corner's temperature and supply.
+
+`an_tie` has outputs and no inputs, so it gets the leakage process alone, with no search and no
+arc. Its Liberty entry has the pins HI and LO with the functions `"1"` and `"0"`, its area and
+`cell_leakage_power`, and no `timing` group or `max_capacitance`.
+
+The arc of `an_buf_x16` is the costliest run. Measured while the cell was drawn, on a machine
+loaded with other jobs and not in a CI run, it took about 57 s a corner against 15 s for
+`an_buf_x4`'s arc, so the two figures give a ratio rather than a CI time.
 
 ## Definitions
 
@@ -32,7 +40,7 @@ corner's temperature and supply.
 | a grid point | two transients from the DC state, the input rising in one and falling in the other; each lasts 1.2 ramps plus six expected output transitions plus 0.3 ns, and the output must end within 0.1 % of VDD of its rail, else the run fails |
 | internal energy | the supply's energy over the transient, less the load's C VDD^2 where the output rises, less the leakage of the state the edge leaves over the transient's length; Liberty's `rise_power` and `fall_power` by output edge |
 | pin capacitance | the charge that the input source gives over its edge, divided by VDD, at input slew 0.25 ns and the least load; the greatest over the pin's side states; `capacitance` is the mean of rise and fall |
-| leakage | VDD times the supply current at the DC operating point of each input state, one `leakage_power` a state; `cell_leakage_power` is their mean |
+| leakage | VDD times the supply current at the DC operating point of each input state, one `leakage_power` a state; `cell_leakage_power` is their mean. A current under 1 fA either way is taken as none (`LEAST_CURRENT_A`), because the tie cell's devices, on with no drain bias, give a few 1e-18 A of either sign; more than 1 fA back into the supply stops the run |
 | area | width times height of the cell's LEF `SIZE` |
 | function | from the cell's function source, `cells/CELL/CELL.toml`, which also gives the Verilog's `assign` (`char/cells.py`) |
 
@@ -44,13 +52,13 @@ limits each stop the run with an error (`tests/test_char.py`).
 ## Side states
 
 An arc whose side inputs have more than one state that lets the input switch the output is
-simulated in each. Of the central cells only `B1` of `an_aoi21_x1` has more than one: A1 A2 =
+simulated in each. Of the library's cells only `B1` of `an_aoi21_x1` has more than one: A1 A2 =
 00, 01 and 10. Each gets a Liberty `timing` and `internal_power` group with its `when`, and the
 `timing` group its `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1` for `!A1 & A2`). A default group with
 no `when` keeps the greatest value of every table entry over the states, because signoff's arcs
 check takes the slowest state that a `when` allows. At the typical corner, at 0.25 ns and
 22.5 fF, B1's output rise takes 230 ps with 00 (two parallel PMOS in series with B1's), 293 ps
-with 01 and 274 ps with 10 (`lib/anvek_typ_3p3V_25C.lib` of commit 7dcefc2).
+with 01 and 274 ps with 10 (`lib/anvek_typ_3p3V_25C.lib` of commit 42e0253).
 
 ## Verilog
 
@@ -63,33 +71,56 @@ counted from 1: input slew 0.25 ns and the fourth load, 0.07 times the maximum c
 
 ## Figures
 
-From the Liberty files of commit 7dcefc2, which the `.ci/run` of that commit rebuilt equal
-(2026-12-20 11:10 UTC, signoff's rebuilt check). The maximum capacitance is set at `slow_3p0V_125C` for every cell. Before that
-corner was locked it was set at `slow_3p3V_125C` (`make lib` at commit ceb6bb1), so the 3.0 V
-supply lowers every cell's maximum capacitance, and with it every grid load, by 6 to 8 %:
+From the Liberty files of commit 42e0253, which the last `.ci/run` (a clean clone of that
+commit, ended 2026-12-20 13:18 UTC) rebuilt equal, with no entry different in any of the seven
+(signoff's rebuilt check). The maximum capacitance is the `max_capacitance` of each output pin,
+the same in every file. It is set at `slow_3p0V_125C` for every cell, and the search runs are
+those of that corner in the run's log.
 
-| cell | maximum capacitance (pF) | at slow_3p3V_125C before (pF) | change | loads (pF) |
-|---|---:|---:|---:|---|
-| an_inv_x1 | 0.2495 | 0.2667 | -6.4 % | 0.0012 to 0.2495 |
-| an_nand2_x1 | 0.2249 | 0.2435 | -7.6 % | 0.0011 to 0.2249 |
-| an_aoi21_x1 | 0.1405 | 0.1504 | -6.6 % | 0.001 to 0.1405 |
-| an_buf_x4 | 1.0371 | 1.1112 | -6.7 % | 0.0052 to 1.0371 |
+| cell | maximum capacitance (pF) | search runs | grid loads (pF) |
+|---|---:|---:|---|
+| an_inv_x1 | 0.2495 | 4 | 0.0012 to 0.2495 |
+| an_inv_x2 | 0.5012 | 4 | 0.0025 to 0.5012 |
+| an_inv_x4 | 1.0126 | 5 | 0.0051 to 1.0126 |
+| an_nand2_x1 | 0.2249 | 4 | 0.0011 to 0.2249 |
+| an_nor2_x1 | 0.142 | 4 | 0.001 to 0.142 |
+| an_aoi21_x1 | 0.1405 | 4 | 0.001 to 0.1405 |
+| an_buf_x4 | 1.0371 | 4 | 0.0052 to 1.0371 |
+| an_buf_x16 | 4.1943 | 5 | 0.021 to 4.1943 |
+| an_tie | none (no arc) | - | - |
+
+Before `slow_3p0V_125C` was locked, the maximum capacitance was set at `slow_3p3V_125C`
+(`make lib` at commit ceb6bb1): 0.2667 pF for `an_inv_x1`, 0.2435 for `an_nand2_x1`, 0.1504 for
+`an_aoi21_x1` and 1.1112 for `an_buf_x4`. The 3.0 V supply lowers each, and with it every grid
+load, by 6 to 8 %.
+
+The least grid load of `an_buf_x16` is 21 fF (0.005 of its 4.19 pF). In the routed comparator
+it drives the GT port, 20.8 fF with the route (0.8 fF of wiring and the constraint's 20 fF), so
+OpenSTA extrapolates below the table there.
+`tests/test_block.py` compares each routed stage's delay with the typical Liberty table and
+counts such a stage apart, allowing at most one.
 
 The Verilog's delay point (0.25 ns, fourth load) at each corner, rise / fall in ps, default arcs:
 
 | cell | arc | typ_3p3V_25C | typ_3p3V_m40C | typ_3p3V_125C | slow_3p3V_m40C | slow_3p3V_125C | slow_3p0V_125C | fast_3p6V_m40C |
 |---|---|---|---|---|---|---|---|---|
 | an_inv_x1 | A -> Y | 163 / 178 | 154 / 163 | 177 / 203 | 173 / 181 | 198 / 222 | 212 / 235 | 130 / 143 |
+| an_inv_x2 | A -> Y | 158 / 172 | 150 / 158 | 171 / 197 | 168 / 175 | 192 / 214 | 205 / 227 | 127 / 139 |
+| an_inv_x4 | A -> Y | 158 / 172 | 150 / 157 | 171 / 196 | 168 / 174 | 191 / 213 | 205 / 226 | 127 / 139 |
 | an_nand2_x1 | A -> Y | 173 / 149 | 164 / 130 | 187 / 184 | 183 / 147 | 209 / 203 | 222 / 221 | 141 / 111 |
 | an_nand2_x1 | B -> Y | 163 / 167 | 154 / 146 | 177 / 202 | 173 / 162 | 198 / 218 | 211 / 234 | 131 / 128 |
+| an_nor2_x1 | A -> Y | 163 / 153 | 152 / 139 | 182 / 177 | 175 / 155 | 210 / 192 | 229 / 205 | 126 / 121 |
+| an_nor2_x1 | B -> Y | 184 / 136 | 174 / 122 | 200 / 159 | 201 / 138 | 230 / 174 | 244 / 187 | 146 / 105 |
 | an_aoi21_x1 | A1 -> Y | 188 / 132 | 176 / 114 | 210 / 163 | 202 / 129 | 242 / 180 | 263 / 197 | 147 / 96 |
 | an_aoi21_x1 | A2 -> Y | 170 / 148 | 158 / 129 | 190 / 180 | 182 / 142 | 219 / 194 | 238 / 209 | 132 / 112 |
 | an_aoi21_x1 | B1 -> Y | 200 / 141 | 189 / 127 | 218 / 164 | 218 / 142 | 250 / 179 | 267 / 190 | 159 / 110 |
 | an_buf_x4 | A -> X | 292 / 301 | 265 / 279 | 338 / 342 | 297 / 316 | 374 / 385 | 401 / 413 | 231 / 238 |
+| an_buf_x16 | A -> X | 276 / 300 | 250 / 278 | 321 / 340 | 280 / 314 | 354 / 382 | 380 / 409 | 218 / 239 |
 
 The loads differ between cells, so the columns compare corners, not cells. `an_inv_x1` leaks
-0.54 pW at typ 25 C, 0.036 pW at typ -40 C and 221 pW at typ 125 C.
-`reports/compare_kit.md` sets the central cells beside the kit's (`make compare`).
+0.54 pW at typ 25 C, 0.036 pW at typ -40 C and 221 pW at typ 125 C, and `an_tie` 0 at every
+corner. `reports/compare_kit.md` sets every cell beside the kit's of the same function and drive
+(`make compare`), `an_tie` beside `sg13g2_tiehi` and `sg13g2_tielo` by area and leakage.
 
 ## Load axis
 
@@ -102,20 +133,21 @@ sweep of 41 loads with the same bench, run while the axis was chosen and not par
 found the Liberty optimistic there by up to 5.9 % (the inverter's rise).
 
 `make datasheet` measures the error at every corner, from the sweeps of `make vtc` (below), and
-`doc/datasheet.md` tables the worst of each cell at each corner. In `doc/datasheet.md` of commit
-7dcefc2 the greatest is -1.6 % (`an_aoi21_x1`, B1 falling with A1 = 1 and A2 = 0, between 9.8
-and 22.5 fF at slow_3p3V_m40C), and the greatest at typ_3p3V_25C and slow_3p0V_125C is -1.58 %
-(`an_inv_x1` rising at slow_3p0V_125C, between 7.5 and 17.5 fF). Every one is negative, so the
-Liberty stays slightly optimistic between grid loads. Only the input slew of the sweep, 0.25 ns,
-is measured. The axis is one for every cell, and a cell whose own error passes 3 % stops
-`make datasheet`.
+`doc/datasheet.md` tables the worst of each cell at each corner. In the `doc/datasheet.md` of
+commit 42e0253 the greatest is -1.75 % (`an_inv_x4` rising, between 30.4 and 70.9 fF at
+slow_3p0V_125C), and the greatest at typ_3p3V_25C is -1.58 % (`an_inv_x4` rising, between the
+same loads). Every one is negative, so the Liberty stays slightly optimistic between grid loads.
+Only the input slew of the sweep, 0.25 ns, is measured, and the sweep starts at each cell's least
+grid load, so it says nothing about the extrapolation below it. The axis is one for every cell,
+and a cell whose own error passes 3 % stops `make datasheet`.
 
 ## Transfer curves
 
 Each logic cell's static levels and noise margins come from DC sweeps of its extracted netlist:
 one input swept from 0 to VDD in 1 mV steps (3,301 points at 3.3 V), in each side state that
 lets it switch the output, the other inputs held at a rail. One ngspice process with one thread
-runs each sweep, and `char/vtc.py` reads the curve that ngspice writes.
+runs each sweep, and `char/vtc.py` reads the curve that ngspice writes. `an_tie` has no
+transfer curve. Its outputs are held by the bench `hold_an_tie` instead (`doc/cells.md`).
 
 | figure | definition |
 |---|---|
@@ -172,6 +204,10 @@ capacitance, leakage and energy again. What they do not simulate is tested here:
   committed report against the one the script writes now.
 - `tests/test_char.py`: function sources, corners, parsing and every limit of the run, the
   slowest side state with unequal tables in both orders.
+- `tests/test_tie.py`: the tie cell's leakage deck has no input; a supply current of 0.99 fA
+  either way is none, and 1.01 fA back into the supply fails the run; its Liberty and Verilog text;
+  a Liberty of the tie alone and a garbled tie result each fail; the hold figures just inside and
+  just past 10 mV, and the loaded figures at the typical corner against Ohm's law (5 %).
 - `tests/test_vtc.py`: the extractor against the reference's figures (the BiCMOS inverter of
   *Digital Electronics, 14. BiCMOS Technology: BiCMOS circuits*, section "Static transfer
   characteristic of inverter (b), and its levels and noise margins"), logistic curves with knees
