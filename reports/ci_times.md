@@ -1,98 +1,92 @@
 # CI times
 
-The last measured runs of `.ci/run`, each on a fresh clone of commit 7dcefc2 next to the
+The last measured runs of `.ci/run`, each on a fresh clone of commit 42e0253 next to the
 project's folder (so signoff's lock check ran), with an empty HOME, no PYENV_ROOT and the
 machine's `PDK=sky130A`: `env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" FLOW_HOME="$FLOW_HOME"
 PDK=sky130A HOME= .ci/run`, on 2026-12-20. The 8-core run used all 8 cores of this machine
-(ending 11:10 UTC); the 2-core run was the same command under `taskset -c 0,1` (ending 11:25
-UTC). Both ended with `SIGNOFF OPEN` (only pending rows open: the goals and margin rows of the
-cells not drawn yet) and exit 0. Library cells: an_inv_x1, an_nand2_x1, an_aoi21_x1, an_buf_x4,
-an_tap, an_fill4, an_fill1; the four with logic characterised, and their transfer curves swept,
-at the seven locked corners; the routed comparator.
+(ending 13:18 UTC); the 2-core run was the same command under `taskset -c 0,1` (ending 13:41
+UTC). Both ended with `SIGNOFF PASS anvek: 15 passed` and exit 0; pytest had 980 passed and the
+2 listed misses. Library cells: an_inv_x1, an_inv_x2, an_inv_x4, an_nand2_x1, an_nor2_x1,
+an_aoi21_x1, an_buf_x4, an_buf_x16, an_tie, an_tap, an_fill4, an_fill1; the eight with inputs
+characterised, and their transfer curves and delay against load swept, at the seven locked
+corners, the tie's leakage at each; the routed comparator and alu4.
 
 ## Stages (wall seconds)
 
 | stage | 8 cores | 2 cores | 2-core budget |
 |---|---|---|---|
-| install (apt, tools) | 0 | 0 | 180, with the venv |
-| venv (Python 3.12, pip from PyPI) | 47 | 49 | |
-| build (make: GDS, LEF, extraction, characterisation, Liberty, Verilog, block, transfer curves, datasheet) | 136 | 432 | 1200 |
-| - characterisation (`char/characterise.py`, JOBS = cores) | 84.2 | 329.4 | |
-| - transfer curves (`char/transfer.py`) | 7.8 | 28.9 | |
-| - delay against load (`char/load_sweep.py`) | 25.4 | 87.1 | |
-| - datasheet (`char/datasheet.py`) | 5.5 | 5.2 | |
-| - block flow (OpenROAD-flow-scripts, `make block`) | 48.7 | 84.2 | 480 |
-| test (make test) | 165 | 232 | |
-| - pytest (818 tests and 1 listed miss) | 106.9 | 99.4 | 240 |
-| - signoff run signoff/anvek.toml | 57.7 | 132.7 | 900 |
-| whole run (`time`) | 348 | 713 | 3000 |
+| install (apt, tools) | 0 | 1 | 180, with the venv |
+| venv (Python 3.12, pip from PyPI) | 48 | 45 | |
+| build (make: GDS, LEF, extraction, characterisation, Liberty, Verilog, blocks, transfer curves, datasheet) | 312 | 890 | 1200 |
+| - characterisation (`char/characterise.py`, JOBS = cores) | 257.4 | 685.7 | |
+| - transfer curves (`char/transfer.py`) | 13.6 | 36.3 | |
+| - delay against load (`char/load_sweep.py`) | 42.5 | 112.4 | |
+| - datasheet (`char/datasheet.py`) | 8.6 | 7.9 | |
+| - block flow, comparator | 146.3 | 66.6 | 480 for both |
+| - block flow, alu4 | 150.6 | 63.7 | |
+| test (make test) | 221 | 332 | |
+| - pytest (980 tests and 2 listed misses) | 141.0 | 142.1 | 240 |
+| - signoff run signoff/anvek.toml | 79.7 | 190.2 | 900 |
+| whole run (`time`) | 581 | 1268 | 3000 |
 
 The budgets are the plan's 2-core proposal for each stage (*Anvek: architecture*, section 14),
-the whole run at most 50 minutes; the block flow's 480 s is its own budget, inside the build
-stage here. The 3.6 V transfer curves of the earlier runs are gone: the fast corner now sweeps
-at 3.6 V with the others. The previous runs (commit 027077d, five corners) took 607 s on 8 cores
-and 865 s on 2, but their characterisation took 132.5 s on 8 cores where the same decks had
-taken 72.7 s a run before, so the run-to-run spread is as large as the change between them.
-pytest's ngspice benches run one at a time, so it gains little from more cores.
+the whole run at most 50 minutes. The block flows take the platform from the committed views,
+so under `make -j` they run beside the characterisation. On 8 cores each flow asks for all 8
+cores while the characterisation holds them, which is why each took twice as long there as on
+2 cores. The runs before this one (commit 7dcefc2, seven cells) took 348 s on 8 cores and 713 s
+on 2.
 
 ## Characterisation
 
-One ngspice process a (cell, arc, corner), 63 for the four cells at seven corners, plus one a
-(cell, corner) for leakage and 60 runs of the maximum-load search at the three ss corners.
-Process seconds, summed from each run folder's deck and output times in the 2-core run above:
+One ngspice process a (cell, arc, corner), 98 for the eight cells at seven corners, plus one a
+(cell, corner) for leakage (the tie's included) and the maximum-load search at the three ss
+corners. Process seconds, summed from each run folder's deck and output times in the 2-core run
+above:
 
-| cell | arcs | seconds an arc process | all its arc processes |
-|---|---:|---:|---:|
-| an_inv_x1 | 1 | 4.4 | 30.7 |
-| an_nand2_x1 | 2 | 6.5 | 90.3 |
-| an_aoi21_x1 | 5 (B1 in three side states) | 9.5 | 331.1 |
-| an_buf_x4 | 1 | 16.4 | 114.8 |
-| search (all cells) | | | 62.9 |
-| leakage (all cells) | | | 4.0 |
-| total | | | 634 |
+| cell | arcs | seconds an arc process | all its arc processes | search |
+|---|---:|---:|---:|---:|
+| an_inv_x1 | 1 | 4.4 | 31.0 | 4.9 |
+| an_inv_x2 | 1 | 9.8 | 68.6 | 6.5 |
+| an_inv_x4 | 1 | 14.9 | 104.5 | 9.1 |
+| an_nand2_x1 | 2 | 6.6 | 93.0 | 9.0 |
+| an_nor2_x1 | 2 | 6.4 | 90.1 | 10.1 |
+| an_aoi21_x1 | 5 (B1 in three side states) | 10.3 | 361.6 | 20.4 |
+| an_buf_x4 | 1 | 17.3 | 121.4 | 6.4 |
+| an_buf_x16 | 1 | 51.2 | 358.4 | 22.5 |
+| leakage (all cells) | | | 9.6 | |
+| total | | | 1238 | 89 |
 
-Wall time: 84.2 s on 8 cores and 329.4 s on 2, so the two cores stay busy. An inverter arc took
-4.4 s a process here and 7.3 s in the runs of 027077d, with another load axis and five corners;
-the spread between runs above is as large, so no cause is given.
+Wall time: 257.4 s on 8 cores and 685.7 s on 2, so the two cores stay busy (1327 process
+seconds). The x16 buffer's one arc costs as much as the AOI21's five: its extracted netlist has
+34 transistors against the x4's 10. The projection that this report made before these cells
+were drawn was about 1210 process seconds and a build stage of about 790 s on 2 cores. The x16 arc came out at
+51 s against the 49 s assumed, and the x2 and x4 inverters at 9.8 and 14.9 s against 4.8 and
+6.0 s, because their larger maximum capacitance stretches the transients' loads. The build stage
+took 890 s, and no grid or search was made cheaper.
 
-The transfer curves are one ngspice process a (cell, input, side state, corner), 63, each a DC
-sweep of 3,301 points; the delay against load is one process a (cell, arc, corner), 63, each 26
+The transfer curves are one ngspice process a (cell, input, side state, corner), 91, each a DC
+sweep of 3,301 points; the delay against load is one process a (cell, arc, corner), 98, each 26
 transients (the seven grid loads and the six middles between them).
-
-Projection to the first release's 13 cells at 7 corners, by arc count and netlist size, not
-run: 14 arcs (inverters x1, x2, x4 and buffers x4, x16 one each, NAND2 and NOR2 two each, AOI21
-five; the tie, tap and fills none) against 9 now. Per corner, at the 2-core seconds an arc
-process above, with the x2 and x4 inverters at 4.8 and 6.0 s (1.1 and 1.37 times the x1, as
-their netlists grow) and `an_buf_x16` at three times `an_buf_x4` (49 s, four times its output
-devices): 154 process seconds, 1080 at 7 corners, about 1210 with leakage and the search of
-eight logic cells, 1.9 times this characterisation. The build's stages overlap under `make -j`,
-so on 2 cores they add up to 534 s against the stage's 432 s. Scaled by 1.9 for the
-characterisation and the delay against load, by 1.6 for the transfer curves (14 sweeps a
-corner against 9), and with the block flow at 100 s and the datasheet at 10 s, they would add
-up to about 970 s, and at the same overlap the build stage would take about 790 s of its
-1200 s. With signoff's arcs, logic and spec grown by 1.6 (about 210 s), the whole run would
-take about 1200 s, inside 3000 s. The next cells are to be added with a 2-core run that
-measures this.
 
 ## signoff checks (from build/signoff/anvek/report.json)
 
 | check | 8 cores s | 2 cores s | status |
 |---|---|---|---|
-| arcs | 22.4 | 89.9 | pass |
-| spec (the four vtc_CELL benches at seven corners) | 20.0 | 76.6 | open (pending rows) |
-| logic | 18.9 | 67.5 | pass |
-| abutment | 19.3 | 41.9 | pass |
-| faults (5 entries) | 34.5 | 41.5 | pass |
-| routed | 8.7 | 31.9 | pass |
-| drc | 9.1 | 28.3 | pass |
-| lvs | 1.1 | 4.4 | pass |
-| pex | 1.1 | 4.4 | pass |
-| liberty | 1.1 | 2.4 | pass |
-| rebuilt | 1.2 | 1.1 | pass |
-| lef | 0.4 | 0.7 | pass |
-| original | 0.1 | 0.4 | pass |
+| arcs | 37.4 | 144.6 | pass |
+| spec (the eight vtc_CELL benches and hold_an_tie at seven corners) | 31.8 | 119.8 | pass |
+| logic | 29.1 | 104.5 | pass |
+| abutment | 28.5 | 49.1 | pass |
+| faults (5 entries) | 41.1 | 44.3 | pass |
+| routed | 10.5 | 47.1 | pass |
+| drc | 9.6 | 37.1 | pass |
+| lvs | 1.9 | 7.8 | pass |
+| pex | 1.9 | 7.8 | pass |
+| liberty | 2.1 | 3.7 | pass |
+| rebuilt | 2.0 | 2.1 | pass |
+| lef | 0.9 | 0.8 | pass |
+| original | 0.8 | 0.8 | pass |
 | lock | 0.1 | 0.1 | pass |
-| goals | 0 | 0 | open (pending rows) |
+| goals | 0 | 0 | pass |
 
 Checks run side by side, so their seconds add up to more than the signoff stage.
 
@@ -100,10 +94,10 @@ Checks run side by side, so their seconds add up to more than the signoff stage.
 
 | fault | build | 8 cores s | 2 cores s | caught by |
 |---|---|---|---|---|
-| thin_gate | `make build/gds/an_inv_x1.gds` | 3.4 | 4.8 | lvs:an_inv_x1 (sg13_lv_nmos in place of sg13_hv_nmos) |
-| ring_contacts | `make build/gds/an_inv_x1.gds` | 3.3 | 4.6 | lvs:an_inv_x1 (port VDD lacks a sg13_hv_pmos body) |
-| aoi21_swap_layout | `make build/gds/an_aoi21_x1.gds` | 3.3 | 4.4 | lvs:an_aoi21_x1 (devices wired differently) |
-| aoi21_swap_verilog | none (the patch edits the Verilog) | 16.2 | 16.4 | logic:an_aoi21_x1 (8 of 26 steps differ at typ_3p3V_25C) |
-| aoi21_fastest_state | none (its command builds the typical Liberty from build/char) | 12.3 | 10.7 | `tests/test_char_figures.py` (a default arc faster than a side state) |
+| thin_gate | `make build/gds/an_inv_x1.gds` | 4.3 | 6.0 | lvs:an_inv_x1 (sg13_lv_nmos in place of sg13_hv_nmos) |
+| ring_contacts | `make build/gds/an_inv_x1.gds` | 4.4 | 5.9 | lvs:an_inv_x1 (port VDD lacks a sg13_hv_pmos body) |
+| aoi21_swap_layout | `make build/gds/an_aoi21_x1.gds` | 4.3 | 6.2 | lvs:an_aoi21_x1 (devices wired differently) |
+| aoi21_swap_verilog | none (the patch edits the Verilog) | 30.6 | 31.6 | logic:an_aoi21_x1 (8 of 26 steps differ at typ_3p3V_25C) |
+| aoi21_fastest_state | none (its command builds the typical Liberty from build/char) | 11.0 | 8.7 | `tests/test_char_figures.py` (a default arc faster than a side state) |
 
 The Verilog fault reruns logic for every cell at seven corners in its copy, so it is the slowest.
