@@ -189,13 +189,13 @@ orfs = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -C $
        DESIGN_CONFIG=$(abspath block/$(1)/config.mk) PLATFORM_DIR=$(abspath build/platform) \
        PRE_FLOORPLAN_TCL=$(abspath block/dont_touch.tcl) WORK_HOME=$(abspath build/block/$(1)/work) NUM_CORES=$(JOBS)
 block_results = build/block/$(1)/work/results/anvek/$(call design_setting,$(1),DESIGN_NICKNAME)/base
+block_reports = build/block/$(1)/work/reports/anvek/$(call design_setting,$(1),DESIGN_NICKNAME)/base
 build/block/%/6_final.odb build/block/%/6_final.gds build/block/%/6_final.v build/block/%/6_final.spef \
 build/block/%/6_final.sdc: block/%/config.mk $$(wildcard block/$$*/*) build/platform/config.mk block/dont_touch.tcl \
-                           block/antennas.tcl block/antennas.py | $(STAMP)
+                           block/route_drc.py block/antennas.tcl block/antennas.py | $(STAMP)
 	rm -rf build/block/$*/work && mkdir -p build/block/$*/work
 	@$(call timed,block flow $*,$(call orfs,$*) > build/block/$*/work/flow.log 2>&1 || { tail -30 build/block/$*/work/flow.log; exit 1; })
-	@drc=build/block/$*/work/reports/anvek/$(call design_setting,$*,DESIGN_NICKNAME)/base/5_route_drc.rpt; \
-	  test -f $$drc -a ! -s $$drc || { echo "block: no $$drc, or OpenROAD's detailed route leaves violations in it"; exit 1; }
+	$(PY) block/route_drc.py $(call block_reports,$*)/5_route_drc.rpt
 	ODB=$(call block_results,$*)/6_final.odb openroad -no_init -no_splash -exit -threads 1 block/antennas.tcl \
 	  > build/block/$*/antennas.log 2>&1 \
 	  < /dev/null || { cat build/block/$*/antennas.log; exit 1; }

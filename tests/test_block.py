@@ -1,3 +1,4 @@
+import functools
 import json
 import os
 import re
@@ -15,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "block"))
 
 import antennas  # noqa: E402
 import report  # noqa: E402
+import route_drc  # noqa: E402
 from block import designs  # noqa: E402
 
 TYPICAL = os.path.join(ROOT, report.LIBERTY.format(cornerlist.typical().name))
@@ -51,6 +53,98 @@ def test_missing_or_garbled_count_fails(tmp_path, text):
 
 def test_missing_log_fails(tmp_path):
     assert antennas.main([str(tmp_path / "none.log")]) == 1
+
+
+# the detailed route's DRC report
+
+SHORT = os.path.join(CASES, "route_drc_short.rpt")
+SPACING = ("violation type: Metal Spacing\n\tsrcs: net:_03_ obstruction: \n"
+           "\tbbox = (27.4600, 36.8150) - (27.6420, 37.1050) on Layer Metal3\n")
+
+
+def short_text():
+    with open(SHORT) as stream:
+        return stream.read()
+
+
+def route_report(folder, text):
+    path = folder / "5_route_drc.rpt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_empty_route_report_passes(tmp_path, capsys):
+    assert route_drc.main([route_report(tmp_path, "")]) == 0
+    assert capsys.readouterr().out == "route_drc: no violation\n"
+
+
+def test_one_route_violation_fails_naming_it(capsys):
+    assert route_drc.main([SHORT]) == 1
+    message = capsys.readouterr().err
+    assert "leaves 1 violation: 1 Short on Metal2" in message
+    assert "Short on Metal2 at (27.46, 16.655) - (27.642, 16.945) um, net:_15_ net:net6" in message
+
+
+@pytest.mark.parametrize("shorts, spacings", [(2, 1), (1, 2)])
+def test_route_violations_counted_by_kind_and_layer(tmp_path, capsys, shorts, spacings):
+    text = short_text() * shorts + SPACING * spacings
+    assert route_drc.main([route_report(tmp_path, text)]) == 1
+    counts = {"Short on Metal2": shorts, "Metal Spacing on Metal3": spacings}
+    most, least = sorted(counts, key=counts.get, reverse=True)
+    assert f"leaves 3 violations: 2 {most}, 1 {least} " in capsys.readouterr().err
+
+
+def test_route_violations_past_the_listed_are_counted(tmp_path, capsys):
+    text = short_text() * (route_drc.LISTED + 1)
+    assert route_drc.main([route_report(tmp_path, text)]) == 1
+    message = capsys.readouterr().err
+    assert message.count("\n  Short on Metal2 at ") == route_drc.LISTED
+    assert message.endswith("\n  and 1 more\n")
+
+
+def test_route_violation_with_a_comment_is_read():
+    found = route_drc.violations(short_text().replace("\tbbox", "\tcomment: two nets\n\tbbox"))
+    assert [(violation.kind, violation.comment) for violation in found] == [("Short", "two nets")]
+
+
+def test_missing_route_report_fails(tmp_path, capsys):
+    assert route_drc.main([str(tmp_path / "5_route_drc.rpt")]) == 1
+    assert "the detailed route wrote no DRC report" in capsys.readouterr().err
+
+
+def test_unreadable_route_report_fails(tmp_path, capsys):
+    binary = tmp_path / "binary.rpt"
+    binary.write_bytes(b"violation type: Short\n\xff\xfe\n")
+    assert route_drc.main([str(binary)]) == 1
+    assert route_drc.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"route_drc: {binary} is not text",
+                                                    f"route_drc: cannot read {tmp_path}: Is a directory"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("\n", "line 1 is no 'violation type:' line"),
+    ("no violations\n", "line 1 is no 'violation type:' line"),
+    (SPACING.replace("violation type: Metal Spacing", "violation type: "), "line 1 is no 'violation type:'"),
+    (SPACING.replace("\tsrcs:", "\tsources:"), "line 2 is no 'srcs:' line"),
+    (SPACING.rsplit("\t", 1)[0], "the end of the report is no 'bbox"),
+    (SPACING.replace("27.6420", "27.64.20"), "line 3 is no 'bbox"),
+    (SPACING.replace(" on Layer Metal3", ""), "line 3 is no 'bbox"),
+    (SPACING + "\n", "line 4 is no 'violation type:' line"),
+])
+def test_garbled_route_report_fails(tmp_path, capsys, text, message):
+    assert route_drc.main([route_report(tmp_path, text)]) == 1
+    error = capsys.readouterr().err
+    assert "is not OpenROAD's DRC report" in error and message in error
+
+
+def test_make_block_runs_the_route_report_check():
+    # -W puts the block's rule, and nothing else, out of date; -n prints it without running
+    design = designs.read("alu4")
+    reports = design.logs.replace(os.path.join("work", "logs"), os.path.join("work", "reports"))
+    run = subprocess.run(["make", "-n", "-W", "block/route_drc.py", f"{design.build}/6_final.odb"],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert f".venv/bin/python block/route_drc.py {reports}/5_route_drc.rpt" in run.stdout.splitlines()
 
 
 # the designs under block/
@@ -217,6 +311,103 @@ def test_cell_area_and_utilisation_by_hand(name):
         by_hand / figures["finish__design__core__area"], rel=1e-3)
 
 
+# the constant from the tie cell
+
+INSTANCE = re.compile(r"^\s*(an_\w+)\s+(\S+)\s*\(([^;]*)\);", re.M)
+CONNECTION = re.compile(r"\.(\w+)\(\s*([^()\s]+)\s*\)")
+# buffer: (input, output)
+BUFFERS = {"an_buf_x4": ("A", "X"), "an_buf_x16": ("A", "X")}
+
+
+@functools.cache
+def output_pins():
+    library = compare.Library(TYPICAL)
+    return {compare.text(cell.args[0]): {compare.text(pin.args[0]) for pin in cell.get_groups("pin")
+                                         if compare.text(pin["direction"]) == "output"}
+            for cell in library.group.get_groups("cell")}
+
+
+def tie_path(netlist, port):
+    """[(cell, instance)] from the driver of `port` back to the an_tie whose HI it is, through
+    buffers alone; any other driver, none, or two on one net raise ValueError."""
+    outputs = output_pins()
+    drivers = {}
+    for cell, instance, pins in INSTANCE.findall(netlist):
+        if cell not in outputs:
+            raise ValueError(f"{instance} is an {cell}, which the Liberty does not hold")
+        connections = dict(CONNECTION.findall(pins))
+        for pin, net in connections.items():
+            if pin in outputs[cell]:
+                drivers.setdefault(net, []).append((cell, instance, pin, connections))
+
+    path = []
+    net = port
+    while True:
+        found = drivers.get(net, [])
+        if not found:
+            raise ValueError(f"nothing drives {net}")
+        if len(found) > 1:
+            raise ValueError(f"{net} has {len(found)} drivers: " + ", ".join(driver[1] for driver in found))
+        cell, instance, pin, connections = found[0]
+        if (cell, instance) in path:
+            raise ValueError(f"{net} comes from {instance} again: the buffers make a loop")
+        path.append((cell, instance))
+        if (cell, pin) == ("an_tie", "HI"):
+            return path
+        if BUFFERS.get(cell, (None, None))[1] != pin:
+            raise ValueError(f"{net} comes from {instance} ({cell} {pin}), neither a buffer nor an_tie HI")
+        if BUFFERS[cell][0] not in connections:
+            raise ValueError(f"{instance} ({cell}) has no net on {BUFFERS[cell][0]}")
+        net = connections[BUFFERS[cell][0]]
+
+
+def test_alu4_constant_comes_from_the_tie_cell():
+    design = designs.read("alu4")
+    with open(os.path.join(ROOT, design.build, "6_final.v")) as stream:
+        path = tie_path(stream.read(), "VALID")
+    assert path[-1][0] == "an_tie"
+    assert all(cell in BUFFERS for cell, _ in path[:-1])
+
+
+TIED = """module small_top (VALID, A);
+ output VALID;
+ input A;
+ wire net1;
+ wire net2;
+
+{}
+endmodule
+"""
+
+
+@pytest.mark.parametrize("cells, path", [
+    (" an_tie tie (.HI(VALID));", [("an_tie", "tie")]),
+    (" an_tie tie (.HI(net1),\n    .LO(net2));\n an_buf_x4 output1 (.A(net1),\n    .X(VALID));",
+     [("an_buf_x4", "output1"), ("an_tie", "tie")]),
+    (" an_tie tie (.HI(net2));\n an_buf_x4 buffer (.A(net2), .X(net1));\n an_buf_x16 output1 (.A(net1), .X(VALID));",
+     [("an_buf_x16", "output1"), ("an_buf_x4", "buffer"), ("an_tie", "tie")]),
+])
+def test_tie_through_buffers_is_followed(cells, path):
+    assert tie_path(TIED.format(cells), "VALID") == path
+
+
+@pytest.mark.parametrize("cells, message", [
+    (" an_tie tie (.LO(net2));\n an_inv_x1 flip (.A(net2), .Y(net1));\n an_buf_x4 output1 (.A(net1), .X(VALID));",
+     r"net1 comes from flip \(an_inv_x1 Y\)"),
+    (" an_buf_x4 output1 (.A(A), .X(VALID));", "nothing drives A"),
+    (" an_tie tie (.LO(net1));\n an_buf_x4 output1 (.A(net1), .X(VALID));", r"net1 comes from tie \(an_tie LO\)"),
+    (" an_tie tie (.LO(VALID));", r"VALID comes from tie \(an_tie LO\)"),
+    (" an_buf_x4 output1 (.X(VALID));", r"output1 \(an_buf_x4\) has no net on A"),
+    (" an_tie tie (.HI(VALID));\n an_inv_x1 flip (.A(A), .Y(VALID));", "VALID has 2 drivers: tie, flip"),
+    (" an_buf_x4 first (.A(net1), .X(VALID));\n an_buf_x4 second (.A(VALID), .X(net1));", "loop"),
+    (" an_tie tie (.HI(net1));\n an_buf_x2 output1 (.A(net1), .X(VALID));", "an_buf_x2, which the Liberty"),
+    (" assign VALID = 1'b1;", "nothing drives VALID"),
+])
+def test_constant_not_from_the_tie_fails(cells, message):
+    with pytest.raises(ValueError, match=message):
+        tie_path(TIED.format(cells), "VALID")
+
+
 STAGE = re.compile(r"^\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[\d.]+\s+([v^])\s+(\S+)/(\w+)\s+\((an_\w+)\)\s*$")
 INPUT = re.compile(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s+([v^])\s+(\S+)/(\w+)\s+\((an_\w+)\)\s*$")
 
@@ -275,7 +466,7 @@ def test_route_leaves_no_drc_violation(name):
         route = json.load(stream)
     assert route["detailedroute__route__drc_errors"] == 0
     reports = design.logs.replace(os.path.join("work", "logs"), os.path.join("work", "reports"))
-    assert os.path.getsize(os.path.join(ROOT, reports, "5_route_drc.rpt")) == 0
+    assert route_drc.main([os.path.join(ROOT, reports, "5_route_drc.rpt")]) == 0
 
 
 CLOCK = re.compile(r"^create_clock\b.*\s-period\s+(\S+)", re.M)

@@ -144,18 +144,6 @@ def test_script_reports_the_vectors(design, fixture, vectors, request):
     assert process.returncode == (1 if "did not apply the COND IOPATH" in process.stderr else 0)
 
 
-def test_alu4_constant_comes_from_the_tie_cell():
-    netlist = read(os.path.join(ROOT, ALU4.build, "6_final.v"))
-    ties = re.findall(r"^\s*an_tie\s+(\S+)\s*\(([^;]*)\);", netlist, re.M)
-    assert ties, "no an_tie in the routed alu4"
-    high = [name for name, pins in ties if re.search(r"\.HI\((\w+)\)", pins)]
-    assert high
-    # VALID from the tie's HI, directly or through the buffer that the flow puts on the port
-    valid = re.search(r"^\s*(an_\w+)\s+(\S+)\s*\([^;]*\.\w+\(VALID\)[^;]*\);", netlist, re.M)
-    assert valid, "nothing drives VALID"
-    assert valid.group(1) in ("an_tie", "an_buf_x4")
-
-
 # planted faults
 
 def test_fault_patch_says_it_is_a_test_bug():

@@ -93,9 +93,12 @@ timing repair buffers), and the filler step `an_fill4` and `an_fill1` in the gap
 
 ## Checks
 
-After the flow, `make block` fails unless the detailed router's DRC report
-(`build/block/NAME/work/reports/anvek/NAME/base/5_route_drc.rpt`) is there and empty. It then runs
-OpenROAD's `check_antennas` on the routed block
+After the flow, `make block` reads the detailed router's DRC report
+(`build/block/NAME/work/reports/anvek/NAME/base/5_route_drc.rpt`) with `route_drc.py`, which
+passes only an empty report. A missing or unreadable report fails, and so does any line out of
+OpenROAD's pattern (`violation type:`, `srcs:`, an optional `comment:`, then `bbox = ... on Layer`).
+For a report with violations it prints their count by kind and layer and lists the first ten with
+their boxes and nets. `make block` then runs OpenROAD's `check_antennas` on the routed block
 (`antennas.tcl`, log `build/block/NAME/antennas.log`) and fails unless it reports no net and no
 pin violation (`antennas.py`). Repair is not claimed: the library has no antenna diode cell.
 `make block-report` writes `reports/block.md` (`report.py`) for every design side by side, with
