@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from anvek import library, template
-from anvek.generators import buf, frame, nor2
+from anvek.generators import buf, frame, inv, nor2, tie
 from anvek.library import CELLS
 from anvek.primitives import hv_mos, rings
 from anvek.rules import GRID, RULES
@@ -352,6 +352,77 @@ def test_buf_x16_drain_strap_needs_room(width, fits):
     else:
         with pytest.raises(ValueError, match="NMOS: no room for the drain strap"):
             buf.draw_wide(layout, cell, **sizes)
+
+
+# generator guards, each a step inside and a step past its limit
+
+def generate(generator, sizes, refusal):
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("t")
+    if refusal is None:
+        generator(layout, cell, **sizes)
+        assert not region(layout, cell, "Metal1").is_empty()
+    else:
+        with pytest.raises(ValueError, match=f"^{re.escape(refusal)}$"):
+            generator(layout, cell, **sizes)
+
+
+def inside_and_past(inside, past, refusal):
+    return pytest.mark.parametrize("value, refusal", [(inside, None), (past, refusal)],
+                                   ids=["inside", "past"])
+
+
+@inside_and_past("1.695u", "1.69u", "PMOS: no room for the drain strap")
+def test_buf_x16_pmos_drain_strap_needs_room(value, refusal):
+    generate(buf.draw_wide, dict(buf.X16, pmos_width=value), refusal)
+
+
+NO_STAGE = "each row needs a first stage and two or more output fingers"
+XB_INTO_A = "the Xb riser runs into A"
+STAGE_CASES = [
+    ("first_nmos", 2, None), ("first_nmos", 1, XB_INTO_A), ("first_nmos", 0, NO_STAGE),
+    ("first_pmos", 2, None), ("first_pmos", 1, XB_INTO_A), ("first_pmos", 0, NO_STAGE),
+    ("output_nmos", 2, None), ("output_nmos", 1, NO_STAGE),
+    ("output_pmos", 2, None), ("output_pmos", 1, NO_STAGE),
+]
+
+
+@pytest.mark.parametrize("count, value, refusal", STAGE_CASES,
+                         ids=[f"{count}{value}" for count, value, _ in STAGE_CASES])
+def test_buf_x16_finger_counts(count, value, refusal):
+    # a first stage of one finger feeds Xb from region 0, left of the A pad, so the count
+    # check lets it through and the riser check refuses it
+    generate(buf.draw_wide, dict(buf.X16, **{count: value}), refusal)
+
+
+@inside_and_past("0.505u", "0.51u", XB_INTO_A)
+def test_buf_x16_xb_riser_clears_the_pmos_a_pad(value, refusal):
+    # an even NMOS first stage puts the Xb riser on region 1, and a longer PMOS gate moves
+    # the PMOS A pad right toward it
+    sizes = dict(buf.X16, sites=40, first_nmos=4, pmos_length=value)
+    generate(buf.draw_wide, sizes, refusal)
+
+
+@inside_and_past("0.6u", "0.605u", "a drain riser lies left of the X bar")
+def test_buf_x16_drain_risers_right_of_the_x_bar(value, refusal):
+    # fourteen PMOS output fingers after two first-stage ones put a drain riser on region 3,
+    # and a longer NMOS moves the Xb riser and the left end of the X bar past it
+    sizes = dict(buf.X16, first_pmos=2, output_pmos=14, nmos_length=value)
+    generate(buf.draw_wide, sizes, refusal)
+
+
+@inside_and_past("0.8u", "0.805u", "pins A and Y do not fit with their Via1 landings")
+def test_inv_a_landing_clears_y(value, refusal):
+    # past 0.8 um the middle of the A pads rounds to track 3, whose landing meets the Y column.
+    # at 0.8 um it lies exactly half-way, and round() keeps track 2
+    generate(inv.draw, dict(inv.X1, sites=5, nmos_length=value), refusal)
+
+
+@inside_and_past("0.525u", "0.53u", "HI does not fit between the PMOS gate pad and the VSS column")
+def test_tie_hi_clears_the_pmos_pad(value, refusal):
+    # a longer NMOS moves the PMOS gate pad right, toward the HI landing on track 3
+    generate(tie.draw, dict(tie.SIZES, sites=5, nmos_length=value), refusal)
 
 
 # pads and short
