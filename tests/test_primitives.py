@@ -373,6 +373,11 @@ def inside_and_past(inside, past, refusal):
                                    ids=["inside", "past"])
 
 
+@inside_and_past(2, 1, "the output stage needs two or more fingers, so that a drain lies between them")
+def test_buf_x4_output_fingers(value, refusal):
+    generate(buf.draw, dict(buf.X4, sites=8, fingers=value), refusal)
+
+
 @inside_and_past("1.695u", "1.69u", "PMOS: no room for the drain strap")
 def test_buf_x16_pmos_drain_strap_needs_room(value, refusal):
     generate(buf.draw_wide, dict(buf.X16, pmos_width=value), refusal)

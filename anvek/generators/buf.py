@@ -21,6 +21,8 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length, 
     canvas = frame.draw(layout, cell, sites)
     land = template.VIA1_LAND
     contact, space, end_cap = RULES["Cnt.a"], RULES["M1.b"], RULES["M1.c1"]
+    if fingers < 2:
+        raise ValueError("the output stage needs two or more fingers, so that a drain lies between them")
     # Xb|A|S|B|X|B|S|B|X|B|S, S the rail and B the output gates
     gates = fingers + 1
     pads = f"0:- 1-{fingers}:1"
