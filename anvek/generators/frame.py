@@ -94,3 +94,21 @@ def draw(layout, cell, sites, solid=False):
     canvas.pin("VDD", 0, snap(height - rail), width, snap(height + rail))
     canvas.box("prBoundary.boundary", 0, 0, width, height)
     return canvas
+
+
+def series_gate_contacts(canvas, device, track_x, kind):
+    """Contacts of a two-gate series device beside a riser on the output track at track_x: the
+    first gate's at its left edge, the second's right of the riser's Via1 landing. Returns the
+    riser (x0, x1) and the two contacts' x0."""
+    contact, space = RULES["Cnt.a"], RULES["M1.b"]
+    gate_a, gate_b = device["gates"]
+    riser = (snap(track_x - contact / 2), snap(track_x + contact / 2))
+    a_contact = snap(gate_a[0] + RULES["Cnt.d"])
+    b_contact = snap(track_x + template.VIA1_LAND + space)
+    if b_contact + contact > gate_b[1] - RULES["Cnt.d"] + TOLERANCE or \
+            a_contact + contact > riser[0] - space + TOLERANCE:
+        raise ValueError(f"{kind} gate contacts do not fit beside the Y riser")
+    row = device["contact_row"]
+    for x in (a_contact, b_contact):
+        canvas.box("Cont.drawing", x, row[0], snap(x + contact), row[1])
+    return riser, a_contact, b_contact

@@ -1,5 +1,5 @@
 from .. import template
-from ..geom import TOLERANCE, snap
+from ..geom import snap
 from ..primitives import hv_mos
 from ..rules import RULES
 from . import frame
@@ -35,16 +35,8 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
                                      pmos_x0)
 
     # NMOS gate contacts, A at the left edge of its gate and B right of the Y riser
-    gate_a, gate_b = nmos["gates"]
-    riser = (snap(track["Y"] - contact / 2), snap(track["Y"] + contact / 2))
-    a_contact = snap(gate_a[0] + RULES["Cnt.d"])
-    b_contact = snap(track["Y"] + land + space)
-    if b_contact + contact > gate_b[1] - RULES["Cnt.d"] + TOLERANCE or \
-            a_contact + contact > riser[0] - space + TOLERANCE:
-        raise ValueError("NMOS gate contacts do not fit beside the Y riser")
+    riser, a_contact, b_contact = frame.series_gate_contacts(canvas, nmos, track["Y"], "NMOS")
     row = nmos["contact_row"]
-    for x in (a_contact, b_contact):
-        canvas.box("Cont.drawing", x, row[0], snap(x + contact), row[1])
     contact_metal1 = snap(row[0] - end_cap)
 
     # Y jog over the B gate, riser over the node

@@ -35,16 +35,8 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
                                      pmos_x0)
 
     # PMOS gate contacts, A at the left edge of its gate and B right of the Y riser
-    gate_a, gate_b = pmos["gates"]
-    riser = (snap(track["Y"] - contact / 2), snap(track["Y"] + contact / 2))
-    a_contact = snap(gate_a[0] + RULES["Cnt.d"])
-    b_contact = snap(track["Y"] + land + space)
-    if b_contact + contact > gate_b[1] - RULES["Cnt.d"] + TOLERANCE or \
-            a_contact + contact > riser[0] - space + TOLERANCE:
-        raise ValueError("PMOS gate contacts do not fit beside the Y riser")
+    riser, a_contact, b_contact = frame.series_gate_contacts(canvas, pmos, track["Y"], "PMOS")
     row = pmos["contact_row"]
-    for x in (a_contact, b_contact):
-        canvas.box("Cont.drawing", x, row[0], snap(x + contact), row[1])
     contact_metal1 = snap(row[1] + end_cap)
 
     # Y jog under the B gate contact, riser over the node
