@@ -211,6 +211,10 @@ def read_ports(text, top):
     return ports
 
 
+def input_bits(ports):
+    return sum(port.width for port in ports if port.direction == "input")
+
+
 def header(ports, top, reference):
     """tb_design.vh for tb_routed.v: the inputs as one stimulus, the first input most significant,
     the outputs of the device and the reference as two buses, and the SHOW_ macros."""
@@ -221,7 +225,7 @@ def header(ports, top, reference):
             if port.direction == direction:
                 position -= port.width
                 bits[port.name] = (position + port.width - 1, position)
-    inputs = sum(port.width for port in ports if port.direction == "input")
+    inputs = input_bits(ports)
     if inputs > MAX_INPUT_BITS:
         raise Failure(f"{top} has {inputs} input bits; every vector is simulated, so at most {MAX_INPUT_BITS}")
     outputs = sum(port.width for port in ports if port.direction == "output")
@@ -428,7 +432,7 @@ def check(design, netlist=None, rtl=None, sdf=None, trace=None):
         text = stream.read()
     ports = read_ports(text, design.top)
     design_header = header(ports, design.top, design.reference)
-    vectors = 2 ** sum(port.width for port in ports if port.direction == "input")
+    vectors = 2 ** input_bits(ports)
     reasons = coverage(cells, read_models(sorted(glob.glob(MODELS))), read_instances(text))
     dropped = {path.line for cell in cells for path in cell.paths if path.condition is not None}
     output = simulate(netlist, rtl, sdf, design_header, trace)

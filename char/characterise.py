@@ -265,7 +265,7 @@ def leakage(cell, corner, values):
         current = -values[f"leak_{number}"]
         if current < -LEAST_CURRENT_A:
             raise ValueError(f"{cell.name} {corner.name}: the supply takes {current:g} A in state {state}")
-        out.append((state, max(current, 0.0) * corner.vdd if abs(current) >= LEAST_CURRENT_A else 0.0))
+        out.append((state, current * corner.vdd if current >= LEAST_CURRENT_A else 0.0))
     return out
 
 

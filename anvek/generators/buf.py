@@ -100,7 +100,6 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length, 
     return canvas
 
 
-
 X16 = {"sites": 36, "nmos_width": "0.95u", "nmos_length": "0.45u", "pmos_width": "1.84u",
        "pmos_length": "0.4u", "first_nmos": 3, "first_pmos": 4, "output_nmos": 11,
        "output_pmos": 16}

@@ -112,3 +112,15 @@ def series_gate_contacts(canvas, device, track_x, kind):
     for x in (a_contact, b_contact):
         canvas.box("Cont.drawing", x, row[0], snap(x + contact), row[1])
     return riser, a_contact, b_contact
+
+
+def input_strip(track_x, contact_x, pad, y_track_x, left):
+    """(x0, x1) of an input's Metal1 strip from its gate contact at contact_x to the other row's
+    pad, wide enough for its Via1 landing on track_x and clear of the Y landing on y_track_x (the
+    strip lies left of Y when `left`)."""
+    land, contact, space = template.VIA1_LAND, RULES["Cnt.a"], RULES["M1.b"]
+    x0 = min(snap(track_x - land), contact_x, pad[0])
+    x1 = max(snap(track_x + land), snap(contact_x + contact), pad[2])
+    if left:
+        return x0, min(x1, snap(y_track_x - land - space))
+    return max(x0, snap(y_track_x + land + space)), x1

@@ -55,12 +55,7 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
     # A and B, NMOS contact up to the PMOS pad
     for net, x, pad in (("A", a_contact, pmos["pads"][0]), ("B", b_contact, pmos["pads"][1])):
         canvas.box("Metal1.drawing", x, contact_metal1, snap(x + contact), row[1])
-        x0 = min(snap(track[net] - land), x, pad["metal1"][0])
-        x1 = max(snap(track[net] + land), snap(x + contact), pad["metal1"][2])
-        if net == "A":
-            x1 = min(x1, snap(track["Y"] - land - space))
-        else:
-            x0 = max(x0, snap(track["Y"] + land + space))
+        x0, x1 = frame.input_strip(track[net], x, pad["metal1"], track["Y"], net == "A")
         canvas.pin(net, x0, row[1], x1, pad["metal1"][1])
         canvas.box("Metal1.drawing", x0, row[1], x1, pad["metal1"][3])
 

@@ -55,12 +55,7 @@ def draw(layout, cell, sites, nmos_width, nmos_length, pmos_width, pmos_length):
     # A and B, NMOS pad up to the PMOS contact
     for net, x, pad in (("A", a_contact, nmos["pads"][0]), ("B", b_contact, nmos["pads"][1])):
         canvas.box("Metal1.drawing", x, row[0], snap(x + contact), contact_metal1)
-        x0 = min(snap(track[net] - land), x, pad["metal1"][0])
-        x1 = max(snap(track[net] + land), snap(x + contact), pad["metal1"][2])
-        if net == "A":
-            x1 = min(x1, snap(track["Y"] - land - space))
-        else:
-            x0 = max(x0, snap(track["Y"] + land + space))
+        x0, x1 = frame.input_strip(track[net], x, pad["metal1"], track["Y"], net == "A")
         canvas.pin(net, x0, pad["metal1"][3], x1, row[0])
         canvas.box("Metal1.drawing", x0, pad["metal1"][1], x1, row[0])
 
