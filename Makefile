@@ -39,7 +39,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold
+.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-bicmos signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold
 all: venv gds lef lib blocks vtc datasheet
 
 venv: $(STAMP)
@@ -131,7 +131,11 @@ pytest: all
 signoff: all
 	@$(call timed,signoff run anvek,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u STAGE_TIMES signoff run signoff/anvek.toml)
 
-test: pytest signoff
+# the BiCMOS blocks; its benches are the project's own commands in .venv
+signoff-bicmos: | $(STAMP)
+	@$(call timed,signoff run bicmos,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u STAGE_TIMES signoff run signoff/bicmos.toml)
+
+test: pytest signoff signoff-bicmos
 
 # drawn checks only
 signoff-drawn: gds lef
