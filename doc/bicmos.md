@@ -1,20 +1,196 @@
-# BiCMOS drivers (not built yet)
+# BiCMOS drivers
 
-The BiCMOS drivers are planned in *Anvek: architecture*, section 12, and listed as not built in
-`signoff/pending` (`bicmos:*`, `study:hbt_limits`, `study:bicmos_circuits`, `study:bicmos_soa`,
-`study:bicmos_table`). This page carries the rules that the part must keep when it is built.
+The library has three BiCMOS drivers for the control logic next to `sg13g2_io`. Each takes the row
+cells' 3.3 V levels at its inputs and drives its output on the chip's 1.2 V core supply VDDB with
+two npn13G2 HBTs, the upper one (Q0) from VDDB and the lower one (Q1) to VSS. A thick-oxide receiver
+restores the output to 3.3 V levels.
 
-## Rules added before the part is built
+| block | function | output swing | ports |
+|---|---|---|---|
+| `bicmos_full` | Y = !A | 0 to VDDB | A, Y, VDDB, VSS |
+| `bicmos_nand2` | Y = !(A & B) | 0 to VDDB | A, B, Y, VDDB, VSS |
+| `bicmos_totem` | Y = !A | none at VDDB (see below) | A, Y, VDDB, VSS |
+| `bicmos_receiver` | Y = A | A at VDDB levels, Y at VDD levels | A, Y, VDDB, VDD, VSS |
 
-- **A 3.3 V receiver restores the driver's level** (second review, case 1, in the review table
-  `doc/design_review.rst`). The blocks run on VDDB <= 1.4 V, so a full-swing driver's high
-  level is at most 1.4 V, and a 3.3 V row cell does not read it as a 1: `an_inv_x1` at
-  VDD = 3.3 V, fed 1.4 V, gives 3.01 V at its output, so it reads the driver's 1 as a 0, and
-  draws 64 uA from VDD (the bench's own measurements put the inverter's VIL at 1.40 V and VIH
-  at 1.88 V; typical corner, 25 C, on the netlist from `signoff extract`; run
-  `make receiver-1p4V` on 2026-12-19). So:
-  - each BiCMOS block is followed by a thick-oxide receiver that restores VDDB levels to 3.3 V, and
-    a bench row drives, through the load, that receiver at every corner;
-  - the table's delay, maximum rate and supply current are taken at the receiver's restored 3.3 V
-    output, so that the comparison with `an_buf_x16` compares equal jobs (both ending at a 3.3 V
-    level with their 50 % points on the same swing), and the receiver's current is counted.
+The blocks exist as schematics (`bicmos/BLOCK.cdl`, with Verilog models beside them). Their layouts
+as LEF blocks are not drawn yet, so every row of their sign-off is held on the schematic, and the
+layout checks stand in `signoff/pending`.
+
+## Limits of the npn13G2
+
+| limit | value | sense | where it was read |
+|---|---|---|---|
+| `vce_max` | 1.6 V | model card's SOA limit | `sg13g2_hbt_mod.lib`, model `npn13G2_NX_vbic` |
+| `vbe_max` | 1.6 V | model card's SOA limit | same |
+| `vbc_max` | 5.1 V | model card's SOA limit | same |
+| BVCEO | 1.4 V | minimum (target 1.6 V) | *SG13G2 Process Specification*, section 3.1, NPN13G2_BVCEO |
+| BVCBO | 3.8 V | minimum (target 4.8 V) | same, NPN13G2_BVCBO |
+| BVEBO | 1.0 V | minimum (target 1.6 V) | same, NPN13G2_BVEBO |
+| collector current | 3 mA per emitter | model's valid range (ic < 0.003 Nx A) | `sg13g2_hbt_mod.lib`, header |
+| collector current | 3.5 mA | NPN13G2_ICMAX | *SG13G2 Process Specification*, section 3.1 |
+
+The emitter is fixed at 0.07 um by 0.90 um (*SG13G2 Layout Rules*, section 6.1.1, and rule
+npn13G2.a, whose minimum and maximum emitter length are both 0.90 um). A larger device is Nx such
+emitters in a row, Nx from 1 to 10. The model scales its currents, charges and capacitances with
+Nx and its resistances with 1/Nx, and the breakdown voltages do not scale. The process
+specification measures each breakdown on one emitter: BVCEO extrapolated from the VCE(IC) curve at
+0.3 to 0.75 mA/um2 (measurement A.p), BVCBO with the emitter open at 0.1 uA (A.q), BVEBO with the
+collector open at 1 uA (A.r).
+
+ngspice applies the model card's three limits to |VBE|, |VBC| and |VCE|, so a reverse VBE and a
+forward VBC count as well.
+
+### Which limit binds
+
+| junction | off, base open | off, base held to the emitter by a MOS | conducting |
+|---|---|---|---|
+| collector-emitter | BVCEO, 1.4 V | `vce_max`, 1.6 V | BVCEO, 1.4 V |
+| emitter-base, reversed | BVEBO, 1.0 V | BVEBO, 1.0 V | not reversed |
+| collector-base, reversed | BVCBO, 3.8 V | BVCBO, 3.8 V | BVCBO, 3.8 V |
+
+With the base open, any avalanche current at the collector flows out through the emitter and is
+multiplied by the HBT's gain, which is the case that BVCEO measures. BVCEO is taken from the
+conducting curve, so it binds a conducting HBT too. A MOS that holds the base to the emitter takes
+the avalanche current away from the emitter junction, so the breakdown rises towards BVCBO. The
+process specification gives no figure for that state, so the model card's 1.6 V binds there. The
+emitter-base and collector-base junctions break down on their own, whatever the third terminal
+does, so BVEBO and BVCBO bind in every state. In every case the process minimum is below the model
+card, so the minimum binds.
+
+The sign-off rows follow this table. The locked rows hold each block's largest |VCE|, reverse VBE
+and |VBC| to the model card. The project adds, for every block, the largest |VCE| while no MOS
+holds the base to the emitter against 1.4 V, the reverse VBE against 1.0 V, |VBC| against 3.8 V,
+the collector current per emitter against 3 mA, and ngspice's own SOA warnings against none. A base
+counts as held while a MOS, or two in series, between base and emitter has its gate at least 0.9 V
+past its source.
+
+## Supply
+
+The blocks run on VDDB, the chip's 1.2 V core supply, at 1.08 to 1.32 V. Every SG13G2 chip next to
+`sg13g2_io` has it. It comes into each block on a power pin on Metal3 or above, and the block has
+no VDD pin, because no stage of the three blocks runs on VDD. The receiver is the one circuit on
+both supplies.
+
+An HBT that is off can see the whole supply across its collector and emitter. The lower HBT does
+when the output is high, and the upper one when the output is low, under a DC load at the output
+and after a power-up. At 1.32 V that stays 0.08 V below BVCEO's minimum and 0.28 V below
+`vce_max`. The reverse voltages across the emitter junctions stay near 0 V, because the upper
+HBT's base is discharged to the output and not to VSS (a base at 0 V under an output at 1.32 V would
+reverse that junction past BVEBO), and the lower HBT's emitter is on VSS.
+
+The 0.08 V margin leaves no room for the inputs' 3.3 V edges. A first version gated the output
+stage's MOS directly from the 3.3 V input, as the reference circuits do. When such a MOS turns off,
+its channel charge and gate overlap kick the output. At fast_1p32V_3p6V_m40C, with 50 fF and the
+receiver at the output and 20 ps input edges, the output fell to -0.25 V, so the upper HBT saw
+1.64 V, past `vce_max` and BVCEO. It was still 1.57 V with 100 ps edges, and 1.55 V with
+`an_buf_x16` as the driver (scratch runs on 2026-12-20, not kept). So every input now drives only a
+first inverter on VDDB, and a second inverter gives the same polarity, so that every gate of the
+output stage swings 0 to VDDB. That keeps the kicks to about 0.04 V and costs NMOS drive, because
+the output stage's NMOS gates see 1.08 to 1.32 V instead of 3.3 V.
+
+| supply or pin | level |
+|---|---|
+| VDDB | 1.08, 1.2, 1.32 V (slow, typical, fast) |
+| inputs A, B | 0 V and VDD of the row cells: 3.0, 3.3, 3.6 V at the same corners |
+| output Y of `bicmos_full` and `bicmos_nand2` | 0 V and VDDB |
+| receiver output | 0 V and VDD |
+
+The input supply is the row cells' own at the same process corner, which the locked corners pair
+with VDDB (`signoff/bicmos.limits.toml`).
+
+## Circuits
+
+Each input goes through two inverters on VDDB (AN, then AP). The output stage of `bicmos_full` is
+as follows.
+
+| device | from, to | gate | size | job |
+|---|---|---|---|---|
+| MP0 | VDDB, B1 | AP | 1.84/0.40 | upper base drive |
+| MN0 | B1, Y | AP | 0.65/0.45 | upper base discharge, to the output |
+| MP2 | Y, B2 | AN | 7.36/0.40 (4 fingers) | lower base drive, from the output |
+| MN2 | B2, VSS | AN | 0.65/0.45 | lower base discharge |
+| MP1 | VDDB, Y | AP | 7.36/0.40 (4 fingers) | full-swing pull-up |
+| MN3 | Y, VSS | AP | 1.30/0.45 (2 fingers) | full-swing pull-down |
+| Q0 | VDDB, Y | B1 | Nx = 4 | upper HBT |
+| Q1 | Y, VSS | B2 | Nx = 8 | lower HBT |
+| MPA, MNA | AN | A | 7.36/0.40, 2.60/0.45 | first inverter, sized for an input of about 18 fF |
+| MPB, MNB | AP | AN | 3.68/0.40, 1.30/0.45 | second inverter |
+
+The lower HBT's base drive comes from the output through a PMOS gated by AN, so that it works while
+the output is above a PMOS threshold. An NMOS from the output gated at VDDB levels would see only
+VDDB - VBE, about 0.3 V, on its gate, and the lower HBT then hardly conducts. The lower base
+discharge is gated by AN too, so that it is off while the output falls and on from the first moment
+of the rise. Gated from B1, as in the reference's circuit, it stayed on through the fall, because
+B1 follows the output down, and took the lower HBT's base current.
+
+`bicmos_nand2` has the same output stage in NAND form: MP0, MP1 and MN2 in parallel for A and B,
+MN0, MN3 and the two PMOS of the lower base drive in series. Its lower base drive is two 7.36 um
+PMOS, its pull-up two 3.68 um PMOS and its pull-down two 1.95 um NMOS. Q0 has Nx = 6 and Q1 Nx = 8.
+`bicmos_totem` is `bicmos_full` without MP1 and MN3.
+
+The receiver makes the inverse of its input with an inverter on VDDB and feeds both to a
+cross-coupled level shifter on VDD, whose 3.9 um NMOS win over 0.3/0.6 um PMOS loads with VDDB on
+their gates. An inverter on VDD buffers the result.
+
+### Totem pole
+
+`bicmos_totem` has no swing worth the name. Its output rises until the upper HBT's VBE has fallen
+to what the remaining current needs, and falls until the lower HBT's base drive runs out, and the
+two ends overlap. After 100 ns at 1 pF the output moves 0.09 V at the typical corner and none at
+fast_1p32V_3p6V_m40C or slow_1p08V_3p0V_m40C. Only at 125 C does it reach 0.3 to 0.8 V. This is
+the result of VDDB - 2 VBE below 0 V, listed in `signoff/pending`, and not designed away.
+
+## Safe operation
+
+Each block's bench `soa_BLOCK` (`bicmos/soa.py`) runs, at every corner, a DC sweep of each input
+and of all inputs together, a transient at 2 ns period with 20 ps edges into 50 fF, a transient
+with whole swings into 5 pF, ramps of VDDB and of VDD from 0 V in 1 ns and in 100 ns with the inputs
+low and high, and a 1 kOhm load at the output to VSS and to VDDB with the inputs low and high. It
+takes every HBT's terminals from the netlist it is given, so it reads the extracted netlist in the
+same way once the layout exists.
+
+Largest figures over every run, HBT and corner (`signoff run signoff/bicmos.toml` at commit
+d40b74f, 2026-12-20):
+
+| block | \|VCE\| | \|VCE\| unheld | reverse VBE | \|VBC\| | IC per emitter | SOA warnings |
+|---|---|---|---|---|---|---|
+| `bicmos_full` | 1.361 V | 1.360 V | 0.126 V | 1.413 V | 2.36 mA | 0 |
+| `bicmos_nand2` | 1.348 V | 1.321 V | 0.172 V | 1.439 V | 2.29 mA | 0 |
+| `bicmos_totem` | 1.320 V | 1.152 V | 0.242 V | 1.320 V | 2.59 mA | 0 |
+| bound | 1.6 V | 1.4 V | 1.0 V | 3.8 V | 3 mA | 0 |
+
+Every HBT stays below 1.4 V collector to emitter at every corner and temperature, held or not, so
+no row relies on the held state. The largest |VCE| of `bicmos_full`, 1.361 V at
+fast_1p32V_3p6V_m40C, is the output's 0.04 V kick below 0 V as the MOS pull-down turns off.
+
+## Delay through the receiver
+
+Each block's bench `path_BLOCK` (`bicmos/path.py`) drives 1 pF and the receiver, with 50 ps input
+edges and 100 ns half periods. Its rows hold the output's swing after 100 ns to 0.9 VDDB, every
+input vector read correctly by the receiver in DC, and the delays from the input's 50 % point to
+the receiver output's.
+
+| block | rise, typical | fall, typical | rise, slowest corner | fall, slowest corner | bound |
+|---|---|---|---|---|---|
+| `bicmos_full` | 5.75 ns | 3.32 ns | 18.5 ns | 16.3 ns | 25 ns |
+| `bicmos_nand2` | 9.16 ns | 3.64 ns | 33.1 ns | 21.0 ns | 40 ns rise, 30 ns fall |
+
+The slowest corner is slow_1p08V_3p0V_m40C for both. Figures from the same run as the safe-operation
+table.
+
+## Discharge fault
+
+The fault `bicmos_discharge` (`tests/faults/bicmos_discharge.patch`) removes MN2 from
+`bicmos_full`. The lower HBT's base then keeps its charge from the fall, and the HBT sinks current
+against the pull-up through the whole rise. The rise row fails with 82.6 ns against 25 ns at
+slow_1p08V_3p0V_m40C, and at four of the five corners (`signoff run signoff/bicmos.toml --only
+faults` at commit 3eb4724).
+
+## Receiver rule
+
+A 3.3 V row cell does not read VDDB levels. `an_inv_x1` at VDD = 3.3 V, fed 1.4 V, gives 3.01 V at
+its output, so it reads the driver's 1 as a 0, and draws 64 uA from VDD. The bench's own
+measurements put the inverter's VIL at 1.40 V and VIH at 1.88 V (typical corner, 25 C, on the
+netlist from `signoff extract`, run `make receiver-1p4V` on 2026-12-19). So every block is followed
+by `bicmos_receiver` in every bench, and the table's delay, maximum rate and supply current are
+taken at the receiver's 3.3 V output, the receiver's current counted.
