@@ -39,7 +39,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold
+.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size bicmos-size clean drive vtc datasheet hold
 all: venv gds lef lib blocks vtc datasheet
 
 venv: $(STAMP)
@@ -151,6 +151,10 @@ buf-x16-size: | $(STAMP)
 # inverter as BiCMOS receiver
 receiver-1p4V: build/extracted/an_inv_x1.spice | $(STAMP)
 	$(PY) -m char.ngspice build/bicmos/receiver_1p4V bicmos/benches/receiver_1p4V.sp 'v\(y\)|-?i\(vdd\)|vp|vil|vih'
+
+# BiCMOS device sizes against delay and SOA figures, two ngspice processes at a time (developers)
+bicmos-size: | $(STAMP)
+	$(PY) -m bicmos.size --out build/bicmos/size.md --runs build/bicmos/size
 
 # the tie cell's outputs under load at every corner, as the hold_an_tie bench runs them (developers)
 hold: build/extracted/an_tie.spice | $(STAMP)
