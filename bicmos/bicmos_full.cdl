@@ -11,10 +11,10 @@ MNB AP AN VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=2 m=1
 MP0 B1 AP VDDB VDDB sg13_hv_pmos w=1.84u l=0.4u ng=1 m=1
 MN0 B1 AP Y VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1
 * lower base drive from the output, and its discharge to VSS
-MP2 B2 AN Y VDDB sg13_hv_pmos w=7.36u l=0.4u ng=4 m=1
+MP2 B2 AN Y VDDB sg13_hv_pmos w=11.04u l=0.4u ng=6 m=1
 MN2 B2 AN VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1
 * full-swing paths
-MP1 Y AP VDDB VDDB sg13_hv_pmos w=7.36u l=0.4u ng=4 m=1
+MP1 Y AP VDDB VDDB sg13_hv_pmos w=11.04u l=0.4u ng=6 m=1
 MN3 Y AP VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=2 m=1
 Q0 VDDB B1 Y VSS npn13G2 Nx=4
 Q1 Y B2 VSS VSS npn13G2 Nx=8

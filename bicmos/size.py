@@ -234,8 +234,9 @@ SWEEPS = (
            ("vce_unheld_v", FAST_COLD)), FAST_COLD),
     Sweep("Lower base drive (MP2)",
           "MP2 (gate AN) feeds B2 from Y, so its width sets how hard Q1 is turned on.",
-          "MP2", "width", (3.68, 7.36, 11.04),
-          (*(("fall_ns", corner) for corner in DELAY_CORNERS), ("ic_peak_ma", FAST_COLD)), FAST_COLD),
+          "MP2", "width", (3.68, 7.36, 11.04, 14.72),
+          (*(("fall_ns", corner) for corner in DELAY_CORNERS), ("ic_peak_ma", FAST_COLD),
+           ("vce_unheld_v", FAST_COLD)), FAST_COLD),
     Sweep("MOS pull-down (MN3)",
           "MN3 takes Y to VSS after Q1 stops conducting. The charge of the MOS gates kicks Y below 0 V, "
           "so a wider MN3 can cost margin on the unheld VCE.",
@@ -247,7 +248,7 @@ SWEEPS = (
           (("ic_peak_ma", FAST_COLD), ("fall_ns", TYPICAL)), FAST_COLD, (TYPICAL,)),
     Sweep("MOS pull-up (MP1)",
           "MP1 takes Y to VDDB after Q0 runs out of base-emitter voltage.",
-          "MP1", "width", (5.52, 7.36, 11.04),
+          "MP1", "width", (5.52, 7.36, 11.04, 14.72),
           (*(("rise_ns", corner) for corner in DELAY_CORNERS), ("vce_unheld_v", FAST_COLD)), FAST_COLD),
 )
 
