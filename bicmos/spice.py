@@ -42,6 +42,8 @@ def corners(path=LIMITS):
         raise ValueError(f"no limits file {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}") from None
+    if data.get("kit") != ngspice.KIT:
+        raise ValueError(f"{path}: kit {data.get('kit')!r}, not {ngspice.KIT}")
     out = []
     for entry in data.get("corner", []):
         try:
@@ -51,6 +53,8 @@ def corners(path=LIMITS):
             raise ValueError(f"{path}: cannot read corner {entry!r}") from None
         if corner.process not in MOS or corner.hbt not in HBT:
             raise ValueError(f"{path}: corner {corner.name} has process {corner.process!r}, hbt {corner.hbt!r}")
+        if corner.name in [known.name for known in out]:
+            raise ValueError(f"{path}: corner {corner.name} is given twice")
         out.append(corner)
     if not out:
         raise ValueError(f"{path}: no [[corner]]")
@@ -68,13 +72,16 @@ def signoff_corner(environ=None):
     """The corner that signoff names in SIGNOFF_* variables; a missing or garbled one raises."""
     environ = os.environ if environ is None else environ
     try:
-        return Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], environ["SIGNOFF_HBT"],
-                      float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_VDDB"]),
-                      float(environ["SIGNOFF_TEMP"]))
+        corner = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], environ["SIGNOFF_HBT"],
+                        float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_VDDB"]),
+                        float(environ["SIGNOFF_TEMP"]))
     except KeyError as missing:
         raise ValueError(f"signoff did not set {missing.args[0]}") from None
     except ValueError as error:
         raise ValueError(f"cannot read signoff's corner: {error}") from None
+    if corner.process not in MOS or corner.hbt not in HBT:
+        raise ValueError(f"signoff's corner {corner.name} has process {corner.process!r}, hbt {corner.hbt!r}")
+    return corner
 
 
 def joined_lines(text):
@@ -147,14 +154,20 @@ def hbts(text, cell):
     for line in body:
         words = line.split()
         plain = [word for word in words if "=" not in word]
-        if len(plain) < 6 or plain[5].lower() != HBT_MODEL:
+        models = [word.lower() for word in plain[1:] if word.lower().startswith(HBT_MODEL)]
+        if not models:
             continue
+        # the limits here are npn13G2's, so a variant or a five-terminal form is refused, not skipped
+        if models != [HBT_MODEL] or len(plain) != 6 or plain[5].lower() != HBT_MODEL:
+            raise ValueError(f"{line!r} is not a four-terminal {HBT_MODEL}")
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
         try:
-            emitters = round(float(params.get("nx", "1")) * float(params.get("m", "1")))
+            count = float(params.get("nx", "1")) * float(params.get("m", "1"))
         except ValueError:
             raise ValueError(f"cannot read the emitter count of {line!r}") from None
-        found.append(Hbt(plain[0], plain[1], plain[2], plain[3], emitters))
+        if not count.is_integer() or count < 1:
+            raise ValueError(f"{line!r} has {count:g} emitters")
+        found.append(Hbt(plain[0], plain[1], plain[2], plain[3], int(count)))
     if not found:
         raise ValueError(f"subcircuit {cell} holds no {HBT_MODEL}")
     return ports, found
