@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -155,8 +156,8 @@ def simulate(name, body, header, netlist, folder):
 
 
 def read_data(text, columns):
-    """[{column: value}] of a wrdata file with vector names; missing columns or a garbled number
-    raise."""
+    """[{column: value}] of a wrdata file with vector names; missing or other columns, or a garbled
+    or non-finite number raise."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
         raise ValueError("the data file holds no points")
@@ -164,15 +165,21 @@ def read_data(text, columns):
     wanted = [name for name, _ in columns]
     if len(header) != len(wanted) + 1:
         raise ValueError(f"the data file has {len(header)} columns, not {len(wanted) + 1}")
+    expected = [vector.lower() for _, vector in columns]
+    if [name.lower() for name in header[1:]] != expected:
+        raise ValueError(f"the data file holds {' '.join(header[1:])}, not {' '.join(expected)}")
     points = []
     for words in lines[1:]:
         if len(words) != len(header):
             raise ValueError(f"a data line has {len(words)} values, not {len(header)}")
         try:
-            values = [float(word) for word in words[1:]]
+            values = [float(word) for word in words]
         except ValueError:
             raise ValueError(f"cannot read the data line {' '.join(words)!r}") from None
-        point = dict(zip(wanted, values))
+        # a nan would lose every comparison in figures() and drop the point unseen
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"the data line {' '.join(words)!r} is not finite")
+        point = dict(zip(wanted, values[1:]))
         point["0"] = 0.0
         points.append(point)
     return points
