@@ -60,14 +60,18 @@ def read_levels(out, count):
         raise ValueError(f"{len(found)} printed values, not {4 * count}")
     points = []
     for index in range(count):
-        chunk = dict(found[4 * index:4 * index + 4])
-        points.append((chunk["v(y)"], chunk["v(r)"], chunk["i(vddb)"], chunk["i(vdd)"]))
+        names = [name for name, _ in found[4 * index:4 * index + 4]]
+        if names != ["v(y)", "v(r)", "i(vddb)", "i(vdd)"]:
+            raise ValueError(f"operating point {index} printed {' '.join(names)}")
+        points.append(tuple(value for _, value in found[4 * index:4 * index + 4]))
     return points
 
 
 def level_figures(cell, ports, points, vdd):
     """Output levels, swing and the count of vectors that the receiver reads wrongly."""
     inputs = inputs_of(ports)
+    if len(points) != 2 ** len(inputs):
+        raise ValueError(f"{len(points)} operating points for {len(inputs)} inputs")
     logic = function(cell)
     highs, lows, wrong = [], [], 0
     for vector, (y, r, _, _) in zip(itertools.product((0, 1), repeat=len(inputs)), points):
@@ -149,12 +153,22 @@ def settled(rows):
     """(high, low) of the block's output at the end of each half period of the input."""
     times = [row[0] for row in rows]
     ends = [1.0 + HALF_NS, 1.0 + 2 * HALF_NS]
+    # wrdata prints nine digits, so the last point may read a hair under the stop time
+    if times[-1] < ends[-1] * 1e-9 * (1 - 1e-9):
+        raise ValueError(f"the data end at {times[-1] * 1e9:g} ns, before {ends[-1]:g} ns")
     values = []
     for end in ends:
         index = max(i for i, time in enumerate(times) if time <= end * 1e-9)
         values.append(rows[index][2])
     # the input is high in the first half period, so an inverting block's output is low there
     return values[1], values[0]
+
+
+def slowest(found):
+    """{figure: greatest} over each input's {figure: value}. A figure that some input lacks is left
+    out, so an input whose edge never reached the receiver cannot hide behind another's."""
+    names = set.intersection(*(set(figures) for figures in found)) if found else set()
+    return {name: max(figures[name] for figures in found) for name in names}
 
 
 def measure(cell, corner, header, block_netlist, folder, load_pf=LOAD_PF):
@@ -170,15 +184,16 @@ def measure(cell, corner, header, block_netlist, folder, load_pf=LOAD_PF):
     out = spice.run(levels_deck(cell, ports, load_pf, header, netlists), os.path.join(folder, "levels"))
     figures = level_figures(cell, ports, read_levels(out, 2 ** len(inputs)), corner.vdd)
 
+    found = []
     for pin in inputs:
         run_folder = os.path.join(folder, f"edges_{pin.lower()}")
         spice.run(edges_deck(cell, ports, load_pf, header, netlists, pin), run_folder)
         with open(os.path.join(run_folder, DATA)) as stream:
             rows = read_table(stream.read(), 4)
-        for name, value in delays(rows, corner.vdd).items():
-            figures[name] = max(figures.get(name, value), value)
+        found.append(delays(rows, corner.vdd))
         high, low = settled(rows)
         figures["swing_v"] = min(figures.get("swing_v", high - low), high - low)
+    figures.update(slowest(found))
     figures["swing_share"] = figures["swing_v"] / corner.vddb
     return figures
 
