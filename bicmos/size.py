@@ -324,7 +324,7 @@ def measure(job, text, cell, out):
             found = path.measure(cell, corner, header, netlist, folder, LOAD_PF)
             result.figures = {f"path.{name}": value for name, value in found.items()}
         else:
-            best, warnings = soa.measure(cell, corner, header, netlist, folder)
+            best, _, warnings = soa.measure(cell, corner, header, netlist, folder)
             result.figures = {f"soa.{name}": value for name, (value, _, _) in best.items()}
             result.figures["soa.soa_warnings"] = warnings
             result.hbts = {f"soa.{name}": hbt for name, (_, hbt, _) in best.items()}

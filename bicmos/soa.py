@@ -186,7 +186,8 @@ def read_data(text, columns):
 
 
 def held(hbt, transistors, point, ports, connections):
-    """True when on MOS, at most two in series, join the HBT's base to its emitter."""
+    """True when on MOS, at most two in series through an inner net, join the HBT's base to its
+    emitter."""
     def net(name):
         return top_net(name, ports, connections)
 
@@ -196,12 +197,15 @@ def held(hbt, transistors, point, ports, connections):
             return gate - min(drain, source) >= HOLD_VGS
         return max(drain, source) - gate >= HOLD_VGS
 
+    def beyond(nodes):
+        return {b for a, b in edges if a in nodes} | {a for a, b in edges if b in nodes}
+
     base, emitter = net(hbt.base), net(hbt.emitter)
     edges = [(net(mos.drain), net(mos.source)) for mos in transistors if on(mos)]
-    reached = {base}
-    for _ in range(2):
-        reached |= {b for a, b in edges if a in reached} | {a for a, b in edges if b in reached}
-    return emitter in reached
+    first = beyond({base})
+    # a path through a port, the output above all, is the base drive or a rail, not a hold
+    outer = {top_net(port, ports, connections) for port in ports}
+    return emitter in first | beyond(first - outer - {"0"})
 
 
 def figures(points, hbts, transistors, ports, connections):
@@ -238,12 +242,25 @@ def worst(results):
     return best
 
 
+def greatest(results):
+    """{figure: (value, run)} over {run: {figure: (value, hbt)}}, the greatest of each that was
+    found at all."""
+    best = {}
+    for run_name, found in results.items():
+        for figure, (value, _) in found.items():
+            if value != float("-inf") and (figure not in best or value > best[figure][0]):
+                best[figure] = (value, run_name)
+    return best
+
+
 def measure(cell, corner, header, netlist_path, folder):
+    """(worst over every HBT, {hbt: its own greatest figures}, SOA warning count)."""
     with open(netlist_path) as stream:
         ports, hbts, transistors = devices(stream.read(), cell)
     connections = ["0" if port == "vss" else port for port in ports]
     columns = vectors(ports, hbts, transistors, connections)
     results = {}
+    each = {hbt.name: {} for hbt in hbts}
     warnings = 0
     for name, body in runs(cell, ports, connections, columns, corner).items():
         run_folder = os.path.join(folder, name)
@@ -252,13 +269,23 @@ def measure(cell, corner, header, netlist_path, folder):
         with open(os.path.join(run_folder, DATA)) as stream:
             points = read_data(stream.read(), columns)
         results[name] = figures(points, hbts, transistors, ports, connections)
-    return worst(results), warnings
+        for hbt in hbts:
+            each[hbt.name][name] = figures(points, [hbt], transistors, ports, connections)
+    return worst(results), {hbt: greatest(found) for hbt, found in each.items()}, warnings
 
 
-def report(best, warnings):
-    lines = [f"{figure} = {best[figure][0]:.4g}" for figure in FIGURES]
+def report(best, each, warnings):
+    """Each figure once for every HBT that has it, so that a row judges them all, then where the
+    worst of each came from."""
+    lines = []
+    for figure in FIGURES:
+        lines += [f"{figure} = {found[figure][0]:.4g}" for found in each.values() if figure in found]
     lines.append(f"soa_warnings = {warnings}")
-    lines += [f"# {figure}: {hbt} in {run_name}" for figure, (_, hbt, run_name) in best.items()]
+    for hbt, found in each.items():
+        lines.append(f"# {hbt}: " + ", ".join(
+            f"{figure} {found[figure][0]:.4g} in {found[figure][1]}" if figure in found
+            else f"{figure} none (held at every point)" for figure in FIGURES))
+    lines += [f"# worst {figure}: {hbt} in {run_name}" for figure, (_, hbt, run_name) in best.items()]
     return "\n".join(lines)
 
 
@@ -277,11 +304,11 @@ def main(argv=None):
             corner = spice.corner(args.corner or spice.corners()[0].name)
             folder = os.path.abspath(os.path.join(args.out, args.cell, corner.name))
             header, netlist = spice.write_inputs(folder, corner, [args.cell])
-        best, warnings = measure(args.cell, corner, header, netlist, folder)
+        best, each, warnings = measure(args.cell, corner, header, netlist, folder)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"bicmos.soa: {error}", file=sys.stderr)
         return 1
-    print(report(best, warnings))
+    print(report(best, each, warnings))
     return 0
 
 

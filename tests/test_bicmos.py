@@ -318,6 +318,13 @@ def test_lower_hbt_held_to_vss():
     assert not held(LOWER, transistors, point(x1_g1=soa.HOLD_VGS - 0.001))
 
 
+def test_path_through_the_output_is_not_held():
+    drive = [soa.Mos("MP2", "b2", "g1", "y", "p"), soa.Mos("MN3", "y", "g2", "vss", "n")]
+    assert not held(LOWER, drive, point(y=0.6, x1_b2=0.6, x1_g1=-1.0, x1_g2=ON))
+    inner = [soa.Mos("MN2A", "b2", "g1", "n2", "n"), soa.Mos("MN2B", "n2", "g2", "vss", "n")]
+    assert held(LOWER, inner, point(x1_g1=ON, x1_g2=ON))
+
+
 # SOA: the greatest of each figure
 
 # the upper HBT has the greatest VCE (first point) and reverse VBE (second), the lower one the
@@ -379,6 +386,25 @@ def test_worst_of_a_figure_never_found_raises():
     assert found["vce_unheld_v"][0] == -math.inf
     with pytest.raises(ValueError, match="no run gave vce_unheld_v$"):
         soa.worst({"dc_a": found})
+
+
+def test_greatest_skips_figures_never_found():
+    runs = {"dc_a": {"vce_v": (1.0, "XQ1"), "vce_unheld_v": (-math.inf, "")},
+            "tran_50f": {"vce_v": (1.2, "XQ1"), "vce_unheld_v": (-math.inf, "")}}
+    assert soa.greatest(runs) == {"vce_v": (1.2, "tran_50f")}
+    assert soa.greatest(dict(reversed(list(runs.items())))) == {"vce_v": (1.2, "tran_50f")}
+
+
+def test_report_prints_every_hbt_under_each_figure():
+    each = {"XQ0": {figure: (1.0, "dc_a") for figure in soa.FIGURES},
+            "XQ1": {figure: (1.3, "tran_50f") for figure in soa.FIGURES if figure != "vce_unheld_v"}}
+    best = {figure: (1.3, "XQ1", "tran_50f") for figure in soa.FIGURES}
+    lines = soa.report(best, each, 0).splitlines()
+    printed = [line for line in lines if not line.startswith("#")]
+    assert printed.count("vce_v = 1") == 1 and printed.count("vce_v = 1.3") == 1
+    assert printed.count("vce_unheld_v = 1") == 1 and not any(l.startswith("vce_unheld_v = 1.3") for l in printed)
+    assert printed[-1] == "soa_warnings = 0"
+    assert any("XQ1" in line and "vce_unheld_v none" in line for line in lines)
 
 
 # SOA: ngspice's warnings
@@ -653,7 +679,7 @@ def test_overdriven_hbt_agrees_with_ngspice(tmp_path, monkeypatch):
         return outputs[-1]
 
     monkeypatch.setattr(spice, "run", kept)
-    best, warnings = soa.measure("soa_overdrive", corner, header, netlist, str(tmp_path / "soa"))
+    best, each, warnings = soa.measure("soa_overdrive", corner, header, netlist, str(tmp_path / "soa"))
     stated = [float(value) for out in outputs for value in re.findall(r"\|Vce\|=(\S+) has exceeded", out)]
     assert len(outputs) == 15
     assert warnings == sum(out.count(" has exceeded ") for out in outputs) > 0
@@ -664,7 +690,7 @@ def test_overdriven_hbt_agrees_with_ngspice(tmp_path, monkeypatch):
 def test_bicmos_full_typical_inside_the_model_card(tmp_path):
     corner = spice.corner(TYPICAL)
     header, netlist = spice.write_inputs(str(tmp_path), corner, ["bicmos_full"])
-    best, warnings = soa.measure("bicmos_full", corner, header, netlist, str(tmp_path))
+    best, each, warnings = soa.measure("bicmos_full", corner, header, netlist, str(tmp_path))
     card = model_card()
     value = {figure: found[0] for figure, found in best.items()}
     assert warnings == 0
