@@ -723,3 +723,42 @@ def test_discharge_fault_fails_the_rise_row(tmp_path):
 
 def test_bicmos_full_meets_the_rise_row(tmp_path):
     assert rise_at_slow_cold(tmp_path, spice.cdl_path("bicmos_full")) <= rise_bound()
+
+
+# SOA: integration settings tried in turn
+
+def test_stalled_run_tries_the_next_setting(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name="bench.sp"):
+        setting = re.search(r"^\.option (.*) warn=1", deck, re.M).group(1)
+        tried.append(setting)
+        if len(tried) < 3:
+            raise spice.Stalled("Timestep too small")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert soa.simulate("tran_5000f", ["V1 a 0 0"], "h.spice", "n.spice", str(tmp_path)) == "ok"
+    assert tried == list(soa.SETTINGS[:3])
+
+
+def test_run_stalled_under_every_setting_raises(monkeypatch, tmp_path):
+    def run(deck, folder, name="bench.sp"):
+        raise spice.Stalled("Timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(RuntimeError, match="stalled under every setting"):
+        soa.simulate("tran_5000f", ["V1 a 0 0"], "h.spice", "n.spice", str(tmp_path))
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name="bench.sp"):
+        tried.append(deck)
+        raise RuntimeError("ngspice failed: unknown subckt")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        soa.simulate("tran_5000f", ["V1 a 0 0"], "h.spice", "n.spice", str(tmp_path))
+    assert len(tried) == 1
