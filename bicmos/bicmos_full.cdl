@@ -3,8 +3,8 @@
 .SUBCKT bicmos_full A Y VDDB VSS
 *.PININFO A:I Y:O VDDB:B VSS:B
 * input to VDDB levels
-MPA AN A VDDB VDDB sg13_hv_pmos w=7.36u l=0.4u ng=4 m=1
-MNA AN A VSS VSS sg13_hv_nmos w=2.6u l=0.45u ng=4 m=1
+MPA AN A VDDB VDDB sg13_hv_pmos w=9.2u l=0.4u ng=5 m=1
+MNA AN A VSS VSS sg13_hv_nmos w=3.25u l=0.45u ng=5 m=1
 MPB AP AN VDDB VDDB sg13_hv_pmos w=3.68u l=0.4u ng=2 m=1
 MNB AP AN VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=2 m=1
 * upper base drive, and its discharge to the output
