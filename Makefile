@@ -39,8 +39,8 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
-.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold
-all: venv gds lef lib blocks vtc datasheet
+.PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size clean drive vtc datasheet hold bicmos
+all: venv gds lef lib blocks vtc datasheet bicmos
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -114,15 +114,24 @@ build/datasheet/datasheet.md: $(VTC_RESULTS) $(LOAD_RESULTS) $(ALL_CORNERS:%=bui
 
 datasheet: build/datasheet/datasheet.md
 
+# the BiCMOS drivers against an_buf_x16 on their schematics; make views copies the table to doc/
+BICMOS_DEPS := bicmos/table.py bicmos/path.py bicmos/spice.py bicmos/soa.py char/ngspice.py $(wildcard bicmos/*.cdl) \
+               cells/an_buf_x16/an_buf_x16.cdl cells/an_inv_x1/an_inv_x1.cdl signoff/bicmos.limits.toml
+build/bicmos/table.md build/bicmos/table.json &: $(BICMOS_DEPS) | $(STAMP)
+	@$(call timed,bicmos table,$(PY) -m bicmos.table --out build/bicmos --jobs $(JOBS))
+
+bicmos: build/bicmos/table.md
+
 # the comparison with the kit's cells, from the committed Liberty files (developers)
 compare: | $(STAMP)
 	$(PY) -m char.compare --out reports/compare_kit.md
 
 # copy built views (developers)
-views: lef lib datasheet
+views: lef lib datasheet bicmos
 	for c in $(CELLS); do cp build/cells/$$c/$$c.lef build/cells/$$c/$$c.v cells/$$c/; done
 	mkdir -p lib && cp build/lib/anvek_site.lef $(ALL_CORNERS:%=build/lib/anvek_%.lib) lib/
 	cp build/datasheet/datasheet.md doc/datasheet.md
+	cp build/bicmos/table.md doc/bicmos_table.md
 
 pytest: all
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)

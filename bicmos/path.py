@@ -145,10 +145,10 @@ def delays(rows, vdd):
     return found
 
 
-def settled(rows):
+def settled(rows, half_ns=HALF_NS):
     """(high, low) of the block's output at the end of each half period of the input."""
     times = [row[0] for row in rows]
-    ends = [1.0 + HALF_NS, 1.0 + 2 * HALF_NS]
+    ends = [1.0 + half_ns, 1.0 + 2 * half_ns]
     values = []
     for end in ends:
         index = max(i for i, time in enumerate(times) if time <= end * 1e-9)
