@@ -149,10 +149,10 @@ def delays(rows, vdd):
     return found
 
 
-def settled(rows):
+def settled(rows, half_ns=HALF_NS):
     """(high, low) of the block's output at the end of each half period of the input."""
     times = [row[0] for row in rows]
-    ends = [1.0 + HALF_NS, 1.0 + 2 * HALF_NS]
+    ends = [1.0 + half_ns, 1.0 + 2 * half_ns]
     # wrdata prints nine digits, so the last point may read a hair under the stop time
     if times[-1] < ends[-1] * 1e-9 * (1 - 1e-9):
         raise ValueError(f"the data end at {times[-1] * 1e9:g} ns, before {ends[-1]:g} ns")
