@@ -510,10 +510,11 @@ def render(data):
               "The receivers' outputs are left open, so at the least loads the maximum rate is that of "
               "an unloaded 3.3 V gate. The supply currents hold the load's charge and the receiver's "
               "current, but not the input source's.", "",
-              "The BiCMOS blocks were sized for an input capacitance of about 18 fF. The schematic figure "
-              "of an_buf_x16 differs from the 17.9 fF of its typical Liberty, which was measured on the "
-              "netlist extracted from its layout. The Liberty's maximum capacitance of an_buf_x16 is "
-              "4.19 pF, so the 5 pF rows load it past its characterised range.", ""]
+              "The BiCMOS blocks' first inverters are sized so that their input capacitance by this "
+              "table's measure equals that of an_buf_x16 on its schematic. The typical Liberty gives "
+              "an_buf_x16 17.9 fF, measured on the netlist extracted from its layout, where each finger "
+              "is a device of its own. The Liberty's maximum capacitance of an_buf_x16 is 4.19 pF, so "
+              "the 5 pF rows load it past its characterised range.", ""]
     moving = {}
     for row in data["rows"]:
         if row["swing_drift_v"] > DRIFT_V:

@@ -9,9 +9,10 @@ with antenna areas; the library has a Liberty file at each of the seven locked c
 4-bit comparator routed with every row cell, beside a 4-bit ALU on the same platform (`block/`).
 Each logic cell's transfer curves give its levels and noise margins, which signoff holds at every
 corner, and `doc/datasheet.md` tables them with the delay against load. All twelve row cells of
-the first release are drawn. The BiCMOS driver blocks follow, and the next release adds level
-shifters to the 1.2 V core, sequential cells and more drives (`doc/design_review.rst` and
-`signoff/pending` say what is built and what is not).
+the first release are drawn. The three BiCMOS drivers (`bicmos/`) exist as schematics on the 1.2 V
+core supply, with their safe operation and delay held at every BiCMOS corner (`doc/bicmos.md`);
+their layouts follow, and the next release adds level shifters to the 1.2 V core, sequential cells
+and more drives (`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
 
 The row-cell library is signed off. The last `signoff run signoff/anvek.toml`, run by `.ci/run` on
 a clean clone of commit 42e0253 (8 cores, empty HOME, ended 2026-12-20 13:18 UTC, exit 0), passes
@@ -33,7 +34,7 @@ corners, and `block/README.md` and `reports/block.md` the routed blocks.
 ## Commands
 
     make          # sets up .venv (Python 3.12) and builds every view under build/
-    make test     # pytest, then signoff run signoff/anvek.toml, whole
+    make test     # pytest, then signoff run signoff/anvek.toml and signoff/bicmos.toml, whole
 
 `make` writes `build/gds/CELL.gds`, `build/cells/CELL/CELL.lef`, `build/lib/anvek_site.lef`,
 the extracted netlists `build/extracted/CELL.spice` (`signoff extract`), the characterisation
@@ -58,6 +59,10 @@ itself, and each output's weakest drive current at half VDD against `an_inv_x1`'
 must reach N within 15 %). `make hold` runs the outputs of `an_tie` under 1 uA at every corner,
 as the `hold_an_tie` bench does. `make inv-vp`, `make buf-size` and `make buf-x16-size` are the
 sizing sweeps on schematics, and `make receiver-1p4V` runs `an_inv_x1` as a BiCMOS receiver.
+`make bicmos` (part of `make`) writes the BiCMOS blocks' comparison with `an_buf_x16`
+(`build/bicmos/table.md`, copied to `doc/bicmos_table.md` by `make views`), and `make bicmos-size`
+their sizing study (`build/bicmos/size.md`). `python -m bicmos.soa BLOCK --corner NAME` and
+`python -m bicmos.path BLOCK --corner NAME` run one block's benches outside signoff.
 
 ## What it needs
 
