@@ -17,5 +17,5 @@ MN2 B2 AN VSS VSS sg13_hv_nmos w=0.65u l=0.45u ng=1 m=1
 MP1 Y AP VDDB VDDB sg13_hv_pmos w=11.04u l=0.4u ng=6 m=1
 MN3 Y AP VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=2 m=1
 Q0 VDDB B1 Y VSS npn13G2 Nx=4
-Q1 Y B2 VSS VSS npn13G2 Nx=8
+Q1 Y B2 VSS VSS npn13G2 Nx=10
 .ENDS

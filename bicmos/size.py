@@ -244,7 +244,7 @@ SWEEPS = (
           (*(("fall_ns", corner) for corner in DELAY_CORNERS), ("vce_unheld_v", FAST_COLD)), FAST_COLD),
     Sweep("Lower HBT emitters (Q1)",
           "Fewer emitters raise the collector current per emitter of Q1.",
-          "Q1", "emitters", (4, 8),
+          "Q1", "emitters", (4, 8, 10),
           (("ic_peak_ma", FAST_COLD), ("fall_ns", TYPICAL)), FAST_COLD, (TYPICAL,)),
     Sweep("MOS pull-up (MP1)",
           "MP1 takes Y to VDDB after Q0 runs out of base-emitter voltage.",

@@ -13,6 +13,9 @@ INSTANCE = "x1"
 PERIOD_NS = 2.0
 LONG_PERIOD_NS = 400.0
 EDGE_NS = 0.02
+# time steps: ngspice holds its largest step wherever it can, and at 0.4 ns the peak collector
+# current into 5 pF read 2 % low
+STEP_NS = (0.002, 0.04)
 LOADS_F = (50e-15, 5e-12)
 RAMP_NS = (1.0, 100.0)
 LOAD_OHMS = 1000.0
@@ -105,11 +108,11 @@ def runs(cell, ports, connections, columns, corner):
                              *control(columns, f"dc V{first} 0 {vdd:g} 0.01")]
 
     # transients, every input toggling
-    for load, period in ((LOADS_F[0], PERIOD_NS), (LOADS_F[1], LONG_PERIOD_NS)):
+    for load, period, step in zip(LOADS_F, (PERIOD_NS, LONG_PERIOD_NS), STEP_NS):
         sources = [f"V{pin} {pin} 0 pulse(0 {vdd:g} 0.5n {EDGE_NS:g}n {EDGE_NS:g}n "
                    f"{period / 2 - EDGE_NS:g}n {period:g}n)" for pin in inputs]
         out[f"tran_{load * 1e15:g}f"] = [f"VDDB vddb 0 {vddb:g}", *sources, line, f"CL y 0 {load:g}",
-                                         *control(columns, f"tran {period / 1000:g}n {2 * period + 0.5:g}n")]
+                                         *control(columns, f"tran {step:g}n {2 * period + 0.5:g}n")]
 
     # supply ramps from 0 V, each supply in turn, inputs low or high
     for ramp in RAMP_NS:
@@ -218,14 +221,18 @@ def figures(points, hbts, transistors, ports, connections):
 
     for hbt in hbts:
         c, b, e = (top_net(getattr(hbt, t), ports, connections) for t in ("collector", "base", "emitter"))
-        for point in points:
-            vce = abs(point[c] - point[e])
+        vces = [abs(point[c] - point[e]) for point in points]
+        for point, vce in zip(points, vces):
             keep("vce_v", vce, hbt.name)
-            if not held(hbt, transistors, point, ports, connections):
-                keep("vce_unheld_v", vce, hbt.name)
             keep("vbe_reverse_v", point[e] - point[b], hbt.name)
             keep("vbc_v", abs(point[b] - point[c]), hbt.name)
             keep("ic_peak_ma", abs(point[hbt.name.lower()]) * 1000 / hbt.emitters, hbt.name)
+
+        # the largest VCE at a point where nothing holds the base: look from the top down
+        for index in sorted(range(len(points)), key=lambda i: -vces[i]):
+            if not held(hbt, transistors, points[index], ports, connections):
+                keep("vce_unheld_v", vces[index], hbt.name)
+                break
     return best
 
 

@@ -167,7 +167,7 @@ def test_continuation_without_line_raises():
 def test_schematic_of_a_block_has_no_m_or_q_line():
     lines = spice.schematic("bicmos_full").splitlines()
     assert not [line for line in lines if line[0] in "MmQq"]
-    assert "XQ1 Y B2 VSS VSS npn13G2 Nx=8" in lines
+    assert "XQ1 Y B2 VSS VSS npn13G2 Nx=10" in lines
 
 
 # subcircuits and their HBTs
@@ -194,7 +194,7 @@ def test_subcircuit_without_ends_raises():
 def test_hbts_of_a_block():
     ports, found = spice.hbts(spice.schematic("bicmos_full"), "bicmos_full")
     assert ports == ["A", "Y", "VDDB", "VSS"]
-    assert found == [spice.Hbt("XQ0", "VDDB", "B1", "Y", 4), spice.Hbt("XQ1", "Y", "B2", "VSS", 8)]
+    assert found == [spice.Hbt("XQ0", "VDDB", "B1", "Y", 4), spice.Hbt("XQ1", "Y", "B2", "VSS", 10)]
 
 
 def test_emitter_count_is_nx_times_m():
@@ -455,7 +455,7 @@ def test_runs_of_a_one_input_block():
     assert "Va a 0 dc 0" in found["dc_a"] and "dc Va 0 3.3 0.01" in found["dc_a"]
     assert "CL y 0 5e-14" in found["tran_50f"] and "tran 0.002n 4.5n" in found["tran_50f"]
     assert "Va a 0 pulse(0 3.3 0.5n 0.02n 0.02n 0.98n 2n)" in found["tran_50f"]
-    assert "CL y 0 5e-12" in found["tran_5000f"] and "tran 0.4n 800.5n" in found["tran_5000f"]
+    assert "CL y 0 5e-12" in found["tran_5000f"] and "tran 0.04n 800.5n" in found["tran_5000f"]
     assert found["ramp_vddb_1ns_low"][:2] == ["VDDB vddb 0 pwl(0 0 1n 1.2)", "Va a 0 0"]
     assert "tran 0.002n 3n uic" in found["ramp_vddb_1ns_low"]
     assert found["ramp_vdd_100ns_high"][:2] == ["VDDB vddb 0 1.2", "Va a 0 pwl(0 0 100n 3.3)"]
