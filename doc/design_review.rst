@@ -3,7 +3,8 @@ Review table
 
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
 round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. R29-R34 were
-found while the rest of the first release's row cells were drawn and characterised. The last row
+found while the rest of the first release's row cells were drawn and characterised, and R35-R38
+while the BiCMOS study was built. The last row
 is case 1 of the project's second review, a case found by reading the plan and checked by the
 shortest simulation that shows it.
 
@@ -12,7 +13,7 @@ operation), L (limits, errors and mode changes) or B (budgets); serious or minor
 is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
 its time limit, a device would pass its limits, a cell would read a wrong level or every view
 would be redone; minor where none of that follows. The second round gives serious or minor
-itself, the third medium or low, and the fourth serious or low. R29-R34 and the project's second
+itself, the third medium or low, and the fourth serious or low. R29-R38 and the project's second
 review give none, so their rows carry this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone of
@@ -131,10 +132,14 @@ Liberty.
      - No BiCMOS supply kept every npn13G2 inside the kit's limits (BVCEO 1.4 V, BVEBO 1.0 V)
        and still gave the totem pole a swing.
      - L, O; serious
-     - Planned (section 12): VDDB <= 1.4 V on a higher metal; the upper base discharges to the
-       output; the totem pole's swing row is measured and listed unmet; the full-swing variant
-       and a full-swing NAND2 carry the table; supply-ramp and DC-load benches at every corner.
-     - not built yet: BiCMOS study, stage 8 (``study:hbt_limits``, ``study:bicmos_soa``).
+     - VDDB at 1.08 to 1.32 V, as the locked corners hold it; the upper base discharges to the
+       output; the totem pole's swing row is measured and listed unmet; the full-swing block and
+       a full-swing NAND2 carry the table; supply ramps, DC loads and transients at every corner;
+       ``levels`` and a Verilog model for each block (``doc/bicmos.md``).
+     - The last BiCMOS signoff run (below): every HBT of the three blocks keeps |VCE| under
+       1.4 V, reverse VBE under 1.0 V and |VBC| under 3.8 V at all five corners on the schematic,
+       with no SOA warning from ngspice. The totem pole's swing, vector and delay rows fail and
+       are listed (``bicmos:spec:bicmos_totem_*/schematic``).
    * - R9
      - A failing test kept in the suite stops ``make test`` before ``signoff run``. The review's
        second point, that the lock refuses new ``miss:`` rows, does not hold (a run of
@@ -328,10 +333,9 @@ Liberty.
      - Every PMOS of a block sits in an NWell tied to VDDB, and a block has a VDD pin only where
        a stage runs on VDD. The BiCMOS corners pair their input supply with the row cells'
        corner of the same process (3.0 V slow, 3.6 V fast) and take the pad library's names.
-     - The corners: ``signoff lock``, last signoff run's commit: pass, with
-       ``signoff/bicmos.limits.toml`` holding ``slow_1p08V_3p0V_125C`` and the other pad-library
-       names. The NWell: not built yet, it comes with the BiCMOS blocks' layout
-       (``bicmos:*`` in ``signoff/pending``).
+     - The corners: ``signoff lock``, pass. The schematics: every PMOS body of the three blocks
+       is VDDB and none has a VDD pin (``bicmos/BLOCK.cdl``). The NWell itself comes with the
+       layout (``bicmos:drc``, ``bicmos:lvs`` in ``signoff/pending``).
    * - R26
      - The delay row cannot see the upper HBT's base-discharge device removed: with its base
        left at VDDB that HBT conducts only once the output falls below VDDB - VBE, past the
@@ -340,8 +344,10 @@ Liberty.
      - The planted fault removes the lower HBT's discharge device, whose HBT then sinks current
        through the output's rise. The upper device removed is a second case, listed as a miss
        unless a row catches it.
-     - Not built yet: the BiCMOS study and its fault (``fault:bicmos_discharge`` and
-       ``study:bicmos_circuits`` in ``signoff/pending``).
+     - ``bicmos_discharge`` (MN2 of ``bicmos_full`` removed) is caught by the rise row in the
+       last BiCMOS signoff run. The upper device's removal was simulated in
+       ``reports/bicmos_size.md``: no row fails (the rise gets faster), as the finding says.
+       Its planted case comes with the layout's fault (issue 18).
    * - R27
      - The build stage has no room for the BiCMOS benches: 13 cells at seven corners fill about
        1130 of its 1200 s on 2 cores.
@@ -355,10 +361,11 @@ Liberty.
      - signoff's spec check issues a ``ROW/schematic`` item only while a block has no layout, so
        the study's schematic figures would lose their rows once the layout lands.
      - low
-     - The schematic figures stay as columns of ``doc/bicmos.md``'s table from ``make bicmos``;
-       the rows judge the extracted netlist.
-     - Read in ``signoff help spec``. Not built yet: the BiCMOS study and layout
-       (``bicmos:*`` and ``study:bicmos_table`` in ``signoff/pending``).
+     - The schematic figures stay as columns of the table from ``make bicmos``; the rows judge
+       the extracted netlist.
+     - ``doc/bicmos_table.md`` (``make bicmos``) holds the schematic figures, and
+       ``tests/test_bicmos_table.py`` holds the committed table to the built one. The extracted
+       columns come with the layout.
    * - R29
      - The sizing rule held an xN output stage to exactly N fingers of N times the x1 width, so
        it refused R13's NMOS rows: ``an_inv_x4``'s 3 x 0.87 (2.61) and ``an_buf_x16``'s
@@ -437,13 +444,49 @@ Liberty.
        signoff run's pytest); ``test_routed_block_vectors_equal_and_conds_covered`` reads 512 of
        512 vectors equal and holds each dropped COND to an IOPATH without COND that is no
        faster.
+   * - R35
+     - The BiCMOS output stage's MOS, gated straight from the 3.3 V input as in the reference
+       circuits, kick the output past the HBTs' limits: when such a MOS turns off, its channel
+       charge and gate overlap drive a lightly loaded output beyond the rails.
+     - serious
+     - Each input drives only a first inverter on VDDB, and a second one gives the output
+       stage's gates their drive, so that no gate at a node of the HBTs swings more than VDDB.
+       The output stage's NMOS lose drive (1.08 to 1.32 V on their gates instead of 3.3 V).
+     - Scratch runs, 2026-12-20, not kept: at fast_1p32V_3p6V_m40C with 50 fF and 20 ps input
+       edges the output fell to -0.25 V and the upper HBT saw 1.64 V. The last BiCMOS signoff
+       run: the rows ``BLOCK_vce_unheld`` (1.4 V) and the locked ``BLOCK_vce`` pass for all three
+       blocks at all five corners.
+   * - R36
+     - With the upper base discharged to the output, a lower base-discharge device gated from
+       B1, as in the reference circuit, stays on through the fall (B1 follows the output down)
+       and takes the lower HBT's base current, so the lower HBT hardly helps.
+     - serious
+     - The lower base discharge is gated by the inverted input at VDDB levels (AN), off through
+       the fall and on from the first moment of the rise.
+     - ``reports/bicmos_size.md``: the MN2 sweep; the fault ``bicmos_discharge`` shows that the
+       device is needed for the rise.
+   * - R37
+     - An NMOS lower base drive from the output gated at VDDB levels has only VDDB - VBE, about
+       0.3 V, on its gate, so the lower HBT barely conducts.
+     - serious
+     - The lower base drive is a PMOS from the output gated by AN, on while the output is above
+       a PMOS threshold.
+     - ``reports/bicmos_size.md``: the MP2 sweep; ``path_bicmos_full``'s fall rows in the last
+       BiCMOS signoff run.
+   * - R38
+     - The npn13G2's thermal node stalls some transients ("Timestep too small") under one set of
+       integration settings and not another, so a bench could fail for no fault of the circuit.
+     - low
+     - The SOA bench tries a fixed list of settings in turn, and only on a stalled time step; a
+       run that stalls under all of them fails.
+     - ``tests/test_bicmos.py``: ``test_stalled_run_tries_the_next_setting``,
+       ``test_run_stalled_under_every_setting_raises``, ``test_other_failure_is_not_retried``.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.
      - serious
      - A thick-oxide receiver restores VDDB levels to 3.3 V; a driver-load-receiver row at every
        corner; the table is taken at the restored output (``doc/bicmos.md``).
-     - ``make receiver-1p4V``, 2026-12-19: ``an_inv_x1``, extracted, typical corner, 25 C,
-       VDD 3.3 V, input 1.4 V: output 3.01 V and 64 uA from VDD; the bench puts VIL at 1.40 V
-       and VIH at 1.88 V. The case holds. The rule: not built yet: BiCMOS study, stage 8
-       (``study:bicmos_table``).
+     - ``make receiver-1p4V``, 2026-12-19: ``an_inv_x1`` fed 1.4 V gives 3.01 V and draws
+       64 uA. The rule is built: ``bicmos_receiver`` follows every block in ``path_BLOCK``, whose
+       rows hold the receiver's vectors and delays at all five corners, and in the table.
