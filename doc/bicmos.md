@@ -103,18 +103,21 @@ with VDDB (`signoff/bicmos.limits.toml`).
 Each input goes through two inverters on VDDB (AN, then AP). The output stage of `bicmos_full` is
 as follows.
 
-| device | from, to | gate | size | job |
+| device | from, to | gate | size (W/L, um) | job |
 |---|---|---|---|---|
+| MPA, MNA | AN | A | 9.20/0.40, 3.25/0.45 (5 fingers each) | first inverter |
+| MPB, MNB | AP | AN | 3.68/0.40, 1.30/0.45 (2 fingers each) | second inverter |
 | MP0 | VDDB, B1 | AP | 1.84/0.40 | upper base drive |
 | MN0 | B1, Y | AP | 0.65/0.45 | upper base discharge, to the output |
-| MP2 | Y, B2 | AN | 7.36/0.40 (4 fingers) | lower base drive, from the output |
+| MP2 | Y, B2 | AN | 11.04/0.40 (6 fingers) | lower base drive, from the output |
 | MN2 | B2, VSS | AN | 0.65/0.45 | lower base discharge |
-| MP1 | VDDB, Y | AP | 7.36/0.40 (4 fingers) | full-swing pull-up |
+| MP1 | VDDB, Y | AP | 11.04/0.40 (6 fingers) | full-swing pull-up |
 | MN3 | Y, VSS | AP | 1.30/0.45 (2 fingers) | full-swing pull-down |
 | Q0 | VDDB, Y | B1 | Nx = 4 | upper HBT |
-| Q1 | Y, VSS | B2 | Nx = 8 | lower HBT |
-| MPA, MNA | AN | A | 7.36/0.40, 2.60/0.45 | first inverter, sized for an input of about 18 fF |
-| MPB, MNB | AP | AN | 3.68/0.40, 1.30/0.45 | second inverter |
+| Q1 | Y, VSS | B2 | Nx = 10 | lower HBT |
+
+The first inverter sets the input capacitance, 21.2 fF at the typical corner by the table's
+measure, which equals `an_buf_x16`'s on its schematic.
 
 The lower HBT's base drive comes from the output through a PMOS gated by AN, so that it works while
 the output is above a PMOS threshold. An NMOS from the output gated at VDDB levels would see only
@@ -123,10 +126,28 @@ discharge is gated by AN too, so that it is off while the output falls and on fr
 of the rise. Gated from B1, as in the reference's circuit, it stayed on through the fall, because
 B1 follows the output down, and took the lower HBT's base current.
 
-`bicmos_nand2` has the same output stage in NAND form: MP0, MP1 and MN2 in parallel for A and B,
-MN0, MN3 and the two PMOS of the lower base drive in series. Its lower base drive is two 7.36 um
-PMOS, its pull-up two 3.68 um PMOS and its pull-down two 1.95 um NMOS. Q0 has Nx = 6 and Q1 Nx = 8.
-`bicmos_totem` is `bicmos_full` without MP1 and MN3.
+`bicmos_nand2` has the same output stage in NAND form, with a pair of inverters for each input:
+MP0, MP1 and MN2 in parallel for A and B, MN0, MN3 and the two PMOS of the lower base drive in
+series. Its pull-up is two 5.52 um PMOS, its lower base drive two 11.04 um PMOS and its pull-down
+two 1.95 um NMOS. Q0 has Nx = 6 and Q1 Nx = 8. `bicmos_totem` is `bicmos_full` without MP1 and
+MN3, with Q1 at Nx = 4.
+
+### Sizing
+
+`make bicmos-size` varies one device of `bicmos_full` at a time and reruns both benches
+(`reports/bicmos_size.md`, run at commit a5c52f4). Its findings set the sizes above:
+- MN2's strength hardly shows in delay between 0.3 and 1.95 um (0.02 ns), but with MN2 removed the
+  rise takes 70.9 ns at slow_1p08V_3p0V_m40C. A wider MN2 costs margin on the unheld |VCE|
+  (1.337 V at 0.3 um, 1.383 V at 1.3 um). It stays at 0.65 um, the row cells' least NMOS, for
+  1.355 V.
+- MP2 at 14.72 um breaks the 3 mA peak current per emitter, so 11.04 um is the widest that keeps
+  it. Q1 has ten emitters, because eight read 2.90 mA per emitter.
+- MP1 at 14.72 um is faster again (11.6 against 13.9 ns rise at slow_1p08V_3p0V_m40C in the
+  d0aac3d run), for a third more width. It stays at 11.04 um.
+- MN3 at 1.95 um falls faster but leaves the unheld |VCE| at 1.389 V, and at 0.65 um the fall
+  misses its row at slow_1p08V_3p0V_m40C.
+- MN0 removed makes the rise faster and breaks no row, but leaves Q0's base open whenever the
+  output is low. It is kept.
 
 The receiver makes the inverse of its input with an inverter on VDDB and feeds both to a
 cross-coupled level shifter on VDD, whose 3.9 um NMOS win over 0.3/0.6 um PMOS loads with VDDB on
@@ -149,19 +170,24 @@ low and high, and a 1 kOhm load at the output to VSS and to VDDB with the inputs
 takes every HBT's terminals from the netlist it is given, so it reads the extracted netlist in the
 same way once the layout exists.
 
+The bench leaves the receiver off the output, so that the 50 fF run has the least capacitance
+against the gate kicks. It prints every figure once for each HBT, so that each row judges both.
+
 Largest figures over every run, HBT and corner (`signoff run signoff/bicmos.toml` at commit
-d40b74f, 2026-12-20):
+a5c52f4, 8 cores, 2026-12-20, SIGNOFF OPEN):
 
 | block | \|VCE\| | \|VCE\| unheld | reverse VBE | \|VBC\| | IC per emitter | SOA warnings |
 |---|---|---|---|---|---|---|
-| `bicmos_full` | 1.361 V | 1.360 V | 0.126 V | 1.413 V | 2.36 mA | 0 |
-| `bicmos_nand2` | 1.348 V | 1.321 V | 0.172 V | 1.439 V | 2.29 mA | 0 |
-| `bicmos_totem` | 1.320 V | 1.152 V | 0.242 V | 1.320 V | 2.59 mA | 0 |
+| `bicmos_full` | 1.355 V | 1.355 V | 0.143 V | 1.422 V | 2.37 mA | 0 |
+| `bicmos_nand2` | 1.357 V | 1.322 V | 0.192 V | 1.468 V | 2.26 mA | 0 |
+| `bicmos_totem` | 1.320 V | 1.152 V | 0.262 V | 1.320 V | 2.56 mA | 0 |
 | bound | 1.6 V | 1.4 V | 1.0 V | 3.8 V | 3 mA | 0 |
 
 Every HBT stays below 1.4 V collector to emitter at every corner and temperature, held or not, so
-no row relies on the held state. The largest |VCE| of `bicmos_full`, 1.361 V at
-fast_1p32V_3p6V_m40C, is the output's 0.04 V kick below 0 V as the MOS pull-down turns off.
+no row relies on the held state. The largest |VCE| of `bicmos_full`, 1.355 V at
+fast_1p32V_3p6V_m40C, is the output's kick below 0 V as the MOS pull-down turns off, 45 mV short
+of BVCEO's minimum. A transient at the highest rate is 2 ns a period, faster than any block's
+maximum rate in the table.
 
 ## Delay through the receiver
 
@@ -172,19 +198,53 @@ the receiver output's.
 
 | block | rise, typical | fall, typical | rise, slowest corner | fall, slowest corner | bound |
 |---|---|---|---|---|---|
-| `bicmos_full` | 5.75 ns | 3.32 ns | 18.5 ns | 16.3 ns | 25 ns |
-| `bicmos_nand2` | 9.16 ns | 3.64 ns | 33.1 ns | 21.0 ns | 40 ns rise, 30 ns fall |
+| `bicmos_full` | 4.67 ns | 2.87 ns | 13.9 ns | 15.6 ns | 25 ns |
+| `bicmos_nand2` | 7.12 ns | 2.42 ns | 24.1 ns | 17.5 ns | 40 ns rise, 30 ns fall |
 
 The slowest corner is slow_1p08V_3p0V_m40C for both. Figures from the same run as the safe-operation
 table.
+
+## Against an_buf_x16
+
+`make bicmos` runs each block and `an_buf_x16` over 0.05, 0.2, 1 and 5 pF at the typical corner
+and at slow_1p08V_3p0V_125C (`doc/bicmos_table.md`, generated by `bicmos/table.py` at commit
+a5c52f4). Both paths end at a 3.3 V gate's output: the receiver after a block, `an_inv_x1` after
+the buffer. Every netlist is a schematic, and the inputs have equal capacitance.
+
+| load | `bicmos_full` delay | `an_buf_x16` delay | `bicmos_full` power | `an_buf_x16` power |
+|---|---|---|---|---|
+| 0.05 pF | 1.77 ns | 0.18 ns | 0.65 uW | 2.21 uW |
+| 1 pF | 4.68 ns | 0.51 ns | 2.21 uW | 12.5 uW |
+| 5 pF | 14.2 ns | 1.76 ns | 8.42 uW | 56.5 uW |
+
+Typical corner; power at a 1 MHz toggle, receiver and load included. No block beats `an_buf_x16`
+in delay at any load or either corner, so there is no load at which BiCMOS wins on speed. It wins
+on power at every load, by 3.4 times at 0.05 pF and 6.7 times at 5 pF, because the load swings
+1.2 V instead of 3.3 V.
+
+The reference's claim does not carry over. *Digital Electronics, 14. BiCMOS Technology*, section
+"Propagation time", credits the BiCMOS inverter with a charging current (beta + 1) times its MOS
+current, and section "Dissipated power" finds it better than CMOS for large capacitive loads.
+*Applied Electronics II: BiCMOS Technology*, section "Advantages of BiCMOS technology", claims
+greater speed than CMOS alone with large capacitive loads. Those circuits run on 5 V, where the
+HBTs carry the output over VDD - 2 VBE, about 3.6 V. At VDDB, VBE at 1 mA is 0.78 to 0.94 V of a
+1.08 to 1.32 V supply, so the upper HBT drives a rise only up to VDDB - VBE (0.14 to 0.54 V over
+the corners), the lower one a fall only while its PMOS base drive conducts, and MOS whose gates see
+VDDB do the rest. The power claim holds here,
+for the smaller swing rather than the HBTs.
+
+`tests/test_bicmos_table.py` checks the delay and current at 5 pF by hand: the delay from the
+input to the driver's mid-supply point against C dV / I with the output current measured in the
+same run, within 30 %, for `bicmos_full` and `an_buf_x16` on both edges. Half or double the
+current fails it.
 
 ## Discharge fault
 
 The fault `bicmos_discharge` (`tests/faults/bicmos_discharge.patch`) removes MN2 from
 `bicmos_full`. The lower HBT's base then keeps its charge from the fall, and the HBT sinks current
-against the pull-up through the whole rise. The rise row fails with 82.6 ns against 25 ns at
-slow_1p08V_3p0V_m40C, and at four of the five corners (`signoff run signoff/bicmos.toml --only
-faults` at commit 3eb4724).
+against the pull-up through the whole rise. The rise row fails with 70.9 ns against 25 ns at
+slow_1p08V_3p0V_m40C, and at four of the five corners (the signoff run at a5c52f4). Removing the
+upper HBT's discharge device MN0 instead fails no row (see Sizing).
 
 ## Receiver rule
 
