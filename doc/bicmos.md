@@ -226,12 +226,12 @@ The reference's claim does not carry over. *Digital Electronics, 14. BiCMOS Tech
 "Propagation time", credits the BiCMOS inverter with a charging current (beta + 1) times its MOS
 current, and section "Dissipated power" finds it better than CMOS for large capacitive loads.
 *Applied Electronics II: BiCMOS Technology*, section "Advantages of BiCMOS technology", claims
-greater speed than CMOS alone with large capacitive loads. Those circuits run on 5 V, where the
-HBTs carry the output over VDD - 2 VBE, about 3.6 V. At VDDB, VBE at 1 mA is 0.78 to 0.94 V of a
-1.08 to 1.32 V supply, so the upper HBT drives a rise only up to VDDB - VBE (0.14 to 0.54 V over
-the corners), the lower one a fall only while its PMOS base drive conducts, and MOS whose gates see
-VDDB do the rest. The power claim holds here,
-for the smaller swing rather than the HBTs.
+greater speed than CMOS alone with large capacitive loads. The lecture's example runs on 5 V, where
+the HBTs carry the output over VDD - 2 VBE, about 3.6 V. At VDDB, VBE at 1 mA is 0.78 to 0.94 V of a
+1.08 to 1.32 V supply (one npn13G2 of Nx = 1 at VCE = 1 V, a scratch run on 2026-12-20). So the
+upper HBT drives a rise only up to VDDB - VBE, 0.14 to 0.54 V over the corners, the lower one
+drives a fall only while its PMOS base drive conducts, and MOS whose gates see VDDB do the rest.
+The power claim holds here, for the smaller swing rather than the HBTs.
 
 `tests/test_bicmos_table.py` checks the delay and current at 5 pF by hand: the delay from the
 input to the driver's mid-supply point against C dV / I with the output current measured in the
