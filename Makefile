@@ -40,7 +40,7 @@ timed = start=$$(date +%s.%N); $(2); status=$$?; \
 GDS_DEPS := $(shell find anvek -name '*.py' 2>/dev/null) klayout/build_gds.py
 
 .PHONY: all venv gds lef char lib compare views platform block blocks block-report icarus test pytest signoff signoff-bicmos signoff-drawn receiver-1p4V inv-vp buf-size buf-x16-size bicmos-size clean drive vtc datasheet hold bicmos
-all: venv gds lef lib blocks vtc datasheet bicmos
+all: venv gds lef lib blocks vtc datasheet
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -133,7 +133,7 @@ views: lef lib datasheet bicmos
 	cp build/datasheet/datasheet.md doc/datasheet.md
 	cp build/bicmos/table.md doc/bicmos_table.md
 
-pytest: all
+pytest: all bicmos
 	@$(call timed,pytest,$(PY) -m pytest -q -p no:cacheprovider tests)
 
 # fault copies without make's flags

@@ -59,10 +59,11 @@ itself, and each output's weakest drive current at half VDD against `an_inv_x1`'
 must reach N within 15 %). `make hold` runs the outputs of `an_tie` under 1 uA at every corner,
 as the `hold_an_tie` bench does. `make inv-vp`, `make buf-size` and `make buf-x16-size` are the
 sizing sweeps on schematics, and `make receiver-1p4V` runs `an_inv_x1` as a BiCMOS receiver.
-`make bicmos` (part of `make`) writes the BiCMOS blocks' comparison with `an_buf_x16`
-(`build/bicmos/table.md`, copied to `doc/bicmos_table.md` by `make views`), and `make bicmos-size`
-their sizing study (`build/bicmos/size.md`). `python -m bicmos.soa BLOCK --corner NAME` and
-`python -m bicmos.path BLOCK --corner NAME` run one block's benches outside signoff.
+`make bicmos` writes the BiCMOS blocks' comparison with `an_buf_x16` (`build/bicmos/table.md`,
+copied to `doc/bicmos_table.md` by `make views`); `make test` runs it before pytest, outside the
+build stage. `make bicmos-size` writes their sizing study (`build/bicmos/size.md`), and
+`python -m bicmos.soa BLOCK --corner NAME` and `python -m bicmos.path BLOCK --corner NAME` run one
+block's benches outside signoff.
 
 ## What it needs
 
