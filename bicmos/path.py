@@ -131,6 +131,18 @@ def crossings(times, values, level):
     return found
 
 
+def answers(causes, effects):
+    """[(cause time, effect time, effect edge)]: each cause crossing with the first effect crossing
+    at or after it and before the next cause; a cause with none is left out."""
+    found = []
+    for index, (start, _) in enumerate(causes):
+        stop = causes[index + 1][0] if index + 1 < len(causes) else float("inf")
+        after = [(time, edge) for time, edge in effects if start <= time < stop]
+        if after:
+            found.append((start, *after[0]))
+    return found
+
+
 def delays(rows, vdd):
     """{'rise_ns', 'fall_ns'}: from each input crossing of VDD/2 to the receiver output's next
     crossing, named by the receiver's edge; the slowest of each, missing where it never crossed."""
@@ -138,12 +150,7 @@ def delays(rows, vdd):
     inputs = crossings(times, [row[1] for row in rows], vdd / 2)
     outputs = crossings(times, [row[3] for row in rows], vdd / 2)
     found = {}
-    for index, (start, _) in enumerate(inputs):
-        stop = inputs[index + 1][0] if index + 1 < len(inputs) else float("inf")
-        after = [(time, edge) for time, edge in outputs if start <= time < stop]
-        if not after:
-            continue
-        time, edge = after[0]
+    for start, time, edge in answers(inputs, outputs):
         name = "rise_ns" if edge > 0 else "fall_ns"
         found[name] = max(found.get(name, 0.0), (time - start) * 1e9)
     return found
@@ -211,14 +218,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bicmos/path")
     args = parser.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_DIR"):
-            corner = spice.signoff_corner()
-            header, netlist, folder = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                       os.environ["SIGNOFF_DIR"])
-        else:
-            corner = spice.corner(args.corner or spice.corners()[0].name)
-            folder = os.path.abspath(os.path.join(args.out, args.cell, corner.name))
-            header, netlist = spice.write_inputs(folder, corner, [args.cell])
+        corner, header, netlist, folder = spice.bench_inputs(args.cell, args.corner, args.out)
         figures = measure(args.cell, corner, header, netlist, folder, args.load_pf)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"bicmos.path: {error}", file=sys.stderr)

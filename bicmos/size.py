@@ -6,12 +6,12 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal
 
 from bicmos import path, soa, spice
+from char.corners import limits as read_limits
 
 CELL = "bicmos_full"
 CONFIG = os.path.join(spice.ROOT, "signoff", "bicmos.toml")
@@ -260,14 +260,7 @@ def bounds(cell, files=(CONFIG, spice.LIMITS)):
     the tightest pair is kept."""
     found = {}
     for file in files:
-        try:
-            with open(file, "rb") as stream:
-                data = tomllib.load(stream)
-        except FileNotFoundError:
-            raise ValueError(f"no spec file {file}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{file}: {error}") from None
-        for spec in data.get("spec", []):
+        for spec in read_limits(file).get("spec", []):
             try:
                 bench, figure = spec["figure"].split(".", 1)
                 least = float(spec.get("min", float("-inf")))

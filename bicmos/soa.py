@@ -303,14 +303,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/bicmos/soa")
     args = parser.parse_args(argv)
     try:
-        if os.environ.get("SIGNOFF_DIR"):
-            corner = spice.signoff_corner()
-            header, netlist, folder = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                       os.environ["SIGNOFF_DIR"])
-        else:
-            corner = spice.corner(args.corner or spice.corners()[0].name)
-            folder = os.path.abspath(os.path.join(args.out, args.cell, corner.name))
-            header, netlist = spice.write_inputs(folder, corner, [args.cell])
+        corner, header, netlist, folder = spice.bench_inputs(args.cell, args.corner, args.out)
         best, each, warnings = measure(args.cell, corner, header, netlist, folder)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"bicmos.soa: {error}", file=sys.stderr)

@@ -1,9 +1,9 @@
 import os
 import subprocess
-import tomllib
 from dataclasses import dataclass
 
 from char import ngspice
+from char.corners import limits as read_limits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "bicmos.limits.toml")
@@ -35,13 +35,7 @@ class Corner:
 
 def corners(path=LIMITS):
     """[Corner] of the locked BiCMOS limits, in their order; a missing or garbled file raises."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise ValueError(f"no limits file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    data = read_limits(path)
     if data.get("kit") != ngspice.KIT:
         raise ValueError(f"{path}: kit {data.get('kit')!r}, not {ngspice.KIT}")
     out = []
@@ -204,6 +198,19 @@ def run(deck, folder, name="bench.sp"):
         if stalled:
             raise Stalled(f"{os.path.join(folder, name)}: {stalled[0]}") from None
         raise
+
+
+def bench_inputs(cell, corner_name, out):
+    """(corner, header, netlist, folder) of one bench run: signoff's under signoff (SIGNOFF_DIR
+    set), else the named locked corner (the typical one by default) and the cell's schematic,
+    written under out/CELL/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return (signoff_corner(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"])
+    chosen = corner(corner_name or corners()[0].name)
+    folder = os.path.abspath(os.path.join(out, cell, chosen.name))
+    header, netlist = write_inputs(folder, chosen, [cell])
+    return chosen, header, netlist, folder
 
 
 def write_inputs(folder, corner, cells):

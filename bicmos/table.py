@@ -213,12 +213,7 @@ def hand_check(times, inputs, output, current, vdd, mid_v, load_f):
     starts = path.crossings(times, inputs, vdd / 2)
     ends = path.crossings(times, output, mid_v)
     found = {}
-    for index, (start, _) in enumerate(starts):
-        stop = starts[index + 1][0] if index + 1 < len(starts) else float("inf")
-        after = [(time, edge) for time, edge in ends if start <= time < stop]
-        if not after:
-            continue
-        time, edge = after[0]
+    for start, time, edge in path.answers(starts, ends):
         average = integral(times, current, start, time) / (time - start)
         if average * edge <= 0:
             raise ValueError(f"the driver output {'rises' if edge > 0 else 'falls'} on a current of {average:g} A")

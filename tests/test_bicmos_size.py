@@ -141,7 +141,7 @@ def test_other_cells_rows_left_out(tmp_path):
 
 
 def test_missing_or_garbled_spec_file_raises(tmp_path):
-    with pytest.raises(ValueError, match="no spec file"):
+    with pytest.raises(ValueError, match="no limits file"):
         size.bounds(CELL, [str(tmp_path / "none.toml")])
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spec]\n")
