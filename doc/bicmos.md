@@ -61,8 +61,9 @@ The sign-off rows follow this table. The locked rows hold each block's largest |
 and |VBC| to the model card. The project adds, for every block, the largest |VCE| while no MOS
 holds the base to the emitter against 1.4 V, the reverse VBE against 1.0 V, |VBC| against 3.8 V,
 the collector current per emitter against 3 mA, and ngspice's own SOA warnings against none. A base
-counts as held while a MOS, or two in series, between base and emitter has its gate at least 0.9 V
-past its source.
+counts as held while a MOS between base and emitter, or two in series through a net inside the
+block, has its gate at least 0.9 V past its source. A path through the output or a supply does not
+count, because there the MOS is the base drive or a rail.
 
 ## Supply
 
