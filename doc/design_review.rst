@@ -24,7 +24,11 @@ of the eight logic cells and the ``hold_an_tie`` bench. Its verdict is ``SIGNOFF
 passed``, and its pytest passed 980 tests and xfailed the two listed misses (R15, R34). A stage is
 one of the plan's order of work (*Anvek: architecture*, section 16); stage 2 is the central cells,
 the AOI21 swap faults, one folder a cell and this table; stage 3 their characterisation and
-Liberty.
+Liberty. "The last BiCMOS signoff run" is the ``signoff run signoff/bicmos.toml`` of ``.ci/run`` on
+a clean clone of commit 9d77059, on 2 cores (``taskset -c 0,1``) with an empty HOME, ending
+2026-12-20 17:42 UTC with exit 0. Its verdict is ``SIGNOFF OPEN bicmos``: every row holds on the
+schematic but the totem pole's four, and the layout checks are open, all on ``signoff/pending``.
+Its figures equal those that ``doc/bicmos.md`` gives from the run at a5c52f4.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +140,7 @@ Liberty.
        output; the totem pole's swing row is measured and listed unmet; the full-swing block and
        a full-swing NAND2 carry the table; supply ramps, DC loads and transients at every corner;
        ``levels`` and a Verilog model for each block (``doc/bicmos.md``).
-     - The last BiCMOS signoff run (below): every HBT of the three blocks keeps |VCE| under
+     - The last BiCMOS signoff run: every HBT of the three blocks keeps |VCE| under
        1.4 V, reverse VBE under 1.0 V and |VBC| under 3.8 V at all five corners on the schematic,
        with no SOA warning from ngspice. The totem pole's swing, vector and delay rows fail and
        are listed (``bicmos:spec:bicmos_totem_*/schematic``).
@@ -354,9 +358,9 @@ Liberty.
      - low
      - The BiCMOS benches get a measured 2-core line of their own, drawn from the whole run's
        headroom rather than the build stage's.
-     - ``reports/ci_times.md``: the last measured 2-core run, with the seven corners, and its
-       projection to 13 cells. The BiCMOS line is not built yet
-       (``study:bicmos_soa`` and ``study:bicmos_table`` in ``signoff/pending``).
+     - ``make bicmos`` runs in the test stage. ``.ci/run`` of 9d77059 on 2 cores: build stage
+       900 s of 1200; the table 262 s and ``signoff run signoff/bicmos.toml`` 141 s, each on a
+       line of its own; the whole run 1706 s of 3000 (``reports/ci_times.md``).
    * - R28
      - signoff's spec check issues a ``ROW/schematic`` item only while a block has no layout, so
        the study's schematic figures would lose their rows once the layout lands.

@@ -15,21 +15,28 @@ their layouts follow, and the next release adds level shifters to the 1.2 V core
 and more drives (`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
 
 The row-cell library is signed off. The last `signoff run signoff/anvek.toml`, run by `.ci/run` on
-a clean clone of commit 42e0253 (8 cores, empty HOME, ended 2026-12-20 13:18 UTC, exit 0), passes
+a clean clone of commit 4934ae4 (8 cores, empty HOME, ended 2026-12-20 17:53 UTC, exit 0), passes
 all 15 checks of signoff's anvek configuration and ends **SIGNOFF PASS**. In that run drc, lvs,
 pex, lef, abutment, rebuilt and the area goals pass for all twelve row cells, and original for the
 nine with devices (signoff compares no cell without devices). The logic, liberty and arcs checks
 pass at all seven corners (logic judges the nine cells with an output, arcs the eight with an arc;
 the tap and fills are in the Liberty by their area). The noise-margin rows of the eight logic cells
 and the four hold rows of `an_tie` pass at every corner, routed passes with every row cell in the
-comparator, and the five faults are caught. The run's pytest passed 980 tests, with the two listed
-misses. What stays open is on `signoff/pending`: the BiCMOS drivers, the next release's rows and
-the two Icarus misses. The Icarus check of each routed block reads every vector equal to the RTL
-(256 of 256 for the comparator, 512 of 512 for the ALU) but fails, because Icarus 13 applies no SDF
-COND. `doc/cells.md` gives the cells' sizes, devices and drive, `doc/characterisation.md` how the
-Liberty and the transfer curves are made, `doc/datasheet.md` each cell's figures and margins at
-every corner, `reports/compare_kit.md` every cell beside the kit's at the typical, slow and fast
-corners, and `block/README.md` and `reports/block.md` the routed blocks.
+comparator, and the five faults are caught. The run's pytest passed 1225 tests, with the two listed
+misses. The Icarus check of each routed block reads every vector equal to the RTL (256 of 256 for
+the comparator, 512 of 512 for the ALU) but fails, because Icarus 13 applies no SDF COND.
+
+The BiCMOS drivers are not signed off. The same run's `signoff run signoff/bicmos.toml` ends
+**SIGNOFF OPEN**: every safe-operation row of the three blocks and every delay, swing and vector
+row of `bicmos_full` and `bicmos_nand2` hold at the five BiCMOS corners on the schematics, and the
+discharge fault is caught. The totem pole's swing, vector and delay rows fail, which is the
+expected result of its missing swing at VDDB, and the blocks' layout checks wait for their layout.
+Both stand on `signoff/pending`, with the next release's rows and the two Icarus misses.
+
+`doc/cells.md` gives the cells' sizes, devices and drive, `doc/characterisation.md` how the Liberty
+and the transfer curves are made, `doc/datasheet.md` each cell's figures and margins at every
+corner, `reports/compare_kit.md` every cell beside the kit's at the typical, slow and fast corners,
+`block/README.md` and `reports/block.md` the routed blocks, and `doc/bicmos.md` the BiCMOS drivers.
 
 ## Commands
 

@@ -1,6 +1,44 @@
 # CI times
 
-The last measured runs of `.ci/run`, each on a fresh clone of commit 42e0253 next to the
+## Runs with the BiCMOS study
+
+The last measured runs of `.ci/run`, each on a fresh clone next to the project's folder, with an
+empty HOME, no PYENV_ROOT and the machine's `PDK=sky130A` (`env -i PATH="$PATH"
+PDK_ROOT="$PDK_ROOT" FLOW_HOME="$FLOW_HOME" PDK=sky130A HOME= .ci/run`), on 2026-12-20. The 2-core
+run was of commit 9d77059 under `taskset -c 0,1` (ending 17:42 UTC), the 8-core run of 4934ae4,
+which differs from it in `doc/bicmos.md` alone (ending 17:53 UTC). Both ended with exit 0,
+`SIGNOFF PASS anvek: 15 passed` and `SIGNOFF OPEN bicmos` (the layout items and the totem pole's
+rows, all on `signoff/pending`); pytest had 1225 passed and the 2 listed misses.
+
+| stage | 8 cores | 2 cores | 2-core budget |
+|---|---|---|---|
+| install (apt, tools) | 0 | 0 | 180, with the venv |
+| venv (Python 3.12, pip from PyPI) | 39 | 46 | |
+| build (make) | 290 | 900 | 1200 |
+| - characterisation | 242.5 | 677.8 | |
+| - transfer curves | 12.9 | 35.7 | |
+| - delay against load | 37.0 | 131.7 | |
+| - datasheet | 6.5 | 8.6 | |
+| - block flow, comparator | 144.4 | 63.5 | 480 for both |
+| - block flow, alu4 | 146.6 | 54.5 | |
+| test (make test) | 315 | 760 | |
+| - BiCMOS table (`make bicmos`) | 60.3 | 261.8 | from the whole run's headroom |
+| - pytest | 127.6 | 151.7 | 240 |
+| - signoff run signoff/anvek.toml | 79.6 | 205.8 | 900 |
+| - signoff run signoff/bicmos.toml | 48.1 | 140.6 | from the whole run's headroom |
+| whole run (`time`) | 644 | 1706 | 3000 |
+
+The BiCMOS benches (the table and `signoff run signoff/bicmos.toml`) take 402 s on 2 cores and run
+in the test stage, so the build stage keeps its 300 s of margin. In the BiCMOS signoff run the
+spec check takes 130 s on 2 cores (the SOA and path benches of three blocks at five corners) and
+the fault `bicmos_discharge` 9 s. The table is 286 ngspice runs (two corners, four loads, four
+drivers, with the rate searches).
+
+The sections below are from the runs of commit 42e0253, before the BiCMOS study.
+
+## Runs of 42e0253
+
+The runs of `.ci/run`, each on a fresh clone of commit 42e0253 next to the
 project's folder (so signoff's lock check ran), with an empty HOME, no PYENV_ROOT and the
 machine's `PDK=sky130A`: `env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" FLOW_HOME="$FLOW_HOME"
 PDK=sky130A HOME= .ci/run`, on 2026-12-20. The 8-core run used all 8 cores of this machine
@@ -11,7 +49,7 @@ an_aoi21_x1, an_buf_x4, an_buf_x16, an_tie, an_tap, an_fill4, an_fill1; the eigh
 characterised, and their transfer curves and delay against load swept, at the seven locked
 corners, the tie's leakage at each; the routed comparator and alu4.
 
-## Stages (wall seconds)
+### Stages (wall seconds)
 
 | stage | 8 cores | 2 cores | 2-core budget |
 |---|---|---|---|
@@ -36,7 +74,7 @@ cores while the characterisation holds them, which is why each took twice as lon
 2 cores. The runs before this one (commit 7dcefc2, seven cells) took 348 s on 8 cores and 713 s
 on 2.
 
-## Characterisation
+### Characterisation
 
 One ngspice process a (cell, arc, corner), 98 for the eight cells at seven corners, plus one a
 (cell, corner) for leakage (the tie's included) and the maximum-load search at the three ss
@@ -68,7 +106,7 @@ The transfer curves are one ngspice process a (cell, input, side state, corner),
 sweep of 3,301 points; the delay against load is one process a (cell, arc, corner), 98, each 26
 transients (the seven grid loads and the six middles between them).
 
-## signoff checks (from build/signoff/anvek/report.json)
+### signoff checks (from build/signoff/anvek/report.json)
 
 | check | 8 cores s | 2 cores s | status |
 |---|---|---|---|
@@ -90,7 +128,7 @@ transients (the seven grid loads and the six middles between them).
 
 Checks run side by side, so their seconds add up to more than the signoff stage.
 
-## Faults (first to last file of each fault's folder)
+### Faults (first to last file of each fault's folder)
 
 | fault | build | 8 cores s | 2 cores s | caught by |
 |---|---|---|---|---|
