@@ -391,3 +391,23 @@ def test_hand_check_steps_are_half_the_driver_supply(hand):
     assert hand["bicmos_full"][0].supply_v() == spice.corner(HAND_CORNER).vddb
     assert hand["an_buf_x16"][0].supply_v() == spice.corner(HAND_CORNER).vdd
     assert not math.isclose(hand["bicmos_full"][0].supply_v(), hand["an_buf_x16"][0].supply_v())
+
+
+# the supply current at the greatest load against C V f, with the load's charge drawn once a period
+def load_current_ua(row, corner):
+    supply = table.driver(row["driver"]).supplies[0]
+    volts = {"vdd": corner.vdd, "vddb": corner.vddb}[supply]
+    return supply, row["load_pf"] * 1e-12 * volts * table.RATE_HZ * 1e6
+
+
+@pytest.mark.parametrize("name", ["bicmos_full", "bicmos_nand2", "an_buf_x16"])
+def test_supply_current_at_the_greatest_load_is_the_load_charge(name):
+    corner = spice.corner(HAND_CORNER)
+    rows = [row for row in json.loads(read(BUILT))["rows"]
+            if row["driver"] == name and row["corner"] == HAND_CORNER and row["load_pf"] == max(table.LOADS_PF)]
+    assert len(rows) == 1
+    supply, expected = load_current_ua(rows[0], corner)
+    measured = rows[0]["supply_ua"][supply]
+    assert abs(measured / expected - 1) <= HAND_SHARE, f"{name}: {measured:.3f} uA against C V f {expected:.3f} uA"
+    for factor in (0.5, 2.0):
+        assert abs(measured * factor / expected - 1) > HAND_SHARE

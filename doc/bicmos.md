@@ -236,8 +236,10 @@ The power claim holds here, for the smaller swing rather than the HBTs.
 
 `tests/test_bicmos_table.py` checks the delay and current at 5 pF by hand: the delay from the
 input to the driver's mid-supply point against C dV / I with the output current measured in the
-same run, within 30 %, for `bicmos_full` and `an_buf_x16` on both edges. Half or double the
-current fails it.
+same run, within 30 %, for `bicmos_full` and `an_buf_x16` on both edges. It also holds each
+driver's supply current at 5 pF to the load's charge once a period, C V f (6.0 uA from VDDB for a
+block, 16.5 uA from VDD for the buffer, against 6.18 and 17.1 uA in the table). Half or double the
+current fails either check.
 
 ## Discharge fault
 
