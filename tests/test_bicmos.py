@@ -410,7 +410,7 @@ def test_report_prints_every_hbt_under_each_figure():
 # SOA: ngspice's warnings
 
 def test_warning_pattern_on_a_real_ngspice_line():
-    log = read("soa_overdrive_load.log")
+    log = read("soa_overdrive_load.out")
     assert "|Vce|=1.84941 has exceeded Vce_max=1.6" in log
     assert soa.WARNING.findall(log) == ["ce"]
 
