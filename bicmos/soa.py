@@ -142,20 +142,24 @@ def runs(cell, ports, connections, columns, corner):
 # some settings at some corners, and another setting then runs the same circuit through
 SETTINGS = ("method=gear", "method=gear reltol=1e-4", "method=trap", "method=trap reltol=1e-4")
 
-def deck(name, body, header, netlist, setting=SETTINGS[0]):
-    return "\n".join([f"* soa {name}", f".include {header}", f".include {netlist}",
-                      f".option {setting} warn=1 maxwarns=100000", *body, ".end", ""])
+# ngspice's own SOA check against the model card, every warning printed
+WARN = "warn=1 maxwarns=100000"
 
 
-def simulate(name, body, header, netlist, folder):
-    """ngspice's output for the first setting under which the run does not stall; a run that
-    stalls under every setting raises."""
+def deck(title, body, header, netlist, setting=SETTINGS[0], options=WARN):
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+                      f".option {setting} {options}".rstrip(), *body, ".end", ""])
+
+
+def simulate(title, body, header, netlist, folder, options=WARN):
+    """(ngspice's output, setting) for the first setting under which the run does not stall; a
+    run that stalls under every setting raises."""
     for setting in SETTINGS:
         try:
-            return spice.run(deck(name, body, header, netlist, setting), folder)
+            return spice.run(deck(title, body, header, netlist, setting, options), folder), setting
         except spice.Stalled:
             continue
-    raise RuntimeError(f"{name}: the time step stalled under every setting ({', '.join(SETTINGS)})")
+    raise RuntimeError(f"{title}: the time step stalled under every setting ({', '.join(SETTINGS)})")
 
 
 def read_data(text, columns):
@@ -271,7 +275,7 @@ def measure(cell, corner, header, netlist_path, folder):
     warnings = 0
     for name, body in runs(cell, ports, connections, columns, corner).items():
         run_folder = os.path.join(folder, name)
-        out = simulate(name, body, header, netlist_path, run_folder)
+        out, _ = simulate(f"soa {name}", body, header, netlist_path, run_folder)
         warnings += len(WARNING.findall(out))
         with open(os.path.join(run_folder, DATA)) as stream:
             points = read_data(stream.read(), columns)

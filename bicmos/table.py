@@ -143,18 +143,6 @@ def body(item, text, load_pf, period_ns, periods, step_ns, wanted, windows=()):
                     f"wrdata {DATA} {' '.join(wanted(pin))}", ".endc"]
 
 
-def simulate(title, body, header, netlist, folder):
-    """(ngspice output, setting) under the first of soa.SETTINGS whose run does not stall."""
-    for setting in soa.SETTINGS:
-        deck = "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
-                          f".option {setting}", *body, ".end", ""])
-        try:
-            return spice.run(deck, folder), setting
-        except spice.Stalled:
-            continue
-    raise RuntimeError(f"{title}: the time step stalled under every setting ({', '.join(soa.SETTINGS)})")
-
-
 # waveform figures
 
 def level_at(times, values, time):
@@ -312,10 +300,10 @@ class Bench:
 
         folder = os.path.join(self.folder, kind)
         begin = time.monotonic()
-        _, setting = simulate(f"{self.title} {kind}",
-                              body(self.item, self.text, self.load_pf, period_ns, periods, step_ns, wanted,
-                                   windows),
-                              self.header, self.netlist, folder)
+        _, setting = soa.simulate(f"{self.title} {kind}",
+                                  body(self.item, self.text, self.load_pf, period_ns, periods, step_ns,
+                                       wanted, windows),
+                                  self.header, self.netlist, folder, options="")
         self.seconds[kind] = time.monotonic() - begin
         self.settings.append(setting)
         with open(os.path.join(folder, DATA)) as stream:

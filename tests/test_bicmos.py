@@ -738,7 +738,7 @@ def test_stalled_run_tries_the_next_setting(monkeypatch, tmp_path):
         return "ok"
 
     monkeypatch.setattr(spice, "run", run)
-    assert soa.simulate("tran_5000f", ["V1 a 0 0"], "h.spice", "n.spice", str(tmp_path)) == "ok"
+    assert soa.simulate("tran_5000f", ["V1 a 0 0"], "h.spice", "n.spice", str(tmp_path)) == ("ok", soa.SETTINGS[2])
     assert tried == list(soa.SETTINGS[:3])
 
 
