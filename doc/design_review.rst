@@ -4,7 +4,7 @@ Review table
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
 round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. R29-R34 were
 found while the rest of the first release's row cells were drawn and characterised, and R35-R38
-while the BiCMOS study was built. The last row
+while the BiCMOS study was built, and R39 after it. The last row
 is case 1 of the project's second review, a case found by reading the plan and checked by the
 shortest simulation that shows it.
 
@@ -13,7 +13,7 @@ operation), L (limits, errors and mode changes) or B (budgets); serious or minor
 is this table's reading of it: serious where CI or a check of signoff would fail, CI would pass
 its time limit, a device would pass its limits, a cell would read a wrong level or every view
 would be redone; minor where none of that follows. The second round gives serious or minor
-itself, the third medium or low, and the fourth serious or low. R29-R38 and the project's second
+itself, the third medium or low, and the fourth serious or low. R29-R39 and the project's second
 review give none, so their rows carry this table's reading.
 
 "The last signoff run" is the ``signoff run signoff/anvek.toml`` of ``.ci/run`` on a clean clone of
@@ -485,6 +485,12 @@ Its figures equal those that ``doc/bicmos.md`` gives from the run at a5c52f4.
        run that stalls under all of them fails.
      - ``tests/test_bicmos.py``: ``test_stalled_run_tries_the_next_setting``,
        ``test_run_stalled_under_every_setting_raises``, ``test_other_failure_is_not_retried``.
+   * - R39
+     - No least output load was stated. The receiver alone lets kicks carry ``bicmos_full`` Q0
+       and ``bicmos_nand2`` Q1 past 1.4 V at fast_1p32V_3p6V_m40C.
+     - serious
+     - At least 50 fF, receiver counted (``doc/bicmos.md``).
+     - Runs not kept. ``BLOCK_vce_unheld`` holds at 50 fF.
    * - second review, case 1
      - A BiCMOS driver's 1.4 V high level can't drive the library's own 3.3 V cells, and the
        planned table compares a 0.7 V 50 % point with a 1.65 V one.

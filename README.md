@@ -10,9 +10,10 @@ with antenna areas; the library has a Liberty file at each of the seven locked c
 Each logic cell's transfer curves give its levels and noise margins, which signoff holds at every
 corner, and `doc/datasheet.md` tables them with the delay against load. All twelve row cells of
 the first release are drawn. The three BiCMOS drivers (`bicmos/`) exist as schematics on the 1.2 V
-core supply, with their safe operation and delay held at every BiCMOS corner (`doc/bicmos.md`);
-their layouts follow, and the next release adds level shifters to the 1.2 V core, sequential cells
-and more drives (`doc/design_review.rst` and `signoff/pending` say what is built and what is not).
+core supply, with their safe operation, at 50 fF or more on the output, and delay held at every
+BiCMOS corner (`doc/bicmos.md`); their layouts follow, and the next release adds level shifters to
+the 1.2 V core, sequential cells and more drives (`doc/design_review.rst` and `signoff/pending` say
+what is built and what is not).
 
 The row-cell library is signed off. The last `signoff run signoff/anvek.toml`, run by `.ci/run` on
 a clean clone of commit 4934ae4 (8 cores, empty HOME, ended 2026-12-20 17:53 UTC, exit 0), passes

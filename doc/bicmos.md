@@ -12,6 +12,10 @@ restores the output to 3.3 V levels.
 | `bicmos_totem` | Y = !A | none at VDDB (see below) | A, Y, VDDB, VSS |
 | `bicmos_receiver` | Y = A | A at VDDB levels, Y at VDD levels | A, Y, VDDB, VDD, VSS |
 
+Each block's output must carry at least 50 fF, the receiver's input counted. With the receiver
+alone on a short wire, the output's kicks carry the upper HBT of `bicmos_full` and the lower HBT
+of `bicmos_nand2` past BVCEO's 1.4 V minimum at fast_1p32V_3p6V_m40C.
+
 The blocks exist as schematics (`bicmos/BLOCK.cdl`, with Verilog models beside them). Their layouts
 as LEF blocks are not drawn yet, so every row of their sign-off is held on the schematic, and the
 layout checks stand in `signoff/pending`.
@@ -171,8 +175,8 @@ low and high, and a 1 kOhm load at the output to VSS and to VDDB with the inputs
 takes every HBT's terminals from the netlist it is given, so it reads the extracted netlist in the
 same way once the layout exists.
 
-The bench leaves the receiver off the output, so that the 50 fF run has the least capacitance
-against the gate kicks. It prints every figure once for each HBT, so that each row judges both.
+The bench leaves the receiver off the output, so that the 50 fF run is at the least load allowed.
+It prints every figure once for each HBT, so that each row judges both.
 
 Largest figures over every run, HBT and corner (`signoff run signoff/bicmos.toml` at commit
 a5c52f4, 8 cores, 2026-12-20, SIGNOFF OPEN):
@@ -184,10 +188,10 @@ a5c52f4, 8 cores, 2026-12-20, SIGNOFF OPEN):
 | `bicmos_totem` | 1.320 V | 1.152 V | 0.262 V | 1.320 V | 2.56 mA | 0 |
 | bound | 1.6 V | 1.4 V | 1.0 V | 3.8 V | 3 mA | 0 |
 
-Every HBT stays below 1.4 V collector to emitter at every corner and temperature, held or not, so
-no row relies on the held state. The largest |VCE| of `bicmos_full`, 1.355 V at
-fast_1p32V_3p6V_m40C, is the output's kick below 0 V as the MOS pull-down turns off, 45 mV short
-of BVCEO's minimum. A transient at the highest rate is 2 ns a period, faster than any block's
+With at least 50 fF on the output, every HBT stays below 1.4 V collector to emitter at every
+corner and temperature, held or not, so no row relies on the held state. The largest |VCE| of
+`bicmos_full`, 1.355 V at fast_1p32V_3p6V_m40C, is the output's kick below 0 V as the MOS
+pull-down turns off, 45 mV short of BVCEO's minimum. A transient at the highest rate is 2 ns a period, faster than any block's
 maximum rate in the table.
 
 ## Delay through the receiver
