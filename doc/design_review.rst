@@ -4,9 +4,8 @@ Review table
 One row for each finding of *Design review of the plan (architecture.md)*: R1-R12 from its first
 round, R13-R20 from its second, R21-R24 from its third, R25-R28 from its fourth. R29-R34 were
 found while the rest of the first release's row cells were drawn and characterised, and R35-R38
-while the BiCMOS study was built, and R39 after it. The last row
-is case 1 of the project's second review, a case found by reading the plan and checked by the
-shortest simulation that shows it.
+while the BiCMOS study was built, and R39 after it. The last row is case 1 of the project's second
+review, a case found by reading the plan and checked by the shortest simulation that shows it.
 
 Severity: the first round marks each finding by the kind of failure it hunted, O (ordinary
 operation), L (limits, errors and mode changes) or B (budgets); serious or minor beside the kind

@@ -191,8 +191,8 @@ a5c52f4, 8 cores, 2026-12-20, SIGNOFF OPEN):
 With at least 50 fF on the output, every HBT stays below 1.4 V collector to emitter at every
 corner and temperature, held or not, so no row relies on the held state. The largest |VCE| of
 `bicmos_full`, 1.355 V at fast_1p32V_3p6V_m40C, is the output's kick below 0 V as the MOS
-pull-down turns off, 45 mV short of BVCEO's minimum. A transient at the highest rate is 2 ns a period, faster than any block's
-maximum rate in the table.
+pull-down turns off, 45 mV short of BVCEO's minimum. A transient at the highest rate is 2 ns a
+period, faster than any block's maximum rate in the table.
 
 ## Delay through the receiver
 
